@@ -1,0 +1,26 @@
+* ==========================================================================
+* bielna_load.spice  tuned load and supply decoupling
+* ==========================================================================
+
+.include bielna_coil.spice
+
+.subckt bielna_load D VDD VSS
+
+* ---------------------------------------------------------------------------
+* Tank
+* ---------------------------------------------------------------------------
+* 17 nH at Q 8 is 780 ohm parallel, so the de-Q sets the tank near 240 ohm
+XLC VDD D bielna_coil l=17n q=8
+
+* Top plate on D, so the bottom plate's substrate load sits on VDD
+XCT D VDD sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+
+* Near 420 ohm, for a loaded Q of 2.5
+XRQ D VDD VSS sky130_fd_pr__res_high_po w=2.85 l=2.43
+
+* ---------------------------------------------------------------------------
+* Supply decoupling
+* ---------------------------------------------------------------------------
+XCD VDD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+.ends bielna_load

@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+# =============================================================================
+# noise_report.py  noise figure and contributor shares from .noise
+# =============================================================================
+"""Noise figure of a two-port from one ngspice .noise point.
+
+The deck writes its noise vectors and the complex gain from the source EMF
+to the output into one file of "name = value" lines. The source resistor is
+noiseless in the deck, so its 290 K noise is added here:
+
+    F = 1 + N_out / (|H|^2 4 k T0 R_s),   T0 = 290 K
+
+where H is the gain from the EMF and N_out the output noise density in
+V^2/Hz. The gain printed is from the available source voltage (EMF / 2).
+"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+SOURCE_OHM = 50.0
+
+# Contributor groups, by device path in the noise bench
+GROUPS = [
+    ("gate_coil",   r"xin\.xlg\."),
+    ("rg",          r"xdut\.rg$"),
+    ("source_coil", r"xdut\.xls\."),
+    ("m1",          r"xdut\.xcore\.xm1\."),
+    ("m2",          r"xdut\.xcore\.xm2\."),
+    ("cascode_gate", r"xdut\.xcore\.xrc\."),
+    ("tank",        r"xdut\.xload\.|xmix\."),
+    ("rb_mirror",   r"xdut\.xcore\.xrb\.|xdut\.xcore\.xm3\."),
+    ("wires",       r"xdut\.(xcore\.)?rw[a-z]*$"),
+    ("supply",      r"xsup\."),
+]
+
+LINE = re.compile(r"^\s*([A-Za-z_][\w.\-]*)\s*=\s*([-+0-9.eE]+)\s*$")
+DEVICE = re.compile(r"^onoise[._]([a-z])\.(.+)$")
+
+
+class NoiseFileError(ValueError):
+    pass
+
+
+def read_vectors(path):
+    """Name-to-value map of a vectors file; any other line is an error."""
+    text = Path(path).read_text()
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise NoiseFileError(f"{path}:{number}: cannot read '{line.strip()}'")
+        name, value = match.group(1), match.group(2)
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise NoiseFileError(f"{path}:{number}: bad number '{value}'")
+    for needed in ("onoise_spectrum", "ac1.gain_re", "ac1.gain_im"):
+        if needed not in values:
+            raise NoiseFileError(f"{path}: no '{needed}'")
+    return values
+
+
+def device_totals(values):
+    """Output noise density of each device, without its component lines."""
+    names = [name for name in values if DEVICE.match(name)]
+    totals = {}
+    for name in names:
+        parent = [other for other in names
+                  if other != name and name.startswith(other)
+                  and name[len(other)] in "._"]
+        if not parent:
+            totals[DEVICE.match(name).group(2)] = values[name]
+    return totals
+
+
+def noise_figure(values, source_ohm=SOURCE_OHM):
+    """Noise factor, gain from the available voltage and the source term."""
+    gain = complex(values["ac1.gain_re"], values["ac1.gain_im"])
+    if abs(gain) == 0.0:
+        raise NoiseFileError("zero gain from the source")
+    source_term = abs(gain) ** 2 * 4.0 * BOLTZMANN * T0 * source_ohm
+    factor = 1.0 + values["onoise_spectrum"] ** 2 / source_term
+    return factor, 2.0 * abs(gain), source_term
+
+
+def group_shares(values, source_term, groups=GROUPS):
+    """Added noise factor of each group; every device must fall in one."""
+    totals = device_totals(values)
+    total_power = sum(density ** 2 for density in totals.values())
+    spectrum = values["onoise_spectrum"] ** 2
+    if not math.isclose(total_power, spectrum, rel_tol=1e-3):
+        raise NoiseFileError(
+            f"devices add to {total_power:.4e} V2/Hz, spectrum is {spectrum:.4e}")
+    terms = {name: 0.0 for name, _ in groups}
+    for device, density in totals.items():
+        owners = [name for name, pattern in groups if re.search(pattern, device)]
+        if len(owners) != 1:
+            raise NoiseFileError(f"device {device} is in groups {owners or 'none'}")
+        terms[owners[0]] += density ** 2 / source_term
+    return terms
+
+
+def report(path):
+    values = read_vectors(path)
+    factor, gain, source_term = noise_figure(values)
+    terms = group_shares(values, source_term)
+    lines = [f"nf_db = {10.0 * math.log10(factor):.4f}",
+             f"gain_db = {20.0 * math.log10(gain):.4f}",
+             f"f_minus_1 = {factor - 1.0:.5f}"]
+    for name, term in terms.items():
+        lines.append(f"term_{name} = {term:.5f}")
+        lines.append(f"share_{name}_pct = {100.0 * term / (factor - 1.0):.2f}")
+    return lines
+
+
+def main(argv):
+    path = Path(argv[1]) if len(argv) > 1 else Path("noise_vectors.txt")
+    try:
+        lines = report(path)
+    except (OSError, NoiseFileError) as error:
+        print(f"noise_report: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,46 @@
+* ==========================================================================
+* board.spice  off-chip parts and mixer load
+* ==========================================================================
+* Decks include ../ip/bielna_load.spice, which brings bielna_coil, first.
+
+* ---------------------------------------------------------------------------
+* Source
+* ---------------------------------------------------------------------------
+* Noiseless, because ngspice-45 puts a resistor given temp=16.85 at 317 K.
+* The noise bench adds the 290 K source noise by calculation.
+.subckt board_source EMF IN
+RS EMF IN 50 noisy=0
+.ends board_source
+
+* ---------------------------------------------------------------------------
+* DC block and gate coil
+* ---------------------------------------------------------------------------
+* 10 pF is -j17 ohm at 915 MHz, absorbed into the gate coil
+.subckt board_input IN RFIN
+CDC IN NC 10p
+XLG NC RFIN bielna_coil l=29n q=30
+.ends board_input
+
+* ---------------------------------------------------------------------------
+* Supply connection
+* ---------------------------------------------------------------------------
+* Bond wire and package lead from the board supply to the VDD pad
+.subckt board_supply VBOARD VDD
+LW VBOARD NW 2n
+RW NW VDD 0.2
+.ends board_supply
+
+* ---------------------------------------------------------------------------
+* Mixer input
+* ---------------------------------------------------------------------------
+* The S-parameter benches keep the capacitance and put port 2's 2 kohm
+* reference in place of the resistor.
+.subckt board_mixer_cap RFOUT VSS
+CMIX RFOUT VSS 200f
+.ends board_mixer_cap
+
+* 2 kohm to VDD, so it draws no bias current from the tank
+.subckt board_mixer RFOUT VDD VSS
+XCAP RFOUT VSS board_mixer_cap
+RMIX RFOUT VDD 2k
+.ends board_mixer

@@ -1,0 +1,38 @@
+BIELNA noise figure and gain at 915 MHz
+* ==========================================================================
+* noise.spice  noise figure and gain at 915 MHz
+* ==========================================================================
+
+.include ../ip/bielna_core.spice
+.include ../ip/bielna_load.spice
+.include ../ip/bielna.spice
+.include board.spice
+
+* ---------------------------------------------------------------------------
+* Supplies and reference
+* ---------------------------------------------------------------------------
+VSUP VB 0 dc {vdd}
+XSUP VB VDD board_supply
+IREF VB IREF dc 100u
+
+* ---------------------------------------------------------------------------
+* Source, amplifier and mixer load
+* ---------------------------------------------------------------------------
+VEMF EMF 0 dc 0 ac 1
+XSRC EMF IN board_source
+XIN IN RFIN board_input
+XDUT RFIN RFOUT IREF VDD 0 bielna
+XMIX RFOUT VDD 0 board_mixer
+
+.control
+set num_threads=1
+ac lin 1 915e6 915e6
+let gain_re = real(v(rfout))
+let gain_im = imag(v(rfout))
+noise v(rfout) VEMF lin 1 915e6 915e6 1
+print all > noise_vectors.txt
+print ac1.gain_re ac1.gain_im >> noise_vectors.txt
+let rg_ohm = @r.xdut.rg[resistance]
+echo "rg_ohm = $&rg_ohm"
+.endc
+.end
