@@ -1,10 +1,56 @@
 # ==========================================================================
-# Makefile  BIELNA simulation and characterisation targets
+# Makefile  BIELNA simulation, sweeps and sign-off
 # ==========================================================================
 
-PYTHON ?= python3
+PYTHON  ?= python3
+CORNER  ?= tt_027C_1v80
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := tran noise sparam stability
 
-.PHONY: gmid
+.PHONY: all install gmid bias-sweep cascode-sweep typical test signoff clean
 
-gmid:
+all: gmid
+
+# --------------------------------------------------------------------------
+# Python packages
+# --------------------------------------------------------------------------
+install:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# --------------------------------------------------------------------------
+# Sizing
+# --------------------------------------------------------------------------
+gmid: install
 	$(PYTHON) scripts/gmid.py
+
+bias-sweep: gmid
+	$(PYTHON) scripts/bias_sweep.py
+
+cascode-sweep: install
+	$(PYTHON) scripts/cascode_sweep.py
+
+# --------------------------------------------------------------------------
+# Benches at the typical corner
+# --------------------------------------------------------------------------
+typical: install
+	@for bench in $(BENCHES); do \
+	    signoff sim signoff/bielna.toml $$bench --corner $(CORNER) --samples 0 | grep -v '^row ' || exit 1; \
+	done
+
+# --------------------------------------------------------------------------
+# Tests and sign-off
+# --------------------------------------------------------------------------
+test: install
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+signoff:
+	@mkdir -p build; status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf build

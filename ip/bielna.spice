@@ -8,10 +8,9 @@
 * ---------------------------------------------------------------------------
 * Gate resistance estimate
 * ---------------------------------------------------------------------------
-* The kit's model has no gate resistance. Poly 48.2 ohm/sq, fingers of
-* 5 um at 0.35 um, 90 fingers contacted at both ends, plus 0.3 ohm of
-* contacts.
-.param rpoly=48.2 wfinger=5 lgate=0.35 nfinger=90 rcontact=0.3
+* The kit's model has no gate resistance. Poly 48.2 ohm/sq, 90 fingers
+* of 3.26 um at 0.35 um contacted at both ends, plus 0.3 ohm of contacts.
+.param rpoly=48.2 wfinger=3.26 lgate=0.35 nfinger=90 rcontact=0.3
 .param rgate={rpoly*wfinger/(12*lgate*nfinger) + rcontact}
 RG RFIN G {rgate}
 
@@ -24,7 +23,8 @@ CPAD RFIN VSS 47f
 * Cells
 * ---------------------------------------------------------------------------
 XCORE G S D IREF VDD VSS bielna_core
-XLS SC VSS bielna_coil l=1.6n q=8
+* Real-part condition of the bias sweep, wT Ls near 42 ohm
+XLS SC VSS bielna_coil l=0.83n q=8
 XLOAD RFOUT VDD VSS bielna_load
 
 * ---------------------------------------------------------------------------

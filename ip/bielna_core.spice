@@ -7,18 +7,19 @@
 * ---------------------------------------------------------------------------
 * Input transconductor
 * ---------------------------------------------------------------------------
-* 90 fingers of 5 um at L 0.35 um: 3.0 mA at gm/ID near 11 S/A gives
-* Cgs near 1.2 pF and gm near 32 mS. Gates contacted at both ends.
-* 45 drain strips and 46 source strips of 0.29 um, outer two 0.45 um
-XM1 MID GI S VSS sky130_fd_pr__nfet_01v8 w=450 l=0.35 nf=90
-+ ad=65.25 as=68.3 pd=26.1 ps=37.3
+* NF valley of the bias sweep at 3.0 mA: gm/ID 11 S/A at L 0.35 um,
+* 90 fingers of 3.26 um, Cgg 0.69 pF. Gates contacted at both ends.
+* Strips of 0.29 um inside and 0.45 um at the ends, perimeters with gate edges
+XM1 MID GI S VSS sky130_fd_pr__nfet_01v8 w=293.4 l=0.35 nf=90
++ ad=42.54 as=44.53 pd=319.5 ps=327.2
 
 * ---------------------------------------------------------------------------
 * Cascode
 * ---------------------------------------------------------------------------
-* Minimum length for the least middle-node capacitance
-XM2 DI VCAS MID VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
-+ ad=29.0 as=30.6 pd=11.6 ps=21.0
+* Narrowest width on the flat NF bottom of the cascode sweep, minimum
+* length for the least middle-node capacitance
+XM2 DI VCAS MID VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32
++ ad=23.2 as=26.25 pd=169.3 ps=180.5
 
 * Cascode gate filtered from VDD, because bond-wire bounce on VDD would
 * otherwise reach M1's drain and, through Cgd, cancel the input resistance
@@ -29,8 +30,8 @@ XCC VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * Bias mirror
 * ---------------------------------------------------------------------------
 * M1's finger, one thirtieth of the count, so 100 uA gives 3.0 mA
-XM3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.35 nf=3
-+ ad=2.9 as=4.1 pd=1.2 ps=11.4
+XM3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9.78 l=0.35 nf=3
++ ad=2.412 as=2.412 pd=14.52 ps=14.52
 
 * Bypass of the mirror gate, 87 ohm at 915 MHz against Rb
 XCB IREF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32

@@ -21,6 +21,6 @@ XRQ D VDD VSS sky130_fd_pr__res_high_po w=2.85 l=2.43
 * ---------------------------------------------------------------------------
 * Supply decoupling
 * ---------------------------------------------------------------------------
-XCD VDD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD VDD VSS sky130_fd_pr__cap_mim_m3_1 w=224 l=224
 
 .ends bielna_load

@@ -18,16 +18,19 @@ RS EMF IN 50 noisy=0
 * 10 pF is -j17 ohm at 915 MHz, absorbed into the gate coil
 .subckt board_input IN RFIN
 CDC IN NC 10p
-XLG NC RFIN bielna_coil l=29n q=30
+* Resonance with Cgg, the pad and the DC block, trimmed by Im Zin
+XLG NC RFIN bielna_coil l=38.8n q=30
 .ends board_input
 
 * ---------------------------------------------------------------------------
 * Supply connection
 * ---------------------------------------------------------------------------
-* Bond wire and package lead from the board supply to the VDD pad
+* Bond wire and package lead from the board supply to the VDD pad. 2 nH
+* is the most that the design allows.
+.param lvdd=2n rvdd=0.2
 .subckt board_supply VBOARD VDD
-LW VBOARD NW 2n
-RW NW VDD 0.2
+LW VBOARD NW {lvdd}
+RW NW VDD {rvdd}
 .ends board_supply
 
 * ---------------------------------------------------------------------------

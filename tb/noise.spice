@@ -24,14 +24,9 @@ XIN IN RFIN board_input
 XDUT RFIN RFOUT IREF VDD 0 bielna
 XMIX RFOUT VDD 0 board_mixer
 
+.include noise_measure.spice
+
 .control
-set num_threads=1
-ac lin 1 915e6 915e6
-let gain_re = real(v(rfout))
-let gain_im = imag(v(rfout))
-noise v(rfout) VEMF lin 1 915e6 915e6 1
-print all > noise_vectors.txt
-print ac1.gain_re ac1.gain_im >> noise_vectors.txt
 let rg_ohm = @r.xdut.rg[resistance]
 echo "rg_ohm = $&rg_ohm"
 .endc

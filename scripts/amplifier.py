@@ -1,0 +1,136 @@
+# =============================================================================
+# amplifier.py  BIELNA netlist variants for the design sweeps
+# =============================================================================
+"""The signed-off cells with a few sizes changed, for the sizing sweeps.
+
+Device lines are replaced whole, so a sweep point is the same circuit as
+ip/ and tb/ hold apart from the sizes it names."""
+
+import math
+import re
+
+from spice import cell_text
+
+F0 = 915e6
+OMEGA0 = 2 * math.pi * F0
+DC_BLOCK = 10e-12
+RPOLY = 48.2
+RCONTACT = 0.3
+
+# Diffusion strips beside the fingers, um
+INNER_STRIP = 0.29
+OUTER_STRIP = 0.45
+
+
+def junctions(fingers, finger_um):
+    """as, ad, ps, pd of a finger stack; perimeters hold the gate edges."""
+    drains = fingers // 2 if fingers % 2 == 0 else (fingers + 1) // 2
+    sources = fingers + 1 - drains
+    inner = 2 * finger_um + 2 * INNER_STRIP
+    outer = 2 * finger_um + 2 * OUTER_STRIP
+    outer_drains = 0 if fingers % 2 == 0 else 1
+    outer_sources = 2 - outer_drains
+    ad = (drains - outer_drains) * finger_um * INNER_STRIP + outer_drains * finger_um * OUTER_STRIP
+    as_ = (sources - outer_sources) * finger_um * INNER_STRIP + outer_sources * finger_um * OUTER_STRIP
+    pd = (drains - outer_drains) * inner + outer_drains * outer
+    ps = (sources - outer_sources) * inner + outer_sources * outer
+    return {"ad": ad, "as": as_, "pd": pd, "ps": ps}
+
+
+def mos_line(name, nodes, fingers, finger_um, length_um):
+    area = junctions(fingers, finger_um)
+    return (f"{name} {nodes} sky130_fd_pr__nfet_01v8 w={fingers * finger_um:.4g} "
+            f"l={length_um:g} nf={fingers}\n"
+            f"+ ad={area['ad']:.4g} as={area['as']:.4g} pd={area['pd']:.4g} ps={area['ps']:.4g}")
+
+
+def gate_resistance(fingers, finger_um, length_um):
+    return RPOLY * finger_um / (12 * length_um * fingers) + RCONTACT
+
+
+def replace_device(text, name, line):
+    pattern = re.compile(rf"(?m)^{name} .*\n(\+.*\n)*")
+    if not pattern.search(text):
+        raise ValueError(f"no device {name}")
+    return pattern.sub(line + "\n", text, count=1)
+
+
+def netlist(m1=None, m2=None, source_coil=None, gate_coil=None):
+    """Cells, top level and board parts, with the sizes given replaced.
+
+    m1 and m2 are (fingers, finger_um, length_um); coils are in henry."""
+    core = cell_text("ip/bielna_core.spice")
+    top = cell_text("ip/bielna.spice")
+    board = cell_text("tb/board.spice")
+    if m1 is not None:
+        fingers, finger_um, length_um = m1
+        if fingers % 30:
+            raise ValueError("M1's finger count must be a multiple of 30")
+        core = replace_device(core, "XM1", mos_line("XM1", "MID GI S VSS", fingers, finger_um, length_um))
+        core = replace_device(core, "XM3", mos_line("XM3", "IREF IREF VSS VSS", fingers // 30, finger_um, length_um))
+        top = re.sub(r"(?m)^\.param rpoly=.*$",
+                     f".param rpoly={RPOLY} wfinger={finger_um:g} lgate={length_um:g} "
+                     f"nfinger={fingers} rcontact={RCONTACT}", top)
+    if m2 is not None:
+        fingers, finger_um, length_um = m2
+        core = replace_device(core, "XM2", mos_line("XM2", "DI VCAS MID VSS", fingers, finger_um, length_um))
+    if source_coil is not None:
+        top = replace_device(top, "XLS", f"XLS SC VSS bielna_coil l={source_coil:.4g} q=8")
+    if gate_coil is not None:
+        board = replace_device(board, "XLG", f"XLG NC RFIN bielna_coil l={gate_coil:.4g} q=30")
+    coil = cell_text("ip/bielna_coil.spice")
+    load = cell_text("ip/bielna_load.spice")
+    return "\n".join([coil, core, load, top, board])
+
+
+SUPPLY = """
+VSUP VB 0 dc {vdd}
+XSUP VB VDD board_supply
+IREF VB IREF dc 100u
+XDUT RFIN RFOUT IREF VDD 0 bielna
+"""
+
+NOISE_DECK = SUPPLY + """
+VEMF EMF 0 dc 0 ac 1
+XSRC EMF IN board_source
+XIN IN RFIN board_input
+XMIX RFOUT VDD 0 board_mixer
+.control
+set num_threads=1
+op
+let idd_ma = -i(vsup)*1e3
+echo "idd_ma = $&idd_ma"
+ac lin 1 915e6 915e6
+let gain_re = real(v(rfout))
+let gain_im = imag(v(rfout))
+noise v(rfout) VEMF lin 1 915e6 915e6 1
+print all > noise_vectors.txt
+print ac1.gain_re ac1.gain_im >> noise_vectors.txt
+.endc
+.end
+"""
+
+SPARAM_DECK = SUPPLY + """
+VP1 IN 0 dc 0 ac 1 portnum 1 z0 50
+XIN IN RFIN board_input
+XMIX RFOUT 0 board_mixer_cap
+VP2 RFOUT 0 dc {vdd} ac 0 portnum 2 z0 2000
+.control
+set num_threads=1
+sp lin 1 915e6 915e6 1
+let s11_db = db(s_1_1)
+let zin_re = real(z_1_1)
+let zin_im = imag(z_1_1)
+let yopt = (1 - sopt)/(1 + sopt)/50
+let yopt_re_ms = real(yopt)*1e3
+let yopt_im_ms = imag(yopt)*1e3
+let nfmin_db = real(nfmin)
+echo "s11_db = $&s11_db"
+echo "zin_re = $&zin_re"
+echo "zin_im = $&zin_im"
+echo "yopt_re_ms = $&yopt_re_ms"
+echo "yopt_im_ms = $&yopt_im_ms"
+echo "nfmin_db = $&nfmin_db"
+.endc
+.end
+"""

@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+# =============================================================================
+# cascode_sweep.py  cascode width against noise and middle-node loading
+# =============================================================================
+"""Sweep the cascode width with the input device of ip/bielna_core.spice.
+
+A narrow cascode has a high source impedance, so its own channel noise
+reaches the output. A wide one loads the middle node, where the capacitance
+shunts M1's noise current and signal away from the tank."""
+
+import math
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import amplifier
+import noise_report
+import spice
+
+ROOT = spice.ROOT
+OUT = ROOT / "build" / "cascode_sweep"
+FINGER_UM = 5.0
+LENGTH_UM = 0.15
+FINGERS = (8, 12, 16, 24, 32, 40, 60, 80, 120)
+FLAT_DB = 0.01
+WORKERS = 4
+
+MIDDLE_PROBE = """
+.control
+set num_threads=1
+op
+let vds1 = v(xdut.xcore.mid) - v(xdut.sc)
+let cmid_ff = (abs(@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[cbs]) + abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cbd]) + abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgd]))*1e15
+echo "vds1 = $&vds1"
+echo "cmid_ff = $&cmid_ff"
+.endc
+"""
+
+
+def evaluate(fingers):
+    folder = OUT / f"nf{fingers}"
+    text = amplifier.netlist(m2=(fingers, FINGER_UM, LENGTH_UM))
+    head = spice.header()
+    try:
+        noise = spice.run(head + text + amplifier.NOISE_DECK, folder / "noise", expect=("idd_ma",))
+        values = noise_report.read_vectors(folder / "noise" / "noise_vectors.txt")
+        factor, gain, source_term = noise_report.noise_figure(values)
+        terms = noise_report.group_shares(values, source_term)
+        sparam = spice.run(head + text + amplifier.SPARAM_DECK, folder / "sparam", expect=("s11_db",))
+        probe = amplifier.SUPPLY + MIDDLE_PROBE.replace(
+            ".control", "VEMF EMF 0 dc 0\nXSRC EMF IN board_source\nXIN IN RFIN board_input\n"
+            "XMIX RFOUT VDD 0 board_mixer\n.control")
+        middle = spice.run(head + text + probe + ".end\n", folder / "op", expect=("vds1", "cmid_ff"))
+    except (spice.SimulationError, noise_report.NoiseFileError) as error:
+        return {"fingers": fingers, "failed": str(error).replace(str(ROOT) + "/", "")}
+    return {"fingers": fingers, "failed": "", "nf_db": 10 * math.log10(factor),
+            "gain_db": 20 * math.log10(gain), "term_m2": terms["m2"], "term_m1": terms["m1"],
+            "s11_db": sparam["s11_db"], "vds1": middle["vds1"], "cmid_ff": middle["cmid_ff"]}
+
+
+def write_record(results, best, path):
+    lines = [
+        "3. Cascode width sweep",
+        "======================",
+        "",
+        "The cascode width was swept with the chosen input device, 5 um fingers at",
+        "L = 0.15 um, by ``make cascode-sweep`` (scripts/cascode_sweep.py). Every",
+        "figure is from ngspice on the whole amplifier, schematic, tt, 27 C, 1.8 V.",
+        "The M1 and M2 terms are their shares of F - 1. C_mid is the operating-point",
+        "capacitance at the middle node from M2's gate and bulk and M1's drain, and",
+        "VDS1 is M1's drain-source voltage.",
+        "",
+        "Table 3 lists every point.",
+        "",
+        ".. table:: Table 3. Cascode width sweep",
+        "",
+    ]
+    head = ("fingers", "W (um)", "NF (dB)", "M1 term", "M2 term", "Gain (dB)", "S11 (dB)",
+            "C_mid (fF)", "VDS1 (V)")
+    body = []
+    for row in results:
+        if row["failed"]:
+            body.append((str(row["fingers"]), f"{row['fingers'] * FINGER_UM:g}", "failed",
+                         "", "", "", "", "", ""))
+            continue
+        chosen = " *" if row is best else ""
+        body.append((f"{row['fingers']}{chosen}", f"{row['fingers'] * FINGER_UM:g}",
+                     f"{row['nf_db']:.3f}", f"{row['term_m1']:.4f}", f"{row['term_m2']:.4f}",
+                     f"{row['gain_db']:.2f}", f"{row['s11_db']:.1f}", f"{row['cmid_ff']:.0f}",
+                     f"{row['vds1']:.3f}"))
+    widths = [max(len(head[i]), *(len(row[i]) for row in body)) for i in range(len(head))]
+    rule = "   " + "  ".join("=" * width for width in widths)
+    lines += [rule, "   " + "  ".join(head[i].ljust(widths[i]) for i in range(len(head))), rule]
+    lines += ["   " + "  ".join(row[i].ljust(widths[i]) for i in range(len(head))) for row in body]
+    lines += [rule, ""]
+    for row in results:
+        if row["failed"]:
+            lines += [f"The point with {row['fingers']} fingers failed in ngspice ({row['failed']}).", ""]
+    lines += [
+        f"NF is flat within {FLAT_DB:g} dB of its least value over the widest points, so the",
+        f"narrowest of them is chosen, {best['fingers']} fingers ({best['fingers'] * FINGER_UM:g} um, marked *),",
+        "because a wider cascode only adds area and middle-node capacitance. There",
+        f"the cascode adds {best['term_m2']:.4f} to F - 1.",
+        "",
+        "Figure 3 shows NF and the cascode term against the cascode width.",
+        "",
+        ".. figure:: cascode_sweep.png",
+        "",
+        "   Figure 3. NF and cascode share of F - 1 against cascode width, schematic, tt, 27 C",
+        "",
+    ]
+    path.write_text("\n".join(lines))
+
+
+def write_plot(results, best, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    rows = [row for row in results if not row["failed"]]
+    width = [row["fingers"] * FINGER_UM for row in rows]
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    axis.plot(width, [row["nf_db"] for row in rows], "o-", label="NF")
+    axis.plot(best["fingers"] * FINGER_UM, best["nf_db"], "r*", markersize=14, label="chosen")
+    axis.set_xscale("log")
+    axis.set_xlabel("cascode width (um)")
+    axis.set_ylabel("NF at 915 MHz (dB)")
+    axis.grid(True, alpha=0.3)
+    other = axis.twinx()
+    other.plot(width, [row["term_m2"] for row in rows], "s--", color="tab:green", label="M2 term")
+    other.set_ylabel("M2 share of F - 1")
+    lines = axis.get_legend_handles_labels()
+    more = other.get_legend_handles_labels()
+    axis.legend(lines[0] + more[0], lines[1] + more[1], loc="upper center")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(evaluate, FINGERS))
+    good = [row for row in results if not row["failed"]]
+    if not good:
+        raise RuntimeError("every cascode point failed")
+    least = min(row["nf_db"] for row in good)
+    best = min((row for row in good if row["nf_db"] <= least + FLAT_DB),
+               key=lambda row: row["fingers"])
+    write_record(results, best, ROOT / "doc" / "cascode_sweep.rst")
+    write_plot(results, best, ROOT / "doc" / "cascode_sweep.png")
+    for row in results:
+        if row["failed"]:
+            print(f"{row['fingers']} fingers: failed, {row['failed']}")
+        else:
+            print(f"{row['fingers']} fingers: NF {row['nf_db']:.3f} dB, M2 {row['term_m2']:.4f}, "
+                  f"gain {row['gain_db']:.2f} dB, C_mid {row['cmid_ff']:.0f} fF, VDS1 {row['vds1']:.3f} V")
+    print(f"chosen: {best['fingers']} fingers of {FINGER_UM:g} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+# =============================================================================
+# supply_case.py  VDD bond-wire case against the plan's cascode gate
+# =============================================================================
+"""Input match and K with VDD fed through a bond wire, for the cascode gate
+tied to VDD as first planned and for the filtered gate of ip/, at tt."""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import amplifier
+import spice
+
+OUT = spice.ROOT / "build" / "supply_case"
+
+DECK = amplifier.SUPPLY + """
+VP1 IN 0 dc 0 ac 1 portnum 1 z0 50
+XIN IN RFIN board_input
+XMIX RFOUT 0 board_mixer_cap
+VP2 RFOUT 0 dc {vdd} ac 0 portnum 2 z0 2000
+.control
+set num_threads=1
+sp lin 27 902e6 928e6
+let s11_max_db = vecmax(db(s_1_1))
+echo "s11_max_db = $&s11_max_db"
+sp dec 100 10e6 10e9
+let det = s_1_1*s_2_2 - s_1_2*s_2_1
+let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(det)^2) / (2*mag(s_1_2*s_2_1))
+let k_min = vecmin(k)
+echo "k_min = $&k_min"
+.endc
+.end
+"""
+
+
+def variant(gate_on_vdd, decoupling_um, wire):
+    text = amplifier.netlist()
+    if gate_on_vdd:
+        text, count = re.subn(r"(?m)^XM2 DI VCAS MID VSS", "XM2 DI VDD MID VSS", text)
+        if count != 1:
+            raise RuntimeError("no cascode line")
+    if decoupling_um is not None:
+        text, count = re.subn(r"(?m)^XCD VDD VSS sky130_fd_pr__cap_mim_m3_1 .*$",
+                              f"XCD VDD VSS sky130_fd_pr__cap_mim_m3_1 w={decoupling_um} l={decoupling_um}", text)
+        if count != 1:
+            raise RuntimeError("no decoupling line")
+    return text + f"\n.param lvdd={wire}\n"
+
+
+def main():
+    cases = [
+        ("gate on VDD, 17.5 pF, 1.5 nH", variant(True, 93.5, "1.5n")),
+        ("gate on VDD, 20 pF, 2 nH", variant(True, None, "2n")),
+        ("filtered gate, 20 pF, 2 nH", variant(False, None, "2n")),
+    ]
+    for index, (name, text) in enumerate(cases):
+        figures = spice.run(spice.header() + text + DECK, OUT / f"case{index}",
+                            expect=("s11_max_db", "k_min"))
+        print(f"{name}: s11_max_db = {figures['s11_max_db']:.2f}, k_min = {figures['k_min']:.3f}")
+
+
+if __name__ == "__main__":
+    main()

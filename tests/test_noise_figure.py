@@ -1,0 +1,136 @@
+# =============================================================================
+# test_noise_figure.py  noise figure calculation against known answers
+# =============================================================================
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import noise_report
+
+CASE = ROOT / "tests" / "cases" / "attenuator.spice"
+LOSS = 4.0
+
+
+def run_attenuator(folder, celsius):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    text = CASE.read_text().replace("../../tb/", f"{ROOT}/tb/")
+    title, rest = text.split("\n", 1)
+    (folder / "case.spice").write_text(f"{title}\n.temp {celsius}\n{rest}")
+    result = subprocess.run(["ngspice", "-b", "case.spice"], cwd=folder,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return noise_report.read_vectors(folder / "noise_vectors.txt")
+
+
+# -----------------------------------------------------------------------------
+# Attenuator in place of the amplifier
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("celsius", [-40.0, 85.0])
+def test_attenuator_noise_factor(tmp_path, celsius):
+    values = run_attenuator(tmp_path, celsius)
+    factor, gain, _ = noise_report.noise_figure(values)
+    expected = 1.0 + (LOSS - 1.0) * (celsius + 273.15) / 290.0
+    assert factor == pytest.approx(expected, rel=2e-3)
+    assert gain == pytest.approx(1.0 / math.sqrt(LOSS), rel=1e-4)
+
+
+def test_attenuator_temperatures_differ(tmp_path):
+    cold = tmp_path / "cold"
+    hot = tmp_path / "hot"
+    cold.mkdir()
+    hot.mkdir()
+    cold_factor = noise_report.noise_figure(run_attenuator(cold, -40.0))[0]
+    hot_factor = noise_report.noise_figure(run_attenuator(hot, 85.0))[0]
+    assert (hot_factor - 1.0) / (cold_factor - 1.0) == pytest.approx(358.15 / 233.15, rel=2e-3)
+
+
+# -----------------------------------------------------------------------------
+# Synthetic vectors
+# -----------------------------------------------------------------------------
+
+SOURCE_TERM = 4.0 * noise_report.BOLTZMANN * noise_report.T0 * 50.0
+
+
+def vectors(**extra):
+    # gain 3 from the EMF, so the source gives 9 times the 290 K term
+    lines = {
+        "frequency": "9.15e8",
+        "onoise_r.xdut.rg": f"{math.sqrt(0.9 * SOURCE_TERM):.10e}",
+        "onoise_r.xdut.rg_thermal": f"{math.sqrt(0.9 * SOURCE_TERM):.10e}",
+        "onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8": f"{math.sqrt(2.7 * SOURCE_TERM):.10e}",
+        "onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8.id": f"{math.sqrt(2.7 * SOURCE_TERM):.10e}",
+        "onoise_spectrum": f"{math.sqrt(3.6 * SOURCE_TERM):.10e}",
+        "ac1.gain_re": "0.0",
+        "ac1.gain_im": "3.0",
+    }
+    lines.update(extra)
+    return "\n".join(f"{name} = {value}" for name, value in lines.items()) + "\n"
+
+
+def test_shares_of_known_terms(tmp_path):
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text(vectors())
+    lines = noise_report.report(path)
+    figures = dict(line.split(" = ") for line in lines)
+    assert float(figures["f_minus_1"]) == pytest.approx(0.4, rel=1e-4)
+    assert float(figures["term_rg"]) == pytest.approx(0.1, rel=1e-4)
+    assert float(figures["term_m1"]) == pytest.approx(0.3, rel=1e-4)
+    assert float(figures["gain_db"]) == pytest.approx(20 * math.log10(6.0), abs=1e-3)
+
+
+def test_swapped_devices_give_swapped_terms(tmp_path):
+    rg = math.sqrt(2.7 * SOURCE_TERM)
+    m1 = math.sqrt(0.9 * SOURCE_TERM)
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text(vectors(**{
+        "onoise_r.xdut.rg": f"{rg:.10e}", "onoise_r.xdut.rg_thermal": f"{rg:.10e}",
+        "onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8": f"{m1:.10e}",
+        "onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8.id": f"{m1:.10e}"}))
+    figures = dict(line.split(" = ") for line in noise_report.report(path))
+    assert float(figures["term_rg"]) == pytest.approx(0.3, rel=1e-4)
+    assert float(figures["term_m1"]) == pytest.approx(0.1, rel=1e-4)
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text(vectors().replace("onoise_spectrum =", "onoise_spectrum :"))
+    with pytest.raises(noise_report.NoiseFileError):
+        noise_report.read_vectors(path)
+
+
+def test_missing_gain_fails(tmp_path):
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text("\n".join(line for line in vectors().splitlines()
+                              if not line.startswith("ac1.gain_im")))
+    with pytest.raises(noise_report.NoiseFileError):
+        noise_report.read_vectors(path)
+
+
+def test_device_outside_the_groups_fails(tmp_path):
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text(vectors(**{"onoise_r.xnew.r9": "1e-12"}))
+    with pytest.raises(noise_report.NoiseFileError):
+        noise_report.report(path)
+
+
+def test_devices_that_miss_the_spectrum_fail(tmp_path):
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text(vectors(onoise_spectrum=f"{math.sqrt(7.2 * SOURCE_TERM):.10e}"))
+    with pytest.raises(noise_report.NoiseFileError):
+        noise_report.report(path)
+
+
+def test_command_fails_on_missing_file(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "noise_report.py"),
+                             str(tmp_path / "absent.txt")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "nf_db" not in result.stdout
