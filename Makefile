@@ -33,9 +33,13 @@ cascode-sweep: install
 # Benches at the typical corner
 # --------------------------------------------------------------------------
 typical: install
+	@mkdir -p build
 	@for bench in $(BENCHES); do \
-	    signoff sim signoff/bielna.toml $$bench --corner $(CORNER) --samples 0 | grep -v '^row ' || exit 1; \
+	    signoff sim signoff/bielna.toml $$bench --corner $(CORNER) --samples 0 > build/typical-$$bench.log 2>&1 || { cat build/typical-$$bench.log; exit 1; }; \
+	    grep -v '^row \|^Not a sign-off' build/typical-$$bench.log; \
 	done
+	@head -n 2 build/signoff/bielna.sim.tran/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/bielna.sim.$$bench/spec/table.md; done
 
 # --------------------------------------------------------------------------
 # Tests and sign-off

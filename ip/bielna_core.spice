@@ -21,8 +21,9 @@ XM1 MID GI S VSS sky130_fd_pr__nfet_01v8 w=293.4 l=0.35 nf=90
 XM2 DI VCAS MID VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32
 + ad=23.2 as=26.25 pd=169.3 ps=180.5
 
-* Cascode gate filtered from VDD, because bond-wire bounce on VDD would
-* otherwise reach M1's drain and, through Cgd, cancel the input resistance
+* Cascode gate fed through 12 kohm and 2 pF (40 dB at 915 MHz), because
+* bond-wire bounce on VDD would otherwise reach M1's drain and cancel the
+* input resistance through Cgd
 XRC VDD VCAS VSS sky130_fd_pr__res_high_po w=0.35 l=11
 XCC VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
@@ -36,7 +37,7 @@ XM3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9.78 l=0.35 nf=3
 * Bypass of the mirror gate, 87 ohm at 915 MHz against Rb
 XCB IREF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* Isolation, 125 kohm so that res low still leaves 100 kohm
+* Isolation, 134 kohm so that res low still leaves 114 kohm
 XRB IREF GI VSS sky130_fd_pr__res_high_po w=0.35 l=134
 
 * ---------------------------------------------------------------------------

@@ -21,6 +21,8 @@ XRQ D VDD VSS sky130_fd_pr__res_high_po w=2.85 l=2.43
 * ---------------------------------------------------------------------------
 * Supply decoupling
 * ---------------------------------------------------------------------------
+* 100 pF holds VDD within 2 ohm at 915 MHz behind a bond wire of up to
+* 2 nH, and puts the wire resonance near 360 MHz, out of the tank's band
 XCD VDD VSS sky130_fd_pr__cap_mim_m3_1 w=224 l=224
 
 .ends bielna_load

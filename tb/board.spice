@@ -19,7 +19,7 @@ RS EMF IN 50 noisy=0
 .subckt board_input IN RFIN
 CDC IN NC 10p
 * Resonance with Cgg, the pad and the DC block, trimmed by Im Zin
-XLG NC RFIN bielna_coil l=38.8n q=30
+XLG NC RFIN bielna_coil l=38.5n q=30
 .ends board_input
 
 * ---------------------------------------------------------------------------
