@@ -7,7 +7,7 @@ CORNER  ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tran noise sparam stability
 
-.PHONY: all install gmid bias-sweep cascode-sweep typical test signoff clean
+.PHONY: all install gmid bias-sweep cascode-sweep supply-case typical test signoff clean
 
 all: gmid
 
@@ -28,6 +28,9 @@ bias-sweep: gmid
 
 cascode-sweep: install
 	$(PYTHON) scripts/cascode_sweep.py
+
+supply-case: install
+	$(PYTHON) scripts/supply_case.py
 
 # --------------------------------------------------------------------------
 # Benches at the typical corner
