@@ -44,13 +44,14 @@ Each failure met while designing is listed below with its cause and fix.
 The first circuit tied the cascode gate to VDD and decoupled VDD with 20 pF.
 With the 2 nH bond wire of the benches, the stability bench gave K = 0.82 near
 780 MHz, where the wire resonates with the decoupling. With 17.5 pF and
-1.5 nH, ``make supply-case`` gives S11 = -3.5 dB in band and K = 0.50 at tt.
+1.5 nH, ``make supply-case`` gives S11 = -3.7 dB in band and K = 0.50 at tt.
 The cause is tank current on the VDD wire, which moves the cascode gate and
 M1's drain and feeds back through Cgd as a negative conductance at the gate.
 The cascode gate now has its own filter (12 kohm from VDD, 2 pF to VSS) and
 the decoupling is 100 pF, which puts the wire resonance near 360 MHz. The same
-run with the filtered gate gives K = 2.5, and the gain moves by 0.1 dB between
-0.1 and 3 nH of wire.
+run gives K = 2.5 with the filtered gate and 20 pF, and K = 3.9 with the
+filtered gate and 100 pF. With 100 pF the gain moves by 0.1 dB between 0.1 and
+3 nH of wire (``signoff sim`` of the noise bench with ``--at lvdd``).
 
 2.2 Gate coil tuned to 1 GHz
 ----------------------------

@@ -65,6 +65,6 @@ or a make target, on the schematic.
    |   |            | moves the cascode gate and, by    | bench feeds VDD through 2 nH and  | 1 and 2 nH at every corner.       |
    |   |            | Cgd, cancels the input            | 0.2 ohm. At most 2 nH is allowed. |                                   |
    |   |            | resistance. Simulated with the    |                                   |                                   |
-   |   |            | gate on VDD: S11 -3.5 dB in band  |                                   |                                   |
+   |   |            | gate on VDD: S11 -3.7 dB in band  |                                   |                                   |
    |   |            | and K of 0.50.                    |                                   |                                   |
    +---+------------+-----------------------------------+-----------------------------------+-----------------------------------+

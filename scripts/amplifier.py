@@ -110,11 +110,14 @@ print ac1.gain_re ac1.gain_im >> noise_vectors.txt
 .end
 """
 
-SPARAM_DECK = SUPPLY + """
+PORTS = """
 VP1 IN 0 dc 0 ac 1 portnum 1 z0 50
 XIN IN RFIN board_input
 XMIX RFOUT 0 board_mixer_cap
 VP2 RFOUT 0 dc {vdd} ac 0 portnum 2 z0 2000
+"""
+
+SPARAM_DECK = SUPPLY + PORTS + """
 .control
 set num_threads=1
 sp lin 1 915e6 915e6 1

@@ -182,14 +182,7 @@ def write_record(results, best, path):
                      f"{row['yopt_re_ms']:.1f} {row['yopt_im_ms']:+.1f}j",
                      f"{row['s11_db']:.1f}", f"{row['gain_db']:.1f}",
                      f"{row['iip3_dbm']:.1f}{mark}"))
-    widths = [max(len(head[i]), *(len(row[i]) for row in body)) for i in range(len(head))]
-    rule = "   " + "  ".join("=" * width for width in widths)
-    lines.append(rule)
-    lines.append("   " + "  ".join(head[i].ljust(widths[i]) for i in range(len(head))))
-    lines.append(rule)
-    for row in body:
-        lines.append("   " + "  ".join(row[i].ljust(widths[i]) for i in range(len(head))))
-    lines.append(rule)
+    lines += ["   " + line for line in gmid.format_table(head, body)]
     lines.append("")
     for row in failures:
         lines += [f"The point at L = {row['length_um']:g} um and gm/ID = {row['gm_id']:g} S/A "

@@ -15,6 +15,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import amplifier
+import gmid
 import noise_report
 import spice
 
@@ -89,11 +90,8 @@ def write_record(results, best, path):
                      f"{row['nf_db']:.3f}", f"{row['term_m1']:.4f}", f"{row['term_m2']:.4f}",
                      f"{row['gain_db']:.2f}", f"{row['s11_db']:.1f}", f"{row['cmid_ff']:.0f}",
                      f"{row['vds1']:.3f}"))
-    widths = [max(len(head[i]), *(len(row[i]) for row in body)) for i in range(len(head))]
-    rule = "   " + "  ".join("=" * width for width in widths)
-    lines += [rule, "   " + "  ".join(head[i].ljust(widths[i]) for i in range(len(head))), rule]
-    lines += ["   " + "  ".join(row[i].ljust(widths[i]) for i in range(len(head))) for row in body]
-    lines += [rule, ""]
+    lines += ["   " + line for line in gmid.format_table(head, body)]
+    lines.append("")
     for row in results:
         if row["failed"]:
             lines += [f"The point with {row['fingers']} fingers failed in ngspice ({row['failed']}).", ""]

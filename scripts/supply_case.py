@@ -15,11 +15,7 @@ import spice
 
 OUT = spice.ROOT / "build" / "supply_case"
 
-DECK = amplifier.SUPPLY + """
-VP1 IN 0 dc 0 ac 1 portnum 1 z0 50
-XIN IN RFIN board_input
-XMIX RFOUT 0 board_mixer_cap
-VP2 RFOUT 0 dc {vdd} ac 0 portnum 2 z0 2000
+DECK = amplifier.SUPPLY + amplifier.PORTS + """
 .control
 set num_threads=1
 sp lin 27 902e6 928e6
@@ -52,8 +48,9 @@ def variant(gate_on_vdd, decoupling_um, wire):
 def main():
     cases = [
         ("gate on VDD, 17.5 pF, 1.5 nH", variant(True, 93.5, "1.5n")),
-        ("gate on VDD, 20 pF, 2 nH", variant(True, None, "2n")),
-        ("filtered gate, 20 pF, 2 nH", variant(False, None, "2n")),
+        ("gate on VDD, 20 pF, 2 nH", variant(True, 100, "2n")),
+        ("filtered gate, 20 pF, 2 nH", variant(False, 100, "2n")),
+        ("filtered gate, 100 pF, 2 nH", variant(False, None, "2n")),
     ]
     for index, (name, text) in enumerate(cases):
         figures = spice.run(spice.header() + text + DECK, OUT / f"case{index}",
