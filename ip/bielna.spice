@@ -1,29 +1,24 @@
 * ==========================================================================
 * bielna.spice  BIELNA top level
 * ==========================================================================
-* Decks include bielna_coil, bielna_core and bielna_load before this file.
+* Decks include bielna_coil, bielna_core, bielna_bias and bielna_load first.
+
+* Gate resistance of M1, written from the drawn GDS by make layout
+.include ../build/gate/bielna_gate.spice
 
 .subckt bielna RFIN RFOUT IREF VDD VSS
 
 * ---------------------------------------------------------------------------
-* Gate resistance estimate
-* ---------------------------------------------------------------------------
-* The kit's model has no gate resistance. Poly 48.2 ohm/sq, 90 fingers
-* of 3.26 um at 0.35 um contacted at both ends, plus 0.3 ohm of contacts.
-.param rpoly=48.2 wfinger=3.26 lgate=0.35 nfinger=90 rcontact=0.3
-.param rgate={rpoly*wfinger/(12*lgate*nfinger) + rcontact}
-RG RFIN G {rgate}
-
-* ---------------------------------------------------------------------------
-* Pad
+* Pad and gate
 * ---------------------------------------------------------------------------
 CPAD RFIN VSS 47f
+RG RFIN G {rgate}
 
 * ---------------------------------------------------------------------------
 * Cells
 * ---------------------------------------------------------------------------
-XCORE G S D IREF VDD VSS bielna_core
-* Real-part condition of the bias sweep, wT Ls near 42 ohm
+XCORE G S D VCAS IREF VSS bielna_core
+XBIAS G VCAS IREF VDD VSS bielna_bias
 XLS SC VSS bielna_coil l=0.83n q=8
 XLOAD RFOUT VDD VSS bielna_load
 

@@ -30,10 +30,10 @@ GROUPS = [
     ("source_coil", r"xdut\.xls\."),
     ("m1",          r"xdut\.xcore\.xm1\."),
     ("m2",          r"xdut\.xcore\.xm2\."),
-    ("cascode_gate", r"xdut\.xcore\.xrc\."),
+    ("cascode_gate", r"xdut\.xbias\.xrc\."),
     ("tank",        r"xdut\.xload\.|xmix\."),
-    ("rb_mirror",   r"xdut\.xcore\.xrb\.|xdut\.xcore\.xm3\."),
-    ("wires",       r"xdut\.(xcore\.)?rw[a-z]*$"),
+    ("rb_mirror",   r"xdut\.xbias\.xrb\.|xdut\.xcore\.xm3\."),
+    ("wires",       r"xdut\.rw[a-z]*$"),
     ("supply",      r"xsup\."),
 ]
 

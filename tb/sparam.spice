@@ -4,6 +4,7 @@ BIELNA input match from 902 to 928 MHz
 * ==========================================================================
 
 .include ../ip/bielna_core.spice
+.include ../ip/bielna_bias.spice
 .include ../ip/bielna_load.spice
 .include ../ip/bielna.spice
 .include board.spice

@@ -4,6 +4,7 @@ BIELNA two-port stability from 10 MHz to 10 GHz
 * ==========================================================================
 
 .include ../ip/bielna_core.spice
+.include ../ip/bielna_bias.spice
 .include ../ip/bielna_load.spice
 .include ../ip/bielna.spice
 .include board.spice

@@ -4,6 +4,7 @@ BIELNA power-up and 915 MHz tone
 * ==========================================================================
 
 .include ../ip/bielna_core.spice
+.include ../ip/bielna_bias.spice
 .include ../ip/bielna_load.spice
 .include ../ip/bielna.spice
 .include board.spice
