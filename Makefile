@@ -7,15 +7,22 @@ CORNER  ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tran noise sparam stability
 
-.PHONY: all install gmid bias-sweep cascode-sweep supply-case typical test signoff clean
+.PHONY: all install gmid layout bias-sweep cascode-sweep supply-case typical test signoff clean
 
-all: gmid
+all: gmid layout
 
 # --------------------------------------------------------------------------
 # Python packages
 # --------------------------------------------------------------------------
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# --------------------------------------------------------------------------
+# Drawn core and its gate resistance
+# --------------------------------------------------------------------------
+layout: install
+	$(PYTHON) layout/bielna_core.py build/gds/bielna_core.gds
+	$(PYTHON) scripts/gate_resistance.py build/gds/bielna_core.gds --spice build/gate/bielna_gate.spice
 
 # --------------------------------------------------------------------------
 # Sizing

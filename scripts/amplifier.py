@@ -14,8 +14,10 @@ from spice import cell_text
 F0 = 915e6
 OMEGA0 = 2 * math.pi * F0
 DC_BLOCK = 10e-12
-RPOLY = 48.2
-RCONTACT = 0.3
+
+# Gate contacts per finger end in the drawn core, licon and mcon
+END_CONTACTS = 2
+BUS_OHM = 0.05
 
 # Diffusion strips beside the fingers, um
 INNER_STRIP = 0.29
@@ -45,7 +47,11 @@ def mos_line(name, nodes, fingers, finger_um, length_um):
 
 
 def gate_resistance(fingers, finger_um, length_um):
-    return RPOLY * finger_um / (12 * length_um * fingers) + RCONTACT
+    """R_g estimate as a SPICE expression in the kit's sheet and contact
+    resistances, so that it follows the res corner. Fingers contacted at
+    both ends: Rsh W / (12 L) plus half of one end's contacts."""
+    end = f"(rcp1 + rcl1)/{END_CONTACTS}"
+    return (f"{{(rp1*{finger_um:g}/(12*{length_um:g}) + {end}/2)/{fingers} + {BUS_OHM}}}")
 
 
 def replace_device(text, name, line):
@@ -55,32 +61,41 @@ def replace_device(text, name, line):
     return pattern.sub(line + "\n", text, count=1)
 
 
+def device_sizes(text, name):
+    """(fingers, finger_um, length_um) of a device line in a cell's text."""
+    match = re.search(rf"(?m)^{name} .* w=([0-9.]+) l=([0-9.]+) nf=([0-9]+)", text)
+    if not match:
+        raise ValueError(f"no sizes for {name}")
+    width, length, fingers = float(match.group(1)), float(match.group(2)), int(match.group(3))
+    return fingers, width / fingers, length
+
+
 def netlist(m1=None, m2=None, source_coil=None, gate_coil=None):
     """Cells, top level and board parts, with the sizes given replaced.
 
-    m1 and m2 are (fingers, finger_um, length_um); coils are in henry."""
+    m1 and m2 are (fingers, finger_um, length_um); coils are in henry. R_g is
+    the schematic estimate for M1's fingers, not the figure from the GDS."""
     core = cell_text("ip/bielna_core.spice")
     top = cell_text("ip/bielna.spice")
     board = cell_text("tb/board.spice")
     if m1 is not None:
         fingers, finger_um, length_um = m1
-        if fingers % 30:
-            raise ValueError("M1's finger count must be a multiple of 30")
-        core = replace_device(core, "XM1", mos_line("XM1", "MID GI S VSS", fingers, finger_um, length_um))
-        core = replace_device(core, "XM3", mos_line("XM3", "IREF IREF VSS VSS", fingers // 30, finger_um, length_um))
-        top = re.sub(r"(?m)^\.param rpoly=.*$",
-                     f".param rpoly={RPOLY} wfinger={finger_um:g} lgate={length_um:g} "
-                     f"nfinger={fingers} rcontact={RCONTACT}", top)
+        if fingers % 60:
+            raise ValueError("M1's finger count must be a multiple of 60, for an even M3")
+        core = replace_device(core, "XM1", mos_line("XM1", "MID G S VSS", fingers, finger_um, length_um))
+        core = replace_device(core, "XM3", mos_line("XM3", "IREF IREF S VSS", fingers // 30, finger_um, length_um))
     if m2 is not None:
         fingers, finger_um, length_um = m2
-        core = replace_device(core, "XM2", mos_line("XM2", "DI VCAS MID VSS", fingers, finger_um, length_um))
+        core = replace_device(core, "XM2", mos_line("XM2", "D VCAS MID VSS", fingers, finger_um, length_um))
     if source_coil is not None:
         top = replace_device(top, "XLS", f"XLS SC VSS bielna_coil l={source_coil:.4g} q=8")
     if gate_coil is not None:
-        board = replace_device(board, "XLG", f"XLG NC RFIN bielna_coil l={gate_coil:.4g} q=30")
+        board = re.sub(r"(?m)^\.param lgate=\S+", f".param lgate={gate_coil:.4g}", board)
+    rgate = gate_resistance(*device_sizes(core, "XM1"))
     coil = cell_text("ip/bielna_coil.spice")
+    bias = cell_text("ip/bielna_bias.spice")
     load = cell_text("ip/bielna_load.spice")
-    return "\n".join([coil, core, load, top, board])
+    return "\n".join([f".param rgate={rgate}", coil, core, bias, load, top, board])
 
 
 SUPPLY = """

@@ -19,12 +19,26 @@ class SimulationError(RuntimeError):
     pass
 
 
-def header(process="tt", temp=27, vdd=1.8):
-    if not LIBRARY.is_file():
-        raise SimulationError(f"no model library at {LIBRARY}")
-    return (f".lib {LIBRARY} {process}\n"
-            f".temp {temp}\n"
-            f".param vdd={vdd}\n")
+def header(process="tt", temp=27, vdd=1.8, res="typical", cap="typical"):
+    """Model set-up of one corner, as the kit's .lib sections write it, with
+    the resistor and capacitor corners chosen apart from the process."""
+    combined = LIBRARY.parent
+    rescap = combined / "rescap" / f"res_{res}__cap_{cap}.spice"
+    if not LIBRARY.is_file() or not rescap.is_file():
+        raise SimulationError(f"no model library for {process}, res {res}, cap {cap} under {combined}")
+    lines = [f"BIELNA design run at {process}, res {res}, cap {cap}, {temp} C, {vdd} V",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    parts = [f"continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
+             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+             "continuous/models_fet.spice", "continuous/models_bjt.spice",
+             "continuous/models_diodes.spice", "continuous/models_resistors.spice",
+             "continuous/models_capacitors.spice", f"corners/{process}.spice",
+             f"corners/{process}/specialized_cells.spice",
+             f"rescap/res_{res}__cap_{cap}.spice", f"rescap/res_{res}__cap_{cap}__lin.spice"]
+    lines += [f".include {combined / part}" for part in parts]
+    lines += [f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
 
 
 def cell_text(*names):

@@ -15,11 +15,13 @@ RS EMF IN 50 noisy=0
 * ---------------------------------------------------------------------------
 * DC block and gate coil
 * ---------------------------------------------------------------------------
-* 10 pF is -j17 ohm at 915 MHz, absorbed into the gate coil
+* Nominal values and part tolerance factors. 10 pF is -j17 ohm at
+* 915 MHz, absorbed into the gate coil.
+.param lgate=38.5n  lgate_tol=1
+.param cblock=10p   cblock_tol=1
 .subckt board_input IN RFIN
-CDC IN NC 10p
-* Resonance with Cgg, the pad and the DC block, trimmed by Im Zin
-XLG NC RFIN bielna_coil l=38.5n q=30
+CDC IN NC {cblock*cblock_tol}
+XLG NC RFIN bielna_coil l={lgate*lgate_tol} q=30
 .ends board_input
 
 * ---------------------------------------------------------------------------
