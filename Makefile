@@ -7,7 +7,7 @@ CORNER  ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tran noise sparam stability
 
-.PHONY: all install gmid layout bias-sweep cascode-sweep supply-case typical test signoff clean
+.PHONY: all install gmid layout bias-sweep cascode-sweep supply-case linearity crossings typical test signoff clean
 
 all: gmid layout
 
@@ -38,6 +38,15 @@ cascode-sweep: install
 
 supply-case: install
 	$(PYTHON) scripts/supply_case.py
+
+# --------------------------------------------------------------------------
+# Design records outside CI
+# --------------------------------------------------------------------------
+linearity: install
+	$(PYTHON) scripts/two_tone.py --record doc/linearity.rst --plot doc/two_tone.png
+
+crossings: layout
+	$(PYTHON) scripts/crossings.py
 
 # --------------------------------------------------------------------------
 # Benches at the typical corner

@@ -46,6 +46,12 @@ def mos_line(name, nodes, fingers, finger_um, length_um):
             f"+ ad={area['ad']:.4g} as={area['as']:.4g} pd={area['pd']:.4g} ps={area['ps']:.4g}")
 
 
+def gate_resistance_ohm(fingers, finger_um, length_um, rp1=48.2, rcp1=145.28, rcl1=9.3):
+    """The same estimate in ohm, at the typical res corner by default."""
+    end = (rcp1 + rcl1) / END_CONTACTS
+    return (rp1 * finger_um / (12 * length_um) + end / 2) / fingers + BUS_OHM
+
+
 def gate_resistance(fingers, finger_um, length_um):
     """R_g estimate as a SPICE expression in the kit's sheet and contact
     resistances, so that it follows the res corner. Fingers contacted at

@@ -6,7 +6,8 @@
 
 A narrow cascode has a high source impedance, so its own channel noise
 reaches the output. A wide one loads the middle node, where the capacitance
-shunts M1's noise current and signal away from the tank."""
+shunts M1's noise current and signal away from the tank. A wide one also
+runs at the least overdrive, which is lowest fast and cold."""
 
 import math
 import sys
@@ -25,7 +26,9 @@ FINGER_UM = 5.0
 LENGTH_UM = 0.15
 FINGERS = (8, 12, 16, 24, 32, 40, 60, 80, 120)
 FLAT_DB = 0.01
-WORKERS = 4
+COLD_CORNER = "ff_n40C_1v98"
+IIP3_FLOOR_DBM = -9.0
+WORKERS = 3
 
 MIDDLE_PROBE = """
 .control
@@ -33,31 +36,46 @@ set num_threads=1
 op
 let vds1 = v(xdut.xcore.mid) - v(xdut.sc)
 let cmid_ff = (abs(@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[cbs]) + abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cbd]) + abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgd]))*1e15
+let vov2 = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vth]
+let vov1 = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vth]
+let vds2 = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vds]
 echo "vds1 = $&vds1"
 echo "cmid_ff = $&cmid_ff"
+echo "vov2 = $&vov2"
+echo "vov1 = $&vov1"
+echo "vds2 = $&vds2"
 .endc
 """
 
+PROBE_SOURCES = ("VEMF EMF 0 dc 0\nXSRC EMF IN board_source\nXIN IN RFIN board_input\n"
+                 "XMIX RFOUT VDD 0 board_mixer\n")
+
 
 def evaluate(fingers):
+    import two_tone
     folder = OUT / f"nf{fingers}"
     text = amplifier.netlist(m2=(fingers, FINGER_UM, LENGTH_UM))
     head = spice.header()
+    cold = next(corner for corner in spice.corners() if corner["name"] == COLD_CORNER)
+    probe = amplifier.SUPPLY + MIDDLE_PROBE.replace(".control", PROBE_SOURCES + ".control") + ".end\n"
+    expect = ("vds1", "cmid_ff", "vov2", "vov1", "vds2")
     try:
         noise = spice.run(head + text + amplifier.NOISE_DECK, folder / "noise", expect=("idd_ma",))
         values = noise_report.read_vectors(folder / "noise" / "noise_vectors.txt")
         factor, gain, source_term = noise_report.noise_figure(values)
         terms = noise_report.group_shares(values, source_term)
         sparam = spice.run(head + text + amplifier.SPARAM_DECK, folder / "sparam", expect=("s11_db",))
-        probe = amplifier.SUPPLY + MIDDLE_PROBE.replace(
-            ".control", "VEMF EMF 0 dc 0\nXSRC EMF IN board_source\nXIN IN RFIN board_input\n"
-            "XMIX RFOUT VDD 0 board_mixer\n.control")
-        middle = spice.run(head + text + probe + ".end\n", folder / "op", expect=("vds1", "cmid_ff"))
-    except (spice.SimulationError, noise_report.NoiseFileError) as error:
+        middle = spice.run(head + text + probe, folder / "op", expect=expect)
+        fast = spice.run(spice.corner_header(cold) + text + probe, folder / "op_cold", expect=expect)
+        linear = two_tone.linearity(text, cold["process"], cold["temp"], cold["vdd"],
+                                    cold["res"], cold["cap"], folder / "two_tone_cold")
+    except (spice.SimulationError, noise_report.NoiseFileError, RuntimeError, ValueError) as error:
         return {"fingers": fingers, "failed": str(error).replace(str(ROOT) + "/", "")}
     return {"fingers": fingers, "failed": "", "nf_db": 10 * math.log10(factor),
             "gain_db": 20 * math.log10(gain), "term_m2": terms["m2"], "term_m1": terms["m1"],
-            "s11_db": sparam["s11_db"], "vds1": middle["vds1"], "cmid_ff": middle["cmid_ff"]}
+            "s11_db": sparam["s11_db"], "vds1": middle["vds1"], "cmid_ff": middle["cmid_ff"],
+            "vov2_cold": fast["vov2"], "vds2_cold": fast["vds2"], "vds1_cold": fast["vds1"],
+            "iip3_cold_dbm": linear["iip3_dbm"], "slope_cold": linear["slope"]}
 
 
 def write_record(results, best, path):
@@ -65,41 +83,45 @@ def write_record(results, best, path):
         "3. Cascode width sweep",
         "======================",
         "",
-        "The cascode width was swept with the chosen input device, 5 um fingers at",
-        "L = 0.15 um, by ``make cascode-sweep`` (scripts/cascode_sweep.py). Every",
-        "figure is from ngspice on the whole amplifier, schematic, tt, 27 C, 1.8 V.",
-        "The M1 and M2 terms are their shares of F - 1. C_mid is the operating-point",
-        "capacitance at the middle node from M2's gate and bulk and M1's drain, and",
-        "VDS1 is M1's drain-source voltage.",
+        f"The cascode width was swept with the chosen input device, {FINGER_UM:g} um fingers at",
+        f"L = {LENGTH_UM:g} um, by ``make cascode-sweep`` (scripts/cascode_sweep.py). Every",
+        "figure is from ngspice on the whole amplifier, schematic. NF, the M1 and M2",
+        "terms (their shares of F - 1), gain, S11, C_mid and VDS1 are at tt, 27 C,",
+        "1.8 V. C_mid is the operating-point capacitance at the middle node from M2's",
+        "gate and bulk and M1's drain, and VDS1 is M1's drain-source voltage. The",
+        f"cascode overdrive (VGS - Vth), VDS2 and the two-tone IIP3 are at {COLD_CORNER},",
+        "where the overdrive is least.",
         "",
-        "Table 3 lists every point.",
+        "Table 4 lists every point.",
         "",
-        ".. table:: Table 3. Cascode width sweep",
+        ".. table:: Table 4. Cascode width sweep",
         "",
     ]
     head = ("fingers", "W (um)", "NF (dB)", "M1 term", "M2 term", "Gain (dB)", "S11 (dB)",
-            "C_mid (fF)", "VDS1 (V)")
+            "C_mid (fF)", "VDS1 (V)", "Vov2 cold (mV)", "VDS2 cold (V)", "IIP3 cold (dBm)")
     body = []
     for row in results:
         if row["failed"]:
             body.append((str(row["fingers"]), f"{row['fingers'] * FINGER_UM:g}", "failed",
-                         "", "", "", "", "", ""))
+                         "", "", "", "", "", "", "", "", ""))
             continue
         chosen = " *" if row is best else ""
         body.append((f"{row['fingers']}{chosen}", f"{row['fingers'] * FINGER_UM:g}",
                      f"{row['nf_db']:.3f}", f"{row['term_m1']:.4f}", f"{row['term_m2']:.4f}",
                      f"{row['gain_db']:.2f}", f"{row['s11_db']:.1f}", f"{row['cmid_ff']:.0f}",
-                     f"{row['vds1']:.3f}"))
+                     f"{row['vds1']:.3f}", f"{row['vov2_cold'] * 1e3:.0f}", f"{row['vds2_cold']:.3f}",
+                     f"{row['iip3_cold_dbm']:.1f}"))
     lines += ["   " + line for line in gmid.format_table(head, body)]
     lines.append("")
     for row in results:
         if row["failed"]:
             lines += [f"The point with {row['fingers']} fingers failed in ngspice ({row['failed']}).", ""]
     lines += [
-        f"NF is flat within {FLAT_DB:g} dB of its least value over the widest points, so the",
-        f"narrowest of them is chosen, {best['fingers']} fingers ({best['fingers'] * FINGER_UM:g} um, marked *),",
-        "because a wider cascode only adds area and middle-node capacitance. There",
-        f"the cascode adds {best['term_m2']:.4f} to F - 1.",
+        f"The widths whose IIP3 at {COLD_CORNER} is at least {IIP3_FLOOR_DBM:g} dBm are kept, and of",
+        f"those within {FLAT_DB:g} dB of the least NF the narrowest is chosen, {best['fingers']} fingers",
+        f"({best['fingers'] * FINGER_UM:g} um, marked *), because a wider cascode only adds area and",
+        f"middle-node capacitance and loses overdrive. There the cascode adds {best['term_m2']:.4f}",
+        f"to F - 1 and its overdrive at {COLD_CORNER} is {best['vov2_cold'] * 1e3:.0f} mV.",
         "",
         "Figure 3 shows NF and the cascode term against the cascode width.",
         "",
@@ -140,8 +162,11 @@ def main():
     good = [row for row in results if not row["failed"]]
     if not good:
         raise RuntimeError("every cascode point failed")
-    least = min(row["nf_db"] for row in good)
-    best = min((row for row in good if row["nf_db"] <= least + FLAT_DB),
+    linear = [row for row in good if row["iip3_cold_dbm"] >= IIP3_FLOOR_DBM]
+    if not linear:
+        raise RuntimeError(f"no cascode width keeps IIP3 at {IIP3_FLOOR_DBM:g} dBm at {COLD_CORNER}")
+    least = min(row["nf_db"] for row in linear)
+    best = min((row for row in linear if row["nf_db"] <= least + FLAT_DB),
                key=lambda row: row["fingers"])
     write_record(results, best, ROOT / "doc" / "cascode_sweep.rst")
     write_plot(results, best, ROOT / "doc" / "cascode_sweep.png")
@@ -150,7 +175,8 @@ def main():
             print(f"{row['fingers']} fingers: failed, {row['failed']}")
         else:
             print(f"{row['fingers']} fingers: NF {row['nf_db']:.3f} dB, M2 {row['term_m2']:.4f}, "
-                  f"gain {row['gain_db']:.2f} dB, C_mid {row['cmid_ff']:.0f} fF, VDS1 {row['vds1']:.3f} V")
+                  f"gain {row['gain_db']:.2f} dB, C_mid {row['cmid_ff']:.0f} fF, VDS1 {row['vds1']:.3f} V, "
+                  f"Vov2 cold {row['vov2_cold'] * 1e3:.0f} mV, IIP3 cold {row['iip3_cold_dbm']:.1f} dBm")
     print(f"chosen: {best['fingers']} fingers of {FINGER_UM:g} um")
 
 

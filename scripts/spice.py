@@ -7,6 +7,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,6 +40,21 @@ def header(process="tt", temp=27, vdd=1.8, res="typical", cap="typical"):
     lines += [f".include {combined / part}" for part in parts]
     lines += [f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
+
+
+def corners(path=None):
+    """Corners of the locked limits, each with its res and cap corner."""
+    path = Path(path) if path else ROOT / "signoff" / "bielna.limits.toml"
+    found = []
+    for corner in tomllib.loads(path.read_text())["corner"]:
+        found.append({"name": corner["name"], "process": corner["process"], "vdd": corner["vdd"],
+                      "temp": corner["temp"], "res": corner.get("res", "typical"),
+                      "cap": corner.get("cap", "typical")})
+    return found
+
+
+def corner_header(corner):
+    return header(corner["process"], corner["temp"], corner["vdd"], corner["res"], corner["cap"])
 
 
 def cell_text(*names):

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+# =============================================================================
+# crossings.py  benches at the crossings of the ranges
+# =============================================================================
+"""Runs every bench of signoff/bielna.toml once at each corner added by
+tb/crossings.toml, through signoff sim, and records the rows as signoff
+judged them in doc/crossings.rst."""
+
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gmid
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "tb/crossings.toml"
+BENCHES = ("sparam", "stability", "noise", "tran")
+OUT = ROOT / "build" / "crossings"
+ROW = re.compile(r"^row (\w+), (met|missed|not measured)[^:]*: (.*)$")
+FIGURE = re.compile(r"^(-?[0-9.eE+-]+) ?(\S*) \((at (?:most|least) -?[0-9.eE+-]+)\) at (.+)$")
+
+
+def crossing_corners():
+    text = (ROOT / CONFIG).read_text()
+    return [corner for corner in tomllib.loads(text)["corner"]]
+
+
+def run_bench(bench, corners):
+    """One bench at each crossing in turn, since a bench's run folder is shared."""
+    rows = []
+    for corner in corners:
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner["name"], "--samples", "0"]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
+        log = OUT / f"{bench}_{corner['name']}.log"
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            rows.append((corner["name"], bench, "bench", "failed", f"signoff sim exited {result.returncode}"))
+            continue
+        found = 0
+        for line in result.stdout.splitlines():
+            match = ROW.match(line)
+            if not match:
+                continue
+            found += 1
+            name, status, rest = match.groups()
+            figure = FIGURE.match(rest)
+            if status == "not measured" or not figure:
+                rows.append((corner["name"], bench, name, "failed", rest.strip()))
+                continue
+            value, unit, limit, _ = figure.groups()
+            rows.append((corner["name"], bench, name, status, f"{float(value):.4g} {unit} ({limit})".strip()))
+        if not found:
+            rows.append((corner["name"], bench, "bench", "failed", "no row lines in the output"))
+    return rows
+
+
+def stretch_rows():
+    text = (ROOT / "signoff" / "bielna.limits.toml").read_text()
+    return {row["name"] for row in tomllib.loads(text)["spec"] if row.get("stretch")}
+
+
+def write_record(rows, corners, seconds, path):
+    stretch = stretch_rows()
+    head = ("Crossing", "Process", "Temp (C)", "VDD (V)", "Res, cap", "Bench", "Row", "Worst", "Status")
+    body = []
+    for corner in corners:
+        first = True
+        for name, bench, row, status, figure in rows:
+            if name != corner["name"]:
+                continue
+            label = (corner["name"], corner["process"], f"{corner['temp']:g}", f"{corner['vdd']:.2f}",
+                     f"{corner.get('res', 'typical')}, {corner.get('cap', 'typical')}") if first \
+                else ("", "", "", "", "")
+            first = False
+            shown = status + (" (stretch)" if row in stretch and status == "missed" else "")
+            body.append(label + (bench, row, figure, shown))
+    misses = [row for row in rows if row[3] != "met" and row[2] not in stretch]
+    lines = [
+        "5. Crossings of the ranges",
+        "==========================",
+        "",
+        "Each bench of the amplifier was run once at the crossings of the supply,",
+        "temperature and passive ranges that the specification's four corners leave",
+        "out: slow and cold at high supply, fast and hot at low supply, fast and cold",
+        "with low passives, slow and hot with high passives, and typical at both ends",
+        "of the temperature range. The runs are ``make crossings`` (scripts/crossings.py),",
+        "which calls ``signoff sim tb/crossings.toml BENCH --corner NAME --samples 0``",
+        "for each bench and crossing and keeps each row as signoff judged it against",
+        f"the specification's limits. Every figure is from ngspice on the netlists that",
+        "signoff/bielna.toml simulates. The whole set took "
+        f"{seconds / 60:.0f} minutes.",
+        "",
+        "Table 6 gives every row at every crossing.",
+        "",
+        ".. table:: Table 6. Rows at the crossings",
+        "",
+    ]
+    lines += ["   " + line for line in gmid.format_table(head, body)]
+    lines.append("")
+    if misses:
+        lines.append("The rows below were missed or not measured at a crossing:")
+        lines.append("")
+        lines += [f"- {row} of the {bench} bench at {name}: {figure}"
+                  for name, bench, row, status, figure in misses]
+    else:
+        lines.append("Every binding row was met at every crossing.")
+    lines.append("")
+    path.write_text("\n".join(lines))
+    return misses
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    corners = crossing_corners()
+    start = time.time()
+    with ThreadPoolExecutor(max_workers=len(BENCHES)) as pool:
+        results = list(pool.map(lambda bench: run_bench(bench, corners), BENCHES))
+    rows = [row for bench_rows in results for row in bench_rows]
+    misses = write_record(rows, corners, time.time() - start, ROOT / "doc" / "crossings.rst")
+    for row in rows:
+        print(" ".join(row))
+    print(f"crossings: {len(rows)} rows, {len(misses)} missed or not measured")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,523 @@
+#!/usr/bin/env python3
+# =============================================================================
+# two_tone.py  two-tone IIP3 and P1dB on transistors
+# =============================================================================
+"""Two-tone intercept and 1 dB compression of the whole amplifier in ngspice.
+
+Each level is one transient from the operating point with the 50 ohm bench
+source, analysed by single-bin DFTs over whole periods of the tone spacing.
+IIP3 is the mean over the usable levels of
+
+    IIP3 = P_in + (F_out - IM3_out) / 2
+
+which is also the intercept of the slope-1 and slope-3 lines fitted to those
+levels. Levels are available power per tone from the 50 ohm source."""
+
+import argparse
+import math
+import os
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import amplifier
+import gmid
+import spice
+
+ROOT = spice.ROOT
+OUT = ROOT / "build" / "linearity"
+LIMITS = ROOT / "signoff" / "bielna.limits.toml"
+
+# -----------------------------------------------------------------------------
+# Bench settings
+# -----------------------------------------------------------------------------
+
+SOURCE_OHM        = 50.0
+TONES_HZ          = (914e6, 916e6)
+IM3_HZ            = (912e6, 918e6)
+SPACING_HZ        = 2e6
+FLOOR_BAND_HZ     = (940e6, 960e6)
+WINDOW_S          = 0.5e-6
+SETTLE_S          = 100e-9
+STEPS_PER_PERIOD  = 64
+LEVELS_DBM        = (-45.0, -42.5, -40.0, -37.5, -35.0)
+FLOOR_MARGIN_DB   = 20.0
+SLOPE_RANGE       = (2.5, 3.5)
+
+COMPRESSION_HZ    = 915e6
+COMPRESSION_S     = 0.2e-6
+COARSE_DBM        = tuple(-35.0 + 2.5 * index for index in range(13))
+FINE_STEP_DB      = 0.5
+
+TARGET_MARGIN_DB  = 3.0
+WORKERS           = 3
+WAVE              = "wave.txt"
+
+# Default Newton tolerances (1 uV, 1 pA) leave an error that follows the
+# signal, which read as IM3 11 dB high at -40 dBm with a floor that still
+# looked clean. The tighter values keep the step uniform.
+SOLVER = "option vntol=1e-9 abstol=1e-14"
+
+SOURCES = """
+VTONE1 EMF TONE dc 0 sin(0 {first_peak:.6e} {first_hz:.6e})
+VTONE2 TONE 0 dc 0 sin(0 {second_peak:.6e} {second_hz:.6e})
+XSRC EMF IN board_source
+XIN IN RFIN board_input
+XMIX RFOUT VDD 0 board_mixer
+.control
+set num_threads=1
+{solver}
+save v(rfout)
+tran {step:.10e} {stop:.10e} {start:.10e} {step:.10e}
+wrdata {wave} v(rfout)
+let samples = length(time)
+echo "samples = $&samples"
+.endc
+.end
+"""
+
+# The six crossings of transistors, supply and passives beyond the four
+# corners of the specification
+CROSSINGS = [
+    {"name": "tt_n40C_1v80",      "process": "tt", "temp": -40, "vdd": 1.80, "res": "typical", "cap": "typical"},
+    {"name": "tt_085C_1v80",      "process": "tt", "temp":  85, "vdd": 1.80, "res": "typical", "cap": "typical"},
+    {"name": "ss_n40C_1v98",      "process": "ss", "temp": -40, "vdd": 1.98, "res": "typical", "cap": "typical"},
+    {"name": "ff_085C_1v62",      "process": "ff", "temp":  85, "vdd": 1.62, "res": "typical", "cap": "typical"},
+    {"name": "ff_n40C_1v98_low",  "process": "ff", "temp": -40, "vdd": 1.98, "res": "low",     "cap": "low"},
+    {"name": "ss_085C_1v62_high", "process": "ss", "temp":  85, "vdd": 1.62, "res": "high",    "cap": "high"},
+]
+TYPICAL = "tt_027C_1v80"
+
+
+class TwoToneError(ValueError):
+    pass
+
+
+# =============================================================================
+# Levels and decks
+# =============================================================================
+
+def emf_peak(level_dbm, source_ohm=SOURCE_OHM):
+    """EMF peak that gives the available power per tone."""
+    return math.sqrt(8.0 * source_ohm * 1e-3 * 10.0 ** (level_dbm / 10.0))
+
+
+def available_peak(level_dbm, source_ohm=SOURCE_OHM):
+    return emf_peak(level_dbm, source_ohm) / 2.0
+
+
+def level_of_available_peak(peak, source_ohm=SOURCE_OHM):
+    return 10.0 * math.log10(peak ** 2 / (2.0 * source_ohm) / 1e-3)
+
+
+def step_for(frequency_hz, window_s):
+    """Uniform step of at most 1/64 of the period, a whole fraction of the window."""
+    steps = math.ceil(window_s * frequency_hz * STEPS_PER_PERIOD - 1e-9)
+    return window_s / steps
+
+
+def tone_deck(netlist_text, header_text, tones, window_s, settle_s=SETTLE_S):
+    """Transient deck with up to two series EMFs, given as (hz, peak) pairs."""
+    tones = list(tones) + [(tones[0][0], 0.0)] * (2 - len(tones))
+    step = step_for(max(hz for hz, _ in tones), window_s)
+    # Two steps beyond the window, because the first saved point falls just
+    # after the start and the last step is cut to meet the stop time.
+    stop = settle_s + window_s + 2.0 * step
+    sources = SOURCES.format(first_hz=tones[0][0], first_peak=tones[0][1],
+                             second_hz=tones[1][0], second_peak=tones[1][1],
+                             solver=SOLVER, step=step, stop=stop, start=settle_s, wave=WAVE)
+    return header_text + netlist_text + amplifier.SUPPLY + sources
+
+
+def two_tone_deck(netlist_text, header_text, level_dbm):
+    peak = emf_peak(level_dbm)
+    return tone_deck(netlist_text, header_text, [(TONES_HZ[0], peak), (TONES_HZ[1], peak)], WINDOW_S)
+
+
+def compression_deck(netlist_text, header_text, level_dbm):
+    return tone_deck(netlist_text, header_text, [(COMPRESSION_HZ, emf_peak(level_dbm))], COMPRESSION_S)
+
+
+# =============================================================================
+# Waveform analysis
+# =============================================================================
+
+def read_wave(path):
+    """Time and value columns of a wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise TwoToneError(f"no waveform file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise TwoToneError(f"{path}: cannot read the waveform ({error})")
+    if data.shape[0] < 3 or data.shape[1] != 2:
+        raise TwoToneError(f"{path}: expected two columns of samples, found {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise TwoToneError(f"{path}: samples that are not finite")
+    return data[:, 0], data[:, 1]
+
+
+def window_samples(times, values, window_s, spacing_hz):
+    """Samples of one analysis window from the first saved point.
+
+    The window must be a whole number of periods of the spacing and of
+    uniform steps, and the wave must cover it."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    periods = window_s * spacing_hz
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise TwoToneError(f"window of {window_s:.6g} s is {periods:.6g} periods of {spacing_hz:.6g} Hz, not a whole number")
+    if len(times) < 3 or np.any(np.diff(times) <= 0):
+        raise TwoToneError("sample times do not rise")
+    step = times[1] - times[0]
+    count = int(round(window_s / step))
+    if abs(count * step - window_s) > 1e-3 * step:
+        raise TwoToneError(f"window of {window_s:.6g} s is not a whole number of {step:.6g} s steps")
+    if len(times) <= count:
+        raise TwoToneError(f"wave ends at {times[-1]:.6g} s, before the window ends at {times[0] + window_s:.6g} s")
+    if abs(times[count] - times[0] - window_s) > 1e-3 * step:
+        raise TwoToneError("window does not end on a saved step")
+    spread = np.max(np.abs(np.diff(times[:count + 1]) - step))
+    if spread > 1e-3 * step:
+        raise TwoToneError(f"step varies by {spread / step:.2g} of {step:.6g} s in the window")
+    return times[:count], values[:count]
+
+
+def amplitudes(times, values, frequencies):
+    """Peak amplitude at each frequency by single-bin DFTs, mean removed."""
+    signal = values - np.mean(values)
+    phase = 2.0 * np.pi * np.outer(np.asarray(frequencies, dtype=float), times - times[0])
+    return 2.0 * np.abs(np.exp(-1j * phase) @ signal) / len(signal)
+
+
+def db(amplitude):
+    return 20.0 * math.log10(max(amplitude, 1e-300))
+
+
+def two_tone_level(times, values, level_dbm, window_s=WINDOW_S):
+    """Output fundamental, IM3 and floor of one level, in dBV."""
+    times, values = window_samples(times, values, window_s, SPACING_HZ)
+    for frequency in (*TONES_HZ, *IM3_HZ):
+        if abs(frequency * window_s - round(frequency * window_s)) > 1e-6:
+            raise TwoToneError(f"{frequency:.6g} Hz is not on a bin of the {window_s:.6g} s window")
+    floor_hz = np.arange(FLOOR_BAND_HZ[0], FLOOR_BAND_HZ[1] + SPACING_HZ / 2, SPACING_HZ)
+    tones = amplitudes(times, values, TONES_HZ)
+    products = amplitudes(times, values, IM3_HZ)
+    floor = float(np.median(amplitudes(times, values, floor_hz)))
+    return {"level_dbm": level_dbm, "tones": tones.tolist(), "products": products.tolist(),
+            "fundamental_db": db(float(np.mean(tones))), "im3_db": db(float(np.mean(products))),
+            "floor_db": db(floor)}
+
+
+def intercept(levels):
+    """IIP3 and IM3 slope over the levels where IM3 clears the floor."""
+    usable = [row for row in levels if row["im3_db"] - row["floor_db"] >= FLOOR_MARGIN_DB]
+    if len(usable) < 2:
+        raise TwoToneError(f"{len(usable)} of {len(levels)} levels have IM3 {FLOOR_MARGIN_DB:g} dB above the floor, "
+                           "at least two are needed")
+    inputs = np.array([row["level_dbm"] for row in usable])
+    if np.ptp(inputs) <= 0.0:
+        raise TwoToneError("the usable levels do not differ")
+    fundamental = np.array([row["fundamental_db"] for row in usable])
+    im3 = np.array([row["im3_db"] for row in usable])
+    slope = float(np.polyfit(inputs, im3, 1)[0])
+    iip3 = float(np.mean(inputs + (fundamental - im3) / 2.0))
+    return {"iip3_dbm": iip3, "slope": slope,
+            "slope_ok": SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1],
+            "oip3_db": iip3 + float(np.mean(fundamental - inputs)),
+            "usable": inputs.tolist()}
+
+
+def tone_gain(times, values, level_dbm, window_s=COMPRESSION_S):
+    """Gain at 915 MHz from the available source voltage, in dB."""
+    times, values = window_samples(times, values, window_s, COMPRESSION_HZ)
+    amplitude = float(amplitudes(times, values, [COMPRESSION_HZ])[0])
+    return db(amplitude) - db(available_peak(level_dbm))
+
+
+def compression_point(gains):
+    """Level where the gain first falls 1 dB below the lowest level's gain.
+
+    gains maps level in dBm to gain in dB; the crossing is interpolated."""
+    levels = sorted(gains)
+    if len(levels) < 2:
+        raise TwoToneError("at least two levels are needed for P1dB")
+    target = gains[levels[0]] - 1.0
+    for lower, upper in zip(levels, levels[1:]):
+        if gains[upper] <= target:
+            fraction = (gains[lower] - target) / (gains[lower] - gains[upper])
+            return lower + fraction * (upper - lower)
+    raise TwoToneError(f"the gain does not compress by 1 dB up to {levels[-1]:g} dBm")
+
+
+# =============================================================================
+# Runs
+# =============================================================================
+
+def level_folder(folder, prefix, level_dbm):
+    return Path(folder) / f"{prefix}_{'m' if level_dbm < 0 else 'p'}{abs(level_dbm):05.2f}".replace(".", "p")
+
+
+def simulate(deck, folder):
+    figures = spice.run(deck, folder, expect=("samples",))
+    times, values = read_wave(Path(folder) / WAVE)
+    if len(times) != int(figures["samples"]):
+        raise TwoToneError(f"{folder}: {len(times)} rows written, {int(figures['samples'])} simulated")
+    return times, values
+
+
+def two_tone_sweep(netlist_text, header_text, folder, levels=LEVELS_DBM):
+    rows = []
+    for level in levels:
+        times, values = simulate(two_tone_deck(netlist_text, header_text, level),
+                                 level_folder(folder, "two_tone", level))
+        rows.append(two_tone_level(times, values, level))
+    return rows
+
+
+def compression_sweep(netlist_text, header_text, folder):
+    """Coarse sweep to the first 1 dB drop, then a finer step inside it."""
+    def gain_at(level):
+        times, values = simulate(compression_deck(netlist_text, header_text, level),
+                                 level_folder(folder, "compression", level))
+        return tone_gain(times, values, level)
+
+    gains = {}
+    for level in COARSE_DBM:
+        gains[level] = gain_at(level)
+        if gains[level] <= gains[COARSE_DBM[0]] - 1.0:
+            break
+    coarse = compression_point(gains)
+    upper = min(level for level in gains if level >= coarse)
+    lower = max(level for level in gains if level < coarse)
+    for level in np.arange(lower + FINE_STEP_DB, upper - FINE_STEP_DB / 2, FINE_STEP_DB):
+        gains[float(level)] = gain_at(float(level))
+    return compression_point(gains), gains
+
+
+def linearity(netlist_text, process="tt", temp=27, vdd=1.8, res="typical", cap="typical", folder=OUT / "point"):
+    """IIP3, IM3 slope, P1dB and small-signal gain of one netlist at one corner."""
+    started = time.monotonic()
+    header_text = spice.header(process, temp, vdd, res, cap)
+    levels = two_tone_sweep(netlist_text, header_text, folder)
+    result = intercept(levels)
+    p1db, gains = compression_sweep(netlist_text, header_text, folder)
+    result.update({"p1db_dbm": p1db, "gain_db": gains[COARSE_DBM[0]], "levels": levels,
+                   "gains": gains, "seconds": time.monotonic() - started})
+    return result
+
+
+def corners(path=LIMITS):
+    """Corners of the specification, then the crossings."""
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    listed = [{"name": corner["name"], "process": corner["process"], "temp": corner["temp"],
+               "vdd": corner["vdd"], "res": corner.get("res", "typical"), "cap": corner.get("cap", "typical")}
+              for corner in limits["corner"]]
+    if not listed:
+        raise TwoToneError(f"{path}: no corners")
+    return listed + CROSSINGS
+
+
+def iip3_limit(path=LIMITS):
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    rows = [spec for spec in limits["spec"] if spec["name"] == "iip3_dbm"]
+    if len(rows) != 1 or "min" not in rows[0]:
+        raise TwoToneError(f"{path}: no single iip3_dbm row with a min")
+    return float(rows[0]["min"])
+
+
+def run_corner(corner, netlist_text):
+    folder = OUT / corner["name"]
+    try:
+        result = linearity(netlist_text, corner["process"], corner["temp"], corner["vdd"],
+                           corner["res"], corner["cap"], folder)
+    except (spice.SimulationError, TwoToneError) as error:
+        return {"corner": corner, "failed": str(error).replace(str(ROOT) + "/", "")}
+    return {"corner": corner, "failed": "", **result}
+
+
+# =============================================================================
+# Record and plot
+# =============================================================================
+
+def usable_text(row):
+    return f"{len(row['usable'])} of {len(row['levels'])}"
+
+
+def write_record(results, limit, path, plot=None):
+    floor_band = f"{FLOOR_BAND_HZ[0] / 1e6:.0f} to {FLOOR_BAND_HZ[1] / 1e6:.0f} MHz"
+    lines = [
+        "4. Linearity",
+        "============",
+        "",
+        "The two-tone intercept and the 1 dB compression point were simulated by",
+        "``make linearity`` (scripts/two_tone.py). Every figure is from ngspice on the",
+        "schematic of the whole amplifier, with the 50 ohm source, the DC block and",
+        "gate coil on the board, and the mixer load. Two tones at 914 and 916 MHz of",
+        f"equal available power were applied at {LEVELS_DBM[0]:g} to {LEVELS_DBM[-1]:g} dBm per tone in",
+        f"{LEVELS_DBM[1] - LEVELS_DBM[0]:g} dB steps. Each level is a transient from the operating point that",
+        f"settles for {SETTLE_S * 1e9:.0f} ns and is analysed over {WINDOW_S * 1e6:g} us, whole periods of the tone",
+        f"spacing, with a uniform step of 1/{STEPS_PER_PERIOD} of the 916 MHz period. A level is",
+        f"used where IM3 stands at least {FLOOR_MARGIN_DB:g} dB above the numerical floor, the median",
+        f"of the 2 MHz bins from {floor_band}. IIP3 is the mean over those levels",
+        "of the input level plus half the ratio of fundamental to IM3, which equals",
+        "the intercept of slope-1 and slope-3 lines fitted to them. The IM3 slope is",
+        f"a least-squares fit over the same levels and must lie within {SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g}.",
+        f"P1dB is the available power of one {COMPRESSION_HZ / 1e6:.0f} MHz tone at which the gain, taken",
+        f"over {COMPRESSION_S * 1e6:g} us, has fallen 1 dB below its value at {COARSE_DBM[0]:g} dBm. The",
+        f"sweep steps by {COARSE_DBM[1] - COARSE_DBM[0]:g} dB and then by {FINE_STEP_DB:g} dB near compression, and the",
+        "crossing is interpolated. Gain is from the available source voltage to the",
+        "mixer node, as in the specification.",
+        "",
+        "Newton's default tolerances in ngspice leave an error that follows the",
+        "signal and reads as IM3 about 11 dB high at -40 dBm per tone, with a floor",
+        "that still looks clean. The decks therefore set vntol to 1 nV and abstol to",
+        "10 fA, which keeps the step uniform.",
+        "",
+        "Table 4 lists the figures at the four corners of the specification and the",
+        "six crossings.",
+        "",
+        ".. table:: Table 4. Two-tone IIP3 and P1dB, schematic",
+        "",
+    ]
+    head = ("Corner", "Process", "Temp (C)", "VDD (V)", "R, C", "IIP3 (dBm)", "IM3 slope",
+            "P1dB (dBm)", "Gain (dB)", "Levels used")
+    body = []
+    for row in results:
+        corner = row["corner"]
+        passives = "typical" if corner["res"] == corner["cap"] == "typical" else f"{corner['res']}, {corner['cap']}"
+        first = (corner["name"], corner["process"], f"{corner['temp']:g}", f"{corner['vdd']:.2f}", passives)
+        if row["failed"]:
+            body.append(first + ("failed", "", "", "", ""))
+            continue
+        slope = f"{row['slope']:.2f}" + ("" if row["slope_ok"] else " !")
+        body.append(first + (f"{row['iip3_dbm']:.1f}", slope, f"{row['p1db_dbm']:.1f}",
+                             f"{row['gain_db']:.1f}", usable_text(row)))
+    lines += ["   " + line for line in gmid.format_table(head, body)]
+    lines.append("")
+
+    target = limit + TARGET_MARGIN_DB
+    good = [row for row in results if not row["failed"]]
+    missed = [row["corner"]["name"] for row in good if row["iip3_dbm"] < target]
+    sloped = [row["corner"]["name"] for row in good if not row["slope_ok"]]
+    failed = [row for row in results if row["failed"]]
+    if missed:
+        lines += gmid.wrap(f"IIP3 falls short of {target:g} dBm, {TARGET_MARGIN_DB:g} dB above the specification's "
+                           f"{limit:g} dBm, at {', '.join(missed)}.")
+    elif good:
+        lines += gmid.wrap(f"Every corner that ran keeps IIP3 at or above {target:g} dBm, {TARGET_MARGIN_DB:g} dB "
+                           f"above the specification's {limit:g} dBm.")
+    lines.append("")
+    if sloped:
+        lines += gmid.wrap(f"The IM3 slope lies outside {SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g} (marked !) at "
+                           f"{', '.join(sloped)}, so IIP3 there is not a clean third-order figure.")
+        lines.append("")
+    for row in failed:
+        lines += gmid.wrap(f"The run at {row['corner']['name']} failed ({row['failed']}).")
+        lines.append("")
+
+    if plot is not None:
+        lines += [
+            "Figure 4 shows the output tones against the input level at the typical",
+            "corner.",
+            "",
+            f".. figure:: {plot}",
+            "",
+            "   Figure 4. Output fundamental and IM3 per tone against available input power per tone, "
+            "schematic, tt, 27 C, 1.8 V",
+            "",
+        ]
+    Path(path).write_text("\n".join(lines))
+
+
+def write_plot(row, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    inputs = np.array([level["level_dbm"] for level in row["levels"]])
+    fundamental = np.array([level["fundamental_db"] for level in row["levels"]])
+    im3 = np.array([level["im3_db"] for level in row["levels"]])
+    floor = np.array([level["floor_db"] for level in row["levels"]])
+    iip3, oip3 = row["iip3_dbm"], row["oip3_db"]
+    span = np.array([inputs.min() - 2.5, iip3 + 2.5])
+
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    axis.plot(inputs, fundamental, "o", color="tab:blue", label="fundamental")
+    axis.plot(inputs, im3, "s", color="tab:red", label="IM3")
+    axis.plot(inputs, floor, "x", color="0.5", label="numerical floor")
+    axis.plot(span, oip3 + (span - iip3), "-", color="tab:blue", lw=1, label="slope 1")
+    axis.plot(span, oip3 + 3.0 * (span - iip3), "-", color="tab:red", lw=1, label="slope 3")
+    axis.plot(iip3, oip3, "k*", markersize=12, label=f"IIP3 {iip3:.1f} dBm")
+    axis.set_xlabel("available input power per tone (dBm)")
+    axis.set_ylabel("output per tone at the mixer node (dBV)")
+    axis.set_ylim(min(floor.min(), im3.min()) - 10.0, oip3 + 10.0)
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# =============================================================================
+# Command line
+# =============================================================================
+
+def corner_line(row):
+    name = row["corner"]["name"]
+    if row["failed"]:
+        return f"{name}: failed, {row['failed']}"
+    flag = "" if row["slope_ok"] else " (slope out of range)"
+    return (f"{name}: IIP3 {row['iip3_dbm']:.2f} dBm, slope {row['slope']:.2f}{flag}, "
+            f"P1dB {row['p1db_dbm']:.2f} dBm, gain {row['gain_db']:.2f} dB, "
+            f"levels {usable_text(row)}, {row['seconds']:.0f} s")
+
+
+def main(argv=None):
+    every = corners()
+    names = [corner["name"] for corner in every]
+    parser = argparse.ArgumentParser(description="Two-tone IIP3 and P1dB of the amplifier in ngspice")
+    parser.add_argument("--corner", action="append", choices=names, metavar="NAME",
+                        help=f"corner or crossing, repeatable (default all: {', '.join(names)})")
+    parser.add_argument("--record", type=Path, help="datasheet section to write")
+    parser.add_argument("--plot", type=Path, help="PNG of the typical corner's sweep")
+    options = parser.parse_args(argv)
+    chosen = [corner for corner in every if options.corner is None or corner["name"] in options.corner]
+    if options.plot is not None and TYPICAL not in [corner["name"] for corner in chosen]:
+        parser.error(f"--plot needs {TYPICAL}")
+    limit = iip3_limit()
+
+    netlist_text = amplifier.netlist()
+    started = time.monotonic()
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda corner: run_corner(corner, netlist_text), chosen))
+    for row in results:
+        print(corner_line(row))
+    print(f"total {time.monotonic() - started:.0f} s")
+
+    status = 0 if all(not row["failed"] for row in results) else 1
+    typical = next(row for row in results if row["corner"]["name"] == TYPICAL) if options.plot else None
+    if options.plot is not None:
+        if typical["failed"]:
+            print(f"two_tone: no plot, {TYPICAL} failed", file=sys.stderr)
+            status = 1
+        else:
+            write_plot(typical, options.plot)
+    if options.record is not None:
+        plot = None
+        if options.plot is not None and not typical["failed"]:
+            plot = os.path.relpath(options.plot.resolve(), options.record.resolve().parent)
+        write_record(results, limit, options.record, plot)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
