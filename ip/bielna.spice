@@ -19,7 +19,7 @@ RG RFIN G {rgate}
 * ---------------------------------------------------------------------------
 XCORE G S D VCAS IREF VSS bielna_core
 XBIAS G VCAS IREF VDD VSS bielna_bias
-XLS SC VSS bielna_coil l=0.83n q=8
+XLS SC VSS bielna_coil l=1.10n q=8
 XLOAD RFOUT VDD VSS bielna_load
 
 * ---------------------------------------------------------------------------

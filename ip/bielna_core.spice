@@ -8,14 +8,14 @@
 * Input transconductor
 * ---------------------------------------------------------------------------
 * Noise match on the power match: Re Yopt near 20 mS at 3.0 mA
-XM1 MID G S VSS sky130_fd_pr__nfet_01v8 w=549.6 l=0.35 nf=120
-+ ad=79.69 as=82.49 pd=584.4 ps=594.8
+XM1 MID G S VSS sky130_fd_pr__nfet_01v8 w=739.8 l=0.25 nf=180
++ ad=107.3 as=109.8 pd=792 ps=801.4
 
 * ---------------------------------------------------------------------------
 * Cascode
 * ---------------------------------------------------------------------------
-XM2 D VCAS MID VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32
-+ ad=23.2 as=26.25 pd=169.3 ps=180.5
+XM2 D VCAS MID VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
++ ad=11.6 as=14.65 pd=84.64 ps=95.86
 
 * ---------------------------------------------------------------------------
 * Bias mirror
@@ -23,7 +23,7 @@ XM2 D VCAS MID VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32
 * M1's finger, one thirtieth of the count. The source is on S, not VSS, so
 * the source coil's DC drop is common to both devices and the outer strips
 * are M1's source strips.
-XM3 IREF IREF S VSS sky130_fd_pr__nfet_01v8 w=18.32 l=0.35 nf=4
-+ ad=2.656 as=5.45 pd=19.48 ps=29.86
+XM3 IREF IREF S VSS sky130_fd_pr__nfet_01v8 w=24.66 l=0.25 nf=6
++ ad=3.576 as=6.083 pd=26.4 ps=35.84
 
 .ends bielna_core

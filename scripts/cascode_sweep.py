@@ -28,6 +28,7 @@ FINGERS = (8, 12, 16, 24, 32, 40, 60, 80, 120)
 FLAT_DB = 0.01
 COLD_CORNER = "ff_n40C_1v98"
 IIP3_FLOOR_DBM = -9.0
+OVERDRIVE_MIN_V = 0.05
 WORKERS = 3
 
 MIDDLE_PROBE = """
@@ -117,11 +118,13 @@ def write_record(results, best, path):
         if row["failed"]:
             lines += [f"The point with {row['fingers']} fingers failed in ngspice ({row['failed']}).", ""]
     lines += [
-        f"The widths whose IIP3 at {COLD_CORNER} is at least {IIP3_FLOOR_DBM:g} dBm are kept, and of",
-        f"those within {FLAT_DB:g} dB of the least NF the narrowest is chosen, {best['fingers']} fingers",
-        f"({best['fingers'] * FINGER_UM:g} um, marked *), because a wider cascode only adds area and",
-        f"middle-node capacitance and loses overdrive. There the cascode adds {best['term_m2']:.4f}",
-        f"to F - 1 and its overdrive at {COLD_CORNER} is {best['vov2_cold'] * 1e3:.0f} mV.",
+        f"Below about {OVERDRIVE_MIN_V * 1e3:g} mV of overdrive at {COLD_CORNER} the cascode sits in weak",
+        "inversion, and the IIP3 at that corner falls as the overdrive does. The widths",
+        f"that keep at least {OVERDRIVE_MIN_V * 1e3:g} mV and an IIP3 of at least {IIP3_FLOOR_DBM:g} dBm there are kept,",
+        f"and of those within {FLAT_DB:g} dB of the least NF the narrowest is chosen, {best['fingers']} fingers",
+        f"({best['fingers'] * FINGER_UM:g} um, marked *). There the cascode adds {best['term_m2']:.4f} to F - 1",
+        f"and its IIP3 at {COLD_CORNER} is {best['iip3_cold_dbm']:.1f} dBm. A wider cascode lowers NF by",
+        "a few hundredths of a dB at tt but runs in weak inversion when fast and cold.",
         "",
         "Figure 3 shows NF and the cascode term against the cascode width.",
         "",
@@ -162,9 +165,11 @@ def main():
     good = [row for row in results if not row["failed"]]
     if not good:
         raise RuntimeError("every cascode point failed")
-    linear = [row for row in good if row["iip3_cold_dbm"] >= IIP3_FLOOR_DBM]
+    linear = [row for row in good if row["iip3_cold_dbm"] >= IIP3_FLOOR_DBM
+              and row["vov2_cold"] >= OVERDRIVE_MIN_V]
     if not linear:
-        raise RuntimeError(f"no cascode width keeps IIP3 at {IIP3_FLOOR_DBM:g} dBm at {COLD_CORNER}")
+        raise RuntimeError(f"no cascode width keeps IIP3 at {IIP3_FLOOR_DBM:g} dBm and "
+                           f"{OVERDRIVE_MIN_V * 1e3:g} mV of overdrive at {COLD_CORNER}")
     least = min(row["nf_db"] for row in linear)
     best = min((row for row in linear if row["nf_db"] <= least + FLAT_DB),
                key=lambda row: row["fingers"])

@@ -10,8 +10,9 @@ poly Rp = rp1 W / L over the diffusion, drawing its current evenly:
     a  = (Rb + Rp/2) / (Ra + Rb + Rp)
     Rf = Ra a^2 + Rb (1 - a)^2 + Rp (a^2 - a + 1/3)
 
-An end contact is rcp1 / licons + rcl1 / mcons. The fingers are in parallel,
-and the metal gate bus is added in series.
+End a is the bottom or left end of a finger. An end contact is
+rcp1 / licons + rcl1 / mcons. The fingers are in parallel, and the metal gate
+bus is added in series.
 """
 
 import argparse
@@ -22,12 +23,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import gdstk
 import numpy as np
-
-try:
-    import gdstk
-except ImportError:
-    gdstk = None
 
 # =============================================================================
 # Layers and kit files
@@ -42,6 +39,8 @@ LAYERS = {
     "met1":  (68, 20),
     "via":   (68, 44),
     "met2":  (69, 20),
+    "via2":  (69, 44),
+    "met3":  (70, 20),
 }
 
 TEXT_LAYERS = {
@@ -51,6 +50,9 @@ TEXT_LAYERS = {
     (69, 5):  "met2",
     (69, 16): "met2",
     (69, 20): "met2",
+    (70, 5):  "met3",
+    (70, 16): "met3",
+    (70, 20): "met3",
 }
 
 # Cut, lower conductor, upper conductor
@@ -58,21 +60,23 @@ CUTS = [
     ("licon", "poly", "li1"),
     ("mcon",  "li1",  "met1"),
     ("via",   "met1", "met2"),
+    ("via2",  "met2", "met3"),
 ]
 
-CONDUCTORS = ["poly", "li1", "met1", "met2"]
+CONDUCTORS = ["poly", "li1", "met1", "met2", "met3"]
 
-BUS_LAYERS = [("met1", "rm1"), ("met2", "rm2")]
+BUS_LAYERS = [("met1", "rm1"), ("met2", "rm2"), ("met3", "rm3")]
+METAL_CUTS = [("via", "met1", "met2"), ("via2", "met2", "met3")]
 
 CORNERS = ["typical", "high", "low"]
 RESCAP = "sky130A/libs.tech/combined/rescap"
-KIT_PARAMS = ["rp1", "rcp1", "rcl1", "rm1", "rm2"]
+KIT_PARAMS = ["rp1", "rcp1", "rcl1", "rm1", "rm2", "rm3"]
 
 CELL = "bielna_core"
 NET = "G"
 PORTS = ["G", "S", "D", "VCAS", "IREF", "VSS"]
 
-# Grid is 1 nm, so this is well below any drawn feature
+# Lengths in um and areas in um2, far below the 1 nm grid
 EPSILON = 1e-6
 PRECISION = 1e-4
 
@@ -234,8 +238,6 @@ class UnionFind:
 # =============================================================================
 
 def read_cell(gds, cell_name=CELL):
-    if gdstk is None:
-        raise GateError("the gdstk package is not installed")
     path = Path(gds)
     if not path.is_file():
         raise GateError(f"no GDS file {gds}")
@@ -254,9 +256,9 @@ def flat_layers(cell):
     for name, (layer, datatype) in LAYERS.items():
         polygons = cell.get_polygons(apply_repetitions=True, include_paths=True,
                                      layer=layer, datatype=datatype)
-        layers[name] = Layer(polygons, merge=name not in {"licon", "mcon", "via"})
+        layers[name] = Layer(polygons, merge=name not in {"licon", "mcon", "via", "via2"})
     labels = [(label.text, TEXT_LAYERS[(label.layer, label.texttype)], tuple(label.origin))
-              for label in cell.get_labels(apply_repetitions=True)
+              for label in cell.get_labels(apply_repetitions=True, depth=0)
               if (label.layer, label.texttype) in TEXT_LAYERS]
     return layers, labels
 
@@ -264,11 +266,9 @@ def flat_layers(cell):
 @dataclass
 class Net:
     layers: dict
+    labels: list
     shapes: dict = field(default_factory=dict)
     cut_links: dict = field(default_factory=dict)
-
-    def has(self, layer, index):
-        return index in self.shapes.get(layer, set())
 
 
 def trace(layers, labels, net=NET):
@@ -287,39 +287,39 @@ def trace(layers, labels, net=NET):
             below = layers[lower].overlapping(polygon)
             above = layers[upper].overlapping(polygon)
             links.append((below, above))
-            ends = [offsets[lower] + i for i in below] + [offsets[upper] + i for i in above]
-            if len(below) and len(above):
-                for other in ends[1:]:
-                    groups.union(ends[0], other)
+            if below and above:
+                joined = [offsets[lower] + i for i in below] + [offsets[upper] + i for i in above]
+                for other in joined[1:]:
+                    groups.union(joined[0], other)
         cut_links[cut] = links
 
-    def roots_of(text):
+    def roots_of(text, required):
         roots = set()
         for label, layer, origin in labels:
             if label != text:
                 continue
             hits = layers[layer].containing(origin)
-            if not hits:
+            if not hits and required:
                 raise GateError(f"label {text} at {origin} is not on {layer}")
             roots.update(groups.find(offsets[layer] + index) for index in hits)
         return roots
 
-    roots = roots_of(net)
+    roots = roots_of(net, True)
     if not roots:
-        raise GateError(f"no label {net} on met1 or met2")
+        raise GateError(f"no label {net} on metal")
     for other in PORTS:
-        if other != net and roots & roots_of(other):
+        if other != net and roots & roots_of(other, False):
             raise GateError(f"net {net} is shorted to {other}")
 
     # A finger with no way to metal has no gate contact at either end
     metal = {groups.find(offsets[layer] + index)
-             for layer in ("met1", "met2") for index in range(len(layers[layer]))}
+             for layer, _ in BUS_LAYERS for index in range(len(layers[layer]))}
     for index, shape in enumerate(layers["poly"].shapes):
         if groups.find(offsets["poly"] + index) not in metal and layers["diff"].overlapping(shape):
             raise GateError(f"finger at {centre(shape)} has no gate contact at "
                             f"either end")
 
-    result = Net(layers=layers, cut_links=cut_links)
+    result = Net(layers=layers, labels=labels, cut_links=cut_links)
     for name in CONDUCTORS:
         result.shapes[name] = {index for index in range(len(layers[name]))
                                if groups.find(offsets[name] + index) in roots}
@@ -412,8 +412,8 @@ def find_fingers(net):
     return fingers
 
 
-def share_mcons(net, fingers):
-    """Mcons of each finger end, shared with the other ends on the same li1."""
+def li1_counts(net, fingers):
+    """Mcons on each gate li1 shape, and the finger ends that use it."""
     mcons_on = {}
     for below, above in net.cut_links["mcon"]:
         if above:
@@ -424,6 +424,12 @@ def share_mcons(net, fingers):
         for end in finger.ends:
             for li1 in end.li1:
                 ends_on[li1] = ends_on.get(li1, 0) + 1
+    return mcons_on, ends_on
+
+
+def share_mcons(net, fingers):
+    """Mcons of each finger end, shared with the other ends on the same li1."""
+    mcons_on, ends_on = li1_counts(net, fingers)
     for finger in fingers:
         for end in finger.ends:
             end.mcons = sum(mcons_on.get(li1, 0) / ends_on[li1] for li1 in end.li1)
@@ -436,21 +442,202 @@ def share_mcons(net, fingers):
 # Gate bus
 # =============================================================================
 
-def bus_squares(net):
-    """Squares of the longest drawn run of each gate metal layer."""
-    squares = {}
-    for layer, _ in BUS_LAYERS:
-        merged = net.layers[layer]
-        on_net = [merged.shapes[i] for i in net.shapes[layer]]
-        best = 0.0
-        for polygon in merged.drawn:
-            if not any(overlaps(polygon, shape) for shape in on_net):
+@dataclass
+class Run:
+    layer: str
+    polygon: object
+    bounds: tuple
+    axis: int
+    width: float
+    points: list = field(default_factory=list)
+
+
+def gate_runs(net, layer):
+    """Drawn shapes of one metal layer on the gate net, as lines."""
+    merged = net.layers[layer]
+    runs = []
+    for polygon in merged.drawn:
+        if not net.shapes[layer].intersection(merged.overlapping(polygon)):
+            continue
+        x0, y0, x1, y1 = bounds = box(polygon)
+        axis = 0 if x1 - x0 >= y1 - y0 else 1
+        runs.append(Run(layer, polygon, bounds, axis,
+                        polygon.area() / max(x1 - x0, y1 - y0)))
+    return runs
+
+
+def touching(runs, bounds, strict=False):
+    margin = EPSILON if strict else -EPSILON
+    x0, y0, x1, y1 = bounds
+    return [run for run in runs
+            if run.bounds[0] < x1 - margin and run.bounds[2] > x0 + margin
+            and run.bounds[1] < y1 - margin and run.bounds[3] > y0 + margin]
+
+
+def end_split(finger, params):
+    """Share of the finger current drawn through each end."""
+    first, second = finger.ends
+    if not first.contacted:
+        return [0.0, 1.0]
+    if not second.contacted:
+        return [1.0, 0.0]
+    poly = params["rp1"] * finger.width / finger.length
+    ra, rb = end_ohm(first, params), end_ohm(second, params)
+    share = (rb + poly / 2) / (ra + rb + poly)
+    return [share, 1.0 - share]
+
+
+def tap_currents(net, fingers, params):
+    """Current of each mcon into the gate metal, one ampere in all."""
+    mcons_on, ends_on = li1_counts(net, fingers)
+
+    # Gate current follows gate area
+    gate_area = sum(finger.width * finger.length for finger in fingers)
+    pooled = {}
+    for finger in fingers:
+        current = finger.width * finger.length / gate_area
+        for end, part in zip(finger.ends, end_split(finger, params)):
+            if part == 0.0:
                 continue
-            x0, y0, x1, y1 = box(polygon)
-            run = max(x1 - x0, y1 - y0)
-            best = max(best, run * run / polygon.area())
-        squares[layer] = best
-    return squares
+            for li1 in end.li1:
+                weight = mcons_on.get(li1, 0) / ends_on[li1] / end.mcons
+                pooled[li1] = pooled.get(li1, 0.0) + current * part * weight
+
+    taps = {}
+    for cut, (below, above) in enumerate(net.cut_links["mcon"]):
+        if above:
+            flow = sum(pooled.get(li1, 0.0) / mcons_on[li1] for li1 in below)
+            if flow > 0.0:
+                taps[cut] = flow
+    return taps
+
+
+def bus_squares(net, fingers, params):
+    """Effective squares of the gate metal on each metal layer.
+
+    Every drawn metal shape is taken as a line along its long side, with
+    nodes where mcons, vias, other shapes and the G label meet it. Each finger
+    end feeds its share of a uniform gate current into its mcons and the G
+    label is the feed, so the dissipated power over the square of the gate
+    current is the series bus term. A line with taps spread evenly along it
+    and fed at one end comes to a third of its squares.
+
+    The current split is solved once with the sheet resistances given, and
+    the squares are then scaled by each corner's own. The ratio of met3 to
+    met1 moves by about 2 % across the res corners, which is left out, and so
+    are the via arrays.
+    """
+    runs = {layer: gate_runs(net, layer) for layer, _ in BUS_LAYERS}
+    count = 0
+    currents, feeds = {}, set()
+
+    def node():
+        nonlocal count
+        count += 1
+        return count - 1
+
+    def attach(found, point, number):
+        for run in found:
+            run.points.append((point[run.axis], number))
+
+    # Taps from the finger ends
+    mcon = net.layers["mcon"]
+    for cut, flow in tap_currents(net, fingers, params).items():
+        square = mcon.shapes[cut]
+        found = touching(runs["met1"], box(square), strict=True)
+        if not found:
+            raise GateError(f"mcon at {centre(square)} is on no drawn met1 of {NET}")
+        number = node()
+        currents[number] = flow
+        attach(found, centre(square), number)
+
+    # Vias between the metals
+    for cut_layer, lower, upper in METAL_CUTS:
+        shapes = net.layers[cut_layer].shapes
+        for cut, (below, _) in enumerate(net.cut_links[cut_layer]):
+            if net.shapes[lower].intersection(below):
+                square = shapes[cut]
+                found = (touching(runs[lower], box(square), strict=True)
+                         + touching(runs[upper], box(square), strict=True))
+                attach(found, centre(square), node())
+
+    # Shapes that overlap or abut on one layer
+    for layer, _ in BUS_LAYERS:
+        for position, run in enumerate(runs[layer]):
+            for other in touching(runs[layer][position + 1:], run.bounds):
+                x0 = max(run.bounds[0], other.bounds[0])
+                y0 = max(run.bounds[1], other.bounds[1])
+                x1 = min(run.bounds[2], other.bounds[2])
+                y1 = min(run.bounds[3], other.bounds[3])
+                attach([run, other], (0.5 * (x0 + x1), 0.5 * (y0 + y1)), node())
+
+    for text, layer, origin in net.labels:
+        if text == NET:
+            found = [run for run in touching(runs[layer], origin + origin)
+                     if gdstk.inside([origin], run.polygon)[0]]
+            number = node()
+            feeds.add(number)
+            attach(found, origin, number)
+
+    # Lines into resistors, nodes at one place on a line merged
+    joined = UnionFind(count)
+    for layer in runs:
+        for run in runs[layer]:
+            run.points.sort()
+            for (first, a), (second, b) in zip(run.points, run.points[1:]):
+                if second - first < EPSILON:
+                    joined.union(a, b)
+    resistors = []
+    for layer in runs:
+        for run in runs[layer]:
+            for (first, a), (second, b) in zip(run.points, run.points[1:]):
+                if second - first >= EPSILON:
+                    resistors.append((joined.find(a), joined.find(b), layer,
+                                      (second - first) / run.width))
+
+    # Only the metal that reaches the feed carries current
+    linked = UnionFind(count)
+    for a, b, _, _ in resistors:
+        linked.union(a, b)
+    fed = {linked.find(joined.find(number)) for number in feeds}
+    for number in currents:
+        if linked.find(joined.find(number)) not in fed:
+            raise GateError(f"gate metal does not reach the {NET} label")
+    grounded = {joined.find(number) for number in feeds}
+    free = sorted({root for a, b, _, _ in resistors for root in (a, b)
+                   if root not in grounded and linked.find(root) in fed})
+    index = {root: position for position, root in enumerate(free)}
+
+    sheet = {layer: params[param] for layer, param in BUS_LAYERS}
+    matrix = np.zeros((len(free), len(free)))
+    source = np.zeros(len(free))
+    for a, b, layer, squares in resistors:
+        if linked.find(a) not in fed:
+            continue
+        conductance = 1.0 / (sheet[layer] * squares)
+        for here, there in ((a, b), (b, a)):
+            if here in index:
+                matrix[index[here], index[here]] += conductance
+                if there in index:
+                    matrix[index[here], index[there]] -= conductance
+    for number, flow in currents.items():
+        root = joined.find(number)
+        if root in index:
+            source[index[root]] += flow
+    try:
+        voltage = np.linalg.solve(matrix, source) if len(free) else source
+    except np.linalg.LinAlgError:
+        raise GateError("gate metal network cannot be solved")
+
+    def potential(root):
+        return voltage[index[root]] if root in index else 0.0
+
+    effective = {layer: 0.0 for layer in runs}
+    for a, b, layer, squares in resistors:
+        if linked.find(a) in fed:
+            flow = (potential(a) - potential(b)) / (sheet[layer] * squares)
+            effective[layer] += squares * flow ** 2
+    return effective
 
 
 # =============================================================================
@@ -506,8 +693,6 @@ class Result:
     groups: list
     squares: dict
     expression: str
-    finger_expression: str
-    bus_expression: str
     rg_ohm: dict
     finger_ohm: dict
     bus_ohm: dict
@@ -532,11 +717,9 @@ def gate_resistance(gds, corners, cell_name=CELL):
     else:
         fingers_text = "1/(" + "+".join(f"{count}/{text}" for count, text in terms) + ")"
 
-    # The whole gate current is taken along the longest run of each metal,
-    # with the taps spread evenly along it and fed from one end, so R/3. Runs
-    # in parallel would carry less, so this is an upper bound on the bus.
-    squares = bus_squares(net)
-    bus_parts = [f"{param}*{number(squares[layer] / 3)}"
+    # Gate bus in series
+    squares = bus_squares(net, fingers, corners.get("typical", next(iter(corners.values()))))
+    bus_parts = [f"{param}*{number(squares[layer])}"
                  for layer, param in BUS_LAYERS if squares[layer] > 0]
     bus_text = "+".join(bus_parts) if bus_parts else "0"
     expression = f"{fingers_text}+{bus_text}"
@@ -556,7 +739,7 @@ def gate_resistance(gds, corners, cell_name=CELL):
         if not math.isclose(direct, finger_part[corner], rel_tol=1e-9):
             raise GateError(f"expression gives {finger_part[corner]} ohm at res "
                             f"{corner}, the fingers {direct} ohm")
-    return Result(groups, squares, expression, fingers_text, bus_text, rg, finger_part, bus)
+    return Result(groups, squares, expression, rg, finger_part, bus)
 
 
 # =============================================================================
@@ -575,8 +758,8 @@ def report(result, corners):
                      f"   {first.licons:8d}  {second.licons:8d}"
                      f"  {first.mcons:7.2f}  {second.mcons:7.2f}")
     lines.append("")
-    lines.append(f"bus_squares_met1 = {result.squares['met1']:.6g}")
-    lines.append(f"bus_squares_met2 = {result.squares['met2']:.6g}")
+    for layer, _ in BUS_LAYERS:
+        lines.append(f"bus_squares_{layer} = {result.squares[layer]:.6g}")
     for corner in corners:
         lines.append(f"fingers_ohm_{corner} = {result.finger_ohm[corner]:.6g}")
         lines.append(f"bus_ohm_{corner} = {result.bus_ohm[corner]:.6g}")
@@ -587,7 +770,7 @@ def report(result, corners):
 
 def spice_text(result, gds, corners):
     lines = [f"* Generated by scripts/gate_resistance.py from {gds}. Do not edit.",
-             f"* Run make layout to redraw the core and rewrite this file.",
+             "* Run make layout to redraw the core and rewrite this file.",
              "*"]
     for corner in corners:
         lines.append(f"* res {corner:8s} {result.rg_ohm[corner]:.6g} ohm")

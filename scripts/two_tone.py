@@ -32,6 +32,7 @@ import spice
 ROOT = spice.ROOT
 OUT = ROOT / "build" / "linearity"
 LIMITS = ROOT / "signoff" / "bielna.limits.toml"
+CROSSINGS = ROOT / "tb" / "crossings.toml"
 
 # -----------------------------------------------------------------------------
 # Bench settings
@@ -58,10 +59,11 @@ TARGET_MARGIN_DB  = 3.0
 WORKERS           = 3
 WAVE              = "wave.txt"
 
-# Default Newton tolerances (1 uV, 1 pA) leave an error that follows the
-# signal, which read as IM3 11 dB high at -40 dBm with a floor that still
-# looked clean. The tighter values keep the step uniform.
-SOLVER = "option vntol=1e-9 abstol=1e-14"
+# The default Newton tolerances leave an error that follows the signal. At
+# -40 dBm it read as IM3 11 dB high while the floor still looked clean.
+# reltol is cut and trtol raised by the same factor, so the step control and
+# the uniform step stay as they were.
+SOLVER = "option reltol=1e-5 trtol=700 vntol=1e-9 abstol=1e-14"
 
 SOURCES = """
 VTONE1 EMF TONE dc 0 sin(0 {first_peak:.6e} {first_hz:.6e})
@@ -74,23 +76,13 @@ set num_threads=1
 {solver}
 save v(rfout)
 tran {step:.10e} {stop:.10e} {start:.10e} {step:.10e}
-wrdata {wave} v(rfout)
+{resample}wrdata {wave} v(rfout)
 let samples = length(time)
 echo "samples = $&samples"
 .endc
 .end
 """
 
-# The six crossings of transistors, supply and passives beyond the four
-# corners of the specification
-CROSSINGS = [
-    {"name": "tt_n40C_1v80",      "process": "tt", "temp": -40, "vdd": 1.80, "res": "typical", "cap": "typical"},
-    {"name": "tt_085C_1v80",      "process": "tt", "temp":  85, "vdd": 1.80, "res": "typical", "cap": "typical"},
-    {"name": "ss_n40C_1v98",      "process": "ss", "temp": -40, "vdd": 1.98, "res": "typical", "cap": "typical"},
-    {"name": "ff_085C_1v62",      "process": "ff", "temp":  85, "vdd": 1.62, "res": "typical", "cap": "typical"},
-    {"name": "ff_n40C_1v98_low",  "process": "ff", "temp": -40, "vdd": 1.98, "res": "low",     "cap": "low"},
-    {"name": "ss_085C_1v62_high", "process": "ss", "temp":  85, "vdd": 1.62, "res": "high",    "cap": "high"},
-]
 TYPICAL = "tt_027C_1v80"
 
 
@@ -121,16 +113,17 @@ def step_for(frequency_hz, window_s):
     return window_s / steps
 
 
-def tone_deck(netlist_text, header_text, tones, window_s, settle_s=SETTLE_S):
+def tone_deck(netlist_text, header_text, tones, window_s, settle_s=SETTLE_S, resample=False):
     """Transient deck with up to two series EMFs, given as (hz, peak) pairs."""
     tones = list(tones) + [(tones[0][0], 0.0)] * (2 - len(tones))
-    step = step_for(max(hz for hz, _ in tones), window_s)
+    step = step_for(max(hertz for hertz, _ in tones), window_s)
     # Two steps beyond the window, because the first saved point falls just
     # after the start and the last step is cut to meet the stop time.
     stop = settle_s + window_s + 2.0 * step
     sources = SOURCES.format(first_hz=tones[0][0], first_peak=tones[0][1],
                              second_hz=tones[1][0], second_peak=tones[1][1],
-                             solver=SOLVER, step=step, stop=stop, start=settle_s, wave=WAVE)
+                             solver=SOLVER, step=step, stop=stop, start=settle_s, wave=WAVE,
+                             resample="linearize v(rfout)\n" if resample else "")
     return header_text + netlist_text + amplifier.SUPPLY + sources
 
 
@@ -140,7 +133,11 @@ def two_tone_deck(netlist_text, header_text, level_dbm):
 
 
 def compression_deck(netlist_text, header_text, level_dbm):
-    return tone_deck(netlist_text, header_text, [(COMPRESSION_HZ, emf_peak(level_dbm))], COMPRESSION_S)
+    # Near compression the step is cut, so the wave is put back on the
+    # uniform grid. Linear interpolation costs under 0.02 dB at 64 points a
+    # period, against a 1 dB criterion.
+    return tone_deck(netlist_text, header_text, [(COMPRESSION_HZ, emf_peak(level_dbm))], COMPRESSION_S,
+                     resample=True)
 
 
 # =============================================================================
@@ -175,14 +172,14 @@ def window_samples(times, values, window_s, spacing_hz):
         raise TwoToneError(f"window of {window_s:.6g} s is {periods:.6g} periods of {spacing_hz:.6g} Hz, not a whole number")
     if len(times) < 3 or np.any(np.diff(times) <= 0):
         raise TwoToneError("sample times do not rise")
-    step = times[1] - times[0]
-    count = int(round(window_s / step))
-    if abs(count * step - window_s) > 1e-3 * step:
-        raise TwoToneError(f"window of {window_s:.6g} s is not a whole number of {step:.6g} s steps")
-    if len(times) <= count:
-        raise TwoToneError(f"wave ends at {times[-1]:.6g} s, before the window ends at {times[0] + window_s:.6g} s")
-    if abs(times[count] - times[0] - window_s) > 1e-3 * step:
-        raise TwoToneError("window does not end on a saved step")
+    rough = float(np.median(np.diff(times)))
+    end = times[0] + window_s
+    if times[-1] < end - rough / 2:
+        raise TwoToneError(f"wave ends at {times[-1]:.6g} s, before the window ends at {end:.6g} s")
+    count = int(np.argmin(np.abs(times - end)))
+    if abs(times[count] - end) > 1e-3 * rough:
+        raise TwoToneError(f"window of {window_s:.6g} s is not a whole number of {rough:.6g} s steps")
+    step = (times[count] - times[0]) / count
     spread = np.max(np.abs(np.diff(times[:count + 1]) - step))
     if spread > 1e-3 * step:
         raise TwoToneError(f"step varies by {spread / step:.2g} of {step:.6g} s in the window")
@@ -313,16 +310,23 @@ def linearity(netlist_text, process="tt", temp=27, vdd=1.8, res="typical", cap="
     return result
 
 
-def corners(path=LIMITS):
-    """Corners of the specification, then the crossings."""
+def crossings(path=CROSSINGS):
+    """Crossings of supply, temperature and passives beyond the specification's corners."""
     with open(path, "rb") as handle:
-        limits = tomllib.load(handle)
-    listed = [{"name": corner["name"], "process": corner["process"], "temp": corner["temp"],
-               "vdd": corner["vdd"], "res": corner.get("res", "typical"), "cap": corner.get("cap", "typical")}
-              for corner in limits["corner"]]
+        listed = tomllib.load(handle).get("corner", [])
     if not listed:
         raise TwoToneError(f"{path}: no corners")
-    return listed + CROSSINGS
+    return [{"name": corner["name"], "process": corner["process"], "temp": corner["temp"],
+             "vdd": corner["vdd"], "res": corner.get("res", "typical"), "cap": corner.get("cap", "typical")}
+            for corner in listed]
+
+
+def corners():
+    """Corners of the specification, then the crossings."""
+    listed = spice.corners(LIMITS)
+    if not listed:
+        raise TwoToneError(f"{LIMITS}: no corners")
+    return listed + crossings()
 
 
 def iip3_limit(path=LIMITS):
@@ -352,42 +356,42 @@ def usable_text(row):
     return f"{len(row['usable'])} of {len(row['levels'])}"
 
 
+def share(count, whole):
+    return f"the {whole}" if count == whole else f"{count} of the {whole}"
+
+
 def write_record(results, limit, path, plot=None):
-    floor_band = f"{FLOOR_BAND_HZ[0] / 1e6:.0f} to {FLOOR_BAND_HZ[1] / 1e6:.0f} MHz"
-    lines = [
-        "4. Linearity",
-        "============",
-        "",
-        "The two-tone intercept and the 1 dB compression point were simulated by",
-        "``make linearity`` (scripts/two_tone.py). Every figure is from ngspice on the",
-        "schematic of the whole amplifier, with the 50 ohm source, the DC block and",
-        "gate coil on the board, and the mixer load. Two tones at 914 and 916 MHz of",
-        f"equal available power were applied at {LEVELS_DBM[0]:g} to {LEVELS_DBM[-1]:g} dBm per tone in",
-        f"{LEVELS_DBM[1] - LEVELS_DBM[0]:g} dB steps. Each level is a transient from the operating point that",
-        f"settles for {SETTLE_S * 1e9:.0f} ns and is analysed over {WINDOW_S * 1e6:g} us, whole periods of the tone",
-        f"spacing, with a uniform step of 1/{STEPS_PER_PERIOD} of the 916 MHz period. A level is",
-        f"used where IM3 stands at least {FLOOR_MARGIN_DB:g} dB above the numerical floor, the median",
-        f"of the 2 MHz bins from {floor_band}. IIP3 is the mean over those levels",
-        "of the input level plus half the ratio of fundamental to IM3, which equals",
-        "the intercept of slope-1 and slope-3 lines fitted to them. The IM3 slope is",
-        f"a least-squares fit over the same levels and must lie within {SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g}.",
-        f"P1dB is the available power of one {COMPRESSION_HZ / 1e6:.0f} MHz tone at which the gain, taken",
-        f"over {COMPRESSION_S * 1e6:g} us, has fallen 1 dB below its value at {COARSE_DBM[0]:g} dBm. The",
-        f"sweep steps by {COARSE_DBM[1] - COARSE_DBM[0]:g} dB and then by {FINE_STEP_DB:g} dB near compression, and the",
-        "crossing is interpolated. Gain is from the available source voltage to the",
-        "mixer node, as in the specification.",
-        "",
-        "Newton's default tolerances in ngspice leave an error that follows the",
-        "signal and reads as IM3 about 11 dB high at -40 dBm per tone, with a floor",
-        "that still looks clean. The decks therefore set vntol to 1 nV and abstol to",
-        "10 fA, which keeps the step uniform.",
-        "",
-        "Table 4 lists the figures at the four corners of the specification and the",
-        "six crossings.",
-        "",
-        ".. table:: Table 4. Two-tone IIP3 and P1dB, schematic",
-        "",
-    ]
+    added = [corner["name"] for corner in crossings()]
+    listed = len(corners()) - len(added)
+    crossed = sum(row["corner"]["name"] in added for row in results)
+    method = (
+        "The two-tone intercept and the 1 dB compression point were simulated by ``make linearity`` "
+        "(scripts/two_tone.py). Every figure is from ngspice on the schematic of the whole amplifier, with "
+        "the 50 ohm source, the DC block and gate coil on the board, and the mixer load. Two tones at 914 and "
+        f"916 MHz of equal available power were applied at {LEVELS_DBM[0]:g} to {LEVELS_DBM[-1]:g} dBm per "
+        f"tone in {LEVELS_DBM[1] - LEVELS_DBM[0]:g} dB steps. Each level is a transient from the operating "
+        f"point that settles for {SETTLE_S * 1e9:.0f} ns and is analysed over {WINDOW_S * 1e6:g} us, whole "
+        f"periods of the tone spacing, with a uniform step of 1/{STEPS_PER_PERIOD} of the 916 MHz period. "
+        f"A level is used where IM3 stands at least {FLOOR_MARGIN_DB:g} dB above the numerical floor, the "
+        f"median of the 2 MHz bins from {FLOOR_BAND_HZ[0] / 1e6:.0f} to {FLOOR_BAND_HZ[1] / 1e6:.0f} MHz. "
+        "IIP3 is the mean over those levels of the input level plus half the ratio of fundamental to IM3, "
+        "which equals the intercept of slope-1 and slope-3 lines fitted to them. The IM3 slope is a "
+        f"least-squares fit over the same levels and must lie within {SLOPE_RANGE[0]:g} to "
+        f"{SLOPE_RANGE[1]:g}. P1dB is the available power of one {COMPRESSION_HZ / 1e6:.0f} MHz tone at "
+        f"which the gain over {COMPRESSION_S * 1e6:g} us has fallen 1 dB below its value at "
+        f"{COARSE_DBM[0]:g} dBm. The sweep steps by {COARSE_DBM[1] - COARSE_DBM[0]:g} dB and then by "
+        f"{FINE_STEP_DB:g} dB near compression, and the crossing is interpolated. Gain is from the available "
+        "source voltage to the mixer node, as in the specification.")
+    solver = (
+        "The default Newton tolerances of ngspice leave an error that follows the signal and read as IM3 "
+        "about 11 dB high at -40 dBm per tone, with a floor that still looked clean. The decks therefore set "
+        "reltol to 1e-5, vntol to 1 nV and abstol to 10 fA, and raise trtol to 700 so that the step stays "
+        "uniform. IM3 then moves by less than 0.1 dB with a step four times smaller.")
+    lines = ["4. Linearity", "============", ""]
+    lines += gmid.wrap(method) + [""] + gmid.wrap(solver) + [""]
+    lines += gmid.wrap(f"Table 4 lists the figures at {share(len(results) - crossed, listed)} corners of "
+                       f"the specification and at {share(crossed, len(added))} crossings of tb/crossings.toml.")
+    lines += ["", ".. table:: Table 4. Two-tone IIP3 and P1dB, schematic", ""]
     head = ("Corner", "Process", "Temp (C)", "VDD (V)", "R, C", "IIP3 (dBm)", "IM3 slope",
             "P1dB (dBm)", "Gain (dB)", "Levels used")
     body = []
@@ -413,8 +417,9 @@ def write_record(results, limit, path, plot=None):
         lines += gmid.wrap(f"IIP3 falls short of {target:g} dBm, {TARGET_MARGIN_DB:g} dB above the specification's "
                            f"{limit:g} dBm, at {', '.join(missed)}.")
     elif good:
-        lines += gmid.wrap(f"Every corner that ran keeps IIP3 at or above {target:g} dBm, {TARGET_MARGIN_DB:g} dB "
-                           f"above the specification's {limit:g} dBm.")
+        which = "Every corner that ran" if failed else "Every corner"
+        lines += gmid.wrap(f"{which} keeps IIP3 at or above {target:g} dBm, {TARGET_MARGIN_DB:g} dB above the "
+                           f"specification's {limit:g} dBm.")
     lines.append("")
     if sloped:
         lines += gmid.wrap(f"The IM3 slope lies outside {SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g} (marked !) at "
@@ -494,6 +499,9 @@ def main(argv=None):
     if options.plot is not None and TYPICAL not in [corner["name"] for corner in chosen]:
         parser.error(f"--plot needs {TYPICAL}")
     limit = iip3_limit()
+    for path in (options.record, options.plot):
+        if path is not None:
+            path.parent.mkdir(parents=True, exist_ok=True)
 
     netlist_text = amplifier.netlist()
     started = time.monotonic()
@@ -504,17 +512,18 @@ def main(argv=None):
     print(f"total {time.monotonic() - started:.0f} s")
 
     status = 0 if all(not row["failed"] for row in results) else 1
-    typical = next(row for row in results if row["corner"]["name"] == TYPICAL) if options.plot else None
+    plot = None
     if options.plot is not None:
+        typical = next(row for row in results if row["corner"]["name"] == TYPICAL)
         if typical["failed"]:
             print(f"two_tone: no plot, {TYPICAL} failed", file=sys.stderr)
             status = 1
         else:
             write_plot(typical, options.plot)
+            plot = options.plot
     if options.record is not None:
-        plot = None
-        if options.plot is not None and not typical["failed"]:
-            plot = os.path.relpath(options.plot.resolve(), options.record.resolve().parent)
+        if plot is not None:
+            plot = os.path.relpath(plot.resolve(), options.record.resolve().parent)
         write_record(results, limit, options.record, plot)
     return status
 

@@ -2,6 +2,8 @@
 # gate_fingers.py  small gate finger cells for the R_g tests
 # =============================================================================
 
+import math
+
 import gdstk
 
 DIFF   = (65, 20)
@@ -29,16 +31,13 @@ def rectangle(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
-def strap_squares(width):
-    """Squares of the met1 strap joining the two buses, the longest run."""
-    return (width + 2 * (BUS_GAP + BUS_WIDTH)) / STRAP
-
-
 def draw(path, fingers=1, width=4.0, length=0.5, licons=(2, 2), label=True,
-         licon_outside=False, met2=False, rotate=False, cell_name="bielna_core"):
+         licon_outside=False, met2=False, rotate=False, feed="middle",
+         cell_name="bielna_core"):
     """Vertical fingers over one diffusion, both heads bused in met1.
 
-    licons gives the licon and mcon count at the bottom and top end."""
+    licons gives the licon and mcon count at the bottom and top end, and
+    feed places the G label at the middle or the left end of the top bus."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     array = gdstk.Cell("finger_array" if rotate else cell_name)
     pitch = length + STRIP
@@ -54,11 +53,8 @@ def draw(path, fingers=1, width=4.0, length=0.5, licons=(2, 2), label=True,
         for end, count in enumerate(licons):
             if count == 0:
                 continue
-            spots = []
-            for index in range(count):
-                offset = 0.2 + index * CUT_PITCH
-                y0 = width + offset if end else -offset - CUT
-                spots.append(y0)
+            offsets = [0.2 + index * CUT_PITCH for index in range(count)]
+            spots = [width + offset if end else -offset - CUT for offset in offsets]
             li_low = min(spots) - 0.08
             li_high = max(spots) + CUT + 0.08
             rectangle(array, LI1, x0, li_low, x0 + length, li_high)
@@ -80,11 +76,11 @@ def draw(path, fingers=1, width=4.0, length=0.5, licons=(2, 2), label=True,
         rectangle(array, VIA, -0.5 - STRAP + 0.3, top - 0.45, -0.5 - STRAP + 0.45, top - 0.3)
         spot, layer = (-0.5 - STRAP / 2, top - 0.3), LABEL2
     else:
-        spot, layer = ((right) / 2, top - BUS_WIDTH / 2), LABEL1
+        spot, layer = (right / 2 if feed == "middle" else -0.5, top - BUS_WIDTH / 2), LABEL1
 
     if rotate:
         cell = gdstk.Cell(cell_name)
-        cell.add(gdstk.Reference(array, origin=(10.0, 5.0), rotation=1.5707963267948966))
+        cell.add(gdstk.Reference(array, origin=(10.0, 5.0), rotation=math.pi / 2))
         spot = (10.0 - spot[1], 5.0 + spot[0])
         library.add(array)
     else:
