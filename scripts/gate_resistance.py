@@ -11,7 +11,8 @@ poly Rp = rp1 W / L over the diffusion, drawing its current evenly:
     Rf = Ra a^2 + Rb (1 - a)^2 + Rp (a^2 - a + 1/3)
 
 End a is the bottom or left end of a finger. An end contact is
-rcp1 / licons + rcl1 / mcons. The fingers are in parallel, and the metal gate
+rcp1 / licons + rcl1 / mcons plus the head poly between the diffusion edge and
+the nearest licon, rp1 d / L. The fingers are in parallel, and the metal gate
 bus is added in series.
 """
 
@@ -335,6 +336,7 @@ class End:
     licons: int = 0
     mcons: float = 0.0
     li1: tuple = ()
+    head_squares: float = math.inf
 
     @property
     def contacted(self):
@@ -350,8 +352,8 @@ class Finger:
 
 
 def finger_key(finger):
-    ends = sorted((end.licons, round(end.mcons, 9)) if end.contacted else (0, 0.0)
-                  for end in finger.ends)
+    ends = sorted((end.licons, round(end.mcons, 9), round(end.head_squares, 6))
+                  if end.contacted else (0, 0.0, 0.0) for end in finger.ends)
     return round(finger.width, 4), round(finger.length, 4), tuple(ends)
 
 
@@ -394,14 +396,16 @@ def find_fingers(net):
             if not inside(square, shape):
                 raise GateError(f"licon at {spot} lies partly outside the poly of "
                                 f"the finger at {where}")
+            near = box(square)
             if spot[axis] < low:
-                side = 0
+                side, gap = 0, low - near[axis + 2]
             elif spot[axis] > high:
-                side = 1
+                side, gap = 1, near[axis] - high
             else:
                 raise GateError(f"licon at {spot} is beside the gate of the finger "
                                 f"at {where}, not at an end")
             ends[side].licons += 1
+            ends[side].head_squares = min(ends[side].head_squares, max(gap, 0.0) / length)
             li1_sets[side].update(above)
         for end, li1 in zip(ends, li1_sets):
             end.li1 = tuple(sorted(li1))
@@ -645,7 +649,8 @@ def bus_squares(net, fingers, params):
 # =============================================================================
 
 def end_ohm(end, params):
-    return params["rcp1"] / end.licons + params["rcl1"] / end.mcons
+    return (params["rp1"] * end.head_squares + params["rcp1"] / end.licons
+            + params["rcl1"] / end.mcons)
 
 
 def finger_ohm(poly_ohm, first, second):
@@ -664,7 +669,7 @@ def number(value):
 
 
 def end_expression(end):
-    return f"(rcp1/{end.licons}+rcl1/{number(end.mcons)})"
+    return f"(rp1*{number(end.head_squares)}+rcp1/{end.licons}+rcl1/{number(end.mcons)})"
 
 
 def finger_expression(finger):
@@ -673,7 +678,7 @@ def finger_expression(finger):
     if len(contacted) == 1:
         return f"({poly}/3+{end_expression(contacted[0])})"
     first, second = finger.ends
-    if (first.licons, first.mcons) == (second.licons, second.mcons):
+    if (first.licons, first.mcons, first.head_squares) == (second.licons, second.mcons, second.head_squares):
         return f"({poly}/12+{end_expression(first)}/2)"
 
     # Closed form of the distributed finger with unequal ends

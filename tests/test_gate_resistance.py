@@ -46,9 +46,13 @@ def printed(stdout):
     return dict(re.findall(r"(?m)^(\w+) = (\S+)$", stdout))
 
 
+def head(corner):
+    return KIT[corner]["rp1"] * gate_fingers.HEAD_GAP / LENGTH
+
+
 def contact(corner):
     params = KIT[corner]
-    return params["rcp1"] / 2 + params["rcl1"] / 2
+    return head(corner) + params["rcp1"] / 2 + params["rcl1"] / 2
 
 
 def bus(corner):
@@ -123,7 +127,7 @@ def test_unequal_ends(tmp_path):
     result = gate_resistance.gate_resistance(draw(tmp_path, licons=(1, 2)), KIT)
     params = KIT["typical"]
     poly = params["rp1"] * WIDTH / LENGTH
-    first = params["rcp1"] + params["rcl1"]
+    first = head("typical") + params["rcp1"] + params["rcl1"]
     second = contact("typical")
     share = (second + poly / 2) / (first + second + poly)
     hand = first * share ** 2 + second * (1 - share) ** 2 + poly * (share ** 2 - share + 1 / 3)

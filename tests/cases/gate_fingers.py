@@ -22,6 +22,7 @@ CUT       = 0.17
 CUT_PITCH = 0.34
 STRIP     = 0.7
 HEAD      = 0.9
+HEAD_GAP  = 0.2
 BUS_GAP   = 0.1
 BUS_WIDTH = 0.75
 STRAP     = 0.8
@@ -53,7 +54,7 @@ def draw(path, fingers=1, width=4.0, length=0.5, licons=(2, 2), label=True,
         for end, count in enumerate(licons):
             if count == 0:
                 continue
-            offsets = [0.2 + index * CUT_PITCH for index in range(count)]
+            offsets = [HEAD_GAP + index * CUT_PITCH for index in range(count)]
             spots = [width + offset if end else -offset - CUT for offset in offsets]
             li_low = min(spots) - 0.08
             li_high = max(spots) + CUT + 0.08
