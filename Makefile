@@ -7,7 +7,7 @@ CORNER  ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tran noise sparam stability
 
-.PHONY: all install gmid layout bias-sweep cascode-sweep supply-case linearity crossings typical test signoff clean
+.PHONY: all install gmid layout bias-sweep cascode-sweep supply-case linearity crossings match-centre typical test signoff clean
 
 all: gmid layout
 
@@ -47,6 +47,9 @@ linearity: install
 
 crossings: layout
 	$(PYTHON) scripts/crossings.py
+
+match-centre: layout
+	$(PYTHON) scripts/match_centre.py
 
 # --------------------------------------------------------------------------
 # Benches at the typical corner

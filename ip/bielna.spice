@@ -6,6 +6,9 @@
 * Gate resistance of M1, written from the drawn GDS by make layout
 .include ../build/gate/bielna_gate.spice
 
+* Source coil, global so that the match can be centred on the extracted core
+.param lsource=1.7n
+
 .subckt bielna RFIN RFOUT IREF VDD VSS
 
 * ---------------------------------------------------------------------------
@@ -19,7 +22,7 @@ RG RFIN G {rgate}
 * ---------------------------------------------------------------------------
 XCORE G S D VCAS IREF VSS bielna_core
 XBIAS G VCAS IREF VDD VSS bielna_bias
-XLS SC VSS bielna_coil l=1.10n q=8
+XLS SC VSS bielna_coil l={lsource} q=8
 XLOAD RFOUT VDD VSS bielna_load
 
 * ---------------------------------------------------------------------------

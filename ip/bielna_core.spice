@@ -9,7 +9,7 @@
 * ---------------------------------------------------------------------------
 * Noise match on the power match: Re Yopt near 20 mS at 3.0 mA
 XM1 MID G S VSS sky130_fd_pr__nfet_01v8 w=739.8 l=0.25 nf=180
-+ ad=107.3 as=109.8 pd=792 ps=801.4
++ ad=125.77 as=128.11 pd=801.0 ps=826.8
 
 * ---------------------------------------------------------------------------
 * Cascode
@@ -24,6 +24,6 @@ XM2 D VCAS MID VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
 * the source coil's DC drop is common to both devices and the outer strips
 * are M1's source strips.
 XM3 IREF IREF S VSS sky130_fd_pr__nfet_01v8 w=24.66 l=0.25 nf=6
-+ ad=3.576 as=6.083 pd=26.4 ps=35.84
++ ad=4.192 as=4.192 pd=26.7 ps=26.7
 
 .ends bielna_core

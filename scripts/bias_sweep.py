@@ -277,35 +277,29 @@ def write_record(results, qualified, chosen, valley, path):
     ]
     lines += corner_table(qualified)
     lines.append("")
-    lines += [
-        f"A candidate is kept when its IIP3 is at least {IIP3_BOUND_DBM + IIP3_MARGIN_DB:g} dBm at every",
-        f"corner, 3 dB above the specification's -12 dBm, and its S11 with the parts at",
-        f"tolerance is at most {S11_BOUND_DB:g} dB at every corner. The kept candidate with the",
-        "lowest NF at tt is chosen (marked *).",
-        "",
-    ]
+    lines += gmid.wrap(
+        f"A candidate is kept when its IIP3 is at least {IIP3_BOUND_DBM + IIP3_MARGIN_DB:g} dBm at every "
+        f"corner, 3 dB above the specification's {IIP3_BOUND_DBM:g} dBm, and its S11 with the parts at "
+        f"tolerance is at most {S11_BOUND_DB:g} dB at every corner. The kept candidate with the "
+        "lowest NF at tt is chosen (marked *).") + [""]
     if chosen:
-        lines += [
+        lines += gmid.wrap(
             f"The chosen point is L = {chosen['length_um']:g} um at gm/ID = {chosen['gm_id']:g} S/A, "
             f"{chosen['fingers']} fingers of {chosen['finger_um']:g} um, Cgg "
             f"{chosen['cgg'] * 1e12:.2f} pF, Ls {chosen['source_coil'] * 1e9:.2f} nH and Lg "
             f"{chosen['gate_coil_centred'] * 1e9:.2f} nH. Its NF is {chosen['nf_db']:.2f} dB at tt and "
             f"{chosen['nf_worst_db']:.2f} dB at the worst corner, and its least IIP3 is "
-            f"{chosen['iip3_worst_dbm']:.1f} dBm.",
-            "",
-        ]
+            f"{chosen['iip3_worst_dbm']:.1f} dBm.") + [""]
     else:
         lines += ["No candidate met both conditions.", ""]
     if valley and not valley["failed"]:
-        lines += [
+        lines += gmid.wrap(
             f"The NF valley at L = {valley['length_um']:g} um and gm/ID = {valley['gm_id']:g} S/A "
-            f"reads {valley['nf_db']:.2f} dB at tt with Re Yopt {valley['yopt_re_ms']:.1f} mS. It is kept as "
-            f"the recorded alternative. Its least IIP3 over the corners is "
+            f"reads {valley['nf_db']:.2f} dB at tt with Re Yopt {valley['yopt_re_ms']:.1f} mS. It is kept "
+            f"as the recorded alternative. Its least IIP3 over the corners is "
             f"{valley['iip3_worst_dbm']:.1f} dBm and its S11 with the parts at tolerance is "
-            f"{valley['s11_tolerance_db']:.1f} dB, so it leaves less margin on the two rows that have "
-            "the least, and the kit's model, which has no induced gate noise, favours it.",
-            "",
-        ]
+            f"{valley['s11_tolerance_db']:.1f} dB, so it was left because it gives up the margin of the "
+            "two rows that have the least for a lower NF on a model that has no induced gate noise.") + [""]
     lines += [
         "Figure 2 shows NF against gm/ID for the three lengths.",
         "",

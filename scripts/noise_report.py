@@ -35,7 +35,13 @@ GROUPS = [
     ("rb_mirror",   r"xdut\.xbias\.xrb\.|xdut\.xcore\.xm3\."),
     ("wires",       r"xdut\.rw[a-z]*$"),
     ("supply",      r"xsup\."),
+    ("float_ties",  r"xdut\.xcore\.rfloat\d+$"),
 ]
+
+# Core devices by the net on their gate, which holds for the schematic and
+# for the extracted core, whose devices are renamed X0, X1 and so on
+CORE = re.compile(r"^xdut\.xcore\.([^.]+)\.")
+CORE_GATES = {"g": "m1", "vcas": "m2", "iref": "rb_mirror"}
 
 LINE = re.compile(r"^\s*([A-Za-z_][\w.\-]*)\s*=\s*([-+0-9.eE]+)\s*$")
 DEVICE = re.compile(r"^onoise[._]([a-z])\.(.+)$")
@@ -89,8 +95,44 @@ def noise_figure(values, source_ohm=SOURCE_OHM):
     return factor, 2.0 * abs(gain), source_term
 
 
-def group_shares(values, source_term, groups=GROUPS):
-    """Added noise factor of each group; every device must fall in one."""
+def core_devices(path):
+    """Group of every transistor of bielna_core in a cells file, by gate net."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NoiseFileError(f"cannot read {path}: {error.strerror}")
+    body = re.search(r"(?ims)^\.subckt\s+bielna_core\b.*?$(.*?)^\.ends", text)
+    if not body:
+        raise NoiseFileError(f"{path}: no subcircuit bielna_core")
+    owners = {}
+    for line in re.sub(r"\n\+", " ", body.group(1)).splitlines():
+        fields = line.lower().split()
+        if len(fields) < 6 or fields[0][0] not in "xm" or "nfet" not in line.lower():
+            continue
+        gate = fields[2]
+        if gate not in CORE_GATES:
+            raise NoiseFileError(f"{path}: core device {fields[0]} has its gate on {gate}")
+        owners[fields[0]] = CORE_GATES[gate]
+    if not owners:
+        raise NoiseFileError(f"{path}: no transistor in bielna_core")
+    return owners
+
+
+def owner_of(device, groups, core):
+    if core is not None:
+        match = CORE.match(device)
+        if match:
+            if match.group(1) not in core:
+                raise NoiseFileError(f"device {device} is not a transistor of bielna_core")
+            return [core[match.group(1)]]
+    return [name for name, pattern in groups if re.search(pattern, device)]
+
+
+def group_shares(values, source_term, groups=GROUPS, core=None):
+    """Added noise factor of each group; every device must fall in one.
+
+    With core, the map of core_devices, the core's transistors are grouped
+    by their gate net instead of their names."""
     totals = device_totals(values)
     total_power = sum(density ** 2 for density in totals.values())
     spectrum = values["onoise_spectrum"] ** 2
@@ -99,17 +141,17 @@ def group_shares(values, source_term, groups=GROUPS):
             f"devices add to {total_power:.4e} V2/Hz, spectrum is {spectrum:.4e}")
     terms = {name: 0.0 for name, _ in groups}
     for device, density in totals.items():
-        owners = [name for name, pattern in groups if re.search(pattern, device)]
+        owners = owner_of(device, groups, core)
         if len(owners) != 1:
             raise NoiseFileError(f"device {device} is in groups {owners or 'none'}")
         terms[owners[0]] += density ** 2 / source_term
     return terms
 
 
-def report(path):
+def report(path, cells=None):
     values = read_vectors(path)
     factor, gain, source_term = noise_figure(values)
-    terms = group_shares(values, source_term)
+    terms = group_shares(values, source_term, core=core_devices(cells) if cells else None)
     lines = [f"nf_db = {10.0 * math.log10(factor):.4f}",
              f"gain_db = {20.0 * math.log10(gain):.4f}",
              f"f_minus_1 = {factor - 1.0:.5f}"]
@@ -121,8 +163,9 @@ def report(path):
 
 def main(argv):
     path = Path(argv[1]) if len(argv) > 1 else Path("noise_vectors.txt")
+    cells = Path(argv[2]) if len(argv) > 2 else None
     try:
-        lines = report(path)
+        lines = report(path, cells)
     except (OSError, NoiseFileError) as error:
         print(f"noise_report: {error}", file=sys.stderr)
         return 1

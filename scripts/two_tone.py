@@ -389,9 +389,9 @@ def write_record(results, limit, path, plot=None):
         "uniform. IM3 then moves by less than 0.1 dB with a step four times smaller.")
     lines = ["4. Linearity", "============", ""]
     lines += gmid.wrap(method) + [""] + gmid.wrap(solver) + [""]
-    lines += gmid.wrap(f"Table 4 lists the figures at {share(len(results) - crossed, listed)} corners of "
+    lines += gmid.wrap(f"Table 5 lists the figures at {share(len(results) - crossed, listed)} corners of "
                        f"the specification and at {share(crossed, len(added))} crossings of tb/crossings.toml.")
-    lines += ["", ".. table:: Table 4. Two-tone IIP3 and P1dB, schematic", ""]
+    lines += ["", ".. table:: Table 5. Two-tone IIP3 and P1dB, schematic", ""]
     head = ("Corner", "Process", "Temp (C)", "VDD (V)", "R, C", "IIP3 (dBm)", "IM3 slope",
             "P1dB (dBm)", "Gain (dB)", "Levels used")
     body = []

@@ -17,7 +17,7 @@ RS EMF IN 50 noisy=0
 * ---------------------------------------------------------------------------
 * Nominal values and part tolerance factors. 10 pF is -j17 ohm at
 * 915 MHz, absorbed into the gate coil.
-.param lgate=22.5n  lgate_tol=1
+.param lgate=20n    lgate_tol=1
 .param cblock=10p   cblock_tol=1
 .subckt board_input IN RFIN
 CDC IN NC {cblock*cblock_tol}

@@ -134,3 +134,75 @@ def test_command_fails_on_missing_file(tmp_path):
                              str(tmp_path / "absent.txt")], capture_output=True, text=True)
     assert result.returncode != 0
     assert "nf_db" not in result.stdout
+
+
+# -----------------------------------------------------------------------------
+# Core devices by gate net
+# -----------------------------------------------------------------------------
+
+CELLS = """\
+* The cells of bench noise
+.subckt bielna_core G S D VCAS IREF VSS
+X0 S G mid VSS sky130_fd_pr__nfet_01v8 w=4.11 l=0.25
+X1 D VCAS mid VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X2 IREF IREF S VSS sky130_fd_pr__nfet_01v8 w=4.11 l=0.25
+C0 G S 8.2e-14
+.ends
+"""
+
+
+def extracted_vectors(first, second):
+    """M1's noise split evenly over two renamed fingers, as Magic names them."""
+    half = f"{math.sqrt(2.7 * SOURCE_TERM / 2):.10e}"
+    lines = [line for line in vectors().splitlines() if ".xm1." not in line]
+    for name in (first, second):
+        device = f"onoise.m.xdut.xcore.{name}.msky130_fd_pr__nfet_01v8"
+        lines += [f"{device} = {half}", f"{device}.id = {half}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_extracted_core_by_gate_net(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS.replace("X2 IREF", "X2 mid G S VSS sky130_fd_pr__nfet_01v8 w=4.11 l=0.25\nX3 IREF"))
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text(extracted_vectors("x0", "x2"))
+    figures = dict(line.split(" = ") for line in noise_report.report(path, cells))
+    assert float(figures["term_m1"]) == pytest.approx(0.3, rel=1e-4)
+    assert float(figures["term_m2"]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_core_device_on_mirror_gate(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text(extracted_vectors("x0", "x2"))
+    figures = dict(line.split(" = ") for line in noise_report.report(path, cells))
+    assert float(figures["term_m1"]) == pytest.approx(0.15, rel=1e-4)
+    assert float(figures["term_rb_mirror"]) == pytest.approx(0.15, rel=1e-4)
+
+
+def test_core_gate_on_unknown_net_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS.replace("X1 D VCAS mid", "X1 D VDD mid"))
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text(extracted_vectors("x0", "x2"))
+    with pytest.raises(noise_report.NoiseFileError):
+        noise_report.report(path, cells)
+
+
+def test_core_device_missing_from_cells_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text(extracted_vectors("x0", "x7"))
+    with pytest.raises(noise_report.NoiseFileError):
+        noise_report.report(path, cells)
+
+
+def test_cells_without_core_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS.replace("bielna_core", "bielna_other"))
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text(vectors())
+    with pytest.raises(noise_report.NoiseFileError):
+        noise_report.report(path, cells)
