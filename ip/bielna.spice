@@ -1,33 +1,33 @@
-* ==========================================================================
+* =============================================================================
 * bielna.spice  BIELNA top level
-* ==========================================================================
+* =============================================================================
 * Decks include bielna_coil, bielna_core, bielna_bias and bielna_load first.
 
-* Gate resistance of M1, written from the drawn GDS by make layout
+* gate resistance from the GDS
 .include ../build/gate/bielna_gate.spice
 
-* Source coil, global so that the match can be centred on the extracted core
+* source coil, centred on the extracted core
 .param lsource=1.7n
 
 .subckt bielna RFIN RFOUT IREF VDD VSS
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Pad and gate
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 CPAD RFIN VSS 47f
 RG RFIN G {rgate}
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Cells
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 XCORE G S D VCAS IREF VSS bielna_core
 XBIAS G VCAS IREF VDD VSS bielna_bias
 XLS SC VSS bielna_coil l={lsource} q=8
 XLOAD RFOUT VDD VSS bielna_load
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads between cells
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
+* Estimated wires between cells
+* -----------------------------------------------------------------------------
 RWS S SC 0.2
 CWS S VSS 30f
 RWO D RFOUT 0.3

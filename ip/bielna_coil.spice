@@ -1,8 +1,8 @@
-* ==========================================================================
+* =============================================================================
 * bielna_coil.spice  lumped coil with series loss
-* ==========================================================================
-* The series resistance gives the stated Q at 915 MHz only, because the
-* loss of a real spiral rises with frequency while this one stays fixed.
+* =============================================================================
+* The series resistance gives the stated Q at 915 MHz only. A real spiral's
+* loss rises with frequency, which this model leaves out.
 
 .subckt bielna_coil a b l=1n q=8
 L1 a mid {l}

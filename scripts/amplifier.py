@@ -9,7 +9,7 @@ ip/ and tb/ hold apart from the sizes it names."""
 import math
 import re
 
-from spice import cell_text
+from spice import ROOT, cell_text
 
 F0 = 915e6
 OMEGA0 = 2 * math.pi * F0
@@ -76,12 +76,26 @@ def device_sizes(text, name):
     return fingers, width / fingers, length
 
 
-def netlist(m1=None, m2=None, source_coil=None, gate_coil=None):
+EXTRACTED_CORE = "build/extracted/bielna_core.spice"
+GATE_FROM_GDS = "build/gate/bielna_gate.spice"
+
+
+def netlist(m1=None, m2=None, source_coil=None, gate_coil=None, extracted=False):
     """Cells, top level and board parts, with the sizes given replaced.
 
     m1 and m2 are (fingers, finger_um, length_um); coils are in henry. R_g is
-    the schematic estimate for M1's fingers, not the figure from the GDS."""
-    core = cell_text("ip/bielna_core.spice")
+    the schematic estimate for M1's fingers, not the figure from the GDS.
+    With extracted, the core is the netlist of signoff extract and R_g the
+    figure from the GDS, and no size can be replaced."""
+    if extracted:
+        if m1 or m2:
+            raise ValueError("the extracted core has fixed sizes")
+        for name in (EXTRACTED_CORE, GATE_FROM_GDS):
+            if not (ROOT / name).is_file():
+                raise FileNotFoundError(f"{name} is missing, run make layout and signoff extract")
+        core = (ROOT / EXTRACTED_CORE).read_text()
+    else:
+        core = cell_text("ip/bielna_core.spice")
     top = cell_text("ip/bielna.spice")
     board = cell_text("tb/board.spice")
     if m1 is not None:
@@ -97,11 +111,14 @@ def netlist(m1=None, m2=None, source_coil=None, gate_coil=None):
         top = replace_device(top, "XLS", f"XLS SC VSS bielna_coil l={source_coil:.4g} q=8")
     if gate_coil is not None:
         board = re.sub(r"(?m)^\.param lgate=\S+", f".param lgate={gate_coil:.4g}", board)
-    rgate = gate_resistance(*device_sizes(core, "XM1"))
+    if extracted:
+        gate = (ROOT / GATE_FROM_GDS).read_text()
+    else:
+        gate = f".param rgate={gate_resistance(*device_sizes(core, 'XM1'))}"
     coil = cell_text("ip/bielna_coil.spice")
     bias = cell_text("ip/bielna_bias.spice")
     load = cell_text("ip/bielna_load.spice")
-    return "\n".join([f".param rgate={rgate}", coil, core, bias, load, top, board])
+    return "\n".join([gate, coil, core, bias, load, top, board])
 
 
 SUPPLY = """

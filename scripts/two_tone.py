@@ -360,13 +360,16 @@ def share(count, whole):
     return f"the {whole}" if count == whole else f"{count} of the {whole}"
 
 
-def write_record(results, limit, path, plot=None):
+def write_record(results, limit, path, plot=None, extracted=False):
+    netlist = ("the whole amplifier with the drawn core extracted by Magic and R_g from the GDS"
+               if extracted else "the schematic of the whole amplifier")
+    label = "extracted" if extracted else "schematic"
     added = [corner["name"] for corner in crossings()]
     listed = len(corners()) - len(added)
     crossed = sum(row["corner"]["name"] in added for row in results)
     method = (
         "The two-tone intercept and the 1 dB compression point were simulated by ``make linearity`` "
-        "(scripts/two_tone.py). Every figure is from ngspice on the schematic of the whole amplifier, with "
+        f"(scripts/two_tone.py). Every figure is from ngspice on {netlist}, with "
         "the 50 ohm source, the DC block and gate coil on the board, and the mixer load. Two tones at 914 and "
         f"916 MHz of equal available power were applied at {LEVELS_DBM[0]:g} to {LEVELS_DBM[-1]:g} dBm per "
         f"tone in {LEVELS_DBM[1] - LEVELS_DBM[0]:g} dB steps. Each level is a transient from the operating "
@@ -391,7 +394,7 @@ def write_record(results, limit, path, plot=None):
     lines += gmid.wrap(method) + [""] + gmid.wrap(solver) + [""]
     lines += gmid.wrap(f"Table 5 lists the figures at {share(len(results) - crossed, listed)} corners of "
                        f"the specification and at {share(crossed, len(added))} crossings of tb/crossings.toml.")
-    lines += ["", ".. table:: Table 5. Two-tone IIP3 and P1dB, schematic", ""]
+    lines += ["", f".. table:: Table 5. Two-tone IIP3 and P1dB, {label}", ""]
     head = ("Corner", "Process", "Temp (C)", "VDD (V)", "R, C", "IIP3 (dBm)", "IM3 slope",
             "P1dB (dBm)", "Gain (dB)", "Levels used")
     body = []
@@ -437,7 +440,7 @@ def write_record(results, limit, path, plot=None):
             f".. figure:: {plot}",
             "",
             "   Figure 4. Output fundamental and IM3 per tone against available input power per tone, "
-            "schematic, tt, 27 C, 1.8 V",
+            f"{label}, tt, 27 C, 1.8 V",
             "",
         ]
     Path(path).write_text("\n".join(lines))
@@ -494,6 +497,8 @@ def main(argv=None):
                         help=f"corner or crossing, repeatable (default all: {', '.join(names)})")
     parser.add_argument("--record", type=Path, help="datasheet section to write")
     parser.add_argument("--plot", type=Path, help="PNG of the typical corner's sweep")
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the core of signoff extract with R_g from the GDS")
     options = parser.parse_args(argv)
     chosen = [corner for corner in every if options.corner is None or corner["name"] in options.corner]
     if options.plot is not None and TYPICAL not in [corner["name"] for corner in chosen]:
@@ -503,7 +508,11 @@ def main(argv=None):
         if path is not None:
             path.parent.mkdir(parents=True, exist_ok=True)
 
-    netlist_text = amplifier.netlist()
+    try:
+        netlist_text = amplifier.netlist(extracted=options.extracted)
+    except FileNotFoundError as error:
+        print(f"two_tone: {error}", file=sys.stderr)
+        return 1
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda corner: run_corner(corner, netlist_text), chosen))
@@ -524,7 +533,7 @@ def main(argv=None):
     if options.record is not None:
         if plot is not None:
             plot = os.path.relpath(plot.resolve(), options.record.resolve().parent)
-        write_record(results, limit, options.record, plot)
+        write_record(results, limit, options.record, plot, options.extracted)
     return status
 
 

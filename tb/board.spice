@@ -1,22 +1,21 @@
-* ==========================================================================
+* =============================================================================
 * board.spice  off-chip parts and mixer load
-* ==========================================================================
+* =============================================================================
 * Decks include ../ip/bielna_load.spice, which brings bielna_coil, first.
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Source
-* ---------------------------------------------------------------------------
-* Noiseless, because ngspice-45 puts a resistor given temp=16.85 at 317 K.
-* The noise bench adds the 290 K source noise by calculation.
+* -----------------------------------------------------------------------------
+* The resistor is noiseless because ngspice-45 puts one given temp=16.85 at
+* 317 K. The noise bench adds the 290 K source noise by calculation.
 .subckt board_source EMF IN
 RS EMF IN 50 noisy=0
 .ends board_source
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * DC block and gate coil
-* ---------------------------------------------------------------------------
-* Nominal values and part tolerance factors. 10 pF is -j17 ohm at
-* 915 MHz, absorbed into the gate coil.
+* -----------------------------------------------------------------------------
+* nominal values and tolerance factors
 .param lgate=20n    lgate_tol=1
 .param cblock=10p   cblock_tol=1
 .subckt board_input IN RFIN
@@ -24,27 +23,25 @@ CDC IN NC {cblock*cblock_tol}
 XLG NC RFIN bielna_coil l={lgate*lgate_tol} q=30
 .ends board_input
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Supply connection
-* ---------------------------------------------------------------------------
-* Bond wire and package lead from the board supply to the VDD pad. 2 nH
-* is the most that the design allows.
+* -----------------------------------------------------------------------------
+* bond wire and package lead, 2 nH at most
 .param lvdd=2n rvdd=0.2
 .subckt board_supply VBOARD VDD
 LW VBOARD NW {lvdd}
 RW NW VDD {rvdd}
 .ends board_supply
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Mixer input
-* ---------------------------------------------------------------------------
-* The S-parameter benches keep the capacitance and put port 2's 2 kohm
-* reference in place of the resistor.
+* -----------------------------------------------------------------------------
+* capacitance alone, for the port 2 benches
 .subckt board_mixer_cap RFOUT VSS
 CMIX RFOUT VSS 200f
 .ends board_mixer_cap
 
-* 2 kohm to VDD, so it draws no bias current from the tank
+* 2 kohm to VDD, no bias current from the tank
 .subckt board_mixer RFOUT VDD VSS
 XCAP RFOUT VSS board_mixer_cap
 RMIX RFOUT VDD 2k

@@ -1,7 +1,7 @@
 BIELNA nfet_01v8 gm/ID characterisation
-* ==========================================================================
+* =============================================================================
 * gmid.spice  nfet_01v8 gm/ID characterisation
-* ==========================================================================
+* =============================================================================
 * Run with the kit's ngbehavior=hsa (ngspice -D ngbehavior=hsa), which bins
 * the models on the finger width. Without it the 450 um total width picks
 * the wide bin and every curve is wrong. PDK_ROOT must be set, because
@@ -10,9 +10,9 @@ BIELNA nfet_01v8 gm/ID characterisation
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
-* --------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Geometry
-* --------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Diffusion strips are taken as 0.29 um long. The nf/2 drain strips are all
 * shared, the nf/2+1 source strips include both outer ones, and each
 * perimeter counts both gate edges because the models use permod=1.
@@ -25,16 +25,16 @@ BIELNA nfet_01v8 gm/ID characterisation
 .param pdrain  = {2*int((fingers+1)/2)*(wfinger+0.29)}
 .param psource = {2*int((fingers+2)/2)*(wfinger+0.29)}
 
-* --------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Bias
-* --------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 
 vgs  g  0  0.6
 vds  d  0  0.8
 
-* --------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Devices
-* --------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 
 xl015  d g 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={width} nf={fingers}
 + ad={adrain} as={asource} pd={pdrain} ps={psource}
@@ -47,9 +47,9 @@ xl035  d g 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w={width} nf={fingers}
 xl050  d g 0 0 sky130_fd_pr__nfet_01v8 l=0.50 w={width} nf={fingers}
 + ad={adrain} as={asource} pd={pdrain} ps={psource}
 
-* --------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Sweep
-* --------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * A failed let keeps the old value of its vector, so every vector is checked
 * for its full length before the rows are printed, and ngspice exits with
 * status 1 on any gap.

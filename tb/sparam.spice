@@ -1,7 +1,7 @@
 BIELNA input match from 902 to 928 MHz
-* ==========================================================================
+* =============================================================================
 * sparam.spice  input reflection over the band
-* ==========================================================================
+* =============================================================================
 
 .include ../ip/bielna_core.spice
 .include ../ip/bielna_bias.spice
@@ -9,17 +9,17 @@ BIELNA input match from 902 to 928 MHz
 .include ../ip/bielna.spice
 .include board.spice
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Supplies and reference
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 VSUP VB 0 dc {vdd}
 XSUP VB VDD board_supply
 IREF VB IREF dc 100u
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Ports and amplifier
-* ---------------------------------------------------------------------------
-* Port 2 sits at {vdd} so that its 2 kohm reference draws no current
+* -----------------------------------------------------------------------------
+* port 2 at {vdd}, no current in its reference
 VP1 IN 0 dc 0 ac 1 portnum 1 z0 50
 XIN IN RFIN board_input
 XDUT RFIN RFOUT IREF VDD 0 bielna
@@ -28,6 +28,7 @@ VP2 RFOUT 0 dc {vdd} ac 0 portnum 2 z0 2000
 
 .control
 set num_threads=1
+* worst over the band
 sp lin 27 902e6 928e6
 let s11_db = db(s_1_1)
 let s11_max_db = vecmax(s11_db)

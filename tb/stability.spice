@@ -1,7 +1,7 @@
 BIELNA two-port stability from 10 MHz to 10 GHz
-* ==========================================================================
+* =============================================================================
 * stability.spice  Rollett K and determinant, 10 MHz to 10 GHz
-* ==========================================================================
+* =============================================================================
 
 .include ../ip/bielna_core.spice
 .include ../ip/bielna_bias.spice
@@ -9,16 +9,16 @@ BIELNA two-port stability from 10 MHz to 10 GHz
 .include ../ip/bielna.spice
 .include board.spice
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Supplies and reference
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 VSUP VB 0 dc {vdd}
 XSUP VB VDD board_supply
 IREF VB IREF dc 100u
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Ports and amplifier
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 VP1 IN 0 dc 0 ac 1 portnum 1 z0 50
 XIN IN RFIN board_input
 XDUT RFIN RFOUT IREF VDD 0 bielna
@@ -27,6 +27,7 @@ VP2 RFOUT 0 dc {vdd} ac 0 portnum 2 z0 2000
 
 .control
 set num_threads=1
+* Rollett K and determinant
 sp dec 100 10e6 10e9
 let det = s_1_1*s_2_2 - s_1_2*s_2_1
 let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(det)^2) / (2*mag(s_1_2*s_2_1))

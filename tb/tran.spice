@@ -1,7 +1,7 @@
 BIELNA power-up and 915 MHz tone
-* ==========================================================================
+* =============================================================================
 * tran.spice  power-up, settling and tone gain
-* ==========================================================================
+* =============================================================================
 
 .include ../ip/bielna_core.spice
 .include ../ip/bielna_bias.spice
@@ -9,25 +9,25 @@ BIELNA power-up and 915 MHz tone
 .include ../ip/bielna.spice
 .include board.spice
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Timing
-* ---------------------------------------------------------------------------
-* The DC block charges through Rb with a time constant near 1.5 us, so
-* the tone waits 20 us. The control block repeats these times.
+* -----------------------------------------------------------------------------
+* The bias settles through Rb in about 12 us, so the tone waits 20 us.
+* The control block repeats these times.
 .param ftone=915e6 tone_start=20u
 .param emf_peak=6.3246m
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Supplies and reference, ramped
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 VSUP VB 0 pwl(0 0 1u {vdd})
 XSUP VB VDD board_supply
 IREF VB IREF pwl(0 0 0.5u 0 1.5u 100u)
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Source, amplifier and mixer load
-* ---------------------------------------------------------------------------
-* -40 dBm available from 50 ohm is 6.32 mV of EMF peak
+* -----------------------------------------------------------------------------
+* -40 dBm available
 VEMF EMF 0 dc 0 sin(0 {emf_peak} {ftone} {tone_start})
 XSRC EMF IN board_source
 XIN IN RFIN board_input

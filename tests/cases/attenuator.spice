@@ -1,7 +1,7 @@
 Matched 6 dB attenuator in place of the amplifier
-* ==========================================================================
+* =============================================================================
 * attenuator.spice  known-answer case for the noise figure
-* ==========================================================================
+* =============================================================================
 * A T pad of 6.02 dB (K = 2) between the bench source and a noiseless
 * 50 ohm load. At circuit temperature T its noise factor is
 * F = 1 + (K^2 - 1) T / 290 K and the gain from the available voltage
