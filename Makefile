@@ -7,7 +7,7 @@ CORNER  ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tran noise sparam stability
 
-.PHONY: all install gmid layout bias-sweep cascode-sweep supply-case linearity crossings match-centre typical test signoff clean
+.PHONY: all install gmid layout layout-plot bias-sweep cascode-sweep supply-case linearity crossings match-centre typical test signoff clean
 
 all: gmid layout
 
@@ -23,6 +23,9 @@ install:
 layout: install
 	$(PYTHON) layout/bielna_core.py build/gds/bielna_core.gds
 	$(PYTHON) scripts/gate_resistance.py build/gds/bielna_core.gds --spice build/gate/bielna_gate.spice
+
+layout-plot: install
+	$(PYTHON) layout/bielna_core.py build/gds/bielna_core.gds --png doc/bielna_core_layout.png
 
 # -----------------------------------------------------------------------------
 # Sizing

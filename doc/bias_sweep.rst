@@ -143,7 +143,7 @@ then run at each corner. Table 3 gives the results.
 A candidate is kept when its IIP3 is at least -9 dBm at every
 corner, 3 dB above the specification's -12 dBm, and its S11 with the parts at
 tolerance is at most -8 dB at every corner. The kept candidate with the
-lowest NF at tt is chosen (marked *).
+lowest NF at tt is chosen (marked ``*``).
 
 The chosen point is L = 0.25 um at gm/ID = 17 S/A, 180 fingers of 4.11 um, Cgg 1.30 pF, Ls 1.10 nH and Lg 22.50 nH. Its NF is 1.25 dB at tt and 1.56 dB at the worst corner, and its least IIP3 is -8.2 dBm.
 

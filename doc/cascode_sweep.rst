@@ -32,7 +32,7 @@ Below about 50 mV of overdrive at ff_n40C_1v98 the cascode sits in weak
 inversion, and the IIP3 at that corner falls as the overdrive does. The widths
 that keep at least 50 mV and an IIP3 of at least -9 dBm there are kept,
 and of those within 0.01 dB of the least NF the narrowest is chosen, 16 fingers
-(80 um, marked *). There the cascode adds 0.0328 to F - 1
+(80 um, marked ``*``). There the cascode adds 0.0328 to F - 1
 and its IIP3 at ff_n40C_1v98 is -7.4 dBm. A wider cascode lowers NF by
 a few hundredths of a dB at tt but runs in weak inversion when fast and cold.
 

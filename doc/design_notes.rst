@@ -5,33 +5,42 @@ BIELNA design notes
 1. Noise budget
 ===============
 
-The noise bench prints the added noise factor of each contributor group. Table 1
-gives them from ``signoff run signoff/bielna.toml`` on the schematic, at the
-typical corner and at ss_085C_1v62, where the noise figure is worst.
+The noise bench prints the added noise factor of each contributor group.
+Table 7 gives them at the typical corner and at ss_085C_1v62, where the noise
+figure is worst. The extracted columns are from ``signoff run
+signoff/bielna.toml`` with the drawn core extracted by Magic. The schematic
+columns are from ``signoff sim signoff/bielna.toml noise --schematic`` with the
+same R_g from the GDS. The budget is the one of the architecture, given as
+added noise factor.
 
-.. table:: Table 1. Terms of F - 1 by contributor group, schematic
+.. table:: Table 7. Terms of F - 1 by contributor group
 
-   ==================================  ============  ============
-   Group                               tt_027C_1v80  ss_085C_1v62
-   ==================================  ============  ============
-   Gate coil (38.5 nH, Q 30)           0.153         0.182
-   Gate resistance estimate            0.013         0.016
-   Source coil (0.83 nH, Q 8)          0.008         0.009
-   Input device M1                     0.108         0.151
-   Cascode M2                          0.011         0.015
-   Cascode gate filter                 0.000         0.000
-   Tank (coil, de-Q, 2 kohm)           0.014         0.022
-   Rb and mirror                       0.007         0.010
-   Estimated wires                     0.006         0.007
-   VDD wire                            0.000         0.000
-   Total F - 1                         0.319         0.413
-   Noise figure                        1.20 dB       1.50 dB
-   ==================================  ============  ============
+   =============================  ======  ========  ========  ==========  ==========
+   Group                          Budget  tt, sch.  tt, ext.  ss85, sch.  ss85, ext.
+   =============================  ======  ========  ========  ==========  ==========
+   Gate coil (20 nH, Q 30)        0.11    0.079     0.079     0.095       0.095
+   Gate resistance from the GDS   0.03    0.014     0.014     0.013       0.013
+   Source coil (1.7 nH, Q 8)              0.019     0.015     0.024       0.018
+   Input device M1                        0.182     0.182     0.256       0.257
+   Cascode M2                             0.032     0.046     0.047       0.067
+   Source coil, M1 and M2         0.25    0.233     0.243     0.327       0.342
+   Tank (coil, de-Q, 2 kohm)              0.032     0.036     0.050       0.056
+   Rb and mirror                          0.007     0.006     0.008       0.007
+   Cascode gate filter and wires          0.003     0.003     0.004       0.004
+   Tank, Rb, mirror and wires     0.065   0.042     0.045     0.062       0.067
+   Total F - 1                            0.369     0.381     0.497       0.517
+   Noise figure (dB)              1.6     1.36      1.40      1.75        1.81
+   =============================  ======  ========  ========  ==========  ==========
 
-The gate coil is the largest term, because the noise valley of the bias sweep
-sits at a small input device (Cgg near 0.69 pF), which needs 38.5 nH of gate
-coil. Every res_high_po of the design (Rb, the de-Q resistor and the cascode
-gate resistor) shows up in the noise vectors with its head and body.
+The tank line is held to 0.065 at typical and 0.10 at ss_085C_1v62, and the
+noise figure to 1.6 and 2.1 dB. Every line is inside its budget at both
+corners. The extracted core raises the cascode term by about 40 %, because
+the drawn MID strips add about 160 fF to S and the gate, so more of M2's
+noise current reaches the output. The input device is half of F - 1, as the
+specification's technique expects once the gate coil is no longer dominant.
+Every res_high_po of the design shows up in the noise vectors with its head
+and body, and the 1e15 ohm ties that signoff puts on the dummy poly of the
+extracted core add nothing.
 
 2. Design failures
 ==================
@@ -44,14 +53,13 @@ Each failure met while designing is listed below with its cause and fix.
 The first circuit tied the cascode gate to VDD and decoupled VDD with 20 pF.
 With the 2 nH bond wire of the benches, the stability bench gave K = 0.82 near
 780 MHz, where the wire resonates with the decoupling. With 17.5 pF and
-1.5 nH, ``make supply-case`` gives S11 = -3.7 dB in band and K = 0.50 at tt.
+1.5 nH, ``make supply-case`` gave S11 = -3.7 dB in band and K = 0.50 at tt on
+that circuit. On the present circuit the same target gives K = 0.95 with the
+gate on VDD, 20 pF and 2 nH, and K = 5.4 with the filtered gate and 100 pF.
 The cause is tank current on the VDD wire, which moves the cascode gate and
 M1's drain and feeds back through Cgd as a negative conductance at the gate.
 The cascode gate now has its own filter (12 kohm from VDD, 2 pF to VSS) and
-the decoupling is 100 pF, which puts the wire resonance near 360 MHz. The same
-run gives K = 2.5 with the filtered gate and 20 pF, and K = 3.9 with the
-filtered gate and 100 pF. With 100 pF the gain moves by 0.1 dB between 0.1 and
-3 nH of wire (``signoff sim`` of the noise bench with ``--at lvdd``).
+the decoupling is 100 pF, which puts the wire resonance near 360 MHz.
 
 2.2 Gate coil tuned to 1 GHz
 ----------------------------
@@ -94,8 +102,10 @@ At L = 0.25 um and gm/ID = 14 S/A the intercept estimate from the tables was
 -1.1 dBm, because the bias sat on the null of g3. That null moves with the
 threshold voltage over the corners, so the estimate is now the least value
 within 25 mV of the bias (-10.7 dBm there). The choice also keeps 3 dB above
-the IIP3 bound, which moved the chosen point to L = 0.35 um at gm/ID =
-11 S/A for 0.06 dB more NF.
+the IIP3 bound, which moved the first circuit's point to L = 0.35 um at
+gm/ID = 11 S/A for 0.06 dB more NF. That circuit then gave only -10.4 dBm in
+a two-tone run at ff_n40C_1v98, so the table estimate was dropped and the
+bias sweep now takes IIP3 from two-tone transistor runs (section 2.8).
 
 2.7 Cascode sweep with the gate grounded
 ----------------------------------------
@@ -105,14 +115,91 @@ which RFIN was tied to ground, so M1 was off and VDS1 read 1.5 V. The
 operating point now has the source and DC block in place, and VDS1 reads 0.89 V
 at the chosen width.
 
+2.8 IIP3 margin at the noise valley
+-----------------------------------
+
+The first circuit sat at the NF valley (Cgg 0.69 pF, input Q near 2.5). A
+two-tone run gave -7.1 dBm at tt_027C_1v80 and -10.4 dBm at
+ff_n40C_1v98, 1.6 dB above the specification's -12 dBm, and its match
+missed -8 dB at ss_085C_1v62 with the gate coil 5 % low and the DC block
+at 0.8 times. The input device was re-centred on the noise-and-power match
+(Re Yopt within 15 % of 20 mS) with a Cgg of 1.30 pF. The bias sweep now
+picks the point from two-tone runs and from S11 with the parts at tolerance
+at every corner (doc/bias_sweep.rst). doc/linearity.rst gives the two-tone
+figures of the final circuit.
+
+2.9 Two-tone IM3 read from the solver error
+-------------------------------------------
+
+The first two-tone decks used ngspice's default tolerances. IM3 at -40 dBm
+per tone read -96.0 dBV against -107.5 dBV when converged, while the floor
+bins from 940 to 960 MHz still looked clean, because Newton's error follows
+the signal into the IM3 bins. The decks now set reltol to 1e-5, vntol to
+1 nV and abstol to 10 fA, with trtol raised to 700 so that the step stays
+uniform. IM3 then moves by 0.07 dB or less with a step four times smaller.
+
+2.10 Cascode in weak inversion when fast and cold
+-------------------------------------------------
+
+With the re-centred input device the cascode sweep's flat NF bottom lay at
+32 to 120 fingers, where M2's overdrive at ff_n40C_1v98 is 9 mV down to
+-59 mV and the IIP3 there falls to -8.2 dBm. The choice now keeps at least
+50 mV of overdrive at that corner, which gives 16 fingers of 5 um, 59 mV,
+-7.4 dBm and 0.04 dB more NF at tt (doc/cascode_sweep.rst).
+
+2.11 Match moved by the extracted core
+--------------------------------------
+
+With the coils centred on the schematic (Lg 22.5 nH, Ls 1.10 nH) the
+extracted core gave S11 of -8.2 dB at tt and -6.9 dB with the gate coil 5 %
+high and the DC block 10 % high. The drawn core adds about 62 fF from G to
+VSS, 82 fF from G to S and 38 fF from G to MID, which lowers the real part of
+the input impedance and pulls the resonance down. ``make match-centre`` now
+centres both coils on the extracted core at every corner with the parts at
+tolerance (doc/match.rst). Lg is 20 nH and Ls is 1.7 nH, and the worst case
+is -13.4 dB.
+
+2.12 Transient bench too slow on the extracted core
+---------------------------------------------------
+
+The tran bench ran for more than 16 minutes and took 5 GB at each corner on
+the extracted core, against 32 s on the schematic, because a 20 ps step was
+forced over the whole 20 us power-up and every vector was saved. The bench
+now saves the output and the supply current only and lets the step grow to
+1 ns. It takes 21 s on the extracted core, and its gain agrees with the .ac
+figure at tt within 0.03 dB on the schematic and 0.01 dB on the extracted
+core.
+
+2.13 Noise groups lost on the extracted core
+--------------------------------------------
+
+Magic names the extracted transistors X0 to X201, so the noise report found
+no group for them and the noise rows had no value. The core's transistors are
+now grouped by the net on their gate (G for M1, VCAS for M2, IREF for M3),
+read from the cells file of each run, which holds for the schematic and the
+extracted core alike.
+
+2.14 Gate head poly left out of R_g
+-----------------------------------
+
+The first gate-resistance script counted the licons and the poly over the
+diffusion but not the head poly between the diffusion edge and the nearest
+licon (0.19 um, 0.76 squares at L = 0.25 um). It is now added to each end's
+contact term, and R_g from the GDS is 0.71 ohm at typical and 0.87 ohm with
+res high.
+
 3. Open points
 ==============
 
-The noise valley of the bias sweep has Yopt near 11.5 mS, not the 20 mS of a
-noise match on the power match. At the point where Yopt is 20 mS (L = 0.35 um,
-gm/ID = 14 S/A, Cgg near 1.27 pF, Ls 1.3 nH, Lg 23 nH) the noise figure is
-1.39 dB against 1.21 dB at the valley, because the kit's model gives a lower
-NFmin for the smaller device and the gate coil loss does not outweigh it.
+The NF valley of the bias sweep reads about 0.1 dB lower than the chosen
+point on the kit's model, which has no induced gate noise. It is kept as the
+recorded alternative in doc/bias_sweep.rst.
 
-The stretch S11 of -12 dB is missed at ss_085C_1v62 (-10.4 dB), where fT and
-so the real part of the input impedance are lowest.
+The source node carries about 0.2 ohm of metal to the source coil that the
+capacitance-only extraction does not show. The top cell keeps an estimated
+0.2 ohm wire there.
+
+The status lines of ``signoff run`` on signoff/bielna.toml read "met on the
+schematic" for every row. The core in those runs is the netlist extracted by
+Magic, as the cells file of each run shows (its second line reads "bielna_core,
+extracted by Magic").

@@ -1,70 +1,119 @@
-=================================
-BIELNA design review findings
-=================================
+=============================
+BIELNA design review table
+=============================
 
 1. Findings
 ===========
 
-The plan was reviewed before any design work by reviewers who had only the
-specification, the plan and the locked limits. A second reading of the plan
-later added finding 9. Each finding was worked as a concrete case by hand
-calculation, and findings 1 and 9 were also confirmed by simulation.
+Each finding below is a failing case worked against the architecture of
+BIELNA, by hand calculation or by simulation, with the fix now in the design.
+Findings 1 to 9 were found before the first circuit, 10 to 14 by simulating
+the first circuit at the corners with the off-chip parts at tolerance and by
+reading its files, and 15 to 17 against the architecture of the drawn core.
 
-Table 1 gives each failing case, its severity, the fix now in the design and
-what covers it. A run named in the last column is a bench of signoff/bielna.toml
-or a make target, on the schematic.
+Table 8 gives each failing case, its severity, the fix or the reason for
+none, and the test or run that covers it. A run named in the last column is
+a row of signoff/bielna.toml or signoff/bielna_core.toml, with the drawn core
+extracted, or a make target whose record is in doc/.
 
-.. table:: Table 1. Review findings
+.. table:: Table 8. Design review findings
 
-   +---+------------+-----------------------------------+-----------------------------------+-----------------------------------+
-   | # | Severity   | Failing case                      | Fix, or reason for none           | Covered by                        |
-   +===+============+===================================+===================================+===================================+
-   | 1 | serious    | A 50 ohm source given             | The source resistor is noiseless  | tests/test_noise_figure.py runs   |
-   |   |            | temp=16.85 is evaluated at 317 K  | (noisy=0) and its 290 K noise is  | tests/cases/attenuator.spice (a   |
-   |   |            | by ngspice-45, so an NF taken as  | added in scripts/noise_report.py  | matched 6 dB pad) at -40 and 85 C |
-   |   |            | total over source noise reads     | as F = 1 + N_out / (abs(H)^2 4 k  | against F = 1 + (L - 1) T / 290 K |
-   |   |            | 0.2 dB low.                       | 290 K 50 ohm).                    |                                   |
-   +---+------------+-----------------------------------+-----------------------------------+-----------------------------------+
-   | 2 | serious    | A 120 ohm tank and Rb of 20 kohm  | Tank near 240 ohm (17 nH at Q 8,  | The noise bench prints each       |
-   |   |            | add 0.10 and 0.026 to F - 1, which| 420 ohm de-Q, 2 kohm), Rb of      | group's term. Recorded at         |
-   |   |            | the budget had as 0.02 together.  | 134 kohm. Tank 0.014 and Rb with  | tt_027C_1v80 and ss_085C_1v62 in  |
-   |   |            |                                   | mirror 0.007 at typical.          | the design notes. nf_db at every  |
-   |   |            |                                   |                                   | corner.                           |
-   +---+------------+-----------------------------------+-----------------------------------+-----------------------------------+
-   | 3 | serious    | A model without the tank and the  | The model is to carry Rb and the  | Not built. Listed in              |
-   |   |            | bias branch reads 0.3 to 0.44 dB  | mirror as a noisy shunt at the    | signoff/pending (model,           |
-   |   |            | low against the whole amplifier.  | gate and the output node as a     | model_nf_error).                  |
-   |   |            |                                   | noise current.                    |                                   |
-   +---+------------+-----------------------------------+-----------------------------------+-----------------------------------+
-   | 4 | serious    | A mirror ratio of 30 with one M3  | M1 has 90 fingers of 3.26 um and  | rg_ohm of the noise bench         |
-   |   |            | finger leaves M1 with 30 wide     | M3 three of the same. The gate    | (0.72 ohm). The estimate from the |
-   |   |            | fingers and Rg of 5 to 12 ohm.    | resistance estimate is 0.72 ohm.  | GDS waits for the drawn core      |
-   |   |            |                                   |                                   | (pending core_layout).            |
-   +---+------------+-----------------------------------+-----------------------------------+-----------------------------------+
-   | 5 | moderate   | A transient that starts from the  | VDD and the reference are ramped, | Rows function_typical, idd_ma and |
-   |   |            | operating point hides power-up,   | the DC block is 10 pF, the tone   | function. settle_us is 8.9 to     |
-   |   |            | and a 100 pF DC block takes       | starts at 20 us and gain is read  | 12.0 us over the corners.         |
-   |   |            | 0.5 million steps to settle.      | over its last 18 periods.         |                                   |
-   +---+------------+-----------------------------------+-----------------------------------+-----------------------------------+
-   | 6 | moderate   | Fingers contacted at one end pass | Rg is to be computed from the     | Not built. Listed in              |
-   |   |            | DRC and LVS while Rg grows four   | drawn fingers and contacts and    | signoff/pending (core_layout,     |
-   |   |            | times, because Rg is a fixed      | fed to the extracted runs.        | fault_layout).                    |
-   |   |            | resistor.                         |                                   |                                   |
-   +---+------------+-----------------------------------+-----------------------------------+-----------------------------------+
-   | 7 | moderate   | M3 at VDS = VGS against M1 at     | No replica cascode, because the   | idd_ma of the tran bench at every |
-   |   |            | 0.9 V may raise the drain current | supply current stays within 2.94  | corner.                           |
-   |   |            | by 15 to 20 %.                    | to 3.10 mA over the corners.      |                                   |
-   +---+------------+-----------------------------------+-----------------------------------+-----------------------------------+
-   | 8 | correction | A 1.2 pF gate at 0.15 um was      | Wording only. The bias sweep      | None needed.                      |
-   |   |            | called weak inversion. It is near | chose L = 0.35 um.                |                                   |
-   |   |            | it (gm/ID near 18 S/A).           |                                   |                                   |
-   +---+------------+-----------------------------------+-----------------------------------+-----------------------------------+
-   | 9 | serious    | With ideal VDD the decoupling can | The cascode gate is fed through   | ``make supply-case`` shows the    |
-   |   |            | take any value. Through a 1.5 nH  | 12 kohm with 2 pF to VSS, the     | failing case. Rows s11_supply_wire|
-   |   |            | wire and 17.5 pF, tank current    | decoupling is 100 pF, and every   | and rollett_k_supply_wire at 0.1, |
-   |   |            | moves the cascode gate and, by    | bench feeds VDD through 2 nH and  | 1 and 2 nH at every corner.       |
-   |   |            | Cgd, cancels the input            | 0.2 ohm. At most 2 nH is allowed. |                                   |
-   |   |            | resistance. Simulated with the    |                                   |                                   |
-   |   |            | gate on VDD: S11 -3.7 dB in band  |                                   |                                   |
-   |   |            | and K of 0.50.                    |                                   |                                   |
-   +---+------------+-----------------------------------+-----------------------------------+-----------------------------------+
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | #    | Severity   | Failing case                         | Fix, or reason for none              | Covered by                           |
+   +======+============+======================================+======================================+======================================+
+   | 1    | serious    | A 50 ohm source given temp=16.85 is  | The source resistor is noiseless     | tests/test_noise_figure.py runs      |
+   |      |            | evaluated at 317 K by ngspice-45, so | (noisy=0) and its 290 K noise is     | tests/cases/attenuator.spice (a      |
+   |      |            | an NF taken as total over source     | added in scripts/noise_report.py as  | matched 6 dB pad) at -40 and 85 C    |
+   |      |            | noise reads 0.2 dB low.              | F = 1 + N_out / (abs(H)^2 4 k 290 K  | against F = 1 + (L - 1) T / 290 K.   |
+   |      |            |                                      | 50 ohm).                             |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 2    | serious    | A 120 ohm tank and Rb of 20 kohm add | Tank near 240 ohm (17 nH at Q 8, 420 | The noise bench prints each group's  |
+   |      |            | 0.10 and 0.026 to F - 1, which the   | ohm de-Q, 2 kohm) and Rb of 134      | term. Table 7 of the design notes at |
+   |      |            | budget had as 0.02 together.         | kohm. Tank 0.036 and Rb with mirror  | tt_027C_1v80 and ss_085C_1v62. nf_db |
+   |      |            |                                      | 0.006 at typical, extracted.         | at every corner.                     |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 3    | serious    | A model without the tank and the     | The model is to carry Rb and the     | Not built. Listed in signoff/pending |
+   |      |            | bias branch reads 0.3 to 0.44 dB low | mirror as a noisy shunt at the gate  | (model, model_nf_error).             |
+   |      |            | against the whole amplifier.         | and the output node as a noise       |                                      |
+   |      |            |                                      | current.                             |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 4    | serious    | A mirror ratio of 30 with one M3     | M1 has 180 fingers of 4.11 um and M3 | rg_ohm row of the noise bench at     |
+   |      |            | finger leaves M1 with 30 wide        | six of the same. R_g from the GDS is | every corner, from the drawn GDS.    |
+   |      |            | fingers and R_g of 5 to 12 ohm.      | 0.71 ohm at typical.                 |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 5    | moderate   | A transient that starts from the     | VDD and the reference are ramped,    | Rows function_typical, idd_ma and    |
+   |      |            | operating point hides power-up, and  | the DC block is 10 pF, the tone      | function, extracted core.            |
+   |      |            | a 100 pF DC block takes 0.5 million  | starts at 20 us and gain is read     |                                      |
+   |      |            | steps to settle.                     | over its last 18 periods.            |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 6    | moderate   | Fingers contacted at one end pass    | R_g is computed from the drawn       | Row rg_ohm and the fault             |
+   |      |            | DRC and LVS while R_g grows four     | fingers, contacts and gate bus by    | drop_far_gate_contacts (caught at    |
+   |      |            | times, because R_g is a fixed        | scripts/gate_resistance.py and fed   | 1.72 to 2.52 ohm).                   |
+   |      |            | resistor.                            | to every run.                        |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 7    | moderate   | M3 at VDS = VGS against M1 at 0.9 V  | No replica cascode, because the      | idd_ma of the tran bench, and the    |
+   |      |            | may raise the drain current by 15 to | supply current stays near 3.2 mA.    | crossings record                     |
+   |      |            | 20 %.                                |                                      | (doc/crossings.rst).                 |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 8    | correction | A 1.2 pF gate at 0.15 um was called  | Wording only. The bias sweep chose L | None needed.                         |
+   |      |            | weak inversion. It is near it (gm/ID | = 0.25 um at gm/ID = 17 S/A.         |                                      |
+   |      |            | near 18 S/A).                        |                                      |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 9    | serious    | Through a 1.5 nH VDD wire and 17.5   | The cascode gate is fed through 12   | make supply-case shows the failing   |
+   |      |            | pF, tank current moves the cascode   | kohm with 2 pF to VSS, the           | case. Rows s11_supply_wire and       |
+   |      |            | gate and, by Cgd, cancels the input  | decoupling is 100 pF, and every      | rollett_k_supply_wire at 0.1, 1 and  |
+   |      |            | resistance. With the gate on VDD:    | bench feeds VDD through 2 nH and 0.2 | 2 nH at every corner.                |
+   |      |            | S11 -3.7 dB in band and K of 0.50.   | ohm. At most 2 nH is allowed.        |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 10   | serious    | Two-tone IIP3 of the first circuit   | Input device on the noise-and-power  | make bias-sweep (Table 3), make      |
+   |      |            | was -7.1 dBm at tt_027C_1v80 and     | match (Re Yopt 18 mS, Cgg 1.30 pF),  | linearity at the four corners and    |
+   |      |            | -10.4 dBm at ff_n40C_1v98, 1.6 dB    | chosen from two-tone runs at every   | six crossings (Table 5). Row         |
+   |      |            | above the specification's -12 dBm,   | corner with 3 dB above -12 dBm.      | iip3_dbm from the model is pending.  |
+   |      |            | with the input device at the NF      | Cascode kept above 50 mV of          |                                      |
+   |      |            | valley (Cgg 0.69 pF).                | overdrive when fast and cold.        |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 11   | serious    | S11 of the first circuit at          | Gate and source coils centred on the | Row s11_part_tolerance (gate coil 5  |
+   |      |            | ss_085C_1v62 was -8.18 dB with the   | extracted core over the corners with | % and DC block 10 % off either way)  |
+   |      |            | gate coil 5 % low and -7.43 dB with  | the parts at tolerance (make match-  | at every corner.                     |
+   |      |            | the DC block also at 0.8 times. Its  | centre). Worst case -13.4 dB.        |                                      |
+   |      |            | valley sat at 921 MHz at tt and 934  |                                      |                                      |
+   |      |            | MHz at ss_085C_1v62.                 |                                      |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 12   | moderate   | At ff_n40C_1v98 the first circuit's  | The cascode sweep keeps at least 50  | make cascode-sweep (Table 4), make   |
+   |      |            | cascode sat at 2 mV of overdrive,    | mV of overdrive and -9 dBm of IIP3   | linearity.                           |
+   |      |            | which tracked the IIP3 loss there.   | at ff_n40C_1v98. 16 fingers of 5 um, |                                      |
+   |      |            |                                      | 59 mV.                               |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 13   | note       | abs(Delta) reaches 0.9992 at 10 GHz  | None, it is inherent. It reads       | Row rollett_delta at every corner,   |
+   |      |            | at every corner, because both ports  | 0.9995 at most on the extracted      | extracted core.                      |
+   |      |            | see nearly lossless reactances at    | core.                                |                                      |
+   |      |            | the sweep's ends.                    |                                      |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 14   | style      | The README claimed the full ranges   | Every figure names its run, the      | Reading of the files.                |
+   |      |            | before the crossings had run,        | crossings are recorded, comments are |                                      |
+   |      |            | mismatch figures named no run,       | mostly labels, every record is       |                                      |
+   |      |            | comments were mostly sentences,      | rewritten by its make target, and    |                                      |
+   |      |            | records were not what their          | tables are numbered 1 to 9 across    |                                      |
+   |      |            | generator writes, and four tables    | doc/.                                |                                      |
+   |      |            | were each numbered 1.                |                                      |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 15   | serious    | One licon per finger end costs 145   | Two licons and two mcons per finger  | tests/test_gate_resistance.py, row   |
+   |      |            | ohm at typical and 214 ohm with res  | end. R_g is computed with each       | rg_ohm at every corner, fault        |
+   |      |            | high, so 120 fingers give R_g of     | corner's rp1, rcp1, rcl1 and metal   | drop_far_gate_contacts.              |
+   |      |            | 1.05 and 1.38 ohm before any fault,  | sheet values: 0.54 to 0.87 ohm.      |                                      |
+   |      |            | too close to a 1.5 ohm row.          |                                      |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 16   | moderate   | M3's strips cannot share diffusion   | M3's source is on S, with six        | Netgen LVS in                        |
+   |      |            | with M1's while M3's source is on    | fingers, so its outer strips are     | signoff/bielna_core.toml (3 devices  |
+   |      |            | VSS, and a poly finger between them  | M1's source strips. Row ends carry   | match), idd_ma.                      |
+   |      |            | is an extra transistor. The source   | poly-only dummies.                   |                                      |
+   |      |            | coil's DC drop also cuts the drain   |                                      |                                      |
+   |      |            | current by about 4 %.                |                                      |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 17   | minor      | The tank line of the noise budget    | The line is 0.065 at typical and     | Table 7 of the design notes, from    |
+   |      |            | was 0.04, but the tank alone is      | 0.10 at ss_085C_1v62, and the NF     | the noise bench's group terms at     |
+   |      |            | 0.050 at typical and 0.086 at        | budget 1.6 and 2.1 dB. Extracted:    | both corners.                        |
+   |      |            | ss_085C_1v62.                        | 0.045 and 0.067, NF 1.40 and 1.81    |                                      |
+   |      |            |                                      | dB.                                  |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+

@@ -1,7 +1,7 @@
 # =============================================================================
 # amplifier.py  BIELNA netlist variants for the design sweeps
 # =============================================================================
-"""The signed-off cells with a few sizes changed, for the sizing sweeps.
+"""The cells of ip/ with a few sizes changed, for the sizing sweeps.
 
 Device lines are replaced whole, so a sweep point is the same circuit as
 ip/ and tb/ hold apart from the sizes it names."""

@@ -281,7 +281,7 @@ def write_record(results, qualified, chosen, valley, path):
         f"A candidate is kept when its IIP3 is at least {IIP3_BOUND_DBM + IIP3_MARGIN_DB:g} dBm at every "
         f"corner, 3 dB above the specification's {IIP3_BOUND_DBM:g} dBm, and its S11 with the parts at "
         f"tolerance is at most {S11_BOUND_DB:g} dB at every corner. The kept candidate with the "
-        "lowest NF at tt is chosen (marked *).") + [""]
+        "lowest NF at tt is chosen (marked ``*``).") + [""]
     if chosen:
         lines += gmid.wrap(
             f"The chosen point is L = {chosen['length_um']:g} um at gm/ID = {chosen['gm_id']:g} S/A, "

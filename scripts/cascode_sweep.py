@@ -122,7 +122,7 @@ def write_record(results, best, path):
         "inversion, and the IIP3 at that corner falls as the overdrive does. The widths",
         f"that keep at least {OVERDRIVE_MIN_V * 1e3:g} mV and an IIP3 of at least {IIP3_FLOOR_DBM:g} dBm there are kept,",
         f"and of those within {FLAT_DB:g} dB of the least NF the narrowest is chosen, {best['fingers']} fingers",
-        f"({best['fingers'] * FINGER_UM:g} um, marked *). There the cascode adds {best['term_m2']:.4f} to F - 1",
+        f"({best['fingers'] * FINGER_UM:g} um, marked ``*``). There the cascode adds {best['term_m2']:.4f} to F - 1",
         f"and its IIP3 at {COLD_CORNER} is {best['iip3_cold_dbm']:.1f} dBm. A wider cascode lowers NF by",
         "a few hundredths of a dB at tt but runs in weak inversion when fast and cold.",
         "",

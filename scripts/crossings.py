@@ -53,7 +53,8 @@ def run_bench(bench, corners):
                 rows.append((corner["name"], bench, name, "failed", rest.strip()))
                 continue
             value, unit, limit, _ = figure.groups()
-            rows.append((corner["name"], bench, name, status, f"{float(value):.4g} {unit} ({limit})".strip()))
+            shown = f"{float(value):.4g} {unit}".strip()
+            rows.append((corner["name"], bench, name, status, f"{shown} ({limit})"))
         if not found:
             rows.append((corner["name"], bench, "bench", "failed", "no row lines in the output"))
     return rows

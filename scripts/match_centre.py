@@ -99,7 +99,7 @@ def write_record(worst, nominal, best, seconds, path):
         "extracted gate capacitance lowers, but each 0.2 nH costs about 0.02 dB of NF and "
         "0.35 dB of gain. The smallest source coil that holds the stretch S11 with 1 dB to "
         f"spare ({TARGET_DB:g} dB) in every case is taken, with the gate coil that does best "
-        f"there: Lg = {best[0]:g} nH and Ls = {best[1]:g} nH (marked *), with {worst[best]:.2f} dB "
+        f"there: Lg = {best[0]:g} nH and Ls = {best[1]:g} nH (marked ``*``), with {worst[best]:.2f} dB "
         "over every case.")
     lines.append("")
     path.write_text("\n".join(lines))

@@ -76,7 +76,9 @@ def run(deck, folder, expect=()):
     result = subprocess.run(["ngspice", "-D", "ngbehavior=hsa", "-D", "ng_nomodcheck", "-b", path.name], cwd=folder,
                             capture_output=True, text=True, timeout=600)
     (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?m)^Error", result.stdout + result.stderr):
+    # A singular matrix leaves a node undefined, whatever ngspice goes on to print
+    if (result.returncode != 0 or re.search(r"(?m)^Error", result.stdout + result.stderr)
+            or "singular matrix" in result.stdout + result.stderr):
         raise SimulationError(f"ngspice failed in {folder}, see run.log")
     figures = {}
     for line in result.stdout.splitlines():

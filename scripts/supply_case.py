@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # =============================================================================
-# supply_case.py  VDD bond-wire case against the plan's cascode gate
+# supply_case.py  VDD bond-wire case with the cascode gate on VDD
 # =============================================================================
 """Input match and K with VDD fed through a bond wire, for the cascode gate
-tied to VDD as first planned and for the filtered gate of ip/, at tt."""
+tied straight to VDD and for the filtered gate of ip/, at tt."""
 
 import re
 import sys
@@ -34,9 +34,9 @@ echo "k_min = $&k_min"
 def variant(gate_on_vdd, decoupling_um, wire):
     text = amplifier.netlist()
     if gate_on_vdd:
-        text, count = re.subn(r"(?m)^XM2 DI VCAS MID VSS", "XM2 DI VDD MID VSS", text)
+        text, count = re.subn(r"(?m)^XCORE G S D VCAS IREF VSS", "XCORE G S D VDD IREF VSS", text)
         if count != 1:
-            raise RuntimeError("no cascode line")
+            raise RuntimeError("no core instance line")
     if decoupling_um is not None:
         text, count = re.subn(r"(?m)^XCD VDD VSS sky130_fd_pr__cap_mim_m3_1 .*$",
                               f"XCD VDD VSS sky130_fd_pr__cap_mim_m3_1 w={decoupling_um} l={decoupling_um}", text)

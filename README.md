@@ -2,62 +2,71 @@
 
 BIELNA is a 915 MHz inductively degenerated cascode low-noise amplifier on
 SKY130. It is the first stage of a sub-GHz ISM receiver and drives the on-chip
-mixer input, 200 fF in parallel with 2 kohm. It runs from 1.62 to 1.98 V over
--40 to 85 C and draws 3.0 mA, set by a current mirror from a 100 uA
+mixer input, 200 fF in parallel with 2 kohm. It is designed for 1.62 to 1.98 V
+over -40 to 85 C and draws 3.2 mA, set by a current mirror from a 100 uA
 reference.
 
 The input device was sized by power-constrained noise optimisation. The drain
 current was fixed at 3.0 mA first, and the gate bias, width, source coil and
-gate coil of each candidate followed from gm/ID tables of nfet_01v8. The
-noise figure of each candidate was then simulated and the valley was taken
-inside the IIP3 bound (doc/bias_sweep.rst). The cascode width was swept last
-(doc/cascode_sweep.rst).
+gate coil of each candidate followed from gm/ID tables of nfet_01v8. Among the
+points whose optimum noise admittance lies on the 50 ohm power match, the one
+with the lowest noise figure that keeps 3 dB of IIP3 margin and its match with
+the off-chip parts at tolerance at every corner was taken
+(doc/bias_sweep.rst). The cascode width was swept last (doc/cascode_sweep.rst),
+and both coils were centred on the drawn core after extraction (doc/match.rst).
 
 ## 1. Block diagram
 
 ```
- 50R src   Cdc 10p   Lg 38.5n, Q 30   PAD 47f   Rg 0.72R
+ 50R src   Cdc 10p   Lg 20n, Q 30     PAD 47f   R_g 0.71R (from the GDS)
  (290 K) --||--------UUU-----------+------------/\/\--+ G
            off-chip                |                  |        +-- RFOUT (mixer node)
                                    |                  |        |   200 fF || 2 kohm
                         IREF --+---+                M1 --- M2 -+   coil 17n Q 8, MIM 1.35p,
                       100 uA   M3  Rb 134k ----------+    |    |   de-Q 420R, to VDD
-                               |   (to G)            |  VCAS   |
-                             2p to VSS           Ls 0.83n   12k from VDD, 2p to VSS
+                     (source   |   (to G)            |  VCAS   |
+                      on S)  2p to VSS           Ls 1.7n   12k from VDD, 2p to VSS
                                                  Q 8, VSS
 ```
 
-The core cell (bielna_core) holds M1, M2, M3, Rb, the cascode gate filter and
-both bypass capacitors. The load cell (bielna_load) holds the tank and 100 pF of
-supply decoupling. The top cell (bielna) adds the source coil, the pad, the
-gate resistance estimate and the estimated wires between cells.
+The drawn core (bielna_core) holds M1 (180 fingers of 4.11 um at L 0.25 um),
+the cascode M2 (16 fingers of 5 um at L 0.15 um) and the mirror M3 (six of M1's
+fingers, at the centre of M1's array, sharing its source strips). The bias cell
+(bielna_bias) holds Rb, the mirror gate bypass and the cascode gate filter. The
+load cell (bielna_load) holds the tank and 100 pF of supply decoupling. The top
+cell (bielna) adds the source coil, the pad, the gate resistance computed from
+the GDS and the estimated wires between cells.
 
 ## 2. Results
 
-Table 1 gives the figures at the typical corner (tt, 27 C, 1.8 V). Every figure
-is from ngspice on the schematic with junction areas and estimated wire loads,
-made by `make typical` (`signoff sim` of each bench at tt_027C_1v80). The worst
-corner is from `signoff run signoff/bielna.toml` over the four corners of the
-specification, also on the schematic. No layout exists yet, so no figure is
-extracted.
+The table below gives the main figures. The schematic column is from
+`signoff sim signoff/bielna.toml BENCH --corner tt_027C_1v80 --schematic`, with
+the core as hand-written transistors. The extracted columns are from
+`signoff run signoff/bielna.toml`, in which the core is the netlist that Magic
+extracts from build/gds/bielna_core.gds, over the four corners of the
+specification. R_g is from scripts/gate_resistance.py on the same GDS in every
+column.
 
-| Figure | Typical | Worst corner | Limit | Bench |
-|---|---|---|---|---|
-| Noise figure at 915 MHz | 1.20 dB | 1.50 dB (ss_085C_1v62) | 3.5 dB | noise |
-| Voltage gain, available source voltage to mixer node | 31.1 dB | 29.6 dB (ss_085C_1v62) | 16 dB min | noise |
-| Gain of a -40 dBm tone after power-up | 31.1 dB | 29.6 dB (ss_085C_1v62) | 16 dB min | tran |
-| S11, worst from 902 to 928 MHz | -13.1 dB | -10.4 dB (ss_085C_1v62) | -8 dB | sparam |
-| Rollett K, least from 10 MHz to 10 GHz | 3.88 | 2.91 (ff_n40C_1v98) | 1 min | stability |
-| abs(Delta), greatest from 10 MHz to 10 GHz | 0.9992 | 0.9993 (ss_n40C_1v62) | 1 | stability |
-| Supply current with reference | 3.04 mA | | 6 mA | tran |
-| Bias settling after power-up (1 %) | 10.4 us | | | tran |
-| Gate resistance estimate | 0.72 ohm | | | noise |
+| Figure | Schematic, typical | Extracted, typical | Extracted, worst corner | Limit | Bench |
+|---|---|---|---|---|---|
+| Noise figure at 915 MHz | 1.36 dB | 1.40 dB | 1.81 dB (ss_085C_1v62) | 3.5 dB | noise |
+| Voltage gain, available source voltage to mixer node | 27.3 dB | 26.6 dB | 25.2 dB (ss_085C_1v62) | 16 dB min | noise |
+| Gain of a -40 dBm tone after power-up | 27.3 dB | 26.6 dB | 25.2 dB (ss_085C_1v62) | 16 dB min | tran |
+| S11, worst from 902 to 928 MHz | -15.8 dB | -17.5 dB | -15.4 dB (ss_085C_1v62) | -8 dB | sparam |
+| S11, gate coil 5 % and DC block 10 % off | -12.6 dB | -14.6 dB | -13.4 dB (ss_085C_1v62) | -8 dB | sparam |
+| Rollett K, least from 10 MHz to 10 GHz | 5.42 | 5.20 | 3.45 (ff_n40C_1v98) | 1 min | stability |
+| abs(Delta), greatest from 10 MHz to 10 GHz | 0.9987 | 0.9994 | 0.9995 (ss_n40C_1v62) | 1 | stability |
+| Supply current with reference | 3.17 mA | 3.17 mA | | 6 mA | tran |
+| Gate resistance from the GDS | 0.71 ohm | 0.71 ohm | 0.87 ohm (res high) | 1.5 ohm | noise |
 
-The stretch noise figure (2.5 dB at typical) is met. The stretch S11 of -12 dB
-is met at three corners and missed at ss_085C_1v62 (-10.4 dB). The model rows
-(model NF error and IIP3) are not built yet. Mismatch of the bias mirror over
-30 fixed-seed samples at typical keeps NF within 1.19 to 1.22 dB and gain
-within 31.0 to 31.3 dB.
+The stretch noise figure (2.5 dB at typical) and the stretch S11 (-12 dB at
+every corner) are met on the extracted core. Mismatch of the extracted core
+over 30 fixed-seed samples at typical, from the same `signoff run`, keeps the
+noise figure within 1.37 to 1.43 dB and the gain within 26.5 to 26.8 dB. Every
+binding row was also met at six crossings of the supply, temperature and
+passive ranges (doc/crossings.rst, `make crossings`, extracted core). The
+two-tone IIP3 and P1dB are in doc/linearity.rst (`make linearity`). The model
+rows (model NF error and IIP3 from the model) are not built yet.
 
 ## 3. Ports
 
@@ -79,28 +88,41 @@ and 2 nH. A VDD connection of more than 2 nH is outside the design.
 ## 4. Use
 
 The commands below install the Python packages that they need
-(requirements.txt) with pip. ngspice-45, the SKY130 kit under PDK_ROOT and
-`signoff` must be on the machine.
+(requirements.txt) with pip. ngspice-45, Magic, netgen, KLayout, the SKY130
+kit under PDK_ROOT and `signoff` must be on the machine.
 
 | Command | What it does |
 |---|---|
-| `make typical` | the main job: every bench at tt_027C_1v80, printing the table of rows |
+| `make layout` | draws the core (build/gds/bielna_core.gds) and writes its gate resistance (build/gate/bielna_gate.spice) |
+| `make typical` | every bench at tt_027C_1v80, printing the table of rows |
 | `make test` | the tests: pytest, then `signoff run` whole on each configuration in signoff/ |
 | `make gmid` | gm/ID tables of nfet_01v8 (doc/gmid.rst) |
 | `make bias-sweep` | input device sweep at 3.0 mA (doc/bias_sweep.rst) |
 | `make cascode-sweep` | cascode width sweep (doc/cascode_sweep.rst) |
+| `make match-centre` | gate and source coils centred on the extracted core (doc/match.rst) |
+| `make linearity` | two-tone IIP3 and P1dB at the corners and crossings, extracted core (doc/linearity.rst) |
+| `make crossings` | every bench at the crossings of the ranges (doc/crossings.rst) |
+| `make layout-plot` | the core layout picture (doc/bielna_core_layout.png) |
+| `make supply-case` | the VDD bond-wire case with the cascode gate on VDD |
 
 CI runs `.ci/run`, which installs what it uses and calls `make all` and
-`make test`, then prints signoff/pending.
+`make test`, then prints signoff/pending. The sweeps, the linearity runs and
+the crossings are outside CI, and their records are in doc/.
 
 ## 5. Sign-off
 
-`signoff` is the sign-off tool that this project needs. Its configuration is
-signoff/bielna.toml, which includes the locked limits in
-signoff/bielna.limits.toml. Only a run whose last line is SIGNOFF PASS is
-signed off. The run now ends SIGNOFF OPEN, because the items in signoff/pending
-are not built yet: the model and its two rows, the drawn core, the datasheet,
-the planted faults and the crossing runs.
+`signoff` is the sign-off tool that this project needs. There are two
+configurations. signoff/bielna_core.toml judges the drawn core alone: Magic
+DRC and the kit's KLayout deck, netgen LVS against ip/bielna_core.spice, and
+the noise figure with the core extracted, at every corner. It includes the
+locked limits in signoff/bielna_core.limits.toml and ends SIGNOFF PASS.
+signoff/bielna.toml judges the whole amplifier with the core extracted and
+includes the locked limits in signoff/bielna.limits.toml. It also plants two
+faults, the de-Q resistor returned to VSS and the far-end gate contacts of M1
+dropped, and both are caught. Only a run whose last line is SIGNOFF PASS is
+signed off. The run of signoff/bielna.toml ends SIGNOFF OPEN, because the
+items in signoff/pending are not built yet: the model with its two rows and
+its fault, and the datasheet.
 
 ## 6. Noise mechanisms
 
@@ -112,19 +134,22 @@ temp=16.85 at 317 K.
 The kit's nfet_01v8 (BSIM4, tnoimod = 1, fnoimod = 1, rbodymod = 1) gives
 channel thermal noise, flicker noise, the thermal noise of the body resistor
 network and of the source and drain resistances. Its gate resistance is zero
-(rgatemod = 0), so the top cell carries an estimate, and its gate current noise
-is zero because gate tunnelling is off. Induced gate noise has no source of its
-own in this model. The coils are fixed series resistances that give their Q at
-915 MHz only. The pad capacitance is lossless, and the 100 uA reference is an
-ideal bench source with no noise.
+(rgatemod = 0), so the top cell carries R_g computed from the drawn fingers,
+contacts and gate bus, and its gate current noise is zero because gate
+tunnelling is off. Induced gate noise has no source of its own in this model.
+The extraction is capacitance only, so the metal resistance of the source and
+drain strips is not simulated. The coils are fixed series resistances that
+give their Q at 915 MHz only. The pad capacitance is lossless, and the 100 uA
+reference is an ideal bench source with no noise.
 
 ## 7. Files
 
 | Folder | Contents |
 |---|---|
-| ip/ | bielna_core, bielna_load, bielna_coil and the top cell bielna |
-| tb/ | the benches (tran, noise, sparam, stability), board parts and the gm/ID deck |
-| scripts/ | noise figure report, sweeps and their netlist builder |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | pytest tests and the attenuator known-answer deck |
-| doc/ | sweep records, design notes and the review table |
+| ip/ | bielna_core, bielna_bias, bielna_load, bielna_coil and the top cell bielna |
+| layout/ | the gdstk script of the drawn core |
+| tb/ | the benches (tran, noise, sparam, stability), board parts, the gm/ID deck and the crossings configuration |
+| scripts/ | noise figure report, gate resistance from the GDS, two-tone runs, sweeps and their netlist builder |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | sweep, match, linearity and crossing records, design notes and the review table |
