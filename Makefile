@@ -7,7 +7,7 @@ CORNER  ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tran noise sparam stability
 
-.PHONY: all install gmid layout layout-plot bias-sweep cascode-sweep supply-case linearity crossings match-centre typical test signoff clean
+.PHONY: all install gmid layout layout-plot bias-sweep cascode-sweep supply-case linearity linearity-extracted crossings match-centre typical test signoff clean
 
 all: gmid layout
 
@@ -45,9 +45,12 @@ supply-case: install
 # -----------------------------------------------------------------------------
 # Design records outside CI
 # -----------------------------------------------------------------------------
-linearity: layout
+linearity: install
+	$(PYTHON) scripts/two_tone.py --record doc/linearity.rst --plot doc/two_tone.png
+
+linearity-extracted: layout
 	signoff extract signoff/bielna_core.toml bielna_core
-	$(PYTHON) scripts/two_tone.py --extracted --record doc/linearity.rst --plot doc/two_tone.png
+	$(PYTHON) scripts/two_tone.py --extracted --no-p1db --record doc/linearity_extracted.rst
 
 crossings: layout
 	$(PYTHON) scripts/crossings.py

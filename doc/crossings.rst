@@ -9,7 +9,7 @@ of the temperature range. The runs are ``make crossings`` (scripts/crossings.py)
 which calls ``signoff sim tb/crossings.toml BENCH --corner NAME --samples 0``
 for each bench and crossing and keeps each row as signoff judged it against
 the specification's limits. Every figure is from ngspice on the netlists that
-signoff/bielna.toml simulates. The whole set took 2 minutes.
+signoff/bielna.toml simulates. The whole set took 3 minutes.
 
 Table 6 gives every row at every crossing.
 
@@ -22,9 +22,9 @@ Table 6 gives every row at every crossing.
                                                                     sparam     s11_stretch            -21.56 dB (at most -12)   met
                                                                     sparam     s11_supply_wire        -21.48 dB (at most -8)    met
                                                                     sparam     s11_part_tolerance     -16.98 dB (at most -8)    met
-                                                                    stability  rollett_k              6.623  (at least 1)       met
-                                                                    stability  rollett_delta          0.9995  (at most 1)       met
-                                                                    stability  rollett_k_supply_wire  6.623  (at least 1)       met
+                                                                    stability  rollett_k              6.623 (at least 1)        met
+                                                                    stability  rollett_delta          0.9995 (at most 1)        met
+                                                                    stability  rollett_k_supply_wire  6.623 (at least 1)        met
                                                                     noise      nf_db                  1.029 dB (at most 3.5)    met
                                                                     noise      gain_db                27.22 dB (at least 16)    met
                                                                     noise      nf_stretch             1.029 dB (at most 2.5)    met
@@ -36,9 +36,9 @@ Table 6 gives every row at every crossing.
                                                                     sparam     s11_stretch            -14.35 dB (at most -12)   met
                                                                     sparam     s11_supply_wire        -14.3 dB (at most -8)     met
                                                                     sparam     s11_part_tolerance     -12.05 dB (at most -8)    met
-                                                                    stability  rollett_k              3.542  (at least 1)       met
-                                                                    stability  rollett_delta          0.9993  (at most 1)       met
-                                                                    stability  rollett_k_supply_wire  3.542  (at least 1)       met
+                                                                    stability  rollett_k              3.542 (at least 1)        met
+                                                                    stability  rollett_delta          0.9993 (at most 1)        met
+                                                                    stability  rollett_k_supply_wire  3.542 (at least 1)        met
                                                                     noise      nf_db                  1.75 dB (at most 3.5)     met
                                                                     noise      gain_db                25.79 dB (at least 16)    met
                                                                     noise      nf_stretch             1.75 dB (at most 2.5)     met
@@ -50,9 +50,9 @@ Table 6 gives every row at every crossing.
                                                                     sparam     s11_stretch            -17.32 dB (at most -12)   met
                                                                     sparam     s11_supply_wire        -17.18 dB (at most -8)    met
                                                                     sparam     s11_part_tolerance     -14.09 dB (at most -8)    met
-                                                                    stability  rollett_k              3.281  (at least 1)       met
-                                                                    stability  rollett_delta          0.9993  (at most 1)       met
-                                                                    stability  rollett_k_supply_wire  3.281  (at least 1)       met
+                                                                    stability  rollett_k              3.281 (at least 1)        met
+                                                                    stability  rollett_delta          0.9993 (at most 1)        met
+                                                                    stability  rollett_k_supply_wire  3.281 (at least 1)        met
                                                                     noise      nf_db                  0.9972 dB (at most 3.5)   met
                                                                     noise      gain_db                26.38 dB (at least 16)    met
                                                                     noise      nf_stretch             0.9972 dB (at most 2.5)   met
@@ -64,9 +64,9 @@ Table 6 gives every row at every crossing.
                                                                     sparam     s11_stretch            -16.91 dB (at most -12)   met
                                                                     sparam     s11_supply_wire        -16.91 dB (at most -8)    met
                                                                     sparam     s11_part_tolerance     -14.6 dB (at most -8)     met
-                                                                    stability  rollett_k              7.342  (at least 1)       met
-                                                                    stability  rollett_delta          0.9995  (at most 1)       met
-                                                                    stability  rollett_k_supply_wire  7.34  (at least 1)        met
+                                                                    stability  rollett_k              7.342 (at least 1)        met
+                                                                    stability  rollett_delta          0.9995 (at most 1)        met
+                                                                    stability  rollett_k_supply_wire  7.34 (at least 1)         met
                                                                     noise      nf_db                  1.81 dB (at most 3.5)     met
                                                                     noise      gain_db                26.71 dB (at least 16)    met
                                                                     noise      nf_stretch             1.81 dB (at most 2.5)     met
@@ -78,9 +78,9 @@ Table 6 gives every row at every crossing.
                                                                     sparam     s11_stretch            -19.39 dB (at most -12)   met
                                                                     sparam     s11_supply_wire        -19.3 dB (at most -8)     met
                                                                     sparam     s11_part_tolerance     -15.48 dB (at most -8)    met
-                                                                    stability  rollett_k              4.984  (at least 1)       met
-                                                                    stability  rollett_delta          0.9994  (at most 1)       met
-                                                                    stability  rollett_k_supply_wire  4.984  (at least 1)       met
+                                                                    stability  rollett_k              4.984 (at least 1)        met
+                                                                    stability  rollett_delta          0.9994 (at most 1)        met
+                                                                    stability  rollett_k_supply_wire  4.984 (at least 1)        met
                                                                     noise      nf_db                  1.03 dB (at most 3.5)     met
                                                                     noise      gain_db                27.11 dB (at least 16)    met
                                                                     noise      nf_stretch             1.03 dB (at most 2.5)     met
@@ -92,9 +92,9 @@ Table 6 gives every row at every crossing.
                                                                     sparam     s11_stretch            -16.27 dB (at most -12)   met
                                                                     sparam     s11_supply_wire        -16.23 dB (at most -8)    met
                                                                     sparam     s11_part_tolerance     -13.9 dB (at most -8)     met
-                                                                    stability  rollett_k              5.442  (at least 1)       met
-                                                                    stability  rollett_delta          0.9994  (at most 1)       met
-                                                                    stability  rollett_k_supply_wire  5.442  (at least 1)       met
+                                                                    stability  rollett_k              5.442 (at least 1)        met
+                                                                    stability  rollett_delta          0.9994 (at most 1)        met
+                                                                    stability  rollett_k_supply_wire  5.442 (at least 1)        met
                                                                     noise      nf_db                  1.74 dB (at most 3.5)     met
                                                                     noise      gain_db                26.29 dB (at least 16)    met
                                                                     noise      nf_stretch             1.74 dB (at most 2.5)     met

@@ -143,9 +143,10 @@ uniform. IM3 then moves by 0.07 dB or less with a step four times smaller.
 
 With the re-centred input device the cascode sweep's flat NF bottom lay at
 32 to 120 fingers, where M2's overdrive at ff_n40C_1v98 is 9 mV down to
--59 mV and the IIP3 there falls to -8.2 dBm. The choice now keeps at least
-50 mV of overdrive at that corner, which gives 16 fingers of 5 um, 59 mV,
--7.4 dBm and 0.04 dB more NF at tt (doc/cascode_sweep.rst).
+-59 mV, and with the first coils the IIP3 there fell to -8.2 dBm. The choice
+now keeps at least 50 mV of overdrive at that corner, which gives 16 fingers
+of 5 um with 59 mV. With the final coils the record (doc/cascode_sweep.rst)
+gives -5.7 dBm there and 0.06 dB more NF at tt than the flat bottom.
 
 2.11 Match moved by the extracted core
 --------------------------------------

@@ -66,11 +66,11 @@ extracted, or a make target whose record is in doc/.
    |      |            | S11 -3.7 dB in band and K of 0.50.   | ohm. At most 2 nH is allowed.        |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 10   | serious    | Two-tone IIP3 of the first circuit   | Input device on the noise-and-power  | make bias-sweep (Table 3), make      |
-   |      |            | was -7.1 dBm at tt_027C_1v80 and     | match (Re Yopt 18 mS, Cgg 1.30 pF),  | linearity at the four corners and    |
-   |      |            | -10.4 dBm at ff_n40C_1v98, 1.6 dB    | chosen from two-tone runs at every   | six crossings (Table 5). Row         |
-   |      |            | above the specification's -12 dBm,   | corner with 3 dB above -12 dBm.      | iip3_dbm from the model is pending.  |
-   |      |            | with the input device at the NF      | Cascode kept above 50 mV of          |                                      |
-   |      |            | valley (Cgg 0.69 pF).                | overdrive when fast and cold.        |                                      |
+   |      |            | was -7.1 dBm at tt_027C_1v80 and     | match (Re Yopt 18 mS, Cgg 1.30 pF),  | linearity and make linearity-        |
+   |      |            | -10.4 dBm at ff_n40C_1v98, 1.6 dB    | chosen from two-tone runs at every   | extracted at the four corners and    |
+   |      |            | above the specification's -12 dBm,   | corner with 3 dB above -12 dBm.      | six crossings (Tables 5 and 10):     |
+   |      |            | with the input device at the NF      | Cascode kept above 50 mV of          | least IIP3 -5.7 and -5.6 dBm. Row    |
+   |      |            | valley (Cgg 0.69 pF).                | overdrive when fast and cold.        | iip3_dbm from the model is pending.  |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 11   | serious    | S11 of the first circuit at          | Gate and source coils centred on the | Row s11_part_tolerance (gate coil 5  |
    |      |            | ss_085C_1v62 was -8.18 dB with the   | extracted core over the corners with | % and DC block 10 % off either way)  |

@@ -25,24 +25,24 @@ still looked clean. The decks therefore set reltol to 1e-5, vntol to 1 nV and
 abstol to 10 fA, and raise trtol to 700 so that the step stays uniform.
 IM3 then moves by less than 0.1 dB with a step four times smaller.
 
-Table 4 lists the figures at the 4 corners of the specification and at the
+Table 5 lists the figures at the 4 corners of the specification and at the
 6 crossings of tb/crossings.toml.
 
-.. table:: Table 4. Two-tone IIP3 and P1dB, schematic
+.. table:: Table 5. Two-tone IIP3 and P1dB, schematic
 
    =================  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
    Corner             Process  Temp (C)  VDD (V)  R, C        IIP3 (dBm)  IM3 slope  P1dB (dBm)  Gain (dB)  Levels used
    =================  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
-   tt_027C_1v80       tt       27        1.80     typical     -3.2        3.00       -15.5       28.6       5 of 5
-   ss_n40C_1v62       ss       -40       1.62     high, high  -3.5        3.00       -16.0       28.9       5 of 5
-   ss_085C_1v62       ss       85        1.62     low, low    -4.4        3.00       -15.8       28.1       5 of 5
-   ff_n40C_1v98       ff       -40       1.98     high, high  -7.4        2.93       -16.2       29.1       5 of 5
-   ss_n40C_1v98       ss       -40       1.98     typical     -3.3        3.00       -15.6       29.3       5 of 5
-   ff_085C_1v62       ff       85        1.62     typical     -4.4        2.98       -15.3       27.7       5 of 5
-   ff_n40C_1v98_low   ff       -40       1.98     low, low    -7.5        2.93       -16.2       29.2       5 of 5
-   ss_085C_1v62_high  ss       85        1.62     high, high  -4.3        3.00       -15.8       28.1       5 of 5
-   tt_n40C_1v80       tt       -40       1.80     typical     -2.2        3.00       -15.8       29.1       5 of 5
-   tt_085C_1v80       tt       85        1.80     typical     -3.5        3.00       -15.3       28.2       5 of 5
+   tt_027C_1v80       tt       27        1.80     typical     -2.5        3.00       -14.0       27.3       5 of 5
+   ss_n40C_1v62       ss       -40       1.62     high, high  -3.0        3.00       -14.4       27.4       5 of 5
+   ss_085C_1v62       ss       85        1.62     low, low    -3.2        3.00       -14.3       26.8       5 of 5
+   ff_n40C_1v98       ff       -40       1.98     high, high  -5.7        2.96       -14.6       27.8       5 of 5
+   ss_n40C_1v98       ss       -40       1.98     typical     -2.6        3.00       -13.9       27.8       5 of 5
+   ff_085C_1v62       ff       85        1.62     typical     -3.4        2.98       -14.0       26.6       5 of 5
+   ff_n40C_1v98_low   ff       -40       1.98     low, low    -5.7        2.96       -14.6       27.8       5 of 5
+   ss_085C_1v62_high  ss       85        1.62     high, high  -3.2        3.00       -14.2       26.8       5 of 5
+   tt_n40C_1v80       tt       -40       1.80     typical     -2.1        3.00       -14.2       27.7       5 of 5
+   tt_085C_1v80       tt       85        1.80     typical     -2.5        3.00       -13.8       26.9       5 of 5
    =================  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
 
 Every corner keeps IIP3 at or above -9 dBm, 3 dB above the specification's

@@ -298,14 +298,24 @@ def compression_sweep(netlist_text, header_text, folder):
     return compression_point(gains), gains
 
 
-def linearity(netlist_text, process="tt", temp=27, vdd=1.8, res="typical", cap="typical", folder=OUT / "point"):
-    """IIP3, IM3 slope, P1dB and small-signal gain of one netlist at one corner."""
+def linearity(netlist_text, process="tt", temp=27, vdd=1.8, res="typical", cap="typical",
+              folder=OUT / "point", compression=True):
+    """IIP3, IM3 slope, P1dB and small-signal gain of one netlist at one corner.
+
+    Without compression, P1dB is None and the gain is that of the lowest
+    two-tone level."""
     started = time.monotonic()
     header_text = spice.header(process, temp, vdd, res, cap)
     levels = two_tone_sweep(netlist_text, header_text, folder)
     result = intercept(levels)
-    p1db, gains = compression_sweep(netlist_text, header_text, folder)
-    result.update({"p1db_dbm": p1db, "gain_db": gains[COARSE_DBM[0]], "levels": levels,
+    if compression:
+        p1db, gains = compression_sweep(netlist_text, header_text, folder)
+        gain = gains[COARSE_DBM[0]]
+    else:
+        lowest = min(levels, key=lambda row: row["level_dbm"])
+        p1db, gains = None, {}
+        gain = lowest["fundamental_db"] - db(available_peak(lowest["level_dbm"]))
+    result.update({"p1db_dbm": p1db, "gain_db": gain, "levels": levels,
                    "gains": gains, "seconds": time.monotonic() - started})
     return result
 
@@ -338,11 +348,11 @@ def iip3_limit(path=LIMITS):
     return float(rows[0]["min"])
 
 
-def run_corner(corner, netlist_text):
-    folder = OUT / corner["name"]
+def run_corner(corner, netlist_text, compression=True, out=OUT):
+    folder = out / corner["name"]
     try:
         result = linearity(netlist_text, corner["process"], corner["temp"], corner["vdd"],
-                           corner["res"], corner["cap"], folder)
+                           corner["res"], corner["cap"], folder, compression)
     except (spice.SimulationError, TwoToneError) as error:
         return {"corner": corner, "failed": str(error).replace(str(ROOT) + "/", "")}
     return {"corner": corner, "failed": "", **result}
@@ -360,15 +370,18 @@ def share(count, whole):
     return f"the {whole}" if count == whole else f"{count} of the {whole}"
 
 
-def write_record(results, limit, path, plot=None, extracted=False):
+def write_record(results, limit, path, plot=None, extracted=False, compression=True):
     netlist = ("the whole amplifier with the drawn core extracted by Magic and R_g from the GDS"
                if extracted else "the schematic of the whole amplifier")
     label = "extracted" if extracted else "schematic"
     added = [corner["name"] for corner in crossings()]
     listed = len(corners()) - len(added)
     crossed = sum(row["corner"]["name"] in added for row in results)
+    target = "``make linearity-extracted``" if extracted else "``make linearity``"
+    measured = "The two-tone intercept and the 1 dB compression point were" if compression \
+        else "The two-tone intercept was"
     method = (
-        "The two-tone intercept and the 1 dB compression point were simulated by ``make linearity`` "
+        f"{measured} simulated by {target} "
         f"(scripts/two_tone.py). Every figure is from ngspice on {netlist}, with "
         "the 50 ohm source, the DC block and gate coil on the board, and the mixer load. Two tones at 914 and "
         f"916 MHz of equal available power were applied at {LEVELS_DBM[0]:g} to {LEVELS_DBM[-1]:g} dBm per "
@@ -380,21 +393,30 @@ def write_record(results, limit, path, plot=None, extracted=False):
         "IIP3 is the mean over those levels of the input level plus half the ratio of fundamental to IM3, "
         "which equals the intercept of slope-1 and slope-3 lines fitted to them. The IM3 slope is a "
         f"least-squares fit over the same levels and must lie within {SLOPE_RANGE[0]:g} to "
-        f"{SLOPE_RANGE[1]:g}. P1dB is the available power of one {COMPRESSION_HZ / 1e6:.0f} MHz tone at "
-        f"which the gain over {COMPRESSION_S * 1e6:g} us has fallen 1 dB below its value at "
-        f"{COARSE_DBM[0]:g} dBm. The sweep steps by {COARSE_DBM[1] - COARSE_DBM[0]:g} dB and then by "
-        f"{FINE_STEP_DB:g} dB near compression, and the crossing is interpolated. Gain is from the available "
-        "source voltage to the mixer node, as in the specification.")
+        f"{SLOPE_RANGE[1]:g}. ")
+    if compression:
+        method += (
+            f"P1dB is the available power of one {COMPRESSION_HZ / 1e6:.0f} MHz tone at "
+            f"which the gain over {COMPRESSION_S * 1e6:g} us has fallen 1 dB below its value at "
+            f"{COARSE_DBM[0]:g} dBm. The sweep steps by {COARSE_DBM[1] - COARSE_DBM[0]:g} dB and then by "
+            f"{FINE_STEP_DB:g} dB near compression, and the crossing is interpolated. ")
+    else:
+        method += ("P1dB was not run on this netlist, because one compression run took more than six "
+                   "minutes on the extracted core and a sweep holds 14 to 20 of them. The gain is that of "
+                   "the lowest two-tone level. ")
+    method += "Gain is from the available source voltage to the mixer node, as in the specification."
     solver = (
         "The default Newton tolerances of ngspice leave an error that follows the signal and read as IM3 "
         "about 11 dB high at -40 dBm per tone, with a floor that still looked clean. The decks therefore set "
         "reltol to 1e-5, vntol to 1 nV and abstol to 10 fA, and raise trtol to 700 so that the step stays "
         "uniform. IM3 then moves by less than 0.1 dB with a step four times smaller.")
-    lines = ["4. Linearity", "============", ""]
+    title = "7. Linearity of the extracted core" if extracted else "4. Linearity"
+    table = 10 if extracted else 5
+    lines = [title, "=" * len(title), ""]
     lines += gmid.wrap(method) + [""] + gmid.wrap(solver) + [""]
-    lines += gmid.wrap(f"Table 5 lists the figures at {share(len(results) - crossed, listed)} corners of "
+    lines += gmid.wrap(f"Table {table} lists the figures at {share(len(results) - crossed, listed)} corners of "
                        f"the specification and at {share(crossed, len(added))} crossings of tb/crossings.toml.")
-    lines += ["", f".. table:: Table 5. Two-tone IIP3 and P1dB, {label}", ""]
+    lines += ["", f".. table:: Table {table}. Two-tone IIP3 and P1dB, {label}", ""]
     head = ("Corner", "Process", "Temp (C)", "VDD (V)", "R, C", "IIP3 (dBm)", "IM3 slope",
             "P1dB (dBm)", "Gain (dB)", "Levels used")
     body = []
@@ -406,7 +428,7 @@ def write_record(results, limit, path, plot=None, extracted=False):
             body.append(first + ("failed", "", "", "", ""))
             continue
         slope = f"{row['slope']:.2f}" + ("" if row["slope_ok"] else " !")
-        body.append(first + (f"{row['iip3_dbm']:.1f}", slope, f"{row['p1db_dbm']:.1f}",
+        body.append(first + (f"{row['iip3_dbm']:.1f}", slope, p1db_text(row),
                              f"{row['gain_db']:.1f}", usable_text(row)))
     lines += ["   " + line for line in gmid.format_table(head, body)]
     lines.append("")
@@ -479,13 +501,18 @@ def write_plot(row, path):
 # Command line
 # =============================================================================
 
+def p1db_text(row, style=".1f"):
+    return "not run" if row["p1db_dbm"] is None else format(row["p1db_dbm"], style)
+
+
 def corner_line(row):
     name = row["corner"]["name"]
     if row["failed"]:
         return f"{name}: failed, {row['failed']}"
     flag = "" if row["slope_ok"] else " (slope out of range)"
     return (f"{name}: IIP3 {row['iip3_dbm']:.2f} dBm, slope {row['slope']:.2f}{flag}, "
-            f"P1dB {row['p1db_dbm']:.2f} dBm, gain {row['gain_db']:.2f} dB, "
+            f"P1dB {p1db_text(row, '.2f')}{'' if row['p1db_dbm'] is None else ' dBm'}, "
+            f"gain {row['gain_db']:.2f} dB, "
             f"levels {usable_text(row)}, {row['seconds']:.0f} s")
 
 
@@ -499,6 +526,8 @@ def main(argv=None):
     parser.add_argument("--plot", type=Path, help="PNG of the typical corner's sweep")
     parser.add_argument("--extracted", action="store_true",
                         help="simulate the core of signoff extract with R_g from the GDS")
+    parser.add_argument("--no-p1db", action="store_true",
+                        help="two-tone levels only, without the compression sweep")
     options = parser.parse_args(argv)
     chosen = [corner for corner in every if options.corner is None or corner["name"] in options.corner]
     if options.plot is not None and TYPICAL not in [corner["name"] for corner in chosen]:
@@ -515,7 +544,9 @@ def main(argv=None):
         return 1
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda corner: run_corner(corner, netlist_text), chosen))
+        out = OUT / "extracted" if options.extracted else OUT
+        results = list(pool.map(lambda corner: run_corner(corner, netlist_text, not options.no_p1db, out),
+                                chosen))
     for row in results:
         print(corner_line(row))
     print(f"total {time.monotonic() - started:.0f} s")
@@ -533,7 +564,7 @@ def main(argv=None):
     if options.record is not None:
         if plot is not None:
             plot = os.path.relpath(plot.resolve(), options.record.resolve().parent)
-        write_record(results, limit, options.record, plot, options.extracted)
+        write_record(results, limit, options.record, plot, options.extracted, not options.no_p1db)
     return status
 
 

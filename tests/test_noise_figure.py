@@ -161,42 +161,34 @@ def extracted_vectors(first, second):
     return "\n".join(lines) + "\n"
 
 
+def core_report(folder, cells_text, first, second):
+    cells = folder / "cells.spice"
+    cells.write_text(cells_text)
+    path = folder / "noise_vectors.txt"
+    path.write_text(extracted_vectors(first, second))
+    return dict(line.split(" = ") for line in noise_report.report(path, cells))
+
+
 def test_extracted_core_by_gate_net(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(CELLS.replace("X2 IREF", "X2 mid G S VSS sky130_fd_pr__nfet_01v8 w=4.11 l=0.25\nX3 IREF"))
-    path = tmp_path / "noise_vectors.txt"
-    path.write_text(extracted_vectors("x0", "x2"))
-    figures = dict(line.split(" = ") for line in noise_report.report(path, cells))
+    second_finger = "X2 mid G S VSS sky130_fd_pr__nfet_01v8 w=4.11 l=0.25\nX3 IREF"
+    figures = core_report(tmp_path, CELLS.replace("X2 IREF", second_finger), "x0", "x2")
     assert float(figures["term_m1"]) == pytest.approx(0.3, rel=1e-4)
     assert float(figures["term_m2"]) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_core_device_on_mirror_gate(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(CELLS)
-    path = tmp_path / "noise_vectors.txt"
-    path.write_text(extracted_vectors("x0", "x2"))
-    figures = dict(line.split(" = ") for line in noise_report.report(path, cells))
+    figures = core_report(tmp_path, CELLS, "x0", "x2")
     assert float(figures["term_m1"]) == pytest.approx(0.15, rel=1e-4)
     assert float(figures["term_rb_mirror"]) == pytest.approx(0.15, rel=1e-4)
 
 
-def test_core_gate_on_unknown_net_fails(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(CELLS.replace("X1 D VCAS mid", "X1 D VDD mid"))
-    path = tmp_path / "noise_vectors.txt"
-    path.write_text(extracted_vectors("x0", "x2"))
+@pytest.mark.parametrize("cells_text, second", [
+    (CELLS.replace("X1 D VCAS mid", "X1 D VDD mid"), "x2"),
+    (CELLS, "x7"),
+])
+def test_core_device_unknown_fails(tmp_path, cells_text, second):
     with pytest.raises(noise_report.NoiseFileError):
-        noise_report.report(path, cells)
-
-
-def test_core_device_missing_from_cells_fails(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(CELLS)
-    path = tmp_path / "noise_vectors.txt"
-    path.write_text(extracted_vectors("x0", "x7"))
-    with pytest.raises(noise_report.NoiseFileError):
-        noise_report.report(path, cells)
+        core_report(tmp_path, cells_text, "x0", second)
 
 
 def test_cells_without_core_fails(tmp_path):

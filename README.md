@@ -65,8 +65,11 @@ over 30 fixed-seed samples at typical, from the same `signoff run`, keeps the
 noise figure within 1.37 to 1.43 dB and the gain within 26.5 to 26.8 dB. Every
 binding row was also met at six crossings of the supply, temperature and
 passive ranges (doc/crossings.rst, `make crossings`, extracted core). The
-two-tone IIP3 and P1dB are in doc/linearity.rst (`make linearity`). The model
-rows (model NF error and IIP3 from the model) are not built yet.
+two-tone IIP3 for tones at 914 and 916 MHz is at least -5.7 dBm on the
+schematic (doc/linearity.rst, `make linearity`, with P1dB) and -5.6 dBm on the
+extracted core (doc/linearity_extracted.rst, `make linearity-extracted`), both
+at ff_n40C_1v98 with low passives. The model rows (model NF error and IIP3
+from the model) are not built yet.
 
 ## 3. Ports
 
@@ -100,7 +103,8 @@ kit under PDK_ROOT and `signoff` must be on the machine.
 | `make bias-sweep` | input device sweep at 3.0 mA (doc/bias_sweep.rst) |
 | `make cascode-sweep` | cascode width sweep (doc/cascode_sweep.rst) |
 | `make match-centre` | gate and source coils centred on the extracted core (doc/match.rst) |
-| `make linearity` | two-tone IIP3 and P1dB at the corners and crossings, extracted core (doc/linearity.rst) |
+| `make linearity` | two-tone IIP3 and P1dB at the corners and crossings, schematic (doc/linearity.rst) |
+| `make linearity-extracted` | two-tone IIP3 at the corners and crossings, extracted core (doc/linearity_extracted.rst) |
 | `make crossings` | every bench at the crossings of the ranges (doc/crossings.rst) |
 | `make layout-plot` | the core layout picture (doc/bielna_core_layout.png) |
 | `make supply-case` | the VDD bond-wire case with the cascode gate on VDD |
@@ -152,4 +156,4 @@ reference is an ideal bench source with no noise.
 | scripts/ | noise figure report, gate resistance from the GDS, two-tone runs, sweeps and their netlist builder |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | sweep, match, linearity and crossing records, design notes and the review table |
+| doc/ | sweep, match, linearity and crossing records, design notes, the review table and the layout picture |
