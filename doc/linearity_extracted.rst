@@ -14,10 +14,10 @@ where IM3 stands at least 20 dB above the numerical floor, the median of the
 input level plus half the ratio of fundamental to IM3, which equals the
 intercept of slope-1 and slope-3 lines fitted to them. The IM3 slope is a
 least-squares fit over the same levels and must lie within 2.5 to 3.5. P1dB
-was not run on this netlist, because one compression sweep takes about an hour
-per corner on the extracted core. The gain is that of the lowest two-tone
-level. Gain is from the available source voltage to the mixer node, as in the
-specification.
+was not run on this netlist, because one compression run took more than six
+minutes on the extracted core and a sweep holds 14 to 20 of them. The gain is
+that of the lowest two-tone level. Gain is from the available source voltage
+to the mixer node, as in the specification.
 
 The default Newton tolerances of ngspice leave an error that follows the
 signal and read as IM3 about 11 dB high at -40 dBm per tone, with a floor that
