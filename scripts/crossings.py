@@ -16,6 +16,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gmid
+import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tb/crossings.toml"
@@ -26,8 +27,7 @@ FIGURE = re.compile(r"^(-?[0-9.eE+-]+) ?(\S*) \((at (?:most|least) -?[0-9.eE+-]+
 
 
 def crossing_corners():
-    text = (ROOT / CONFIG).read_text()
-    return [corner for corner in tomllib.loads(text)["corner"]]
+    return spice.corners(ROOT / CONFIG)
 
 
 def run_bench(bench, corners):
@@ -75,7 +75,7 @@ def write_record(rows, corners, seconds, path):
             if name != corner["name"]:
                 continue
             label = (corner["name"], corner["process"], f"{corner['temp']:g}", f"{corner['vdd']:.2f}",
-                     f"{corner.get('res', 'typical')}, {corner.get('cap', 'typical')}") if first \
+                     f"{corner['res']}, {corner['cap']}") if first \
                 else ("", "", "", "", "")
             first = False
             shown = status + (" (stretch)" if row in stretch and status == "missed" else "")

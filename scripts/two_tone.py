@@ -322,13 +322,10 @@ def linearity(netlist_text, process="tt", temp=27, vdd=1.8, res="typical", cap="
 
 def crossings(path=CROSSINGS):
     """Crossings of supply, temperature and passives beyond the specification's corners."""
-    with open(path, "rb") as handle:
-        listed = tomllib.load(handle).get("corner", [])
+    listed = spice.corners(path)
     if not listed:
         raise TwoToneError(f"{path}: no corners")
-    return [{"name": corner["name"], "process": corner["process"], "temp": corner["temp"],
-             "vdd": corner["vdd"], "res": corner.get("res", "typical"), "cap": corner.get("cap", "typical")}
-            for corner in listed]
+    return listed
 
 
 def corners():
