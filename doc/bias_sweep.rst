@@ -97,42 +97,42 @@ then run at each corner. Table 3 gives the results.
    ==================  =======  ================  ==================  ============  =======  =========  ==========  =====  ==========
    Point               Lg (nH)  S11 corners (dB)  S11 tolerance (dB)  Corner        NF (dB)  Gain (dB)  IIP3 (dBm)  slope  P1dB (dBm)
    ==================  =======  ================  ==================  ============  =======  =========  ==========  =====  ==========
-   L 0.25, gm/ID 17    21.74    -12.0             -10.7               tt_027C_1v80  1.28     28.6       -3.2        3.00   -15.5
-                                                                      ss_n40C_1v62  0.98     28.9       -3.6        3.00   -16.0
-                                                                      ss_085C_1v62  1.62     28.2       -4.4        3.00   -15.8
-                                                                      ff_n40C_1v98  0.93     29.2       -7.4        2.93   -16.2
-   L 0.25, gm/ID 17.5  19.72    -12.1             -11.0               tt_027C_1v80  1.38     27.8       -2.4        3.00   -14.7
-                                                                      ss_n40C_1v62  1.06     28.0       -2.8        3.00   -15.1
-                                                                      ss_085C_1v62  1.74     27.3       -3.4        3.00   -14.9
-                                                                      ff_n40C_1v98  1.00     28.4       -6.6        2.94   -15.4
-   L 0.25, gm/ID 18    17.92    -12.3             -11.4               tt_027C_1v80  1.51     26.8       -1.5        3.00   -13.7
-                                                                      ss_n40C_1v62  1.17     27.1       -2.0        3.00   -14.1
-                                                                      ss_085C_1v62  1.92     26.3       -2.4        3.00   -13.9
-                                                                      ff_n40C_1v98  1.10     27.4       -5.7        2.96   -14.5
-   L 0.35, gm/ID 13.5  25.76    -13.2             -11.3               tt_027C_1v80  1.31     28.4       -3.9        2.99   -15.2
-                                                                      ss_n40C_1v62  1.01     28.8       -4.1        3.00   -15.9
-                                                                      ss_085C_1v62  1.63     28.0       -4.9        3.00   -15.9
-                                                                      ff_n40C_1v98  0.98     29.0       -6.6        2.94   -15.4
-   L 0.35, gm/ID 14    23.70    -13.4             -11.7               tt_027C_1v80  1.37     27.8       -3.1        3.00   -14.5
-                                                                      ss_n40C_1v62  1.06     28.1       -3.4        3.00   -15.2
-                                                                      ss_085C_1v62  1.71     27.4       -4.2        3.00   -15.2
-                                                                      ff_n40C_1v98  1.02     28.4       -6.0        2.95   -14.8
-   L 0.35, gm/ID 14.5  21.85    -13.6             -12.1               tt_027C_1v80  1.46     27.2       -2.4        3.00   -13.9
-                                                                      ss_n40C_1v62  1.12     27.5       -2.7        3.00   -14.5
-                                                                      ss_085C_1v62  1.82     26.8       -3.4        3.00   -14.5
-                                                                      ff_n40C_1v98  1.08     27.7       -5.4        2.96   -14.2
-   L 0.5, gm/ID 9.5    31.15    -14.0             -11.5               tt_027C_1v80  1.43     27.2       -3.1        3.00   -14.1
-                                                                      ss_n40C_1v62  1.09     27.6       -3.6        3.00   -15.1
-                                                                      ss_085C_1v62  1.77     26.6       -4.3        3.00   -15.2
-                                                                      ff_n40C_1v98  1.07     27.9       -4.7        2.97   -13.9
-   L 0.5, gm/ID 10     28.50    -14.2             -11.9               tt_027C_1v80  1.50     26.7       -2.5        3.00   -13.5
-                                                                      ss_n40C_1v62  1.14     27.1       -3.0        3.00   -14.5
-                                                                      ss_085C_1v62  1.85     26.2       -3.7        3.00   -14.6
-                                                                      ff_n40C_1v98  1.12     27.4       -4.2        2.97   -13.4
-   L 0.5, gm/ID 10.5   26.05    -14.3             -12.3               tt_027C_1v80  1.58     26.2       -2.0        3.00   -13.0
-                                                                      ss_n40C_1v62  1.20     26.7       -2.5        3.00   -14.0
-                                                                      ss_085C_1v62  1.95     25.7       -3.1        3.00   -14.0
-                                                                      ff_n40C_1v98  1.17     26.9       -3.8        2.97   -12.9
+   L 0.25, gm/ID 17    22.05    -11.8             -10.7               tt_027C_1v80  1.28     28.6       -3.2        3.00   -15.5
+                                                                      ss_n40C_1v62  0.98     29.5       -3.6        3.01   -16.8
+                                                                      ss_085C_1v62  1.63     27.1       -3.8        3.00   -14.6
+                                                                      ff_n40C_1v98  0.93     29.5       -7.5        2.92   -16.8
+   L 0.25, gm/ID 17.5  19.91    -11.9             -10.9               tt_027C_1v80  1.38     27.8       -2.4        3.00   -14.7
+                                                                      ss_n40C_1v62  1.05     28.6       -2.8        3.00   -15.9
+                                                                      ss_085C_1v62  1.76     26.2       -2.8        3.00   -13.7
+                                                                      ff_n40C_1v98  1.00     28.7       -6.6        2.94   -16.0
+   L 0.25, gm/ID 18    17.92    -11.9             -11.1               tt_027C_1v80  1.51     26.8       -1.5        3.00   -13.7
+                                                                      ss_n40C_1v62  1.16     27.6       -2.0        3.00   -14.9
+                                                                      ss_085C_1v62  1.93     25.3       -1.9        3.00   -12.7
+                                                                      ff_n40C_1v98  1.09     27.8       -5.7        2.95   -15.1
+   L 0.35, gm/ID 13.5  26.01    -13.1             -11.3               tt_027C_1v80  1.31     28.4       -3.9        2.99   -15.2
+                                                                      ss_n40C_1v62  1.00     29.3       -4.2        3.00   -16.5
+                                                                      ss_085C_1v62  1.64     26.9       -4.6        3.00   -14.9
+                                                                      ff_n40C_1v98  0.97     29.4       -6.8        2.94   -16.2
+   L 0.35, gm/ID 14    23.93    -13.3             -11.7               tt_027C_1v80  1.38     27.8       -3.1        3.00   -14.5
+                                                                      ss_n40C_1v62  1.05     28.7       -3.5        3.00   -15.9
+                                                                      ss_085C_1v62  1.73     26.3       -3.8        3.00   -14.2
+                                                                      ff_n40C_1v98  1.02     28.8       -6.2        2.94   -15.6
+   L 0.35, gm/ID 14.5  22.06    -13.4             -12.0               tt_027C_1v80  1.46     27.2       -2.4        3.00   -13.9
+                                                                      ss_n40C_1v62  1.11     28.1       -2.8        3.00   -15.2
+                                                                      ss_085C_1v62  1.83     25.7       -3.0        3.00   -13.5
+                                                                      ff_n40C_1v98  1.08     28.1       -5.6        2.95   -15.0
+   L 0.5, gm/ID 9.5    31.31    -13.9             -11.4               tt_027C_1v80  1.44     27.1       -3.1        3.00   -14.1
+                                                                      ss_n40C_1v62  1.09     28.2       -3.7        3.01   -15.7
+                                                                      ss_085C_1v62  1.79     25.5       -4.1        3.00   -14.5
+                                                                      ff_n40C_1v98  1.07     28.4       -5.0        2.96   -14.7
+   L 0.5, gm/ID 10     28.50    -14.0             -11.8               tt_027C_1v80  1.50     26.7       -2.5        3.00   -13.5
+                                                                      ss_n40C_1v62  1.13     27.8       -3.1        3.00   -15.1
+                                                                      ss_085C_1v62  1.87     25.0       -3.5        3.00   -13.9
+                                                                      ff_n40C_1v98  1.11     27.9       -4.5        2.97   -14.1
+   L 0.5, gm/ID 10.5   26.05    -14.1             -12.2               tt_027C_1v80  1.58     26.2       -2.0        3.00   -13.0
+                                                                      ss_n40C_1v62  1.19     27.3       -2.5        3.00   -14.5
+                                                                      ss_085C_1v62  1.97     24.6       -2.9        3.00   -13.3
+                                                                      ff_n40C_1v98  1.16     27.4       -4.1        2.97   -13.6
    L 0.5, gm/ID 17.5                                                  failed
    L 0.5, gm/ID 18                                                    failed
    ==================  =======  ================  ==================  ============  =======  =========  ==========  =====  ==========
@@ -143,12 +143,12 @@ at most -8 dB at every corner. The kept candidate with the lowest NF at tt is
 chosen (marked ``*``).
 
 The chosen point is L = 0.25 um at gm/ID = 17 S/A, 180 fingers of 4.11 um, Cgg
-1.30 pF, Ls 1.10 nH and Lg 21.74 nH. Its NF is 1.29 dB at tt and 1.62 dB at
-the worst corner, and its least IIP3 is -7.4 dBm.
+1.30 pF, Ls 1.10 nH and Lg 22.05 nH. Its NF is 1.29 dB at tt and 1.63 dB at
+the worst corner, and its least IIP3 is -7.5 dBm.
 
 The NF valley at L = 0.25 um and gm/ID = 14.5 S/A reads 1.15 dB at tt with Re
 Yopt 9.9 mS. It is kept as the recorded alternative. Its least IIP3 over the
-corners is -11.3 dBm and its S11 with the parts at tolerance is -8.6 dB, so it
+corners is -11.2 dBm and its S11 with the parts at tolerance is -8.6 dB, so it
 was left because it gives up the margin of the two rows that have the least
 for a lower NF on a model that has no induced gate noise.
 

@@ -34,13 +34,13 @@ Table 5 lists the figures at the 4 corners of the specification and at the
    Corner             Process  Temp (C)  VDD (V)  R, C        IIP3 (dBm)  IM3 slope  P1dB (dBm)  Gain (dB)  Levels used
    =================  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
    tt_027C_1v80       tt       27        1.80     typical     -2.5        3.00       -14.0       27.3       5 of 5
-   ss_n40C_1v62       ss       -40       1.62     high, high  -3.0        3.00       -14.4       27.4       5 of 5
-   ss_085C_1v62       ss       85        1.62     low, low    -3.2        3.00       -14.3       26.8       5 of 5
-   ff_n40C_1v98       ff       -40       1.98     high, high  -5.7        2.96       -14.6       27.8       5 of 5
+   ss_n40C_1v62       ss       -40       1.62     high, high  -3.0        3.00       -15.2       28.0       5 of 5
+   ss_085C_1v62       ss       85        1.62     low, low    -2.8        3.00       -13.2       25.7       5 of 5
+   ff_n40C_1v98       ff       -40       1.98     high, high  -5.8        2.95       -15.2       28.2       5 of 5
    ss_n40C_1v98       ss       -40       1.98     typical     -2.6        3.00       -13.9       27.8       5 of 5
    ff_085C_1v62       ff       85        1.62     typical     -3.4        2.98       -14.0       26.6       5 of 5
-   ff_n40C_1v98_low   ff       -40       1.98     low, low    -5.7        2.96       -14.6       27.8       5 of 5
-   ss_085C_1v62_high  ss       85        1.62     high, high  -3.2        3.00       -14.2       26.8       5 of 5
+   ff_n40C_1v98_low   ff       -40       1.98     low, low    -5.3        2.96       -13.5       27.0       5 of 5
+   ss_085C_1v62_high  ss       85        1.62     high, high  -3.4        3.01       -15.0       27.3       5 of 5
    tt_n40C_1v80       tt       -40       1.80     typical     -2.1        3.00       -14.2       27.7       5 of 5
    tt_085C_1v80       tt       85        1.80     typical     -2.5        3.00       -13.8       26.9       5 of 5
    =================  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========

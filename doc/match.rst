@@ -87,5 +87,5 @@ A larger source coil raises the real part of the input impedance, which the
 extracted gate capacitance lowers, but each 0.2 nH costs about 0.02 dB of NF
 and 0.35 dB of gain. The smallest source coil that holds the stretch S11 with
 1 dB to spare (-13 dB) in every case is taken, with the gate coil that does
-best there: Lg = 20 nH and Ls = 1.7 nH (marked ``*``), with -13.41 dB over every
-case.
+best there: Lg = 20 nH and Ls = 1.7 nH (marked ``*``), with -13.41 dB over
+every case.

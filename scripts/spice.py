@@ -16,6 +16,10 @@ LIBRARY = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 RESULT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+# Sheet resistance and MIM capacitance files of each res and cap corner
+PARAMETER_FILES = {"typical": "nom", "high": "high", "low": "low"}
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -25,13 +29,15 @@ def header(process="tt", temp=27, vdd=1.8, res="typical", cap="typical"):
     the resistor and capacitor corners chosen apart from the process."""
     combined = LIBRARY.parent
     rescap = combined / "rescap" / f"res_{res}__cap_{cap}.spice"
+    if res not in PARAMETER_FILES or cap not in PARAMETER_FILES:
+        raise SimulationError(f"no res or cap corner '{res}', '{cap}'")
     if not LIBRARY.is_file() or not rescap.is_file():
         raise SimulationError(f"no model library for {process}, res {res}, cap {cap} under {combined}")
     lines = [f"BIELNA design run at {process}, res {res}, cap {cap}, {temp} C, {vdd} V",
              ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    parts = [f"continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
-             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+    parts = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{PARAMETER_FILES[res]}.spice",
+             f"continuous/parameters_cap_{PARAMETER_FILES[cap]}.spice", "continuous/models_global.spice",
              "continuous/models_fet.spice", "continuous/models_bjt.spice",
              "continuous/models_diodes.spice", "continuous/models_resistors.spice",
              "continuous/models_capacitors.spice", f"corners/{process}.spice",
