@@ -7,7 +7,7 @@ CORNER  ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tran noise sparam stability
 
-.PHONY: all install gmid layout layout-plot bias-sweep cascode-sweep supply-case linearity linearity-extracted crossings match-centre typical test signoff clean
+.PHONY: all install gmid layout layout-plot bias-sweep cascode-sweep supply-case linearity linearity-extracted crossings match-centre freq-plots plots model typical test signoff clean
 
 all: gmid layout
 
@@ -57,6 +57,18 @@ crossings: layout
 
 match-centre: layout
 	$(PYTHON) scripts/match_centre.py
+
+# -----------------------------------------------------------------------------
+# Datasheet plots and the model
+# -----------------------------------------------------------------------------
+freq-plots: layout
+	signoff extract signoff/bielna_core.toml bielna_core
+	$(PYTHON) scripts/freq_plots.py
+
+plots: freq-plots linearity layout-plot
+
+model: layout
+	signoff sim signoff/bielna.toml model --samples 0
 
 # -----------------------------------------------------------------------------
 # Benches at the typical corner
