@@ -48,7 +48,6 @@ SOLVER       = "option reltol=1e-5 trtol=700 vntol=1e-9 abstol=1e-14"
 BODY_TOLERANCE = 0.1
 
 # Wires and parts of the top level, by block
-GATE_PARTS   = ("CPAD", "RG")
 SOURCE_PARTS = ("XLS", "RWS", "CWS")
 OUTPUT_PARTS = ("RWO", "CWO", "XLOAD")
 
@@ -257,8 +256,6 @@ print v_g v_s v_mid v_d v_vcas v_iref v_vdd > op.txt
 ac lin 1 915e6 915e6
 let gain_re = real(v(rfout))
 let gain_im = imag(v(rfout))
-let gate_source = v(xdut.g) - v(xdut.s)
-{gate_source}
 noise v(rfout) VEMF lin 1 915e6 915e6 1
 print all > whole_noise.txt
 print ac1.gain_re ac1.gain_im >> whole_noise.txt
@@ -266,14 +263,12 @@ print ac1.gain_re ac1.gain_im >> whole_noise.txt
 
 
 def whole(corner, netlist):
-    control = WHOLE_CONTROL.format(gate_source=print_complex(["gate_source"], "whole_ac.txt", append=False))
-    corner.run("whole", corner.deck(bench_circuit(), control))
+    corner.run("whole", corner.deck(bench_circuit(), WHOLE_CONTROL))
     bias = corner.values("op.txt")
     noise = noise_report.read_vectors(corner.folder / "whole_noise.txt")
     factor, gain, source_term = noise_report.noise_figure(noise)
     groups = noise_report.group_shares(noise, source_term, core=noise_report.core_devices(netlist))
-    gate_source = complex_of(corner.values("whole_ac.txt"), "gate_source")
-    return bias, factor, gain, groups, gate_source
+    return bias, factor, gain, groups
 
 
 # -----------------------------------------------------------------------------
@@ -371,7 +366,6 @@ PORTS_CONTROL = """
 ac lin 1 915e6 915e6
 let y11 = -i(vp1)
 let y21 = -i(vp2)
-let ratio = v({inner})/v({first})
 {first_listing}
 alter @vp1[acmag] = 0
 alter @vp2[acmag] = 1
@@ -417,18 +411,16 @@ def source_elements(impedance):
     return impedance.real, inductance, capacitance
 
 
-def two_port(corner, name, block, first, second, inner, bias, sources, load_ohm):
-    """Y matrix, inner node ratio and fitted noise parameters of one block."""
+def two_port(corner, name, block, first, second, bias, sources, load_ohm):
+    """Y matrix and fitted noise parameters of one block."""
     first_dc, second_dc = bias[first], bias[second]
     ports = PORTS.format(first=first, second=second, first_dc=first_dc, second_dc=second_dc)
-    control = PORTS_CONTROL.format(inner=inner, first=first,
-                                   first_listing=print_complex(["y11", "y21", "ratio"], f"{name}_y.txt", False),
+    control = PORTS_CONTROL.format(first_listing=print_complex(["y11", "y21"], f"{name}_y.txt", False),
                                    second_listing=print_complex(["y12", "y22"], f"{name}_y.txt"))
     corner.run(f"{name}_ports", corner.deck(block + ports, control))
     values = corner.values(f"{name}_y.txt")
     y = np.array([[complex_of(values, "y11"), complex_of(values, "y12")],
                   [complex_of(values, "y21"), complex_of(values, "y22")]])
-    ratio = complex_of(values, "ratio")
 
     fixture = FIXTURE.format(first=first, second=second, first_dc=first_dc, second_dc=second_dc,
                              load_ohm=load_ohm)
@@ -440,8 +432,7 @@ def two_port(corner, name, block, first, second, inner, bias, sources, load_ohm)
                                           file=f"{name}_noise_{index}.txt"))
     corner.run(f"{name}_noise", corner.deck(block + fixture, "\n".join(points)))
     files = [corner.folder / f"{name}_noise_{index}.txt" for index in range(1, len(sources) + 1)]
-    fit = fit_from_files(files, sources)
-    return y, ratio, fit
+    return y, fit_from_files(files, sources)
 
 
 def fit_from_files(files, sources, reference_k=model.T0):
@@ -623,17 +614,16 @@ def run_corner(folder, header, netlist, celsius):
     cells, bridging = split_core(netlist.read_text())
     corner = Corner(folder, Path(header).read_text(), [netlist, TOP, BOARD], cells)
 
-    bias, whole_factor, whole_gain, groups, whole_gate_source = whole(corner, netlist)
+    bias, whole_factor, whole_gain, groups = whole(corner, netlist)
     nodes = {"G": bias["v_g"], "MID": bias["v_mid"], "D": bias["v_d"]}
     impedances, bias_noise = one_ports(corner)
 
     source_parts = top_parts(SOURCE_PARTS, {"VSS": "0"})
     input_block = INPUT_BLOCK.format(v_iref=bias["v_iref"], source=source_parts)
-    input_y, source_ratio, input_fit = two_port(corner, "input", input_block, "G", "MID", "S",
-                                                nodes, INPUT_SOURCES, 50.0)
+    input_y, input_fit = two_port(corner, "input", input_block, "G", "MID", nodes, INPUT_SOURCES, 50.0)
     cascode_block = CASCODE_BLOCK.format(v_vdd=bias["v_vdd"], v_iref=bias["v_iref"])
-    cascode_y, _, cascode_fit = two_port(corner, "cascode", cascode_block, "MID", "D", "VCAS",
-                                         nodes, CASCODE_SOURCES, 1000.0)
+    cascode_y, cascode_fit = two_port(corner, "cascode", cascode_block, "MID", "D", nodes,
+                                      CASCODE_SOURCES, 1000.0)
 
     blocks = {
         "gate_coil": model.series(impedances["z_gate"], HERTZ, kelvin),
@@ -656,7 +646,7 @@ def run_corner(folder, header, netlist, celsius):
         "corner": corner, "bridging": bridging, "bias": bias, "impedances": impedances, "bias_noise": bias_noise,
         "input_fit": input_fit, "cascode_fit": cascode_fit, "terms": terms,
         "model_factor": model_factor, "whole_factor": whole_factor, "whole_gain": whole_gain,
-        "groups": groups, "whole_gate_source": whole_gate_source, "n": n, "misfit": misfit,
+        "groups": groups, "n": n, "misfit": misfit,
         "series": series, "slope": slope, "iip3": iip3,
         "seconds": time.monotonic() - started,
     }
@@ -691,6 +681,7 @@ def report(result):
         lines.append(f"model_term_{name} = {term:.5f}")
     lines += [f"model_nf_db = {model_nf:.4f}",
               f"transistor_nf_db = {whole_nf:.4f}",
+              f"transistor_gain_db = {20.0 * math.log10(result['whole_gain']):.4f}",
               f"nf_error_db = {abs(model_nf - whole_nf):.4f}",
               f"g1_ms = {result['series'][0] * 1e3:.4f}",
               f"g2_ma_per_v2 = {result['series'][1] * 1e3:.4f}",
@@ -702,7 +693,6 @@ def report(result):
               f"loop_second_ohm = {abs(result['iip3']['feedback']['f_second_low']):.3f}",
               f"loop_product_ohm = {abs(result['iip3']['feedback']['f_product_low']):.3f}",
               f"control_per_emf = {result['iip3']['swing']:.4f}",
-              f"transistor_gate_source_per_emf = {abs(result['whole_gate_source']):.4f}",
               f"iip3_loop_dbm = {result['iip3']['loop']:.3f}",
               f"iip3_dbm = {result['iip3']['cubic']:.3f}",
               f"model_seconds = {result['seconds']:.1f}"]

@@ -77,22 +77,18 @@ def pad_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pad")
     header = "* attenuator pad at 290 K\n.temp 16.85"
     corner = model_bench.Corner(folder, header, [CASES / "attenuator_pad.spice"])
-    y, ratio, fit = model_bench.two_port(corner, "pad", "", "IN", "OUT", "MID",
-                                         {"IN": 0.0, "OUT": 0.0}, PAD_SOURCES, 50.0)
+    y, fit = model_bench.two_port(corner, "pad", "", "IN", "OUT", {"IN": 0.0, "OUT": 0.0}, PAD_SOURCES, 50.0)
     files = [folder / f"pad_noise_{index}.txt" for index in range(1, len(PAD_SOURCES) + 1)]
-    return y, ratio, fit, files
+    return y, fit, files
 
 
 def test_pad_y_matrix_from_ngspice(pad_runs):
-    y, ratio, _, _ = pad_runs
+    y, _, _ = pad_runs
     assert np.allclose(y, pad_y(), rtol=1e-6, atol=1e-9)
-    # output shorted: MID sits on R2 || R3 below R1
-    shunt = 66.6667 * 16.6667 / 83.3334
-    assert ratio == pytest.approx(shunt / (16.6667 + shunt), rel=1e-6)
 
 
 def test_pad_fit_gives_its_loss(pad_runs):
-    _, _, fit, _ = pad_runs
+    _, fit, _ = pad_runs
     check_known(db(fit.parameters.factor(1.0 / 50.0)), db(LOSS))
     check_known(fit.parameters.nfmin_db, db(LOSS))
     assert fit.parameters.yopt == pytest.approx(0.02, rel=1e-3)
@@ -100,27 +96,27 @@ def test_pad_fit_gives_its_loss(pad_runs):
 
 
 def test_pad_fit_matches_the_equations(pad_runs):
-    _, _, fit, _ = pad_runs
+    _, fit, _ = pad_runs
     network = model.passive(pad_y(), HERTZ, model.T0)
     assert fit.parameters.rn == pytest.approx(network.rn[0], rel=1e-3)
 
 
 def test_wrong_reference_temperature_fails(pad_runs):
-    _, _, _, files = pad_runs
+    _, _, files = pad_runs
     wrong = model_bench.fit_from_files(files, PAD_SOURCES, reference_k=300.15)
     with pytest.raises(AssertionError):
         check_known(db(wrong.parameters.factor(1.0 / 50.0)), db(LOSS))
 
 
 def test_wrong_source_scale_fails(pad_runs):
-    _, _, _, files = pad_runs
+    _, _, files = pad_runs
     wrong = model_bench.fit_from_files(files, [2.0 * impedance for impedance in PAD_SOURCES])
     with pytest.raises(AssertionError):
         check_known(db(wrong.parameters.factor(1.0 / 50.0)), db(LOSS))
 
 
 def test_sources_in_both_orders_give_one_fit(pad_runs):
-    _, _, fit, files = pad_runs
+    _, fit, files = pad_runs
     backwards = model_bench.fit_from_files(list(reversed(files)), list(reversed(PAD_SOURCES)))
     assert backwards.parameters.fmin == pytest.approx(fit.parameters.fmin, rel=1e-9)
     assert backwards.parameters.rn == pytest.approx(fit.parameters.rn, rel=1e-9)
@@ -128,7 +124,7 @@ def test_sources_in_both_orders_give_one_fit(pad_runs):
 
 
 def test_noise_files_out_of_step_with_sources_fail(pad_runs):
-    _, _, _, files = pad_runs
+    _, _, files = pad_runs
     with pytest.raises(model_bench.BenchError):
         model_bench.fit_from_files(files[:-1], PAD_SOURCES)
     swapped = [files[2], files[1], files[0]] + files[3:]
