@@ -14,8 +14,8 @@ A cascade is C = A1 C2 A1^H + C1, its noise factor from a source Zs
     F = Fmin + Rn / Gs |Ys - Yopt|^2,    Ys = 1 / Zs,    T0 = 290 K
 
 and a passive block at temperature T has C = 4 k T [0 A12; 1 A22] Re(Y) [...]^H.
-The input stage meets IIP3 where its third-order current equals the linear
-one, A^2 = 4/3 |g1 / g3| in gate-source volts."""
+The input devices meet IIP3 where their third-order current equals the
+linear one, A^2 = 4/3 |g1 / g3| in volts of their control u = v_G - n v_S."""
 
 import functools
 import math
@@ -134,7 +134,7 @@ def two_port(abcd, hertz, noise=None):
     return network
 
 
-def from_y(y, hertz):
+def from_y(y):
     """ABCD of a two-port from its Y matrix."""
     y = np.asarray(y, dtype=complex)
     if y[1, 0] == 0:
@@ -144,7 +144,7 @@ def from_y(y, hertz):
 
 def active(y, hertz, parameters):
     """Two-port of a device from its Y matrix and four noise parameters."""
-    network = two_port(from_y(y, hertz), hertz)
+    network = two_port(from_y(y), hertz)
     gamma = (1.0 / parameters.yopt - Z0) / (1.0 / parameters.yopt + Z0)
     network.set_noise_a(frequency(hertz), parameters.nfmin_db, gamma, parameters.rn)
     return network
@@ -152,7 +152,7 @@ def active(y, hertz, parameters):
 
 def passive(y, hertz, kelvin):
     """Twiss: C = 4 k T T Re(Y) T^H with T = [0 A12; 1 A22]."""
-    abcd = from_y(y, hertz)
+    abcd = from_y(y)
     transform = np.array([[0.0, abcd[0, 1]], [1.0, abcd[1, 1]]])
     hermitian_part = (np.asarray(y) + np.asarray(y).conj().T) / 2.0
     noise = 4.0 * BOLTZMANN * kelvin * transform @ hermitian_part @ transform.conj().T

@@ -47,7 +47,7 @@ def pad_y():
 # -----------------------------------------------------------------------------
 
 def test_pad_is_matched_with_its_loss():
-    network = model.two_port(model.from_y(pad_y(), HERTZ), HERTZ)
+    network = model.two_port(model.from_y(pad_y()), HERTZ)
     assert abs(network.s[0, 0, 0]) < 1e-5
     assert abs(network.s[0, 1, 0]) ** 2 == pytest.approx(1.0 / LOSS, rel=1e-5)
 
@@ -215,7 +215,7 @@ TANK_SIEMENS = 1.0 / 240.0
 
 def transconductor():
     """Input matched to 50 ohm, output an ideal current gm v1."""
-    return model.two_port(model.from_y(np.array([[0.02, 0.0], [GM, 0.0]]), HERTZ), HERTZ)
+    return model.two_port(model.from_y(np.array([[0.02, 0.0], [GM, 0.0]])), HERTZ)
 
 
 def test_only_the_tank_noisy():
@@ -230,7 +230,7 @@ def test_only_the_tank_noisy():
 
 def test_only_the_tank_noisy_scales_with_gain():
     blocks = {"stage": transconductor(), "tank": model.thermal_shunt(TANK_SIEMENS, HERTZ, KELVIN)}
-    doubled = {"stage": model.two_port(model.from_y(np.array([[0.02, 0.0], [2 * GM, 0.0]]), HERTZ), HERTZ),
+    doubled = {"stage": model.two_port(model.from_y(np.array([[0.02, 0.0], [2 * GM, 0.0]])), HERTZ),
                "tank": blocks["tank"]}
     assert model.shares(doubled)[0] == pytest.approx(model.shares(blocks)[0] / 4.0, rel=1e-9)
 
