@@ -146,9 +146,9 @@ def split_core(netlist_text):
     return text, bridging
 
 
-def bench_circuit():
+def bench_circuit(measure=False):
     """Sources, amplifier and mixer load of the noise bench, without its
-    cells, analyses and relative paths."""
+    cells and relative paths, and with its measurement if asked."""
     lines = []
     inside_control = False
     for line in NOISE_BENCH.read_text().splitlines()[1:]:
@@ -162,7 +162,9 @@ def bench_circuit():
             continue
         if lowered.startswith(".include"):
             target = line.split()[1]
-            if any(target.endswith(f"/{cell}.spice") for cell in CELLS) or "noise_measure" in target:
+            if any(target.endswith(f"/{cell}.spice") for cell in CELLS):
+                continue
+            if "noise_measure" in target and not measure:
                 continue
             line = f".include {(NOISE_BENCH.parent / target).resolve()}"
         lines.append(line)
@@ -243,6 +245,7 @@ def print_complex(names, path, append=True):
 # Whole amplifier
 # -----------------------------------------------------------------------------
 
+# operating point; the noise bench's own measurement writes noise_vectors.txt
 WHOLE_CONTROL = """
 op
 let v_g = v(xdut.g)
@@ -253,19 +256,13 @@ let v_vcas = v(xdut.vcas)
 let v_iref = v(iref)
 let v_vdd = v(vdd)
 print v_g v_s v_mid v_d v_vcas v_iref v_vdd > op.txt
-ac lin 1 915e6 915e6
-let gain_re = real(v(rfout))
-let gain_im = imag(v(rfout))
-noise v(rfout) VEMF lin 1 915e6 915e6 1
-print all > whole_noise.txt
-print ac1.gain_re ac1.gain_im >> whole_noise.txt
 """
 
 
 def whole(corner, netlist):
-    corner.run("whole", corner.deck(bench_circuit(), WHOLE_CONTROL))
+    corner.run("whole", corner.deck(bench_circuit(measure=True), WHOLE_CONTROL))
     bias = corner.values("op.txt")
-    noise = noise_report.read_vectors(corner.folder / "whole_noise.txt")
+    noise = noise_report.read_vectors(corner.folder / "noise_vectors.txt")
     factor, gain, source_term = noise_report.noise_figure(noise)
     groups = noise_report.group_shares(noise, source_term, core=noise_report.core_devices(netlist))
     return bias, factor, gain, groups
