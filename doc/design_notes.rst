@@ -146,7 +146,7 @@ With the re-centred input device the cascode sweep's flat NF bottom lay at
 -59 mV, and with the first coils the IIP3 there fell to -8.2 dBm. The choice
 now keeps at least 50 mV of overdrive at that corner, which gives 16 fingers
 of 5 um with 59 mV. With the final coils the record (doc/cascode_sweep.rst)
-gives -5.7 dBm there and 0.06 dB more NF at tt than the flat bottom.
+gives -5.8 dBm there and 0.06 dB more NF at tt than the flat bottom.
 
 2.11 Match moved by the extracted core
 --------------------------------------
@@ -189,6 +189,60 @@ licon (0.19 um, 0.76 squares at L = 0.25 um). It is now added to each end's
 contact term, and R_g from the GDS is 0.71 ohm at typical and 0.87 ohm with
 res high.
 
+2.15 Sweep header at the nominal passives
+-----------------------------------------
+
+scripts/spice.py, which builds the model header of every sweep and record
+outside sign-off, included the nominal res_high_po and MIM parameter files at
+every corner. At a res or cap corner the sheet resistance and the MIM
+capacitance therefore stayed nominal, and the extracted two-tone record read
+26.2 dB of gain at ss_085C_1v62 where sign-off reads 25.2 dB. It showed when
+the frequency plots were compared with the sign-off figures. The header now
+includes the corner's own files, as the kit's corner sections do, and the
+bias, cascode, match and supply sweeps and both linearity records were run
+again. Every choice stayed as it was, and the least schematic IIP3 moved from
+-5.7 to -5.8 dBm.
+
+2.16 Fit source joined to the source coil
+-----------------------------------------
+
+The first noise fixture of the model named the node between its source
+capacitor and DC block SC, which is also the source coil's node in the top
+cell. The input stage's fit then drove the source coil through the source
+network. The fixture's nodes now have names of their own, and the series
+capacitor of the source doubles as the DC block.
+
+2.17 Gate tones at 0 V
+----------------------
+
+The first two-tone deck of the input devices gave the gate source a DC value
+and a sine with zero offset. In a transient ngspice uses the sine's offset,
+so the gate sat at 0 V and g1 read 1.3 mS. The sine now carries the operating
+point as its offset.
+
+2.18 Tones off the DFT bins
+---------------------------
+
+With the tones moved to 905 and 925 MHz for a 50 ns window, neither fell on a
+bin, and leakage from the fundamental read g3 four times high. The tones are
+now 900 and 920 MHz, and the bench refuses any tone or product that is not on
+a bin of its window.
+
+2.19 Second-order return in the IIP3 model
+------------------------------------------
+
+The model's IIP3 from g1 and g3 alone is 1.9 to 2.2 dB below the schematic
+two-tone runs at three corners and 1.7 dB above at ff_n40C_1v98. Adding the
+return of the second-order products through the source coil at the difference
+and second-harmonic frequencies, taken in v_gs, nearly cancelled g3 and gave
++8 dBm at tt. The devices were then found to follow u = v_G - n v_S with n
+about 1.25 (the source run's b2 and b3 within 2.4 % of n^2 a2 and -n^3 a3),
+and with u the loop figure is +1.1 to +3.5 dBm, still 4 to 8 dB above the
+transistor runs. The model's power series holds neither the nonlinear
+capacitances nor the drain, which is the likely reason that the cancellation
+it finds is too deep. The sign-off row therefore takes g3 alone, and the loop
+figure is printed beside it for comparison.
+
 3. Open points
 ==============
 
@@ -204,3 +258,7 @@ The status lines of ``signoff run`` on signoff/bielna.toml read "met on the
 schematic" for every row. The core in those runs is the netlist extracted by
 Magic, as the cells file of each run shows (its second line reads "bielna_core,
 extracted by Magic").
+
+The model carries Rb and the mirror as a shunt at the gate, but M3's channel
+noise enters at S in the circuit. That part, about 0.004 in F - 1, is left
+out, and the model reads 0.02 dB below the transistors at every corner.

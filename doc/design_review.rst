@@ -32,10 +32,11 @@ extracted, or a make target whose record is in doc/.
    |      |            | budget had as 0.02 together.         | kohm. Tank 0.036 and Rb with mirror  | tt_027C_1v80 and ss_085C_1v62. nf_db |
    |      |            |                                      | 0.006 at typical, extracted.         | at every corner.                     |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-   | 3    | serious    | A model without the tank and the     | The model is to carry Rb and the     | Not built. Listed in signoff/pending |
-   |      |            | bias branch reads 0.3 to 0.44 dB low | mirror as a noisy shunt at the gate  | (model, model_nf_error).             |
-   |      |            | against the whole amplifier.         | and the output node as a noise       |                                      |
-   |      |            |                                      | current.                             |                                      |
+   | 3    | serious    | A model without the tank and the     | The model carries Rb and the mirror  | Row model_nf_error at every corner,  |
+   |      |            | bias branch reads 0.3 to 0.44 dB low | as a noisy shunt at the gate and the | extracted core. tests/test_model.py: |
+   |      |            | against the whole amplifier.         | output node as a noise current at    | only the tank noisy, against its     |
+   |      |            |                                      | the corner temperature. It reads     | closed form.                         |
+   |      |            |                                      | 0.016 to 0.020 dB low.               |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 4    | serious    | A mirror ratio of 30 with one M3     | M1 has 180 fingers of 4.11 um and M3 | rg_ohm row of the noise bench at     |
    |      |            | finger leaves M1 with 30 wide        | six of the same. R_g from the GDS is | every corner, from the drawn GDS.    |
@@ -65,12 +66,12 @@ extracted, or a make target whose record is in doc/.
    |      |            | resistance. With the gate on VDD:    | bench feeds VDD through 2 nH and 0.2 | 2 nH at every corner.                |
    |      |            | S11 -3.7 dB in band and K of 0.50.   | ohm. At most 2 nH is allowed.        |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-   | 10   | serious    | Two-tone IIP3 of the first circuit   | Input device on the noise-and-power  | make bias-sweep (Table 3), make      |
-   |      |            | was -7.1 dBm at tt_027C_1v80 and     | match (Re Yopt 18 mS, Cgg 1.30 pF),  | linearity and make linearity-        |
-   |      |            | -10.4 dBm at ff_n40C_1v98, 1.6 dB    | chosen from two-tone runs at every   | extracted at the four corners and    |
-   |      |            | above the specification's -12 dBm,   | corner with 3 dB above -12 dBm.      | six crossings (Tables 5 and 10):     |
-   |      |            | with the input device at the NF      | Cascode kept above 50 mV of          | least IIP3 -5.7 and -5.6 dBm. Row    |
-   |      |            | valley (Cgg 0.69 pF).                | overdrive when fast and cold.        | iip3_dbm from the model is pending.  |
+   | 10   | serious    | Two-tone IIP3 of the first circuit   | Input device on the noise-and-power  | make linearity and make linearity-   |
+   |      |            | was -7.1 dBm at tt_027C_1v80 and     | match (Re Yopt 18 mS, Cgg 1.30 pF),  | extracted at the four corners and    |
+   |      |            | -10.4 dBm at ff_n40C_1v98, 1.6 dB    | chosen from two-tone runs at every   | six crossings (Tables 5 and 10):     |
+   |      |            | above the specification's -12 dBm,   | corner with 3 dB above -12 dBm.      | least IIP3 -5.8 and -5.6 dBm. Row    |
+   |      |            | with the input device at the NF      | Cascode kept above 50 mV of          | iip3_dbm from the model, -5.2 dBm at |
+   |      |            | valley (Cgg 0.69 pF).                | overdrive when fast and cold.        | worst.                               |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 11   | serious    | S11 of the first circuit at          | Gate and source coils centred on the | Row s11_part_tolerance (gate coil 5  |
    |      |            | ss_085C_1v62 was -8.18 dB with the   | extracted core over the corners with | % and DC block 10 % off either way)  |

@@ -34,13 +34,13 @@ Table 10 lists the figures at the 4 corners of the specification and at the
    Corner             Process  Temp (C)  VDD (V)  R, C        IIP3 (dBm)  IM3 slope  P1dB (dBm)  Gain (dB)  Levels used
    =================  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
    tt_027C_1v80       tt       27        1.80     typical     -2.3        3.00       not run     26.6       5 of 5
-   ss_n40C_1v62       ss       -40       1.62     high, high  -3.0        3.00       not run     26.9       5 of 5
-   ss_085C_1v62       ss       85        1.62     low, low    -3.2        3.00       not run     26.2       5 of 5
-   ff_n40C_1v98       ff       -40       1.98     high, high  -5.6        2.97       not run     27.2       5 of 5
+   ss_n40C_1v62       ss       -40       1.62     high, high  -2.9        3.00       not run     27.4       5 of 5
+   ss_085C_1v62       ss       85        1.62     low, low    -2.7        3.00       not run     25.2       5 of 5
+   ff_n40C_1v98       ff       -40       1.98     high, high  -5.6        2.96       not run     27.5       5 of 5
    ss_n40C_1v98       ss       -40       1.98     typical     -2.6        3.00       not run     27.2       5 of 5
    ff_085C_1v62       ff       85        1.62     typical     -2.9        3.00       not run     25.8       5 of 5
-   ff_n40C_1v98_low   ff       -40       1.98     low, low    -5.6        2.97       not run     27.2       5 of 5
-   ss_085C_1v62_high  ss       85        1.62     high, high  -3.1        3.00       not run     26.2       5 of 5
+   ff_n40C_1v98_low   ff       -40       1.98     low, low    -5.2        2.97       not run     26.4       5 of 5
+   ss_085C_1v62_high  ss       85        1.62     high, high  -3.3        3.01       not run     26.7       5 of 5
    tt_n40C_1v80       tt       -40       1.80     typical     -1.9        3.00       not run     27.1       5 of 5
    tt_085C_1v80       tt       85        1.80     typical     -2.4        3.00       not run     26.3       5 of 5
    =================  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========

@@ -1,0 +1,340 @@
+BIELNA 915 MHz low-noise amplifier
+==================================
+
+1. Design
+=========
+
+BIELNA is an inductively degenerated cascode low-noise amplifier for the
+902 to 928 MHz ISM band on SKY130. It is the first stage of a sub-GHz
+receiver and drives the on-chip mixer input, 200 fF in parallel with
+2 kohm. It draws 3.2 mA from 1.62 to 1.98 V, set by a current mirror from a
+100 uA reference, and gives 1.4 dB noise figure and 26.6 dB voltage gain at
+the typical corner with a 50 ohm input match.
+
+The input device M1 was sized by power-constrained noise optimisation. The
+drain current was fixed near 3 mA, and the width and gate bias followed from
+gm/ID tables so that the source coil brings the optimum noise admittance onto
+the 50 ohm power match. M1 is 180 fingers of 4.11 um at L 0.25 um (Cgg
+1.30 pF at gm/ID 17). The cascode M2 is 16 fingers of 5 um at L 0.15 um, the
+width at which its own noise is balanced against the loading of the middle
+node. The gate coil (20 nH, Q 30) and the DC block (10 pF) are off-chip. The
+source coil (1.7 nH, Q 8) and the tank (17 nH, Q 8, with a 1.35 pF MIM
+capacitor and a 420 ohm de-Q resistor) are lumped on-chip coils.
+
+The block diagram is below. The drawn core holds M1, M2 and the mirror device
+M3 (six of M1's fingers, with its source on S). The bias cell holds the
+isolation resistor Rb, the mirror gate bypass and the cascode gate filter. The
+load cell holds the tank and 100 pF of supply decoupling.
+
+::
+
+    50R src   Cdc 10p   Lg 20n, Q 30    PAD 47f   R_g 0.71R (from the GDS)
+    (290 K) --||--------UUU----------+------------/\/\--+ G
+              off-chip               |                  |       +-- RFOUT (mixer node)
+                                     |                  |       |   200 fF || 2 kohm
+                          IREF --+---+               M1 --- M2 -+   coil 17n Q 8, MIM 1.35p,
+                        100 uA   M3  Rb 134k -----------+    |    |   de-Q 420R, to VDD
+                       (source   |   (to G)             |  VCAS   |
+                        on S)  2p to VSS            Ls 1.7n   12k from VDD, 2p to VSS
+                                                    Q 8, VSS
+
+Every figure in this datasheet names the run that made it and says whether it
+comes from the model, the schematic core or the extracted core. Table 1 lists
+the runs.
+
+.. table:: Table 1. Runs behind the figures
+
+   ===  ===========================================================================  =========================================
+   Run  Command                                                                      Netlist
+   ===  ===========================================================================  =========================================
+   A    ``signoff run signoff/bielna.toml``                                          core extracted by Magic, R_g from the GDS
+   B    ``signoff sim signoff/bielna.toml BENCH --corner tt_027C_1v80 --schematic``  hand-written core
+   C    ``make linearity`` (doc/linearity.rst)                                       hand-written core
+   D    ``make linearity-extracted`` (doc/linearity_extracted.rst)                   core extracted by Magic
+   E    ``make crossings`` (doc/crossings.rst)                                       core extracted by Magic
+   F    ``make freq-plots``                                                          core extracted by Magic
+   G    ``signoff run signoff/bielna_core.toml``                                     drawn core alone
+   ===  ===========================================================================  =========================================
+
+The model figures come from the bench ``model`` of run A (model/model_bench.py),
+which simulates the blocks with the extracted core at each corner.
+
+2. Ports
+========
+
+The top cell bielna has the ports below.
+
+.. table:: Table 2. Ports of bielna
+
+   ======  =========  ==============================================================
+   Port    Direction  Description
+   ======  =========  ==============================================================
+   RFIN    input      pad, gate side of the off-chip gate coil, 47 fF
+   RFOUT   output     mixer node, tank to VDD, AC-coupled inside the mixer
+   IREF    input      sinks the 100 uA reference into the mirror
+   VDD     supply     1.62 to 1.98 V through a bond wire of at most 2 nH
+   VSS     ground     substrate and source coil return, downbonded
+   ======  =========  ==============================================================
+
+3. Operating conditions
+=======================
+
+The design is specified over the conditions below. The four corners of the
+specification are tt_027C_1v80, ss_n40C_1v62 (res and cap high),
+ss_085C_1v62 (res and cap low) and ff_n40C_1v98 (res and cap high). Six
+further crossings of the ranges were run once (run E), and every row was met
+there.
+
+.. table:: Table 3. Operating conditions
+
+   ==================================  ======  ======  ======  =====
+   Parameter                           Min     Typ     Max     Unit
+   ==================================  ======  ======  ======  =====
+   Supply voltage VDD                  1.62    1.80    1.98    V
+   Temperature                         -40     27      85      C
+   VDD bond wire and lead                              2       nH
+   Bias reference into IREF                    100             uA
+   Source impedance                            50              ohm
+   ==================================  ======  ======  ======  =====
+
+VSS is ideal in every bench, as for a die downbonded to a ground paddle. VDD
+arrives through 2 nH and 0.2 ohm in every bench, and the match and K are held
+with 0.1, 1 and 2 nH (rows s11_supply_wire and rollett_k_supply_wire). A
+longer VDD connection is outside the design, because the tank current then
+returns through the cascode gate and Cgd to the input.
+
+4. Electrical characteristics
+=============================
+
+Table 4 gives the figures over the four corners at 915 MHz, or over the band
+where a range is named. Min and max are over the corners, and typ is
+tt_027C_1v80. The noise figure is referred to a 50 ohm source at 290 K at
+every corner, and the gain is from the available source voltage (half the
+EMF) to the mixer node.
+
+.. table:: Table 4. Electrical characteristics
+
+   =================================================  ======  ======  ======  =====  ==============
+   Parameter                                          Min     Typ     Max     Unit   Source, run
+   =================================================  ======  ======  ======  =====  ==============
+   Noise figure                                       1.00    1.40    1.81    dB     extracted, A
+   Noise figure                                               1.36            dB     schematic, B
+   Noise figure, 30 mismatch samples at tt                    1.37    1.43    dB     extracted, A
+   Noise figure, model                                0.99    1.38    1.79    dB     model, A
+   Model noise figure less transistors, magnitude     0.016   0.018   0.020   dB     model, A
+   Voltage gain                                       25.2    26.6    27.5    dB     extracted, A
+   Gain of a 915 MHz tone after power-up              25.2    26.6    27.4    dB     extracted, A
+   S11, worst from 902 to 928 MHz                     -21.5   -17.5   -15.4   dB     extracted, A
+   S11, gate coil 5 % and DC block 10 % off                           -13.4   dB     extracted, A
+   S11, VDD wire 0.1 to 2 nH                                          -15.4   dB     extracted, A
+   Rollett K, least from 10 MHz to 10 GHz             3.45    5.20    7.64           extracted, A
+   abs(Delta), greatest from 10 MHz to 10 GHz         0.9994  0.9994  0.9995         extracted, A
+   Supply current                                             3.17            mA     schematic, B
+   Supply current                                     2.93    3.17    3.39    mA     extracted, A
+   Bias settling after power-up                       10.3    12.3    14.3    us     extracted, A
+   IIP3, tones at 914 and 916 MHz, model              -5.2    -4.4    -4.1    dBm    model, A
+   IIP3, two-tone transient                           -5.8    -2.5    -2.5    dBm    schematic, C
+   IIP3, two-tone transient                           -5.6    -2.3    -2.3    dBm    extracted, D
+   Input P1dB                                         -15.2   -14.0   -13.2   dBm    schematic, C
+   Gate resistance of M1                              0.54    0.71    0.87    ohm    extracted, A
+   =================================================  ======  ======  ======  =====  ==============
+
+The supply current limit of the specification (6 mA) is judged on the
+schematic core at the typical corner. The settling time is that of the gate
+bias after VDD and the reference ramp up, before the tone is applied.
+
+Figure 1 shows the noise figure and gain against frequency, and Figure 2 the
+input match.
+
+.. figure:: nf_gain.png
+
+   Figure 1. Noise figure and voltage gain against frequency, extracted core, run F
+
+.. figure:: s11.png
+
+   Figure 2. S11 against frequency with the -8 dB limit, extracted core, run F
+
+5. Noise
+========
+
+5.1 Budget
+----------
+
+The model cascades the gate network, the input stage and the cascode as
+noise correlation matrices and adds the output node as a noise current at the
+corner temperature. Each contributor's share of F - 1 is computed with every
+other block silent. Table 5 puts the model's shares beside the groups of the
+transistor run of the whole amplifier (noise bench), both with the extracted
+core.
+
+.. table:: Table 5. Terms of F - 1, model against transistors, run A
+
+   ================================  =========  ===============  ===========  =================
+   Contributor                       tt, model  tt, transistors  ss85, model  ss85, transistors
+   ================================  =========  ===============  ===========  =================
+   Gate coil (20 nH, Q 30)           0.0793     0.0793           0.0947       0.0947
+   Gate resistance from the GDS      0.0139     0.0139           0.0127       0.0127
+   Rb and mirror                     0.0019     0.0062           0.0027       0.0075
+   Input stage (M1 and source coil)  0.1984     0.1971           0.2770       0.2753
+   Cascode (M2 and its gate filter)  0.0460     0.0463           0.0672       0.0675
+   Output node (tank, de-Q, 2 kohm)  0.0357     0.0359           0.0560       0.0563
+   Wires between cells                          0.0025                        0.0030
+   Total F - 1                       0.3753     0.3812           0.5102       0.5170
+   Noise figure (dB)                 1.38       1.40             1.79         1.81
+   ================================  =========  ===============  ===========  =================
+
+The model reads 0.02 dB low at every corner. Most of the difference is in the
+Rb and mirror line. M3's channel noise enters at S in the circuit, but the
+model carries the mirror as a shunt at the gate, where only the part that
+passes Rb is seen. The estimated wires are left out of the model.
+
+The fitted noise parameters of the two active blocks at the typical corner are
+in Table 6. Each comes from six .noise runs at source impedances of 25 to
+150 ohm (input stage) and 100 to 1600 ohm (cascode), fitted by least squares.
+The input stage's parameters are referred to the gate, behind R_g.
+
+.. table:: Table 6. Fitted noise parameters at tt_027C_1v80, extracted, run A
+
+   ============  ===========  ========  ===============  =====================
+   Block         NFmin (dB)   Rn (ohm)  Yopt (mS)        rms residual in F
+   ============  ===========  ========  ===============  =====================
+   Input stage   0.387        35.3      1.27 - j8.69     1.9e-5
+   Cascode       0.039        60.3      0.075 - j0.561   2.5e-11
+   ============  ===========  ========  ===============  =====================
+
+5.2 Mechanisms
+--------------
+
+The kit's nfet_01v8 is BSIM4 with tnoimod = 1, fnoimod = 1 and rbodymod = 1.
+It gives channel thermal noise, flicker noise, and the thermal noise of the
+body resistor network and of the source and drain resistances. At 915 MHz the
+flicker term still adds about 5 % to the channel noise power of each M1
+finger. Its gate
+resistance is zero (rgatemod = 0), so the top cell carries R_g computed from
+the drawn fingers, contacts and gate bus. Gate tunnelling is off, so there is
+no gate current noise, and induced gate noise has no source of its own. The
+non-quasi-static options are off. The extraction is capacitance only, so the
+metal resistance of the source and drain strips is not simulated, and an
+estimated 0.2 ohm wire to the source coil is kept in the top cell. The coils
+are fixed series resistances with thermal noise, which give their Q at
+915 MHz only. res_high_po has thermal noise, the MIM capacitors and the pad
+are lossless, and the 100 uA reference is an ideal bench source with no
+noise.
+
+6. Linearity
+============
+
+The model takes the input devices' power series from short two-tone runs at
+each corner. Gate and source are driven in turn by two 10 mV tones 20 MHz
+apart, with the drain held at its operating point. The devices follow
+u = v_G - n v_S, with n between 1.245 and 1.252 and the source run within
+2.4 % of n^2 a2 and -n^3 a3. The sign-off figure is IIP3 from g1 and g3 alone,
+through the swing of u per volt of EMF at 914 and 916 MHz. The loop figure
+adds the return of the second-order products through the source coil and the
+gate at the difference and second-harmonic frequencies, and of the third-order
+one at 2 f1 - f2.
+
+Table 7 compares them with the two-tone transient runs of the whole
+amplifier, which use the 50 ohm source, five levels and 0.5 us windows.
+
+.. table:: Table 7. IIP3 per tone (dBm), tones at 914 and 916 MHz
+
+   ============  ============  ==============  ====================  ====================  =============
+   Corner        Model, g3, A  Model, loop, A  Transistors, sch., C  Transistors, ext., D  P1dB, sch., C
+   ============  ============  ==============  ====================  ====================  =============
+   tt_027C_1v80  -4.4          2.3             -2.5                  -2.3                  -14.0
+   ss_n40C_1v62  -5.2          1.1             -3.0                  -2.9                  -15.2
+   ss_085C_1v62  -4.8          3.5             -2.8                  -2.7                  -13.2
+   ff_n40C_1v98  -4.1          1.9             -5.8                  -5.6                  -15.2
+   ============  ============  ==============  ====================  ====================  =============
+
+The g3 figure lies within 2.3 dB of the extracted transistor runs. It is low
+at three corners, where the second-order return partly cancels g3 in the
+circuit. It is high at ff_n40C_1v98, where the cascode has its least
+overdrive and the transistor runs show an IM3 slope of 2.95. The model, which
+holds the input devices alone, does not show what adds the distortion there.
+The loop figure overstates the cancellation by 4 to 8 dB, most likely
+because the model's power series leaves out the nonlinear capacitances and
+the drain, so it is printed for comparison only. Figure 3 shows the output tones of run C at the typical
+corner.
+
+.. figure:: two_tone.png
+
+   Figure 3. Output fundamental and IM3 per tone against available input power per tone, schematic, tt, run C
+
+7. Stability
+============
+
+K and abs(Delta) are taken from two-port S-parameters from 10 MHz to 10 GHz
+with port 2 at the mixer node referenced to 2 kohm and the mixer's 200 fF kept
+in the circuit. K is at least 3.45 (ff_n40C_1v98) and abs(Delta) at most
+0.9995 (ss_n40C_1v62) over the corners with the extracted core (run A), and K
+holds with the VDD wire at 0.1, 1 and 2 nH. abs(Delta) comes close to 1 at
+the ends of the sweep, because both ports then see nearly lossless
+reactances. Figure 4 shows both against frequency.
+
+.. figure:: stability.png
+
+   Figure 4. Rollett K and abs(Delta) against frequency, extracted core, run F
+
+The cascode gate bypass (2 pF) is what holds K. With it drawn at 20 fF, K
+falls to between -1.4 and -0.7 at every corner, which the planted fault
+tests/faults/small_cascode_bypass.patch shows.
+
+8. Off-chip parts
+=================
+
+The parts below are on the board. The match is held with the gate coil 5 %
+and the DC block 10 % off in either direction at every corner (row
+s11_part_tolerance), with S11 at worst -13.4 dB (run A).
+
+.. table:: Table 8. Off-chip parts
+
+   ==============  ======  ==========  ==========================================
+   Part            Value   Tolerance   Note
+   ==============  ======  ==========  ==========================================
+   Gate coil       20 nH   5 %         Q 30 at 915 MHz, about 3.8 ohm of loss
+   DC block        10 pF   10 %        in series before the gate coil
+   VDD decoupling                      on-chip, 100 pF in the load cell
+   VDD bond wire   2 nH    maximum     with 0.2 ohm
+   ==============  ======  ==========  ==========================================
+
+9. Layout
+=========
+
+The core is drawn by layout/bielna_core.py (``make layout``) and measures
+65.9 by 30.8 um, 2031 um^2. M1 and M3 are three rows of 62 fingers, with M3's
+six fingers at the centre of the middle row so that both see the same
+neighbours. Poly-only dummies close each row, and a VSS tap ring surrounds the
+array. Each finger is contacted at both ends with two licons, and the gate
+bus runs in met1, met2 and met3. M2 sits beside the array. The core is clean in
+Magic DRC and the kit's KLayout deck, and netgen LVS matches its three devices
+and six ports (run G). R_g is 0.71 ohm at typical and 0.87 ohm with res high,
+computed from the GDS by scripts/gate_resistance.py. The coils, the pad and
+the bias and load cells are not drawn. Figure 5 shows the core.
+
+.. figure:: bielna_core_layout.png
+
+   Figure 5. Drawn core, diffusion, poly and metal layers, ``make layout-plot``
+
+10. Known limits
+================
+
+The model's IIP3 is within 2.3 dB of the extracted two-tone runs and is not a
+bound. The row iip3_dbm holds at least 6.7 dB above -12 dBm at every corner.
+
+The model leaves out M3's noise at S (about 0.004 in F - 1) and the
+estimated wires, and reads about 0.02 dB low.
+
+P1dB was run on the schematic core only. One compression run on the extracted
+core took more than six minutes, and a sweep needs 14 to 20 of them.
+
+The coils are modelled with a fixed series resistance, so their loss away
+from 915 MHz, and with it K near 10 GHz, is not that of a real spiral.
+
+The gain and K depend on a VDD connection of at most 2 nH and on the cascode
+gate bypass.
+
+The status lines of ``signoff run`` on signoff/bielna.toml read "met on the
+schematic" for every row, although the core in those runs is the netlist
+extracted by Magic, as the cells file of each run shows.

@@ -4,7 +4,7 @@ BIELNA is a 915 MHz inductively degenerated cascode low-noise amplifier on
 SKY130. It is the first stage of a sub-GHz ISM receiver and drives the on-chip
 mixer input, 200 fF in parallel with 2 kohm. It is designed for 1.62 to 1.98 V
 over -40 to 85 C and draws 3.2 mA, set by a current mirror from a 100 uA
-reference.
+reference. The datasheet is doc/datasheet.rst.
 
 The input device was sized by power-constrained noise optimisation. The drain
 current was fixed at 3.0 mA first, and the gate bias, width, source coil and
@@ -17,25 +17,14 @@ and both coils were centred on the drawn core after extraction (doc/match.rst).
 
 ## 1. Block diagram
 
-```
- 50R src   Cdc 10p   Lg 20n, Q 30     PAD 47f   R_g 0.71R (from the GDS)
- (290 K) --||--------UUU-----------+------------/\/\--+ G
-           off-chip                |                  |        +-- RFOUT (mixer node)
-                                   |                  |        |   200 fF || 2 kohm
-                        IREF --+---+                M1 --- M2 -+   coil 17n Q 8, MIM 1.35p,
-                      100 uA   M3  Rb 134k ----------+    |    |   de-Q 420R, to VDD
-                     (source   |   (to G)            |  VCAS   |
-                      on S)  2p to VSS           Ls 1.7n   12k from VDD, 2p to VSS
-                                                 Q 8, VSS
-```
-
-The drawn core (bielna_core) holds M1 (180 fingers of 4.11 um at L 0.25 um),
-the cascode M2 (16 fingers of 5 um at L 0.15 um) and the mirror M3 (six of M1's
-fingers, at the centre of M1's array, sharing its source strips). The bias cell
-(bielna_bias) holds Rb, the mirror gate bypass and the cascode gate filter. The
-load cell (bielna_load) holds the tank and 100 pF of supply decoupling. The top
-cell (bielna) adds the source coil, the pad, the gate resistance computed from
-the GDS and the estimated wires between cells.
+The block diagram and the design are in section 1 of doc/datasheet.rst. The
+drawn core (bielna_core) holds M1 (180 fingers of 4.11 um at L 0.25 um), the
+cascode M2 (16 fingers of 5 um at L 0.15 um) and the mirror M3 (six of M1's
+fingers, at the centre of M1's array, sharing its source strips). The bias
+cell (bielna_bias) holds Rb, the mirror gate bypass and the cascode gate
+filter. The load cell (bielna_load) holds the tank and 100 pF of supply
+decoupling. The top cell (bielna) adds the source coil, the pad, the gate
+resistance computed from the GDS and the estimated wires between cells.
 
 ## 2. Results
 
@@ -58,6 +47,8 @@ column.
 | abs(Delta), greatest from 10 MHz to 10 GHz | 0.9987 | 0.9994 | 0.9995 (ss_n40C_1v62) | 1 | stability |
 | Supply current with reference | 3.17 mA | 3.17 mA | | 6 mA | tran |
 | Gate resistance from the GDS | 0.71 ohm | 0.71 ohm | 0.87 ohm (res high) | 1.5 ohm | noise |
+| Model NF less transistor NF, magnitude | 0.020 dB | 0.018 dB | 0.020 dB (ss_085C_1v62) | 0.3 dB | model |
+| IIP3 from the model, tones at 914 and 916 MHz | -5.3 dBm | -4.4 dBm | -5.2 dBm (ss_n40C_1v62) | -12 dBm min | model |
 
 The stretch noise figure (2.5 dB at typical) and the stretch S11 (-12 dB at
 every corner) are met on the extracted core. Mismatch of the extracted core
@@ -65,11 +56,15 @@ over 30 fixed-seed samples at typical, from the same `signoff run`, keeps the
 noise figure within 1.37 to 1.43 dB and the gain within 26.5 to 26.8 dB. Every
 binding row was also met at six crossings of the supply, temperature and
 passive ranges (doc/crossings.rst, `make crossings`, extracted core). The
-two-tone IIP3 for tones at 914 and 916 MHz is at least -5.7 dBm on the
+two-tone IIP3 for tones at 914 and 916 MHz is at least -5.8 dBm on the
 schematic (doc/linearity.rst, `make linearity`, with P1dB) and -5.6 dBm on the
 extracted core (doc/linearity_extracted.rst, `make linearity-extracted`), both
-at ff_n40C_1v98 with low passives. The model rows (model NF error and IIP3
-from the model) are not built yet.
+at ff_n40C_1v98. The model (model/, run as the bench `model`) fits the noise
+parameters of the input stage and the cascode from .noise runs, cascades the
+blocks as noise correlation matrices and takes IIP3 from short two-tone runs
+of the input devices. Its noise figure reads 0.02 dB below the transistors at
+every corner, and its IIP3 lies within 2.3 dB of the two-tone runs (datasheet,
+section 6).
 
 ## 3. Ports
 
@@ -108,6 +103,9 @@ kit under PDK_ROOT and `signoff` must be on the machine.
 | `make crossings` | every bench at the crossings of the ranges (doc/crossings.rst) |
 | `make layout-plot` | the core layout picture (doc/bielna_core_layout.png) |
 | `make supply-case` | the VDD bond-wire case with the cascode gate on VDD |
+| `make model` | the model bench at the four corners, through `signoff sim` |
+| `make freq-plots` | NF, gain, S11, K and abs(Delta) against frequency (doc/nf_gain.png, doc/s11.png, doc/stability.png) |
+| `make plots` | every datasheet plot: freq-plots, linearity and layout-plot |
 
 CI runs `.ci/run`, which installs what it uses and calls `make all` and
 `make test`, then prints signoff/pending. The sweeps, the linearity runs and
@@ -121,39 +119,30 @@ DRC and the kit's KLayout deck, netgen LVS against ip/bielna_core.spice, and
 the noise figure with the core extracted, at every corner. It includes the
 locked limits in signoff/bielna_core.limits.toml and ends SIGNOFF PASS.
 signoff/bielna.toml judges the whole amplifier with the core extracted and
-includes the locked limits in signoff/bielna.limits.toml. It also plants two
-faults, the de-Q resistor returned to VSS and the far-end gate contacts of M1
-dropped, and both are caught. Only a run whose last line is SIGNOFF PASS is
-signed off. The run of signoff/bielna.toml ends SIGNOFF OPEN, because the
-items in signoff/pending are not built yet: the model with its two rows and
-its fault, and the datasheet.
+includes the locked limits in signoff/bielna.limits.toml. It plants three
+faults, and each is caught: the de-Q resistor returned to VSS (row idd_ma),
+the far-end gate contacts of M1 dropped (row rg_ohm), and the cascode gate
+bypass drawn at 20 fF instead of 2 pF (row rollett_k, which the model shows
+as a tenfold rise of the cascode's share of F - 1). Only a run whose last
+line is SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS.
 
 ## 6. Noise mechanisms
 
 The noise figure is referred to a 50 ohm source at 290 K at every corner. The
 source resistor is noiseless in the deck and its 290 K noise is added by
 calculation (scripts/noise_report.py), because ngspice-45 puts a resistor given
-temp=16.85 at 317 K.
-
-The kit's nfet_01v8 (BSIM4, tnoimod = 1, fnoimod = 1, rbodymod = 1) gives
-channel thermal noise, flicker noise, the thermal noise of the body resistor
-network and of the source and drain resistances. Its gate resistance is zero
-(rgatemod = 0), so the top cell carries R_g computed from the drawn fingers,
-contacts and gate bus, and its gate current noise is zero because gate
-tunnelling is off. Induced gate noise has no source of its own in this model.
-The extraction is capacitance only, so the metal resistance of the source and
-drain strips is not simulated. The coils are fixed series resistances that
-give their Q at 915 MHz only. The pad capacitance is lossless, and the 100 uA
-reference is an ideal bench source with no noise.
+temp=16.85 at 317 K. The noise mechanisms that the kit's models include and
+omit are listed in section 5.2 of the datasheet.
 
 ## 7. Files
 
 | Folder | Contents |
 |---|---|
 | ip/ | bielna_core, bielna_bias, bielna_load, bielna_coil and the top cell bielna |
+| model/ | the noise and linearity model (bielna_model.py) and its command bench (model_bench.py) |
 | layout/ | the gdstk script of the drawn core |
 | tb/ | the benches (tran, noise, sparam, stability), board parts, the gm/ID deck and the crossings configuration |
 | scripts/ | noise figure report, gate resistance from the GDS, two-tone runs, sweeps and their netlist builder |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | sweep, match, linearity and crossing records, design notes, the review table and the layout picture |
+| doc/ | the datasheet, sweep, match, linearity and crossing records, design notes, the review table and the plots |
