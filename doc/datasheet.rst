@@ -7,9 +7,10 @@ BIELNA 915 MHz low-noise amplifier
 BIELNA is an inductively degenerated cascode low-noise amplifier for the
 902 to 928 MHz ISM band on SKY130. It is the first stage of a sub-GHz
 receiver and drives the on-chip mixer input, 200 fF in parallel with
-2 kohm. It draws 3.2 mA from 1.62 to 1.98 V, set by a current mirror from a
-100 uA reference, and gives 1.4 dB noise figure and 26.6 dB voltage gain at
-the typical corner with a 50 ohm input match.
+2 kohm. It runs from 1.62 to 1.98 V and draws 2.9 to 3.4 mA over the
+corners, set by a current mirror from a 100 uA reference. At the typical
+corner it gives 1.4 dB noise figure and 26.6 dB voltage gain with a 50 ohm
+input match.
 
 The input device M1 was sized by power-constrained noise optimisation. The
 drain current was fixed near 3 mA, and the width and gate bias followed from

@@ -122,8 +122,9 @@ signoff/bielna.toml judges the whole amplifier with the core extracted and
 includes the locked limits in signoff/bielna.limits.toml. It plants three
 faults, and each is caught: the de-Q resistor returned to VSS (row idd_ma),
 the far-end gate contacts of M1 dropped (row rg_ohm), and the cascode gate
-bypass drawn at 20 fF instead of 2 pF (row rollett_k, which the model shows
-as a tenfold rise of the cascode's share of F - 1). Only a run whose last
+bypass drawn at 20 fF instead of 2 pF (row rollett_k). With that patch on a
+copy, the model bench put the cascode's share of F - 1 at 0.63 against 0.067
+at ss_085C_1v62. Only a run whose last
 line is SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS.
 
 ## 6. Noise mechanisms
