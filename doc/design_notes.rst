@@ -243,6 +243,19 @@ capacitances nor the drain, which is the likely reason that the cancellation
 it finds is too deep. The sign-off row therefore takes g3 alone, and the loop
 figure is printed beside it for comparison.
 
+2.20 A fault caught only by the model's error
+---------------------------------------------
+
+The mirror drawn at one tenth of M1 instead of one thirtieth was tried first
+as the circuit fault that moves a model figure. The model's IIP3, then taken
+from g1 and g3 in v_gs, read -13.6 to -12.5 dBm and failed its row, but the
+two-tone runs of that circuit on the schematic gave -8.0 dBm at tt and
+-8.6 dBm at ss_n40C_1v62. The row would have failed on the model's error, not
+on the circuit, so that slip was not planted. The planted fault is the cascode
+gate bypass drawn 3.2 um square. It fails rollett_k at every corner, and on a
+patched copy the model bench put the cascode's share of F - 1 at 0.63 against
+0.067 at ss_085C_1v62.
+
 3. Open points
 ==============
 
