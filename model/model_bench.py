@@ -185,8 +185,9 @@ class Corner:
         self.cells = cells
         self.seconds = {}
 
-    def deck(self, body, control):
-        return "\n".join([self.header, *[f".include {path}" for path in self.includes], self.cells,
+    def deck(self, body, control, includes=None):
+        includes = self.includes if includes is None else includes
+        return "\n".join([self.header, *[f".include {path}" for path in includes], self.cells,
                           body, ".control", "set num_threads=1", "set numdgt=10", control,
                           ".endc", ".end", ""])
 
@@ -557,19 +558,14 @@ def loop(corner, netlist_text):
     for drive, frequencies in points.items():
         circuit = bench_circuit()
         if drive == "channel":
-            circuit = re.sub(r"(?m)^(VEMF\s+\S+\s+\S+.*)\bac\s+1\b", r"\1ac 0", circuit)
-            if "ac 0" not in circuit:
-                raise BenchError("no VEMF with ac 1 in the noise bench")
+            circuit, count = re.subn(r"(?m)^(VEMF\s+\S+\s+\S+.*)\bac\s+1\b", r"\1ac 0", circuit)
+            if count != 1:
+                raise BenchError("the noise bench has no single VEMF with ac 1")
         control = "\n".join(LOOP_POINT.format(hertz=hertz, name=name, listing=print_complex(
                                 [f"{name}_g", f"{name}_s"], f"loop_{drive}.txt", index > 0))
                             for index, (name, hertz) in enumerate(frequencies.items()))
-        saved = corner.includes
-        corner.includes = [corner.folder / "loop_cells.spice", TOP, BOARD]
-        try:
-            body = LOOP_CORE.format(injection=1 if drive == "channel" else 0) + circuit
-            corner.run(f"loop_{drive}", corner.deck(body, control))
-        finally:
-            corner.includes = saved
+        body = LOOP_CORE.format(injection=1 if drive == "channel" else 0) + circuit
+        corner.run(f"loop_{drive}", corner.deck(body, control, [corner.folder / "loop_cells.spice", TOP, BOARD]))
         values = corner.values(f"loop_{drive}.txt")
         found.update({name: (complex_of(values, f"{name}_g"), complex_of(values, f"{name}_s"))
                       for name in frequencies})
