@@ -9,7 +9,7 @@
 * source coil, centred on the extracted core
 .param lsource=1.7n
 
-.subckt bielna RFIN RFOUT IREF VDD VSS
+.subckt bielna RFIN RFOUT IREF VDD VSS EN GAIN_LOW
 
 * -----------------------------------------------------------------------------
 * Pad and gate
@@ -20,8 +20,8 @@ RG RFIN G {rgate}
 * -----------------------------------------------------------------------------
 * Cells
 * -----------------------------------------------------------------------------
-XCORE G S D VCAS IREF VSS bielna_core
-XBIAS G VCAS IREF VDD VSS bielna_bias
+XCORE G S D MID VCAS VGB VGC IREF VDD VSS bielna_core
+XBIAS G VCAS VGB VGC MID IREF EN GAIN_LOW VDD VSS bielna_bias
 XLS SC VSS bielna_coil l={lsource} q=8
 XLOAD RFOUT VDD VSS bielna_load
 
@@ -32,5 +32,10 @@ RWS S SC 0.2
 CWS S VSS 30f
 RWO D RFOUT 0.3
 CWO RFOUT VSS 30f
+
+* switched cascode gates and MID, core to bias cell
+CWM MID VSS 10f
+CWB VGB VSS 10f
+CWC VGC VSS 10f
 
 .ends bielna

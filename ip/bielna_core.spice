@@ -1,8 +1,8 @@
 * =============================================================================
-* bielna_core.spice  input device, cascode and bias mirror
+* bielna_core.spice  input device, split cascode and bias mirror
 * =============================================================================
 
-.subckt bielna_core G S D VCAS IREF VSS
+.subckt bielna_core G S D MID VCAS VGB VGC IREF VDD VSS
 
 * -----------------------------------------------------------------------------
 * Input transconductor
@@ -12,11 +12,18 @@ XM1 MID G S VSS sky130_fd_pr__nfet_01v8 w=739.8 l=0.25 nf=180
 + ad=125.77 as=128.11 pd=801.0 ps=826.8
 
 * -----------------------------------------------------------------------------
-* Cascode
+* Split cascode
 * -----------------------------------------------------------------------------
-* kept above 50 mV of overdrive when fast and cold
-XM2 D VCAS MID VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
-+ ad=11.6 as=14.65 pd=84.64 ps=95.86
+* M2A and M2B together are the 16 x 5 um cascode of high gain, kept above
+* 50 mV of overdrive when fast and cold. In low gain M2C takes the place of
+* M2B, so MID sees the same device and three quarters of the signal current
+* returns to VDD, 12 dB below high gain.
+XM2A D VCAS MID VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
++ ad=2.9 as=5.95 pd=21.16 ps=32.38
+XM2B D VGB MID VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
++ ad=8.7 as=11.75 pd=63.48 ps=74.7
+XM2C VDD VGC MID VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
++ ad=8.7 as=11.75 pd=63.48 ps=74.7
 
 * -----------------------------------------------------------------------------
 * Bias mirror

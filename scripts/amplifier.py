@@ -83,7 +83,8 @@ GATE_FROM_GDS = "build/gate/bielna_gate.spice"
 def netlist(m1=None, m2=None, source_coil=None, gate_coil=None, extracted=False):
     """Cells, top level and board parts, with the sizes given replaced.
 
-    m1 and m2 are (fingers, finger_um, length_um); coils are in henry. R_g is
+    m1 and m2 are (fingers, finger_um, length_um), m2 the cascode's on-state
+    total, of which M2A takes a quarter; coils are in henry. R_g is
     the schematic estimate for M1's fingers, not the figure from the GDS.
     With extracted, the core is the netlist of signoff extract and R_g the
     figure from the GDS, and no size can be replaced."""
@@ -106,7 +107,12 @@ def netlist(m1=None, m2=None, source_coil=None, gate_coil=None, extracted=False)
         core = replace_device(core, "XM3", mos_line("XM3", "IREF IREF S VSS", fingers // 30, finger_um, length_um))
     if m2 is not None:
         fingers, finger_um, length_um = m2
-        core = replace_device(core, "XM2", mos_line("XM2", "D VCAS MID VSS", fingers, finger_um, length_um))
+        if fingers % 4:
+            raise ValueError("the cascode's finger count must be a multiple of 4, for M2A at a quarter")
+        switched = fingers - fingers // 4
+        core = replace_device(core, "XM2A", mos_line("XM2A", "D VCAS MID VSS", fingers // 4, finger_um, length_um))
+        core = replace_device(core, "XM2B", mos_line("XM2B", "D VGB MID VSS", switched, finger_um, length_um))
+        core = replace_device(core, "XM2C", mos_line("XM2C", "VDD VGC MID VSS", switched, finger_um, length_um))
     if source_coil is not None:
         top = replace_device(top, "XLS", f"XLS SC VSS bielna_coil l={source_coil:.4g} q=8")
     if gate_coil is not None:
@@ -125,7 +131,8 @@ SUPPLY = """
 VSUP VB 0 dc {vdd}
 XSUP VB VDD board_supply
 IREF VB IREF dc 100u
-XDUT RFIN RFOUT IREF VDD 0 bielna
+XDUT RFIN RFOUT IREF VDD 0 EN GAIN_LOW bielna
+XMODES EN GAIN_LOW board_modes
 """
 
 NOISE_DECK = SUPPLY + """

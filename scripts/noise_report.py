@@ -31,6 +31,7 @@ GROUPS = [
     ("m1",          r"xdut\.xcore\.xm1\."),
     ("m2",          r"xdut\.xcore\.xm2\."),
     ("cascode_gate", r"xdut\.xbias\.xrc\."),
+    ("mode_switches", r"xdut\.xbias\.x(en|sh|gl|pb|nb|pc|nc)[a-z0-9]*\.|xmodes\."),
     ("tank",        r"xdut\.xload\.|xmix\."),
     ("rb_mirror",   r"xdut\.xbias\.xrb\.|xdut\.xcore\.xm3\."),
     ("wires",       r"xdut\.rw[a-z]*$"),
@@ -41,7 +42,7 @@ GROUPS = [
 # Core devices by the net on their gate, which holds for the schematic and
 # for the extracted core, whose devices are renamed X0, X1 and so on
 CORE = re.compile(r"^xdut\.xcore\.([^.]+)\.")
-CORE_GATES = {"g": "m1", "vcas": "m2", "iref": "rb_mirror"}
+CORE_GATES = {"g": "m1", "vcas": "m2", "vgb": "m2", "vgc": "m2", "iref": "rb_mirror"}
 
 LINE = re.compile(r"^\s*([A-Za-z_][\w.\-]*)\s*=\s*([-+0-9.eE]+)\s*$")
 DEVICE = re.compile(r"^onoise[._]([a-z])\.(.+)$")

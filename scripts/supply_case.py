@@ -34,7 +34,7 @@ echo "k_min = $&k_min"
 def variant(gate_on_vdd, decoupling_um, wire):
     text = amplifier.netlist()
     if gate_on_vdd:
-        text, count = re.subn(r"(?m)^XCORE G S D VCAS IREF VSS", "XCORE G S D VDD IREF VSS", text)
+        text, count = re.subn(r"(?m)^XCORE G S D MID VCAS VGB ", "XCORE G S D MID VDD VDD ", text)
         if count != 1:
             raise RuntimeError("no core instance line")
     if decoupling_um is not None:

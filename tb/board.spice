@@ -46,3 +46,16 @@ CMIX RFOUT VSS 200f
 XCAP RFOUT VSS board_mixer_cap
 RMIX RFOUT VDD 2k
 .ends board_mixer
+
+* -----------------------------------------------------------------------------
+* Mode inputs
+* -----------------------------------------------------------------------------
+* On-die logic levels through 1 kohm, held for the small-signal benches.
+* gain_low = 1 selects the low-gain mode.
+.param gain_low=0
+.subckt board_modes EN GAIN_LOW
+VEN NEN 0 dc {vdd}
+REN NEN EN 1k
+VGL NGL 0 dc {gain_low*vdd}
+RGL NGL GAIN_LOW 1k
+.ends board_modes

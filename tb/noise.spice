@@ -22,7 +22,8 @@ IREF VB IREF dc 100u
 VEMF EMF 0 dc 0 ac 1
 XSRC EMF IN board_source
 XIN IN RFIN board_input
-XDUT RFIN RFOUT IREF VDD 0 bielna
+XDUT RFIN RFOUT IREF VDD 0 EN GAIN_LOW bielna
+XMODES EN GAIN_LOW board_modes
 XMIX RFOUT VDD 0 board_mixer
 
 .include noise_measure.spice

@@ -21,7 +21,8 @@ IREF VB IREF dc 100u
 * -----------------------------------------------------------------------------
 VP1 IN 0 dc 0 ac 1 portnum 1 z0 50
 XIN IN RFIN board_input
-XDUT RFIN RFOUT IREF VDD 0 bielna
+XDUT RFIN RFOUT IREF VDD 0 EN GAIN_LOW bielna
+XMODES EN GAIN_LOW board_modes
 XMIX RFOUT 0 board_mixer_cap
 VP2 RFOUT 0 dc {vdd} ac 0 portnum 2 z0 2000
 

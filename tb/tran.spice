@@ -24,6 +24,12 @@ VSUP VB 0 pwl(0 0 1u {vdd})
 XSUP VB VDD board_supply
 IREF VB IREF pwl(0 0 0.5u 0 1.5u 100u)
 
+* enable follows the supply, high gain
+VEN NEN 0 pwl(0 0 1u {vdd})
+REN NEN EN 1k
+VGL NGL 0 dc 0
+RGL NGL GAIN_LOW 1k
+
 * -----------------------------------------------------------------------------
 * Source, amplifier and mixer load
 * -----------------------------------------------------------------------------
@@ -31,7 +37,7 @@ IREF VB IREF pwl(0 0 0.5u 0 1.5u 100u)
 VEMF EMF 0 dc 0 sin(0 {emf_peak} {ftone} {tone_start})
 XSRC EMF IN board_source
 XIN IN RFIN board_input
-XDUT RFIN RFOUT IREF VDD 0 bielna
+XDUT RFIN RFOUT IREF VDD 0 EN GAIN_LOW bielna
 XMIX RFOUT VDD 0 board_mixer
 
 .control
