@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CORNER  ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := tran noise sparam stability
+BENCHES := tran noise sparam stability modes turn_on gain_step stability_pad
 
 .PHONY: all install gmid layout layout-plot bias-sweep cascode-sweep supply-case linearity linearity-extracted crossings match-centre freq-plots plots model typical test signoff clean
 
@@ -73,7 +73,7 @@ model: layout
 # -----------------------------------------------------------------------------
 # Benches at the typical corner
 # -----------------------------------------------------------------------------
-typical: install
+typical: layout
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	    signoff sim signoff/bielna.toml $$bench --corner $(CORNER) --samples 0 > build/typical-$$bench.log 2>&1 || { cat build/typical-$$bench.log; exit 1; }; \
@@ -85,7 +85,7 @@ typical: install
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test: install
+test: layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 

@@ -1,0 +1,51 @@
+BIELNA gain step at 915 MHz
+* =============================================================================
+* modes.spice  high-gain and low-gain voltage gain
+* =============================================================================
+
+.include ../ip/bielna_core.spice
+.include ../ip/bielna_bias.spice
+.include ../ip/bielna_load.spice
+.include ../ip/bielna.spice
+.include board.spice
+
+* -----------------------------------------------------------------------------
+* Supplies and reference
+* -----------------------------------------------------------------------------
+VSUP VB 0 dc {vdd}
+XSUP VB VDD board_supply
+IREF VB IREF dc 100u
+
+* -----------------------------------------------------------------------------
+* Source, amplifier and mixer load
+* -----------------------------------------------------------------------------
+VEMF EMF 0 dc 0 ac 1
+XSRC EMF IN board_source
+XIN IN RFIN board_input
+XDUT RFIN RFOUT IREF VDD 0 EN GAIN_LOW bielna
+XMIX RFOUT VDD 0 board_mixer
+
+* -----------------------------------------------------------------------------
+* Mode inputs
+* -----------------------------------------------------------------------------
+VEN NEN 0 dc {vdd}
+REN NEN EN 1k
+VGL NGL 0 dc 0
+RGL NGL GAIN_LOW 1k
+
+.control
+set num_threads=1
+* gain from the available source voltage, EMF / 2
+ac lin 1 915e6 915e6
+let gain_high_db = db(2*v(rfout))
+let level = @vsup[dc]
+alter vgl dc = $&level
+ac lin 1 915e6 915e6
+let gain_low_db = db(2*v(rfout))
+let gain_step_db = ac1.gain_high_db - gain_low_db
+let gain_high_db = ac1.gain_high_db
+echo "gain_high_db = $&gain_high_db"
+echo "gain_low_db = $&gain_low_db"
+echo "gain_step_db = $&gain_step_db"
+.endc
+.end
