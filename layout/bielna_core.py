@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# bielna_core.py  drawn core of the input device, cascode and mirror
+# bielna_core.py  drawn core of the input device, split cascode and mirror
 # =============================================================================
 
 import argparse
@@ -14,10 +14,13 @@ import gdstk
 M1_FINGERS = 180
 M1_WIDTH   = 4.11
 M1_LENGTH  = 0.25
-M2_FINGERS = 16
 M2_WIDTH   = 5.0
 M2_LENGTH  = 0.15
 M3_FINGERS = M1_FINGERS // 30
+
+# Split cascode M2C, M2A and M2B, left to right: fingers, drain, gate
+M2_GROUPS = [(12, "VDD", "VGC"), (4, "D", "VCAS"), (12, "D", "VGB")]
+M2_FINGERS = sum(fingers for fingers, _, _ in M2_GROUPS)
 
 DUMMIES     = 2
 HEAD_LICONS = 2
@@ -336,8 +339,11 @@ rect("met2", left - 900, centre_y - 350, iref_x[-1] + 170, centre_y + 350)
 label("IREF", "met2", left - 600, centre_y)
 
 # -----------------------------------------------------------------------------
-# M2 cascode
+# M2 split cascode
 # -----------------------------------------------------------------------------
+# One row of M2C, M2A and M2B. Even groups put a MID strip at each boundary,
+# so that the groups share MID strips and only their gates are apart.
+assert all(fingers % 2 == 0 for fingers, _, _ in M2_GROUPS), "M2 groups must be even"
 m2_length = 2 * M2_OUTER + M2_FINGERS * L2 + (M2_FINGERS - 1) * M2_INNER
 x2 = mid_collector[1] + 600
 y2 = ((row_y[0] + row_y[-1] + W1) // 2 - W2 // 2) // 5 * 5
@@ -347,6 +353,7 @@ m2_gates = [x2 + M2_OUTER + i * P2 for i in range(M2_FINGERS)]
 for x in m2_gates:
     rect("poly", x, y2 - 480, x + L2, y2 + W2 + 480)
 
+drains = [drain for fingers, drain, _ in M2_GROUPS for _ in range(fingers)]
 columns = []
 for j in range(M2_FINGERS + 1):
     if j == 0:
@@ -355,36 +362,78 @@ for j in range(M2_FINGERS + 1):
         x = m2_length - M2_OUTER + 60
     else:
         x = M2_OUTER + j * P2 - M2_INNER // 2 - CONTACT // 2
-    columns.append((x, "MID" if j % 2 == 0 else "D"))
+    columns.append((x, "MID" if j % 2 == 0 else drains[j]))
+
+# The middle strap is VDD over M2C and D over M2A and M2B
 m2_straps = straps(y2, W2, ("MID", "D"))
-strips(x2, y2, W2, columns, 260, m2_straps)
+strips(x2, y2, W2, columns, 260,
+       m2_straps + [(y0, y1, "VDD") for y0, y1, net in m2_straps if net == "D"])
 
 d_collector = (x2 + m2_length + 600, x2 + m2_length + 600 + BUS)
+vdd_x = [x2 + x + CONTACT // 2 for x, net in columns if net == "VDD"]
+d_x = [x2 + x + CONTACT // 2 for x, net in columns if net == "D"]
 for y0, y1, net in m2_straps:
     if net == "MID":
         rect("met2", mid_collector[0], y0, x2 + columns[-1][0] + 300, y1)
     else:
-        rect("met2", x2 + columns[1][0] - 300, y0, d_collector[1], y1)
+        vdd_strap = (vdd_x[0] - 300, y0, vdd_x[-1] + 300, y1)
+        rect("met2", *vdd_strap)
+        rect("met2", d_x[0] - 385, y0, d_collector[1], y1)
 mid_low = min(row_y[0], m2_straps[0][0])
 mid_high = max(row_y[-1] + W1, m2_straps[-1][1])
 rect("met2", mid_collector[0], mid_low, mid_collector[1], mid_high)
 rect("met2", d_collector[0], m2_straps[0][0], d_collector[1], m2_straps[-1][1])
+label("MID", "met2", (mid_collector[0] + mid_collector[1]) // 2, (mid_low + mid_high) // 2)
 label("D", "met2", (d_collector[0] + d_collector[1]) // 2, y2 + W2 // 2)
+label("VDD", "met2", (vdd_strap[0] + vdd_strap[2]) // 2, (vdd_strap[1] + vdd_strap[3]) // 2)
 
-# Cascode gate straps, contacted at both ends
-link = (d_collector[1] + 500, d_collector[1] + 1300)
-first, last = m2_gates[0] + L2 // 2, m2_gates[-1] + L2 // 2
+# Gate straps of each group, contacted at both ends. The outer groups join
+# their two straps in met1 beyond the row (the left link under the MID
+# collector), the middle one in met3 across it.
+# At a boundary the strap stops at the finger's outer edge, 290 nm from the
+# next group's, and that finger's licon and mcon move 60 nm inward.
+links = [(mid_collector[1] - 800, mid_collector[1]),
+         (d_collector[1] + 500, d_collector[1] + 1300)]
+# One npc strip per side, since the group gaps are under the npc spacing
 for edge, sign in ((y2, -1), (y2 + W2, 1)):
-    rect("poly", first - 165, edge + sign * 150, last + 165, edge + sign * 480)
-    for x in m2_gates:
-        centre = x + L2 // 2
-        rect("licon", centre - 85, edge + sign * 230, centre + 85, edge + sign * 400)
-        rect("mcon", centre - 85, edge + sign * 230, centre + 85, edge + sign * 400)
-    rect("npc", first - 185, edge + sign * 130, last + 185, edge + sign * 500)
-    rect("li1", first - 165, edge + sign * 230, last + 165, edge + sign * 400)
-    rect("met1", m2_gates[0] - 200, edge + sign * 200, link[1], edge + sign * 1200)
-rect("met1", link[0], y2 - 1200, link[1], y2 + W2 + 1200)
-label("VCAS", "met1", (x2 + link[1]) // 2, y2 + W2 + 700)
+    rect("npc", m2_gates[0] + L2 // 2 - 185, edge + sign * 130,
+         m2_gates[-1] + L2 // 2 + 185, edge + sign * 500)
+first_finger = 0
+for index, (fingers, _, gate) in enumerate(M2_GROUPS):
+    centres = [x + L2 // 2 for x in m2_gates[first_finger:first_finger + fingers]]
+    first_finger += fingers
+    after_left, before_right = index > 0, index < len(M2_GROUPS) - 1
+    shifts = [0] * fingers
+    if after_left:
+        shifts[0] = 60
+    if before_right:
+        shifts[-1] = -60
+    cut_low = centres[0] + shifts[0] - 85
+    cut_high = centres[-1] + shifts[-1] + 85
+    poly_low = centres[0] - (L2 // 2 if after_left else 165)
+    poly_high = centres[-1] + (L2 // 2 if before_right else 165)
+    bar_low = cut_low - 60 if after_left else links[0][0]
+    bar_high = cut_high + 60 if before_right else links[1][1]
+    for edge, sign in ((y2, -1), (y2 + W2, 1)):
+        rect("poly", poly_low, edge + sign * 150, poly_high, edge + sign * 480)
+        for centre, shift in zip(centres, shifts):
+            rect("licon", centre + shift - 85, edge + sign * 230, centre + shift + 85, edge + sign * 400)
+            rect("mcon", centre + shift - 85, edge + sign * 230, centre + shift + 85, edge + sign * 400)
+        rect("li1", cut_low - 80, edge + sign * 230, cut_high + 80, edge + sign * 400)
+        bar = (bar_low, min(edge + sign * 200, edge + sign * 1200),
+               bar_high, max(edge + sign * 200, edge + sign * 1200))
+        rect("met1", *bar)
+        if after_left and before_right:
+            rect("met2", *bar)
+            cuts("via", VIA, VIA_SPACE, *overlap(bar, bar, 90))
+            cuts("via2", VIA2, VIA2_SPACE, *overlap(bar, bar, 100))
+    if not after_left:
+        rect("met1", links[0][0], y2 - 1200, links[0][1], y2 + W2 + 1200)
+    elif not before_right:
+        rect("met1", links[1][0], y2 - 1200, links[1][1], y2 + W2 + 1200)
+    else:
+        rect("met3", bar_low, y2 - 1200, bar_high, y2 + W2 + 1200)
+    label(gate, "met1", (centres[0] + centres[-1]) // 2, y2 + W2 + 700)
 
 # -----------------------------------------------------------------------------
 # Substrate tap ring

@@ -75,7 +75,7 @@ KIT_PARAMS = ["rp1", "rcp1", "rcl1", "rm1", "rm2", "rm3"]
 
 CELL = "bielna_core"
 NET = "G"
-PORTS = ["G", "S", "D", "VCAS", "IREF", "VSS"]
+PORTS = ["G", "S", "D", "MID", "VCAS", "VGB", "VGC", "IREF", "VDD", "VSS"]
 
 # Lengths in um and areas in um2, far below the 1 nm grid
 EPSILON = 1e-6

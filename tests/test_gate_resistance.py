@@ -10,6 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -205,8 +206,30 @@ def test_expression_in_ngspice(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Core ports
+# -----------------------------------------------------------------------------
+
+def test_ports_are_the_core_ports():
+    text = (ROOT / "ip" / "bielna_core.spice").read_text()
+    ports = re.search(r"(?mi)^\.subckt\s+bielna_core\s+(.+)$", text).group(1).split()
+    assert sorted(gate_resistance.PORTS) == sorted(ports)
+
+
+# -----------------------------------------------------------------------------
 # Inputs that must fail
 # -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("port", [port for port in gate_resistance.PORTS if port != "G"])
+def test_other_port_on_the_gate(tmp_path, port):
+    gds = draw(tmp_path)
+    library = gdstk.read_gds(str(gds))
+    cell = library.cells[0]
+    feed = next(text for text in cell.labels if text.text == "G")
+    cell.add(gdstk.Label(port, feed.origin, layer=feed.layer, texttype=feed.texttype))
+    library.write_gds(str(gds))
+    with pytest.raises(gate_resistance.GateError, match=f"shorted to {port}$"):
+        gate_resistance.gate_resistance(gds, KIT)
+
 
 def garbled(folder):
     path = folder / "garbled.gds"
