@@ -18,7 +18,7 @@ XM1 MID G S VSS sky130_fd_pr__nfet_01v8 w=739.8 l=0.25 nf=180
 * 50 mV of overdrive when fast and cold. In low gain M2C takes the place of
 * M2B, so MID sees the same device and three quarters of the signal current
 * returns to VDD, 12 dB below high gain.
-* one row M2C, M2A, M2B; a MID strip between groups counts half to each
+* junctions as drawn, a shared MID strip split between its two groups
 XM2A D VCAS MID VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
 + ad=2.9 as=2.9 pd=21.16 ps=21.16
 XM2B D VGB MID VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12

@@ -29,7 +29,7 @@ GROUPS = [
     ("rg",          r"xdut\.rg$"),
     ("source_coil", r"xdut\.xls\."),
     ("m1",          r"xdut\.xcore\.xm1\."),
-    ("m2",          r"xdut\.xcore\.xm2\."),
+    ("m2",          r"xdut\.xcore\.xm2[abc]?\."),
     ("cascode_gate", r"xdut\.xbias\.xrc\."),
     ("mode_switches", r"xdut\.xbias\.x(en|sh|gl|pb|nb|pc|nc)[a-z0-9]*\.|xmodes\."),
     ("tank",        r"xdut\.xload\.|xmix\."),
