@@ -20,7 +20,7 @@ import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tb/crossings.toml"
-BENCHES = ("sparam", "stability", "noise", "tran", "model")
+BENCHES = ("sparam", "stability", "noise", "tran", "modes", "turn_on", "gain_step", "stability_pad", "model")
 OUT = ROOT / "build" / "crossings"
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)[^:]*: (.*)$")
 FIGURE = re.compile(r"^(-?[0-9.eE+-]+) ?(\S*) \((at (?:most|least) -?[0-9.eE+-]+)\) at (.+)$")
