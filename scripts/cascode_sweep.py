@@ -36,10 +36,10 @@ MIDDLE_PROBE = """
 set num_threads=1
 op
 let vds1 = v(xdut.xcore.mid) - v(xdut.sc)
-let cmid_ff = (abs(@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[cbs]) + abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cbd]) + abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgd]))*1e15
-let vov2 = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vth]
+let cmid_ff = (abs(@m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[cbs]) + abs(@m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[cbs]) + abs(@m.xdut.xcore.xm2c.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xdut.xcore.xm2c.msky130_fd_pr__nfet_01v8[cbs]) + abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cbd]) + abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgd]))*1e15
+let vov2 = @m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[vth]
 let vov1 = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vth]
-let vds2 = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vds]
+let vds2 = @m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[vds]
 echo "vds1 = $&vds1"
 echo "cmid_ff = $&cmid_ff"
 echo "vov2 = $&vov2"
@@ -86,11 +86,13 @@ def write_record(results, best, path):
         "",
         f"The cascode width was swept with the chosen input device, {FINGER_UM:g} um fingers at",
         f"L = {LENGTH_UM:g} um, by ``make cascode-sweep`` (scripts/cascode_sweep.py). Every",
-        "figure is from ngspice on the whole amplifier, schematic. NF, the M1 and M2",
-        "terms (their shares of F - 1), gain, S11, C_mid and VDS1 are at tt, 27 C,",
-        "1.8 V. C_mid is the operating-point capacitance at the middle node from M2's",
-        "gate and bulk and M1's drain, and VDS1 is M1's drain-source voltage. The",
-        f"cascode overdrive (VGS - Vth), VDS2 and the two-tone IIP3 are at {COLD_CORNER},",
+        "figure is from ngspice on the whole amplifier in high gain, schematic. The width",
+        "is the on-state total of M2A and M2B, with M2A at a quarter of it and the",
+        "low-gain device M2C as wide as M2B and off. NF, the M1 and M2 terms (their",
+        "shares of F - 1), gain, S11, C_mid and VDS1 are at tt, 27 C, 1.8 V. C_mid is",
+        "the operating-point capacitance at the middle node from the gate and bulk of",
+        "M2A, M2B and M2C and from M1's drain, and VDS1 is M1's drain-source voltage.",
+        f"M2B's overdrive (VGS - Vth), its VDS and the two-tone IIP3 are at {COLD_CORNER},",
         "where the overdrive is least.",
         "",
         "Table 4 lists every point.",
