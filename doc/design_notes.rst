@@ -256,6 +256,33 @@ gate bypass drawn 3.2 um square. It fails rollett_k at every corner, and on a
 patched copy the model bench put the cascode's share of F - 1 at 0.63 against
 0.067 at ss_085C_1v62.
 
+2.21 Cascode distortion missed with the drain held
+--------------------------------------------------
+
+After the cascode was split, the model's tone runs held D and took the
+cascode into the devices' power series, as the plan gave them. On the
+schematic that figure read -3.96 dBm at ff_n40C_1v98 against -6.48 dBm from
+the two-tone run, 2.5 dB high, and -3.74 dBm against -3.30 dBm at tt. The
+cascode's distortion comes with the swing at D, which the held drain
+removes. A two-tone run of the whole amplifier with D held by a source read
+-1.47 dBm at ff_n40C_1v98 and -0.89 dBm at tt, and one with D driven at its
+linear swing alone read -2.87 dBm at tt. Driving D in step with the gate while
+G and S stayed held moved the model the wrong way (-1.98 dBm at tt), because
+the products reach the output through the gate network and the source coil.
+A Volterra series whose third-order terms were fitted to runs of one or two
+terminals still read 1.0 to 1.3 dB high. A run with G, S and D driven
+together at their swings gave third-order currents 7 to 13 % below that
+series at S and D, and a gate current of another phase.
+
+The model now takes the second-order series of the currents into G, S and D
+from six short runs, each terminal alone and each pair, and the third-order
+currents from one run with all three terminals at their swings in the
+amplifier at -40 dBm per tone. Both are carried through the amplifier's
+linear responses to currents drawn from each terminal at the second-order
+products and at IM3. At the four corners the figure reads 0.12 to 0.42 dB
+above the schematic two-tone runs and 0.16 to 0.34 dB above the extracted
+ones. The held-drain figure is still printed as iip3_cubic_dbm.
+
 3. Open points
 ==============
 

@@ -18,6 +18,7 @@ The input devices meet IIP3 where their third-order current equals the
 linear one, A^2 = 4/3 |g1 / g3| in volts of their control u = v_G - n v_S."""
 
 import functools
+import itertools
 import math
 from dataclasses import dataclass
 
@@ -261,3 +262,204 @@ def iip3_dbm(g1, cubic, gate_source_per_emf, source_ohm=Z0):
     if gate_source_per_emf == 0:
         raise ModelError("no gate-source swing from the source")
     return available_dbm(intercept_amplitude(g1, cubic) / abs(gate_source_per_emf), source_ohm)
+
+
+# =============================================================================
+# Volterra series of the input devices and cascode
+# =============================================================================
+# Signals are two-sided spectra, dicts of frequency in hertz (an integer) to
+# the complex amplitude of exp(j 2 pi f t). The second-order current into
+# each terminal of the devices is a series in the terminal voltages v_G, v_S
+# and v_D about the operating point, each term with a conductive and a
+# charge part:
+#
+#     i(f) = sum of (c + j 2 pi f q) [v_G^a v_S^b v_D^c](f),   a + b + c = 2
+#
+# with one pair (c, q) below half the tone frequency and another above it.
+# The third-order currents that the first-order voltages drive are taken
+# from a run with every terminal at its swing, not from a series.
+
+VOLTAGES = ("g", "s", "d")
+TERMS = tuple(term for term in itertools.product(range(3), repeat=3) if sum(term) == 2)
+
+
+def term_name(term):
+    return "".join(name * count for name, count in zip(VOLTAGES, term))
+
+
+def spectrum(tones):
+    """Two-sided spectrum of a real signal from (hertz, cosine phasor) pairs."""
+    found = {}
+    for hertz, phasor in tones:
+        key = int(round(hertz))
+        found[key] = found.get(key, 0) + phasor / 2.0
+        found[-key] = found.get(-key, 0) + np.conj(phasor) / 2.0
+    return found
+
+
+def sine(hertz, peak):
+    """Spectrum of peak sin(2 pi f t) on the absolute time axis."""
+    return spectrum([(hertz, -1j * peak)])
+
+
+def add(*signals):
+    found = {}
+    for signal in signals:
+        for key, value in signal.items():
+            found[key] = found.get(key, 0) + value
+    return found
+
+
+def multiply(first, second):
+    found = {}
+    for key, value in first.items():
+        for other, product in second.items():
+            found[key + other] = found.get(key + other, 0) + value * product
+    return found
+
+
+def power(voltages, term):
+    """Spectrum of the product of the voltages raised to the term's powers."""
+    found = {0: 1.0}
+    for signal, count in zip(voltages, term):
+        for _ in range(count):
+            found = multiply(found, signal)
+    return found
+
+
+def band(hertz, tone_hertz):
+    """Band of a second-order product, or none."""
+    hertz = abs(hertz)
+    if hertz < tone_hertz / 2:
+        return "difference"
+    if 1.5 * tone_hertz <= hertz < 2.5 * tone_hertz:
+        return "sum"
+    return None
+
+
+def coefficient(coefficients, term, hertz, tone_hertz):
+    """Complex coefficient of a term at a frequency. The sum band's terms
+    also serve the products about the tones."""
+    name = "difference" if abs(hertz) < tone_hertz / 2 else "sum"
+    conductive, charge = coefficients[name][term]
+    return conductive + 2j * math.pi * hertz * charge
+
+
+def current(coefficients, terms_at, tone_hertz, keys=None):
+    """Current spectrum from coefficients {band: {term: (c, q)}} and
+    {term: spectrum}, at every frequency but zero or at the keys given."""
+    found = {}
+    for term, signal in terms_at.items():
+        for key, value in signal.items():
+            if key == 0 or abs(value) == 0 or (keys is not None and key not in keys):
+                continue
+            found[key] = found.get(key, 0) + coefficient(coefficients, term, key, tone_hertz) * value
+    return found
+
+
+def fit_terms(runs, tone_hertz):
+    """Least-squares coefficients of the series in each band from tone runs.
+
+    runs holds (voltages, measured) per run: the spectra of v_G, v_S and v_D
+    and the measured current, {hertz: amplitude} at positive product
+    frequencies. Products outside the bands are not used. Returns the
+    coefficients and the rms misfit of each band against its currents."""
+    coefficients, residuals = {}, {}
+    for name in ("difference", "sum"):
+        rows, values = [], []
+        for voltages, measured in runs:
+            products = {term: power(voltages, term) for term in TERMS}
+            for key, value in measured.items():
+                if band(key, tone_hertz) != name:
+                    continue
+                row = []
+                for term in TERMS:
+                    amplitude = products[term].get(key, 0)
+                    row += [amplitude, 2j * math.pi * key * amplitude]
+                rows.append(row)
+                values.append(value)
+
+        # real coefficients, so that every current is a real signal
+        design = np.array(rows, dtype=complex).reshape(len(rows), 2 * len(TERMS))
+        design = np.vstack([design.real, design.imag])
+        target = np.array(values, dtype=complex)
+        target = np.concatenate([target.real, target.imag])
+
+        # columns scaled to one, because the terms span many decades
+        scale = np.linalg.norm(design, axis=0)
+        if np.any(scale == 0) or np.linalg.matrix_rank(design / scale) < design.shape[1]:
+            raise ModelError(f"the tone runs do not fix every term of the {name} band")
+        scaled, *_ = np.linalg.lstsq(design / scale, target, rcond=None)
+        solution = scaled / scale
+        coefficients[name] = {term: (solution[2 * index], solution[2 * index + 1])
+                              for index, term in enumerate(TERMS)}
+        residuals[name] = float(np.linalg.norm(design @ solution - target) / np.linalg.norm(target))
+    return coefficients, residuals
+
+
+def product_bins(voltages):
+    """Positive frequencies of second-order products that are not drive
+    tones."""
+    drives = {key for key in add(*voltages) if key > 0}
+    bins = set()
+    for term in TERMS:
+        bins.update(key for key, value in power(voltages, term).items() if key > 0 and abs(value) > 0)
+    return sorted(bins - drives)
+
+
+def intermodulation(series, direct, responses, tones, emf):
+    """Output at 2 f1 - f2 and 2 f2 - f1 and at the tones, for tones of EMF
+    amplitude emf.
+
+    series maps each terminal to its second-order coefficients, and direct
+    to its third-order currents at the two products that the first-order
+    voltages drive at that EMF. responses(hertz) gives
+    {"g", "s", "d", "out"} per volt of EMF at the tones, and at the products
+    {terminal: {"g", "s", "d", "out"}} per ampere drawn from that terminal
+    and returned to ground."""
+    low, high = (int(round(hertz)) for hertz in tones)
+    linear = {hertz: responses(hertz) for hertz in (low, high)}
+    first = [spectrum([(hertz, linear[hertz][name] * emf) for hertz in (low, high)]) for name in VOLTAGES]
+
+    def through(currents, name, keys):
+        found = {}
+        for key in keys:
+            at = responses(abs(key))
+            found[key] = sum((at[terminal][name] if key > 0 else np.conj(at[terminal][name]))
+                             * currents[terminal].get(key, 0) for terminal in currents)
+        return found
+
+    squares = {term: power(first, term) for term in TERMS}
+    currents = {terminal: current(coefficients, squares, low) for terminal, coefficients in series.items()}
+    keys = {key for signal in currents.values() for key in signal}
+    second = [through(currents, name, keys) for name in VOLTAGES]
+
+    # third-order part of each square: one factor taken from the second order
+    cubes = {}
+    for term in squares:
+        parts = []
+        for index, count in enumerate(term):
+            if count:
+                rest = list(term)
+                rest[index] -= 1
+                part = multiply(power(first, rest), second[index])
+                parts.append({key: count * value for key, value in part.items()})
+        cubes[term] = add(*parts)
+    products = (2 * low - high, 2 * high - low)
+    currents = {terminal: add(current(coefficients, cubes, low, products),
+                              {key: direct[terminal][key] for key in products})
+                for terminal, coefficients in series.items()}
+    output = through(currents, "out", products)
+    return output, {hertz: linear[hertz]["out"] * emf / 2.0 for hertz in (low, high)}
+
+
+def volterra_iip3_dbm(series, direct, responses, tones, emf, source_ohm=Z0):
+    """Available power per tone at which the mean IM3 output meets the mean
+    fundamental, from the third-order series at the EMF of the direct
+    currents."""
+    products, fundamentals = intermodulation(series, direct, responses, tones, emf)
+    im3 = np.mean([abs(value) for value in products.values()])
+    fundamental = np.mean([abs(value) for value in fundamentals.values()])
+    if im3 == 0:
+        raise ModelError("no third-order output")
+    return available_dbm(emf * math.sqrt(fundamental / im3), source_ohm)

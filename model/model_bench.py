@@ -37,19 +37,30 @@ CELLS = ("bielna_core", "bielna_bias", "bielna_load")
 INPUT_SOURCES   = [complex(r, x) for r in (25.0, 60.0, 150.0) for x in (30.0, 120.0)]
 CASCODE_SOURCES = [complex(r, x) for r in (100.0, 400.0, 1600.0) for x in (-200.0, -600.0)]
 
-# Two-tone drive of the input devices. The devices are quasi-static at these
-# frequencies, so tones 20 MHz apart give the coefficients in a 50 ns window.
+# Tone drive of the input devices and cascode. They are quasi-static at
+# these frequencies, so tones 20 MHz apart give the coefficients in a 50 ns
+# window. The series and swing runs drive each terminal at its swing in the
+# amplifier at SERIES_DBM per tone, the centre of the two-tone records'
+# levels.
 TONES_HZ     = (914e6, 916e6)
 DRIVE_HZ     = (900e6, 920e6)
-DRIVE_PEAKS  = (0.01, 0.02)
-SETTLE_S     = 2e-9
+DRIVE_PEAK   = 0.01
+SERIES_DBM   = -40.0
+SLOPE_DB     = 6.0
+SETTLE_S     = 20e-9
 WINDOW_S     = 50e-9
 SOLVER       = "option reltol=1e-5 trtol=700 vntol=1e-9 abstol=1e-14"
-BODY_TOLERANCE = 0.1
 
 # Wires and parts of the top level, by block
-SOURCE_PARTS = ("XLS", "RWS", "CWS")
-OUTPUT_PARTS = ("RWO", "CWO", "XLOAD")
+SOURCE_PARTS  = ("XLS", "RWS", "CWS")
+CASCODE_PARTS = ("CWM", "CWB", "CWC")
+OUTPUT_PARTS  = ("RWO", "CWO", "XLOAD")
+
+# Core nets by block
+CORE_PORTS    = {"g", "s", "d", "mid", "vcas", "vgb", "vgc", "iref", "vdd", "vss"}
+GATE_OWNERS   = {"g": "input", "vcas": "cascode", "vgb": "cascode", "vgc": "cascode", "iref": "mirror"}
+CASCODE_NETS  = {"d", "vcas", "vgb", "vgc", "vdd"}
+SHARED_NETS   = {"mid", "vss"}
 
 
 class BenchError(RuntimeError):
@@ -101,15 +112,14 @@ def top_parts(names, nets):
 def split_core(netlist_text):
     """The core's devices and capacitors as input stage, cascode and mirror.
 
-    Devices go by the net on their gate. A capacitor goes to the cascode
-    when it touches D or VCAS, else to the input stage. One from D or VCAS to
-    the input side bridges the two blocks and is left out and summed."""
+    Devices go by the net on their gate, so the cascode holds M2A, M2B and
+    the M2C that is off in high gain but loads MID. A capacitor goes to the
+    cascode when it touches D, VDD or a cascode gate, else to the input
+    stage. One from those nets to the input side bridges the two blocks and
+    is left out and summed."""
     ports, body = subckt(netlist_text, "bielna_core")
-    port = {name.lower(): name.lower() for name in ports}
-    if set(port) != {"g", "s", "d", "vcas", "iref", "vss"}:
+    if {name.lower() for name in ports} != CORE_PORTS or len(ports) != len(CORE_PORTS):
         raise BenchError(f"bielna_core has ports {' '.join(ports)}")
-    cascode_nets = {"d", "vcas"}
-    shared_nets = {"mid", "vss"}
     blocks = {"input": [], "cascode": [], "mirror": []}
     bridging = 0.0
     for line in body:
@@ -119,14 +129,14 @@ def split_core(netlist_text):
         kind = fields[0][0].lower()
         if kind in "xm" and "fet" in line.lower():
             gate = fields[2].lower()
-            owner = {"g": "input", "vcas": "cascode", "iref": "mirror"}.get(gate)
+            owner = GATE_OWNERS.get(gate)
             if owner is None:
                 raise BenchError(f"core device {fields[0]} has its gate on {fields[2]}")
             blocks[owner].append(line)
         elif kind == "c":
             nets = {fields[1].lower(), fields[2].lower()}
-            if nets & cascode_nets:
-                if nets - cascode_nets - shared_nets:
+            if nets & CASCODE_NETS:
+                if nets - CASCODE_NETS - SHARED_NETS:
                     bridging += float(fields[3])
                     continue
                 blocks["cascode"].append(line)
@@ -141,7 +151,7 @@ def split_core(netlist_text):
             raise BenchError(f"the core has no {name} device")
     text = "\n".join([
         ".subckt bielna_input G S MID IREF VSS", *blocks["input"], ".ends bielna_input",
-        ".subckt bielna_cascode MID D VCAS VSS", *blocks["cascode"], ".ends bielna_cascode",
+        ".subckt bielna_cascode MID D VCAS VGB VGC VDD VSS", *blocks["cascode"], ".ends bielna_cascode",
         ".subckt bielna_mirror IREF S VSS", *blocks["mirror"], ".ends bielna_mirror"])
     return text, bridging
 
@@ -251,7 +261,7 @@ WHOLE_CONTROL = """
 op
 let v_g = v(xdut.g)
 let v_s = v(xdut.s)
-let v_mid = v(xdut.xcore.mid)
+let v_mid = v(xdut.mid)
 let v_d = v(xdut.d)
 let v_vcas = v(xdut.vcas)
 let v_iref = v(iref)
@@ -303,9 +313,11 @@ let z_output = v(od)
 
 BIAS_BODY = """
 * bias shunt at the gate, with the mirror's source on VSS
-VDD VDD 0 dc {vdd}
+VDD VDD 0 dc {{vdd}}
 IREF VDD IREF dc 100u
-XBIAS G VCAS IREF VDD 0 bielna_bias
+XBIAS G VCAS VGB VGC MID IREF EN GAIN_LOW VDD 0 bielna_bias
+XMODES EN GAIN_LOW board_modes
+VMID MID 0 dc {v_mid}
 XMIRROR IREF 0 0 bielna_mirror
 ITEST 0 G dc 0 ac 1
 """
@@ -319,7 +331,7 @@ print all > bias_noise.txt
 """
 
 
-def one_ports(corner):
+def one_ports(corner, bias):
     pad = top_parts(["CPAD"], {"RFIN": "PPAD", "VSS": "0"})
     rg = top_parts(["RG"], {"RFIN": "PRG", "G": "0"})
     output = top_parts(OUTPUT_PARTS, {"D": "OD", "RFOUT": "OUT", "VDD": "OVDD", "VSS": "0"})
@@ -331,7 +343,7 @@ def one_ports(corner):
     impedances = {name: complex_of(values, name) for name in names}
 
     control = BIAS_CONTROL.format(listing=print_complex(["z_bias"], "bias_z.txt", append=False))
-    corner.run("bias", corner.deck(BIAS_BODY, control))
+    corner.run("bias", corner.deck(BIAS_BODY.format(v_mid=bias["v_mid"]), control))
     noise = corner.values("bias_noise.txt", ["onoise_spectrum"])
     impedances["z_bias"] = complex_of(corner.values("bias_z.txt"), "z_bias")
     bias_current_noise = noise["onoise_spectrum"] ** 2 / abs(impedances["z_bias"]) ** 2
@@ -348,11 +360,16 @@ VIREF IREF 0 dc {v_iref}
 {source}
 """
 
+# The bias cell sets VCAS and the switched gates in the mode that
+# board_modes selects. Its MID port is the cascode's own, so an off gate
+# follows MID as it does in the amplifier.
 CASCODE_BLOCK = """
-XCAS MID D VCAS 0 bielna_cascode
+XCAS MID D VCAS VGB VGC VDD 0 bielna_cascode
+{wires}
 VDD VDD 0 dc {v_vdd}
 VIREF IREF 0 dc {v_iref}
-XBIAS GX VCAS IREF VDD 0 bielna_bias
+XBIAS GX VCAS VGB VGC MID IREF EN GAIN_LOW VDD 0 bielna_bias
+XMODES EN GAIN_LOW board_modes
 """
 
 PORTS = """
@@ -447,92 +464,186 @@ def fit_from_files(files, sources, reference_k=model.T0):
 
 
 # -----------------------------------------------------------------------------
-# Two-tone runs of the input devices
+# Tone runs of the input devices and cascode
 # -----------------------------------------------------------------------------
 
-# Gate, source and drain held by sources at the operating point, so the
-# current into MID is the devices' own and no network settles
+# The input devices and the cascode with G, S and D held by sources at the
+# operating point, so that each current read is a Norton current and no
+# network but the cascode gates settles. Each source carries up to two tones.
 TONE_BLOCK = """
 XIN G S MID IREF 0 bielna_input
-VIREF IREF 0 dc {v_iref}
-VM MID 0 dc {v_mid}
-{driven} {driven_node} {driven_node}T dc {driven_dc} sin({driven_dc} {peak:.6e} {first_hz:.6e})
-{driven}2 {driven_node}T 0 dc 0 sin(0 {peak:.6e} {second_hz:.6e})
-{held} {held_node} 0 dc {held_dc}
+{cascode}
+VG G GT dc {v_g} {gate_first}
+VG2 GT 0 dc 0 {gate_second}
+VS S ST dc {v_s} {source_first}
+VS2 ST 0 dc 0 {source_second}
+VD D DT dc {v_d} {drain_first}
+VD2 DT 0 dc 0 {drain_second}
 """
 
-# drain current, into MID from VM
+# currents into the devices at G, S and D
 TONE_CONTROL = """
 {solver}
-save i(vm)
+save i(vg) i(vs) i(vd)
 tran {step:.10e} {stop:.10e} {start:.10e} {step:.10e}
-let drain = -i(vm)
-wrdata {wave} drain
+let gate = -i(vg)
+let source = -i(vs)
+let drain = -i(vd)
+wrdata {name}_gate.txt gate
+wrdata {name}_source.txt source
+wrdata {name}_drain.txt drain
 """
+
+TERMINALS = ("gate", "source", "drain")
+
+
+def phasors(times, values, frequencies):
+    """Two-sided amplitude of each component on the absolute time axis, by
+    single-bin DFTs over whole periods, mean removed."""
+    signal = np.asarray(values) - np.mean(values)
+    phase = 2.0 * np.pi * np.outer(np.asarray(frequencies, dtype=float), times)
+    return (np.exp(-1j * phase) @ signal) / len(signal)
 
 
 def in_phase(times, values, frequencies):
-    """Amplitude of each component against sin(w t) on the absolute time axis,
-    by single-bin DFTs over whole periods."""
-    signal = np.asarray(values) - np.mean(values)
-    phase = 2.0 * np.pi * np.outer(np.asarray(frequencies, dtype=float), times)
-    return (1j * 2.0 * (np.exp(-1j * phase) @ signal) / len(signal)).real
+    """Amplitude of each component against sin(w t)."""
+    return (2j * phasors(times, values, frequencies)).real
 
 
-def tone_run(corner, bias, name, node, peak):
-    """Power series of the drain current in the voltage of G or S."""
+def sine_source(dc, tone):
+    """Transient source text for one tone given as (hertz, peak) or as
+    (hertz, cosine phasor), or none."""
+    if tone is None:
+        return ""
+    hertz, amplitude = tone
+    degrees = math.degrees(np.angle(amplitude)) + 90.0 if isinstance(amplitude, complex) else 0.0
+    return f"sin({dc} {abs(amplitude):.6e} {hertz:.6e} 0 0 {degrees:.6f})"
+
+
+def tone_waves(corner, bias, cascode, name, drives):
+    """Currents into G, S and D over the window; drives maps G, S and D to
+    a list of up to two tones for sine_source, and a missing node is held."""
     low, high = DRIVE_HZ
-    spacing = high - low
-    for hertz in (low, high, 2 * low - high):
-        if abs(hertz * WINDOW_S - round(hertz * WINDOW_S)) > 1e-6:
-            raise BenchError(f"{hertz:.6g} Hz is not on a bin of the {WINDOW_S:.3g} s window")
     step = two_tone.step_for(high, WINDOW_S)
-    driven, held = ("VG", "VS") if node == "G" else ("VS", "VG")
-    block = TONE_BLOCK.format(driven=driven, driven_node=node, driven_dc=bias[node], held=held,
-                              held_node="S" if node == "G" else "G", held_dc=bias["S" if node == "G" else "G"],
-                              peak=peak, first_hz=low, second_hz=high, v_iref=bias["IREF"], v_mid=bias["MID"])
+    texts = {}
+    for node in ("G", "S", "D"):
+        tones = list(drives.get(node, [])) + [None, None]
+        texts[f"{node.lower()}_first"] = sine_source(f"{bias[node]:.10e}", tones[0])
+        texts[f"{node.lower()}_second"] = sine_source("0", tones[1])
+    block = TONE_BLOCK.format(cascode=cascode, v_g=bias["G"], v_s=bias["S"], v_d=bias["D"],
+                              gate_first=texts["g_first"], gate_second=texts["g_second"],
+                              source_first=texts["s_first"], source_second=texts["s_second"],
+                              drain_first=texts["d_first"], drain_second=texts["d_second"])
     control = TONE_CONTROL.format(solver=SOLVER, step=step, stop=SETTLE_S + WINDOW_S + 2.0 * step,
-                                  start=SETTLE_S, wave=f"{name}.txt")
+                                  start=SETTLE_S, name=name)
     corner.run(name, corner.deck(block, control))
+    waves = {}
     try:
-        times, values = two_tone.read_wave(corner.folder / f"{name}.txt")
-        times, values = two_tone.window_samples(times, values, WINDOW_S, spacing)
+        for terminal in TERMINALS:
+            times, values = two_tone.read_wave(corner.folder / f"{name}_{terminal}.txt")
+            waves[terminal] = two_tone.window_samples(times, values, WINDOW_S, high - low)
     except two_tone.TwoToneError as error:
         raise BenchError(str(error))
+    return waves
+
+
+def check_bins(frequencies):
+    for hertz in frequencies:
+        if abs(hertz * WINDOW_S - round(hertz * WINDOW_S)) > 1e-6:
+            raise BenchError(f"{hertz:.6g} Hz is not on a bin of the {WINDOW_S:.3g} s window")
+
+
+def tone_run(corner, bias, cascode, name, node, peak):
+    """Power series of the current into D, held, in the voltage of G or S."""
+    low, high = DRIVE_HZ
+    spacing = high - low
+    check_bins((low, high, 2 * low - high))
+    waves = tone_waves(corner, bias, cascode, name, {node: [(low, peak), (high, peak)]})
+    times, values = waves["drain"]
     fundamental, intermod = in_phase(times, values, [low, 2 * low - high])
     # the difference tone is a cosine, so its in-phase part is taken a quarter period on
     difference = in_phase(times + 0.25 / spacing, values, [spacing])[0]
-    return model.power_series(fundamental, difference, intermod, peak), abs(intermod)
+    return model.power_series(fundamental, difference, intermod, peak)
 
 
-def coefficients(corner, bias):
-    """Power series in u = v_G - n v_S, the slope factor n and the IM3 slope.
+def coefficients(corner, bias, cascode):
+    """Power series in u = v_G - n v_S with D held, the slope factor n and
+    the misfit of u.
 
-    The gate runs give the series, the source run n = -b1 / a1, and the
-    source run's b2 and b3 must be n^2 a2 and -n^3 a3 for u to hold."""
-    gate, low_im3 = tone_run(corner, bias, "tone_gate_1", "G", DRIVE_PEAKS[0])
-    _, high_im3 = tone_run(corner, bias, "tone_gate_2", "G", DRIVE_PEAKS[1])
-    source, _ = tone_run(corner, bias, "tone_source", "S", DRIVE_PEAKS[0])
-    slope = math.log(high_im3 / low_im3) / math.log(DRIVE_PEAKS[1] / DRIVE_PEAKS[0])
+    The gate runs give the series and the source run n = -b1 / a1. The
+    misfit is how far the source run's b2 and b3 are from n^2 a2 and
+    -n^3 a3. Only the cubic and loop figures take u."""
+    gate = tone_run(corner, bias, cascode, "tone_gate", "G", DRIVE_PEAK)
+    source = tone_run(corner, bias, cascode, "tone_source", "S", DRIVE_PEAK)
     n = -source[0] / gate[0]
     misfit = max(abs(source[1] / (n ** 2 * gate[1]) - 1.0), abs(-source[2] / (n ** 3 * gate[2]) - 1.0))
-    if not 1.0 < n < 2.0 or misfit > BODY_TOLERANCE:
-        raise model.ModelError(f"the source run does not follow u = v_G - n v_S (n {n:.3f}, misfit {misfit:.3f})")
-    return gate, n, misfit, slope
+    if not 1.0 < n < 2.0:
+        raise model.ModelError(f"the source run gives a slope factor n of {n:.3f}")
+    return gate, n, misfit
+
+
+def series_runs(corner, bias, cascode, swings):
+    """Second-order series of the currents into G, S and D in the three
+    voltages, from runs that drive each terminal alone by two tones and
+    each pair by one tone on each. swings holds each terminal's peak at
+    SERIES_DBM per tone in the amplifier."""
+    low, high = DRIVE_HZ
+    peaks = {node: (abs(pair[0]) + abs(pair[1])) / 2.0 for node, pair in swings.items()}
+    plans = {f"series_{node.lower()}": {node: [(low, peaks[node]), (high, peaks[node])]} for node in "GSD"}
+    for pair in ("GS", "GD", "SD"):
+        plans[f"series_{pair.lower()}"] = {pair[0]: [(low, peaks[pair[0]])], pair[1]: [(high, peaks[pair[1]])]}
+
+    runs = {terminal: [] for terminal in TERMINALS}
+    for name, drives in plans.items():
+        voltages = [model.add(*[model.sine(hertz, peak) for hertz, peak in drives.get(node, [])])
+                    for node in "GSD"]
+        bins = model.product_bins(voltages)
+        check_bins(bins)
+        waves = tone_waves(corner, bias, cascode, name, drives)
+        for terminal in TERMINALS:
+            times, values = waves[terminal]
+            runs[terminal].append((voltages, dict(zip(bins, phasors(times, values, bins)))))
+    series, residuals = {}, {}
+    for terminal in TERMINALS:
+        series[terminal], residuals[terminal] = model.fit_terms(runs[terminal], low)
+    return series, residuals
+
+
+def swing_run(corner, bias, cascode, name, swings, scale=1.0):
+    """Third-order currents into G, S and D with every terminal at its
+    swing in the amplifier times scale, at the products of the amplifier's
+    tones.
+
+    The drive tones stand in for the amplifier's, so each product keeps the
+    phase that the swings give it."""
+    low, high = DRIVE_HZ
+    drives = {node: [(low, complex(scale * pair[0])), (high, complex(scale * pair[1]))]
+              for node, pair in swings.items()}
+    check_bins((2 * low - high, 2 * high - low))
+    waves = tone_waves(corner, bias, cascode, name, drives)
+    tone_low, tone_high = (int(round(hertz)) for hertz in TONES_HZ)
+    direct = {}
+    for terminal in TERMINALS:
+        times, values = waves[terminal]
+        found = phasors(times, values, [2 * low - high, 2 * high - low])
+        direct[terminal] = {2 * tone_low - tone_high: found[0], 2 * tone_high - tone_low: found[1]}
+    return direct
 
 
 # -----------------------------------------------------------------------------
-# Linear loop around the input devices
+# Linear responses of the amplifier
 # -----------------------------------------------------------------------------
 
-# The drawn core rebuilt from its three blocks, with a test current from
-# MID to S beside the channel
+# The drawn core rebuilt from its three blocks, with test currents drawn
+# from G, S and D and returned to VSS
 LOOP_CORE = """
-.subckt bielna_core G S D VCAS IREF VSS
+.subckt bielna_core G S D MID VCAS VGB VGC IREF VDD VSS
 XIN G S MID IREF VSS bielna_input
-XCAS MID D VCAS VSS bielna_cascode
+XCAS MID D VCAS VGB VGC VDD VSS bielna_cascode
 XMIRROR IREF S VSS bielna_mirror
-IINJ MID S dc 0 ac {injection}
+IGATE G VSS dc 0 ac {gate}
+ISOURCE S VSS dc 0 ac {source}
+IDRAIN D VSS dc 0 ac {drain}
 .ends bielna_core
 """
 
@@ -540,58 +651,92 @@ LOOP_POINT = """
 ac lin 1 {hertz:.6e} {hertz:.6e}
 let {name}_g = v(xdut.g)
 let {name}_s = v(xdut.s)
+let {name}_d = v(xdut.d)
+let {name}_out = v(rfout)
 {listing}
 """
 
+LOOP_NODES = ("g", "s", "d", "out")
+
 
 def loop(corner, netlist_text):
-    """Gate-source voltage per volt of EMF at the tones, and per ampere into
-    the channel at the products."""
+    """Voltages at G, S, D and the output per volt of EMF at the tones, and
+    per ampere drawn from G, S or D at the second- and third-order products."""
     drawn = re.sub(r"(?im)^(\.subckt\s+bielna_core)\b", r"\1_drawn", netlist_text)
     drawn = re.sub(r"(?im)^(\.ends\s+bielna_core)\b", r"\1_drawn", drawn)
     (corner.folder / "loop_cells.spice").write_text(drawn)
-    low, high = TONES_HZ
-    points = {"emf": {"h_low": low, "h_high": high},
-              "channel": {"f_difference": high - low, "f_second_low": 2 * low, "f_second_high": 2 * high,
-                          "f_product_low": 2 * low - high, "f_product_high": 2 * high - low}}
+    low, high = (int(round(hertz)) for hertz in TONES_HZ)
+    products = [high - low, 2 * low, low + high, 2 * high, 2 * low - high, 2 * high - low]
+    drives = {"emf": [low, high], **{terminal: products for terminal in TERMINALS}}
     found = {}
-    for drive, frequencies in points.items():
+    for drive, frequencies in drives.items():
         circuit = bench_circuit()
-        if drive == "channel":
+        if drive != "emf":
             circuit, count = re.subn(r"(?m)^(VEMF\s+\S+\s+\S+.*)\bac\s+1\b", r"\1ac 0", circuit)
             if count != 1:
                 raise BenchError("the noise bench has no single VEMF with ac 1")
+        names = [f"{drive}_{hertz}" for hertz in frequencies]
         control = "\n".join(LOOP_POINT.format(hertz=hertz, name=name, listing=print_complex(
-                                [f"{name}_g", f"{name}_s"], f"loop_{drive}.txt", index > 0))
-                            for index, (name, hertz) in enumerate(frequencies.items()))
-        body = LOOP_CORE.format(injection=1 if drive == "channel" else 0) + circuit
+                                [f"{name}_{node}" for node in LOOP_NODES], f"loop_{drive}.txt", index > 0))
+                            for index, (name, hertz) in enumerate(zip(names, frequencies)))
+        body = LOOP_CORE.format(**{terminal: int(drive == terminal) for terminal in TERMINALS}) + circuit
         corner.run(f"loop_{drive}", corner.deck(body, control, [corner.folder / "loop_cells.spice", TOP, BOARD]))
         values = corner.values(f"loop_{drive}.txt")
-        found.update({name: (complex_of(values, f"{name}_g"), complex_of(values, f"{name}_s"))
-                      for name in frequencies})
+        found[drive] = {hertz: {node: complex_of(values, f"{name}_{node}") for node in LOOP_NODES}
+                        for name, hertz in zip(names, frequencies)}
     return found
 
 
-def intercept(series, n, loops):
-    """Model IIP3 per tone from the power series in u = v_G - n v_S.
+def responses(loops):
+    """Voltages per volt of EMF at the tones and per ampere drawn from each
+    terminal at the products, as bielna_model.intermodulation takes them."""
+    def read(point):
+        return {"g": point["g"], "s": point["s"], "d": point["d"], "out": point["out"]}
 
-    The sign-off figure takes g3 alone. The loop figure adds the second-order
-    products' return through the source coil and gate and the third-order
-    one's, with the mean of the two IM3 products as the long runs take it."""
-    g1, g2, g3 = series
+    def at(hertz):
+        if hertz in loops["emf"]:
+            return read(loops["emf"][hertz])
+        if hertz not in loops["drain"]:
+            raise BenchError(f"no linear response at {hertz} Hz")
+        return {terminal: read(loops[terminal][hertz]) for terminal in TERMINALS}
+    return at
 
-    def control(name):
-        gate, source = loops[name]
-        return gate - n * source
 
-    # the test current leaves MID, so u per ampere into the channel is minus the reading
-    feedback = {name: -control(name) for name in loops if name.startswith("f_")}
-    lower = model.output_cubic(g1, g2, g3, feedback["f_difference"].conjugate(),
-                               feedback["f_second_low"], feedback["f_product_low"])
-    upper = model.output_cubic(g1, g2, g3, feedback["f_difference"],
-                               feedback["f_second_high"], feedback["f_product_high"])
-    swing = math.sqrt(abs(control("h_low")) * abs(control("h_high")))
-    return {"cubic": model.iip3_dbm(g1, g3, swing),
+def swings(loops):
+    """Cosine phasors of each terminal's swing at the two tones, at
+    SERIES_DBM per tone."""
+    emf = two_tone.emf_peak(SERIES_DBM)
+    low, high = (int(round(hertz)) for hertz in TONES_HZ)
+    return {node: (emf * loops["emf"][low][node.lower()], emf * loops["emf"][high][node.lower()])
+            for node in "GSD"}
+
+
+def intercept(gate_series, n, loops, series, direct, higher):
+    """Model IIP3 per tone.
+
+    The sign-off figure is the Volterra series of the currents into G, S
+    and D, through the amplifier's linear responses. The cubic figure takes
+    g1 and g3 in u = v_G - n v_S with D held, and the loop figure adds the
+    second-order return of the drain current from D to S."""
+    g1, g2, g3 = gate_series
+    low, high = (int(round(hertz)) for hertz in TONES_HZ)
+
+    def control(point):
+        return point["g"] - n * point["s"]
+
+    # u per ampere from D to S beside the channel, which the loop formula takes as positive
+    feedback = {hertz: control(loops["source"][hertz]) - control(loops["drain"][hertz]) for hertz in loops["drain"]}
+    lower = model.output_cubic(g1, g2, g3, feedback[high - low].conjugate(), feedback[2 * low],
+                               feedback[2 * low - high])
+    upper = model.output_cubic(g1, g2, g3, feedback[high - low], feedback[2 * high],
+                               feedback[2 * high - low])
+    swing = math.sqrt(abs(control(loops["emf"][low])) * abs(control(loops["emf"][high])))
+    emf = two_tone.emf_peak(SERIES_DBM)
+    volterra = model.volterra_iip3_dbm(series, direct, responses(loops), TONES_HZ, emf)
+    above = model.volterra_iip3_dbm(series, higher, responses(loops), TONES_HZ,
+                                    two_tone.emf_peak(SERIES_DBM + SLOPE_DB))
+    return {"volterra": volterra, "slope": 3.0 - 2.0 * (above - volterra) / SLOPE_DB,
+            "cubic": model.iip3_dbm(g1, g3, swing),
             "loop": model.iip3_dbm(g1, (abs(lower) + abs(upper)) / 2.0, swing),
             "swing": swing, "feedback": feedback}
 
@@ -609,12 +754,13 @@ def run_corner(folder, header, netlist, celsius):
 
     bias, whole_factor, whole_gain, groups = whole(corner, netlist)
     nodes = {"G": bias["v_g"], "MID": bias["v_mid"], "D": bias["v_d"]}
-    impedances, bias_noise = one_ports(corner)
+    impedances, bias_noise = one_ports(corner, bias)
 
     source_parts = top_parts(SOURCE_PARTS, {"VSS": "0"})
     input_block = INPUT_BLOCK.format(v_iref=bias["v_iref"], source=source_parts)
     input_y, input_fit = two_port(corner, "input", input_block, "G", "MID", nodes, INPUT_SOURCES, 50.0)
-    cascode_block = CASCODE_BLOCK.format(v_vdd=bias["v_vdd"], v_iref=bias["v_iref"])
+    cascode_block = CASCODE_BLOCK.format(v_vdd=bias["v_vdd"], v_iref=bias["v_iref"],
+                                         wires=top_parts(CASCODE_PARTS, {"VSS": "0"}))
     cascode_y, cascode_fit = two_port(corner, "cascode", cascode_block, "MID", "D", nodes,
                                       CASCODE_SOURCES, 1000.0)
 
@@ -630,17 +776,22 @@ def run_corner(folder, header, netlist, celsius):
     total, terms = model.shares(blocks)
     model_factor = 1.0 + total
 
-    series, n, misfit, slope = coefficients(corner, {"G": bias["v_g"], "S": bias["v_s"],
-                                                     "MID": bias["v_mid"], "IREF": bias["v_iref"]})
+    tone_bias = {"G": bias["v_g"], "S": bias["v_s"], "D": bias["v_d"]}
+    gate_series, n, misfit = coefficients(corner, tone_bias, cascode_block)
     loops = loop(corner, netlist.read_text())
-    iip3 = intercept(series, n, loops)
+    terminal_swings = swings(loops)
+    series, residuals = series_runs(corner, tone_bias, cascode_block, terminal_swings)
+    direct = swing_run(corner, tone_bias, cascode_block, "swing_1", terminal_swings)
+    higher = swing_run(corner, tone_bias, cascode_block, "swing_2", terminal_swings, 10.0 ** (SLOPE_DB / 20.0))
+    iip3 = intercept(gate_series, n, loops, series, direct, higher)
 
     return {
         "corner": corner, "bridging": bridging, "bias": bias, "impedances": impedances, "bias_noise": bias_noise,
         "input_fit": input_fit, "cascode_fit": cascode_fit, "terms": terms,
         "model_factor": model_factor, "whole_factor": whole_factor, "whole_gain": whole_gain,
         "groups": groups, "n": n, "misfit": misfit,
-        "series": series, "slope": slope, "iip3": iip3,
+        "series": gate_series, "iip3": iip3, "swings": terminal_swings,
+        "volterra": series, "residuals": residuals,
         "seconds": time.monotonic() - started,
     }
 
@@ -658,10 +809,16 @@ def report(result):
     model_nf = model.db10(result["model_factor"])
     whole_nf = model.db10(result["whole_factor"])
     lines.append(f"bridging core capacitance left out: {result['bridging'] * 1e15:.3f} fF")
+    lines.append("series of the currents into G, S and D, conductive (mA/V^k) and charge (fC/V^k) parts:")
+    for terminal in TERMINALS:
+        for band, terms in result["volterra"][terminal].items():
+            listing = ", ".join(f"{model.term_name(term)} {conductive * 1e3:.4g} {charge * 1e15:.4g}"
+                                for term, (conductive, charge) in terms.items())
+            lines.append(f"  {terminal:<6} {band:<10} {listing}")
     lines.append("contributors to F - 1, model against the transistor run:")
     transistor = result["groups"]
     pairs = {"gate_coil": ["gate_coil"], "pad": [], "rg": ["rg"], "rb_mirror": ["rb_mirror"],
-             "input": ["m1", "source_coil", "float_ties"], "cascode": ["m2", "cascode_gate"],
+             "input": ["m1", "source_coil", "float_ties"], "cascode": ["m2", "cascode_gate", "mode_switches"],
              "output": ["tank", "supply"]}
     placed = set()
     for name, term in result["terms"].items():
@@ -672,6 +829,8 @@ def report(result):
     lines.append(f"  {'wires':<10} {'':9}  {rest:9.5f}")
     for name, term in result["terms"].items():
         lines.append(f"model_term_{name} = {term:.5f}")
+    feedback = result["iip3"]["feedback"]
+    low_hz, high_hz = (int(round(hertz)) for hertz in TONES_HZ)
     lines += [f"model_nf_db = {model_nf:.4f}",
               f"transistor_nf_db = {whole_nf:.4f}",
               f"transistor_gain_db = {20.0 * math.log10(result['whole_gain']):.4f}",
@@ -679,18 +838,27 @@ def report(result):
               f"g1_ms = {result['series'][0] * 1e3:.4f}",
               f"g2_ma_per_v2 = {result['series'][1] * 1e3:.4f}",
               f"g3_ma_per_v3 = {result['series'][2] * 1e3:.4f}",
-              f"im3_slope = {result['slope']:.3f}",
+              f"im3_slope = {result['iip3']['slope']:.3f}",
               f"slope_factor_n = {result['n']:.4f}",
               f"body_misfit = {result['misfit']:.4f}",
-              f"loop_difference_ohm = {abs(result['iip3']['feedback']['f_difference']):.3f}",
-              f"loop_second_ohm = {abs(result['iip3']['feedback']['f_second_low']):.3f}",
-              f"loop_product_ohm = {abs(result['iip3']['feedback']['f_product_low']):.3f}",
+              *[f"swing_{node.lower()}_mv = {abs(pair[0]) * 1e3:.4f}" for node, pair in result["swings"].items()],
+              *[f"{terminal}_{band}_misfit = {value:.2e}" for terminal in TERMINALS
+                for band, value in result["residuals"][terminal].items()],
+              f"loop_difference_ohm = {abs(feedback[high_hz - low_hz]):.3f}",
+              f"loop_second_ohm = {abs(feedback[2 * low_hz]):.3f}",
+              f"loop_product_ohm = {abs(feedback[2 * low_hz - high_hz]):.3f}",
               f"control_per_emf = {result['iip3']['swing']:.4f}",
+              f"iip3_cubic_dbm = {result['iip3']['cubic']:.3f}",
               f"iip3_loop_dbm = {result['iip3']['loop']:.3f}",
-              f"iip3_dbm = {result['iip3']['cubic']:.3f}",
+              f"iip3_dbm = {result['iip3']['volterra']:.3f}",
               f"model_seconds = {result['seconds']:.1f}"]
     runs = ", ".join(f"{name} {seconds:.1f}" for name, seconds in result["corner"].seconds.items())
     lines.append(f"ngspice seconds by deck: {runs}")
+    lines.append("iip3_dbm is the third-order Volterra series of the input devices and cascode, taken "
+                 "through the amplifier's linear responses at the tones, the second-order products and IM3. "
+                 "The second-order series of the currents into G, S and D is fitted to six tone runs, and "
+                 "the third-order currents come from one run with G, S and D at their swings in the "
+                 f"amplifier at {SERIES_DBM:g} dBm per tone.")
     return lines
 
 

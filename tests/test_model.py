@@ -338,6 +338,110 @@ def test_loop_against_a_degenerated_device(resistance):
 
 
 # -----------------------------------------------------------------------------
+# Volterra series
+# -----------------------------------------------------------------------------
+
+def test_phasors_match_the_sine_spectrum():
+    step = two_tone.step_for(920e6, 50e-9)
+    times = 20e-9 + np.arange(round(50e-9 / step)) * step
+    wave = 0.3 * np.sin(2 * np.pi * 900e6 * times) + 0.2 * np.sin(2 * np.pi * 920e6 * times)
+    found = model_bench.phasors(times, wave, [900e6, 920e6])
+    expected = model.add(model.sine(900e6, 0.3), model.sine(920e6, 0.2))
+    assert found == pytest.approx([expected[900_000_000], expected[920_000_000]], abs=1e-12)
+
+
+def test_sine_source_keeps_the_cosine_phasor():
+    phasor = 0.02 * np.exp(1j * 2.1)
+    fields = model_bench.sine_source("0", (900e6, complex(phasor)))[4:-1].split()
+    peak, hertz, degrees = float(fields[1]), float(fields[2]), float(fields[5])
+    step = two_tone.step_for(920e6, 50e-9)
+    times = np.arange(round(50e-9 / step)) * step
+    wave = peak * np.sin(2 * np.pi * hertz * times + math.radians(degrees))
+    assert model_bench.phasors(times, wave, [900e6])[0] == pytest.approx(phasor / 2.0, abs=1e-9)
+
+
+def known_series():
+    """Second-order coefficients with conductive and charge parts in both bands."""
+    rng = np.random.default_rng(7)
+    return {band: {term: (float(rng.normal(0.0, 0.1)), float(rng.normal(0.0, 1e-12))) for term in model.TERMS}
+            for band in ("difference", "sum")}
+
+
+def series_plans(pairs=("GS", "GD", "SD")):
+    peaks = {"G": 0.006, "S": 0.003, "D": 0.07}
+    plans = [{node: [(900e6, peaks[node]), (920e6, peaks[node])]} for node in "GSD"]
+    plans += [{pair[0]: [(900e6, peaks[pair[0]])], pair[1]: [(920e6, peaks[pair[1]])]} for pair in pairs]
+    return [[model.add(*[model.sine(hertz, peak) for hertz, peak in plan.get(node, [])]) for node in "GSD"]
+            for plan in plans]
+
+
+def test_series_fit_recovers_known_terms():
+    known = known_series()
+    runs = []
+    for voltages in series_plans():
+        bins = model.product_bins(voltages)
+        currents = model.current(known, {term: model.power(voltages, term) for term in model.TERMS}, 900e6)
+        runs.append((voltages, {key: currents.get(key, 0) for key in bins}))
+    found, residuals = model.fit_terms(runs, 900e6)
+    for band in known:
+        for term in model.TERMS:
+            assert found[band][term] == pytest.approx(known[band][term], rel=1e-6, abs=1e-18)
+        assert residuals[band] < 1e-9
+
+
+def test_series_fit_needs_every_pair():
+    known = known_series()
+    runs = []
+    for voltages in series_plans(pairs=("GS", "GD")):
+        currents = model.current(known, {term: model.power(voltages, term) for term in model.TERMS}, 900e6)
+        runs.append((voltages, {key: currents.get(key, 0) for key in model.product_bins(voltages)}))
+    with pytest.raises(model.ModelError):
+        model.fit_terms(runs, 900e6)
+
+
+def degenerated_responses(g1, resistance):
+    """i = g1 v + g2 v^2 + g3 v^3 into D with v_G = E - R i: per volt of EMF
+    at the tones, per ampere drawn from D at the products."""
+    def at(hertz):
+        if hertz in (900_000_000, 920_000_000):
+            return {"g": 1.0 / (1.0 + g1 * resistance), "s": 0.0, "d": 0.0, "out": g1 / (1.0 + g1 * resistance)}
+        return {"drain": {"g": -resistance / (1.0 + g1 * resistance), "s": 0.0, "d": 0.0,
+                          "out": 1.0 / (1.0 + g1 * resistance)}}
+    return at
+
+
+@pytest.mark.parametrize("resistance", [5.0, 20.0])
+def test_volterra_against_a_degenerated_device(resistance):
+    """The device of test_loop_against_a_degenerated_device, solved sample by
+    sample, against the series with its second-order return."""
+    g1, g2, g3, peak = 0.05, 0.3, 0.6, 1e-3
+    step = two_tone.step_for(920e6, 50e-9)
+    times = np.arange(round(50e-9 / step)) * step
+    emf = peak * (np.sin(2 * np.pi * 900e6 * times) + np.sin(2 * np.pi * 920e6 * times))
+    v = emf / (1.0 + g1 * resistance)
+    for _ in range(60):
+        current = g1 * v + g2 * v ** 2 + g3 * v ** 3
+        slope = g1 + 2 * g2 * v + 3 * g3 * v ** 2
+        v = v - (v - emf + resistance * current) / (1.0 + resistance * slope)
+    current = g1 * v + g2 * v ** 2 + g3 * v ** 3
+    fundamental, intermod = np.abs(model_bench.in_phase(times, current, [900e6, 880e6]))
+    simulated = model.available_dbm(peak * math.sqrt(fundamental / intermod))
+
+    terms = {term: (g2 if term == (2, 0, 0) else 0.0, 0.0) for term in model.TERMS}
+    series = {"drain": {"difference": terms, "sum": terms}}
+    gate = model.spectrum([(hertz, peak / (1.0 + g1 * resistance)) for hertz in (900e6, 920e6)])
+    cube = model.power([gate], (3,))
+    direct = {"drain": {key: g3 * cube[key] for key in (880_000_000, 940_000_000)}}
+    responses = degenerated_responses(g1, resistance)
+    predicted = model.volterra_iip3_dbm(series, direct, responses, (900e6, 920e6), peak)
+    assert predicted == pytest.approx(simulated, abs=0.01)
+
+    silent = {"drain": {band: {term: (0.0, 0.0) for term in model.TERMS} for band in ("difference", "sum")}}
+    alone = model.volterra_iip3_dbm(silent, direct, responses, (900e6, 920e6), peak)
+    assert alone != pytest.approx(simulated, abs=0.2)
+
+
+# -----------------------------------------------------------------------------
 # Core split
 # -----------------------------------------------------------------------------
 
@@ -345,13 +449,26 @@ def test_core_split_by_gate_net():
     text, bridging = model_bench.split_core((CASES / "core_split.spice").read_text())
     blocks = {name: model_bench.subckt(text, name)[1] for name in ("bielna_input", "bielna_cascode", "bielna_mirror")}
     assert [line.split()[0] for line in blocks["bielna_input"]] == ["X0", "X1", "Cw2", "Cw5", "Rfloat0"]
-    assert [line.split()[0] for line in blocks["bielna_cascode"]] == ["X2", "Cw1", "Cw4"]
+    assert [line.split()[0] for line in blocks["bielna_cascode"]] == ["X2", "X4", "X5", "Cw1", "Cw4", "Cw6", "Cw7"]
     assert [line.split()[0] for line in blocks["bielna_mirror"]] == ["X3"]
-    assert bridging == pytest.approx(5e-15, rel=1e-9)
+    assert bridging == pytest.approx(6e-15, rel=1e-9)
+
+
+def test_core_split_ports():
+    text, _ = model_bench.split_core((CASES / "core_split.spice").read_text())
+    assert model_bench.subckt(text, "bielna_cascode")[0] == ["MID", "D", "VCAS", "VGB", "VGC", "VDD", "VSS"]
+    assert model_bench.subckt(text, "bielna_input")[0] == ["G", "S", "MID", "IREF", "VSS"]
 
 
 def test_core_device_on_a_stray_gate_fails():
     text = (CASES / "core_split.spice").read_text().replace("X2 D VCAS mid", "X2 D VDD mid")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.split_core(text)
+
+
+def test_core_with_the_old_ports_fails():
+    text = (CASES / "core_split.spice").read_text().replace(
+        ".subckt bielna_core G S D MID VCAS VGB VGC IREF VDD VSS", ".subckt bielna_core G S D VCAS IREF VSS")
     with pytest.raises(model_bench.BenchError):
         model_bench.split_core(text)
 
