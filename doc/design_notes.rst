@@ -283,6 +283,48 @@ products and at IM3. At the four corners the figure reads 0.12 to 0.42 dB
 above the schematic two-tone runs and 0.16 to 0.34 dB above the extracted
 ones. The held-drain figure is still printed as iip3_cubic_dbm.
 
+2.22 Channel noise of the cascode gate switches
+-----------------------------------------------
+
+The first switched cascode gates had a 10 um pfet from VCAS, about 200 ohm,
+and no capacitor of their own. In high gain the schematic noise figure at tt
+rose from 1.36 to 1.56 dB, with 0.059 of F - 1 from M2B's pass device alone,
+and in low gain the pass device of M2C added 0.25 at ss_085C_1v62. The pass
+device's channel noise sits in series with M2B's gate, and the 2 pF of VCAS is
+only 87 ohm at 915 MHz, so most of it reaches the gate. A 40 um pass device
+still added 0.015, because the noise voltage falls only with the pass
+resistance while the reactance of VCAS stays. Each switched gate now has a
+1 pF MIM capacitor of its own, and the pass device is a minimum pfet of 5.6 to
+10.7 kohm, so that its noise current flows into that capacitor. The switches
+then add at most 0.003 to F - 1 in high gain and 0.019 in low gain
+(schematic, ss_085C_1v62), and the 1 pF charges through the pass device with
+a time constant under 11 ns.
+With 2 pF instead of 1 pF the noise figure at ss_085C_1v62 was 0.007 dB
+lower, which does not pay for the area.
+
+2.23 The cascode bypass fault no longer caught by K
+---------------------------------------------------
+
+After the split only M2A's gate rests on the 2 pF of VCAS directly, and M2B's
+and M2C's gates have their own 1 pF. With the VCAS capacitor drawn at 20 fF,
+K on the extracted core fell from 5.1 to 3.3 at tt and from 3.4 to 2.6 at
+ff_n40C_1v98, and the fault passed rollett_k, which it had failed at every
+corner before. The noise figure rose by 0.12 to 0.24 dB (1.60 dB at tt,
+2.09 dB at ss_085C_1v62). The high-gain noise figure is now held within
+0.1 dB of the amplifier before the split by the rows nf_high_gain_typical
+(1.50 dB) and nf_high_gain_hot (1.91 dB), and the fault fails the first.
+
+2.24 Mode-bench figures lost between analyses
+---------------------------------------------
+
+The first turn-on and gain-step decks printed nothing for figures made before
+their last analysis, because a vector belongs to the plot of the analysis
+that was current when it was made and is not found once the next analysis
+has run. A comparison written with ``<`` was also read as an input
+redirection. Figures are now carried across analyses in control variables,
+and comparisons use ``lt`` and ``gt``. Every figure that a row reads is
+printed last, so a missing one leaves the row unmeasured and failing.
+
 3. Open points
 ==============
 

@@ -1,70 +1,73 @@
 # BIELNA
 
-BIELNA is a 915 MHz inductively degenerated cascode low-noise amplifier on
-SKY130. It is the first stage of a sub-GHz ISM receiver and drives the on-chip
-mixer input, 200 fF in parallel with 2 kohm. It is designed for 1.62 to 1.98 V
-over -40 to 85 C and draws 3.2 mA, set by a current mirror from a 100 uA
-reference. The datasheet is doc/datasheet.rst.
-
-The input device was sized by power-constrained noise optimisation. The drain
-current was fixed at 3.0 mA first, and the gate bias, width, source coil and
-gate coil of each candidate followed from gm/ID tables of nfet_01v8. Among the
-points whose optimum noise admittance lies on the 50 ohm power match, the one
-with the lowest noise figure that keeps 3 dB of IIP3 margin and its match with
-the off-chip parts at tolerance at every corner was taken
-(doc/bias_sweep.rst). The cascode width was swept last (doc/cascode_sweep.rst),
-and both coils were centred on the drawn core after extraction (doc/match.rst).
+BIELNA is a 915 MHz low-noise amplifier IP on SKY130 for the 902 to 928 MHz
+ISM band. It is an inductively degenerated cascode, the first stage of a
+sub-GHz receiver, and it drives the on-chip mixer input (200 fF in parallel
+with 2 kohm). It runs from 1.62 to 1.98 V over -40 to 85 C and draws 3.2 mA,
+set by a current mirror from a 100 uA reference. Two CMOS inputs from the
+receiver's logic select its modes: EN low powers it down to a few nA, and
+GAIN_LOW high steps the gain down by 12 dB for strong signals. The datasheet
+is doc/datasheet.rst.
 
 ## 1. Block diagram
 
-The block diagram and the design are in section 1 of doc/datasheet.rst. The
-drawn core (bielna_core) holds M1 (180 fingers of 4.11 um at L 0.25 um), the
-cascode M2 (16 fingers of 5 um at L 0.15 um) and the mirror M3 (six of M1's
-fingers, at the centre of M1's array, sharing its source strips). The bias
-cell (bielna_bias) holds Rb, the mirror gate bypass and the cascode gate
-filter. The load cell (bielna_load) holds the tank and 100 pF of supply
-decoupling. The top cell (bielna) adds the source coil, the pad, the gate
-resistance computed from the GDS and the estimated wires between cells.
+The drawn core (bielna_core) holds the input device M1 (180 fingers of
+4.11 um at L 0.25 um), the split cascode and the mirror device M3 (six of M1's
+fingers, at the centre of its array, with its source on S). The cascode is
+M2A (4 fingers of 5 um, always on), M2B (12 fingers, high gain) and M2C (12
+fingers, to VDD, low gain), all with their sources on MID. The bias cell
+(bielna_bias) holds Rb, the mirror gate bypass, the cascode gate filter, the
+power-down shunt and the gate switches with their inverters. The load cell
+(bielna_load) holds the tank and 100 pF of supply decoupling.
+
+```
+ 50R src  Cdc 10p  Lg 20n, Q 30   PAD 47f  R_g 0.71R (from the GDS)
+ (290 K) --||------UUU----------+----------/\/\----+ G
+          off-chip              |                   |                  +-- RFOUT (mixer node)
+                                |                   |   M2A (VCAS) ---+   200 fF || 2 kohm
+  IREF 100 uA --+--- Rb 134k ---+                   |   M2B (VGB)  ---+   tank 17n Q 8, 1.35p,
+                |                                   M1 --MID--+            de-Q 420R, to VDD
+               M3 (source on S), 2p                 |         M2C (VGC) --- VDD
+                |                                 Ls 1.7n, Q 8
+  EN low: IREF shunted to VSS                       |
+  GAIN_LOW: VGB and VGC switched between VCAS and MID, each with 1 pF
+  VCAS: 12k from VDD, 2p to VSS
+```
 
 ## 2. Results
 
-The table below gives the main figures. The schematic column is from
-`signoff sim signoff/bielna.toml BENCH --corner tt_027C_1v80 --schematic`, with
-the core as hand-written transistors. The extracted columns are from
+The table below gives the main figures in each mode. The schematic column is
+from `signoff sim signoff/bielna.toml BENCH --corner tt_027C_1v80 --schematic`,
+with the core as hand-written transistors. The extracted columns are from
 `signoff run signoff/bielna.toml`, in which the core is the netlist that Magic
 extracts from build/gds/bielna_core.gds, over the four corners of the
 specification. R_g is from scripts/gate_resistance.py on the same GDS in every
-column.
+column. Low-gain rows were run with GAIN_LOW high (`--at gain_low=1`).
 
 | Figure | Schematic, typical | Extracted, typical | Extracted, worst corner | Limit | Bench |
 |---|---|---|---|---|---|
-| Noise figure at 915 MHz | 1.36 dB | 1.40 dB | 1.81 dB (ss_085C_1v62) | 3.5 dB | noise |
-| Voltage gain, available source voltage to mixer node | 27.3 dB | 26.6 dB | 25.2 dB (ss_085C_1v62) | 16 dB min | noise |
-| Gain of a -40 dBm tone after power-up | 27.3 dB | 26.6 dB | 25.2 dB (ss_085C_1v62) | 16 dB min | tran |
-| S11, worst from 902 to 928 MHz | -15.8 dB | -17.5 dB | -15.4 dB (ss_085C_1v62) | -8 dB | sparam |
-| S11, gate coil 5 % and DC block 10 % off | -12.6 dB | -14.6 dB | -13.4 dB (ss_085C_1v62) | -8 dB | sparam |
-| Rollett K, least from 10 MHz to 10 GHz | 5.42 | 5.20 | 3.45 (ff_n40C_1v98) | 1 min | stability |
+| Noise figure at 915 MHz, high gain | 1.38 dB | 1.43 dB | 1.85 dB (ss_085C_1v62) | 3.5 dB | noise |
+| Noise figure at 915 MHz, low gain | 4.86 dB | 5.11 dB | 6.09 dB (ss_085C_1v62) | 6.5 dB | noise |
+| Voltage gain, available source voltage to mixer node, high gain | 27.1 dB | 26.4 dB | 25.0 dB (ss_085C_1v62) | 16 dB min | noise |
+| Gain step, high less low gain | 12.0 dB | 11.8 dB | 11.7 dB (ff_n40C_1v98) | 10 to 14 dB | modes |
+| Gain of a -40 dBm tone after power-up | 27.1 dB | 26.4 dB | 25.0 dB (ss_085C_1v62) | 16 dB min | tran |
+| S11, worst from 902 to 928 MHz, high gain | -15.9 dB | -17.9 dB | -15.6 dB (ss_085C_1v62) | -8 dB | sparam |
+| S11, worst from 902 to 928 MHz, low gain | -12.6 dB | -17.2 dB | -15.2 dB (ss_085C_1v62) | -8 dB | sparam |
+| S11, gate coil 5 % and DC block 10 % off | | -14.8 dB | -13.6 dB (ss_085C_1v62) | -8 dB | sparam |
+| Rollett K, least from 10 MHz to 10 GHz | 5.39 | 5.13 | 3.42 (ff_n40C_1v98) | 1 min | stability |
+| Rollett K, low gain, VDD wire 0.1 to 2 nH | | 10.5 | 6.93 (ff_n40C_1v98) | 1 min | stability |
+| Rollett K, port 1 at the pad, both modes | | 1.86 | 1.30 (ss_085C_1v62, high gain) | 1 min | stability_pad |
 | abs(Delta), greatest from 10 MHz to 10 GHz | 0.9987 | 0.9994 | 0.9995 (ss_n40C_1v62) | 1 | stability |
-| Supply current with reference | 3.17 mA | 3.17 mA | | 6 mA | tran |
+| Supply current with reference, high gain | 3.17 mA | 3.17 mA | | 6 mA | tran |
+| Supply current with reference, low gain | 3.19 mA | 3.19 mA | | 6 mA | gain_step |
+| VDD pin current, EN low | | 0.7 nA | 2.9 nA (ss_085C_1v62) | 1 uA | turn_on |
+| Turn-on, EN rising to gain within 1 dB | | 6.0 us | 6.7 us (ff_n40C_1v98) | 20 us | turn_on |
+| Gain-step settling to within 1 dB | | 37 ns | 77 ns (ss_n40C_1v62) | 1 us | gain_step |
 | Gate resistance from the GDS | 0.71 ohm | 0.71 ohm | 0.87 ohm (res high) | 1.5 ohm | noise |
-| Model NF less transistor NF, magnitude | 0.020 dB | 0.018 dB | 0.020 dB (ss_085C_1v62) | 0.3 dB | model |
-| IIP3 from the model, tones at 914 and 916 MHz | -5.3 dBm | -4.4 dBm | -5.2 dBm (ss_n40C_1v62) | -12 dBm min | model |
+| Model NF less transistor NF, magnitude | | 0.018 dB | 0.020 dB (ss_085C_1v62) | 0.3 dB | model |
+| IIP3 from the model, tones at 914 and 916 MHz | | -2.7 dBm | -6.0 dBm (ff_n40C_1v98) | -12 dBm min | model |
 
-The stretch noise figure (2.5 dB at typical) and the stretch S11 (-12 dB at
-every corner) are met on the extracted core. Mismatch of the extracted core
-over 30 fixed-seed samples at typical, from the same `signoff run`, keeps the
-noise figure within 1.37 to 1.43 dB and the gain within 26.5 to 26.8 dB. Every
-binding row was also met at six crossings of the supply, temperature and
-passive ranges (doc/crossings.rst, `make crossings`, extracted core). The
-two-tone IIP3 for tones at 914 and 916 MHz is at least -5.8 dBm on the
-schematic (doc/linearity.rst, `make linearity`, with P1dB) and -5.6 dBm on the
-extracted core (doc/linearity_extracted.rst, `make linearity-extracted`), both
-at ff_n40C_1v98. The model (model/, run as the bench `model`) fits the noise
-parameters of the input stage and the cascode from .noise runs, cascades the
-blocks as noise correlation matrices and takes IIP3 from short two-tone runs
-of the input devices. Its noise figure reads 0.02 dB below the transistors at
-every corner, and its IIP3 lies within 2.3 dB of the two-tone runs (datasheet,
-section 6).
+MODEL_AND_RECORDS_PARAGRAPH
 
 ## 3. Ports
 
@@ -77,8 +80,12 @@ The top cell bielna has the ports below.
 | IREF | input | sinks the 100 uA reference into the mirror |
 | VDD | supply | 1.62 to 1.98 V, through a bond wire of at most 2 nH |
 | VSS | ground | substrate and source coil return, downbonded |
+| EN | input | 1.8 V CMOS from on-die logic, high for on, low for power-down |
+| GAIN_LOW | input | 1.8 V CMOS from on-die logic, high for the low-gain mode |
 
-VSS is ideal in every bench, as for a die downbonded to a ground paddle. VDD
+With EN low the IREF node is shunted to VSS, so the receiver should gate its
+reference with the same enable. The benches drive EN and GAIN_LOW from a
+source with a 1 ns edge through 1 kohm. VSS is ideal in every bench, as for a die downbonded to a ground paddle. VDD
 arrives through 2 nH and 0.2 ohm in every bench, and the rows
 s11_supply_wire and rollett_k_supply_wire hold the match and K with 0.1, 1
 and 2 nH. A VDD connection of more than 2 nH is outside the design.
@@ -119,13 +126,15 @@ DRC and the kit's KLayout deck, netgen LVS against ip/bielna_core.spice, and
 the noise figure with the core extracted, at every corner. It includes the
 locked limits in signoff/bielna_core.limits.toml and ends SIGNOFF PASS.
 signoff/bielna.toml judges the whole amplifier with the core extracted and
-includes the locked limits in signoff/bielna.limits.toml. It plants three
-faults, and each is caught: the de-Q resistor returned to VSS (row idd_ma),
-the far-end gate contacts of M1 dropped (row rg_ohm), and the cascode gate
-bypass drawn at 20 fF instead of 2 pF (row rollett_k). With that patch on a
-copy, the model bench put the cascode's share of F - 1 at 0.63 against 0.067
-at ss_085C_1v62. Only a run whose last
-line is SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS.
+includes the locked limits in signoff/bielna.limits.toml, with the rows of
+both modes beside them. It plants four faults, and each is caught: the de-Q
+resistor returned to VSS (row idd_ma), the far-end gate contacts of M1
+dropped (row rg_ohm), the cascode gate bypass drawn at 20 fF instead of 2 pF
+(row nf_high_gain_typical) and the switched cascode gates swapped at the
+core's instance (row gain_step_db). With the bypass fault on a copy, the model bench put the cascode's share of
+F - 1 at 0.163 against 0.078 at ss_085C_1v62. Only a run whose
+last line is SIGNOFF PASS is signed off. Both configurations end SIGNOFF
+PASS.
 
 ## 6. Noise mechanisms
 
