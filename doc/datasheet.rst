@@ -9,35 +9,43 @@ BIELNA is an inductively degenerated cascode low-noise amplifier for the
 receiver and drives the on-chip mixer input, 200 fF in parallel with
 2 kohm. It runs from 1.62 to 1.98 V and draws 2.9 to 3.4 mA over the
 corners, set by a current mirror from a 100 uA reference. At the typical
-corner it gives 1.4 dB noise figure and 26.6 dB voltage gain with a 50 ohm
-input match.
+corner it gives 1.4 dB noise figure and 26.4 dB voltage gain with a 50 ohm
+input match. Two CMOS inputs select its modes. EN low powers it down, and
+GAIN_LOW high steps the gain down by 12 dB.
 
 The input device M1 was sized by power-constrained noise optimisation. The
 drain current was fixed near 3 mA, and the width and gate bias followed from
 gm/ID tables so that the source coil brings the optimum noise admittance onto
 the 50 ohm power match. M1 is 180 fingers of 4.11 um at L 0.25 um (Cgg
-1.30 pF at gm/ID 17). The cascode M2 is 16 fingers of 5 um at L 0.15 um, the
-width at which its own noise is balanced against the loading of the middle
-node. The gate coil (20 nH, Q 30) and the DC block (10 pF) are off-chip. The
-source coil (1.7 nH, Q 8) and the tank (17 nH, Q 8, with a 1.35 pF MIM
-capacitor and a 420 ohm de-Q resistor) are lumped on-chip coils.
+1.30 pF at gm/ID 17). The cascode is 16 fingers of 5 um at L 0.15 um in high
+gain, the width at which its own noise is balanced against the loading of the
+middle node. It is split into M2A (4 fingers, always on) and M2B (12 fingers,
+on in high gain), both to the tank, and M2C (12 fingers, on in low gain),
+which returns its share of the signal current to VDD. The gate coil (20 nH,
+Q 30) and the DC block (10 pF) are off-chip. The source coil (1.7 nH, Q 8)
+and the tank (17 nH, Q 8, with a 1.35 pF MIM capacitor and a 420 ohm de-Q
+resistor) are lumped on-chip coils.
 
-The block diagram is below. The drawn core holds M1, M2 and the mirror device
-M3 (six of M1's fingers, with its source on S). The bias cell holds the
-isolation resistor Rb, the mirror gate bypass and the cascode gate filter. The
-load cell holds the tank and 100 pF of supply decoupling.
+The block diagram is below. The drawn core holds M1, the three cascode
+devices and the mirror device M3 (six of M1's fingers, with its source on
+S). The bias cell holds the isolation resistor Rb, the mirror gate bypass,
+the cascode gate filter, the power-down shunt on IREF and the switches of the
+cascode gates with their inverters. The load cell holds the tank and 100 pF
+of supply decoupling.
 
 ::
 
     50R src   Cdc 10p   Lg 20n, Q 30    PAD 47f   R_g 0.71R (from the GDS)
     (290 K) --||--------UUU----------+------------/\/\--+ G
-              off-chip               |                  |       +-- RFOUT (mixer node)
-                                     |                  |       |   200 fF || 2 kohm
-                          IREF --+---+               M1 --- M2 -+   coil 17n Q 8, MIM 1.35p,
-                        100 uA   M3  Rb 134k -----------+    |    |   de-Q 420R, to VDD
-                       (source   |   (to G)             |  VCAS   |
-                        on S)  2p to VSS            Ls 1.7n   12k from VDD, 2p to VSS
-                                                    Q 8, VSS
+              off-chip               |                  |                    +-- RFOUT (mixer node)
+                                     |                  |    M2A (VCAS) -----+   200 fF || 2 kohm
+                          IREF --+---+-- Rb 134k -------+    M2B (VGB)  -----+   coil 17n Q 8, MIM 1.35p,
+                        100 uA   M3 (source on S)       M1 --MID--+               de-Q 420R, to VDD
+                       EN shunt  2p to VSS              |         M2C (VGC) --- VDD
+                                                    Ls 1.7n, Q 8
+                                                        VSS
+    VCAS: 12k from VDD, 2p to VSS
+    VGB, VGC: switched by GAIN_LOW between VCAS (pfet) and MID (nfet), 1p each
 
 Every figure in this datasheet names the run that made it and says whether it
 comes from the model, the schematic core or the extracted core. Table 1 lists
@@ -50,15 +58,18 @@ the runs.
    ===  ===========================================================================  =========================================
    A    ``signoff run signoff/bielna.toml``                                          core extracted by Magic, R_g from the GDS
    B    ``signoff sim signoff/bielna.toml BENCH --corner tt_027C_1v80 --schematic``  hand-written core
-   C    ``make linearity`` (doc/linearity.rst)                                       hand-written core
+   C    ``make linearity`` (doc/linearity.rst), both modes                           hand-written core
    D    ``make linearity-extracted`` (doc/linearity_extracted.rst)                   core extracted by Magic
    E    ``make crossings`` (doc/crossings.rst)                                       core extracted by Magic
    F    ``make freq-plots``                                                          core extracted by Magic
    G    ``signoff run signoff/bielna_core.toml``                                     drawn core alone
+   H    ``make stress`` (doc/stress.rst)                                             hand-written core
    ===  ===========================================================================  =========================================
 
 The model figures come from the bench ``model`` of run A (model/model_bench.py),
-which simulates the blocks with the extracted core at each corner.
+which simulates the blocks with the extracted core at each corner. Low-gain
+figures of runs A and B are the same benches with GAIN_LOW high
+(``--at gain_low=1``).
 
 2. Ports
 ========
@@ -67,15 +78,23 @@ The top cell bielna has the ports below.
 
 .. table:: Table 2. Ports of bielna
 
-   ======  =========  ==============================================================
-   Port    Direction  Description
-   ======  =========  ==============================================================
-   RFIN    input      pad, gate side of the off-chip gate coil, 47 fF
-   RFOUT   output     mixer node, tank to VDD, AC-coupled inside the mixer
-   IREF    input      sinks the 100 uA reference into the mirror
-   VDD     supply     1.62 to 1.98 V through a bond wire of at most 2 nH
-   VSS     ground     substrate and source coil return, downbonded
-   ======  =========  ==============================================================
+   ========  =========  ==============================================================
+   Port      Direction  Description
+   ========  =========  ==============================================================
+   RFIN      input      pad, gate side of the off-chip gate coil, 47 fF
+   RFOUT     output     mixer node, tank to VDD, AC-coupled inside the mixer
+   IREF      input      sinks the 100 uA reference into the mirror
+   VDD       supply     1.62 to 1.98 V through a bond wire of at most 2 nH
+   VSS       ground     substrate and source coil return, downbonded
+   EN        input      1.8 V CMOS from on-die logic, high for on, low for power-down
+   GAIN_LOW  input      1.8 V CMOS from on-die logic, high for the low-gain mode
+   ========  =========  ==============================================================
+
+EN and GAIN_LOW come from the receiver's control logic on the same die, so
+neither has a pad or ESD device of its own. With EN low the IREF node is held
+at VSS, and the reference current flows into that switch, so the receiver
+should gate its reference with the same enable. The benches drive both inputs
+from a source with a 1 ns edge through 1 kohm.
 
 3. Operating conditions
 =======================
@@ -107,36 +126,37 @@ returns through the cascode gate and Cgd to the input.
 4. Electrical characteristics
 =============================
 
-Table 4 gives the figures over the four corners at 915 MHz, or over the band
-where a range is named. Min and max are over the corners, and typ is
-tt_027C_1v80. The noise figure is referred to a 50 ohm source at 290 K at
-every corner, and the gain is from the available source voltage (half the
-EMF) to the mixer node.
+Table 4 gives the figures in high gain (GAIN_LOW low) over the four corners
+at 915 MHz, or over the band where a range is named. Min and max are over the
+corners, and typ is tt_027C_1v80. The noise figure is referred to a 50 ohm
+source at 290 K at every corner, and the gain is from the available source
+voltage (half the EMF) to the mixer node. Section 5 gives the low-gain mode.
 
-.. table:: Table 4. Electrical characteristics
+.. table:: Table 4. Electrical characteristics, high gain
 
    =================================================  ======  ======  ======  =====  ==============
    Parameter                                          Min     Typ     Max     Unit   Source, run
    =================================================  ======  ======  ======  =====  ==============
-   Noise figure                                       1.00    1.40    1.81    dB     extracted, A
-   Noise figure                                               1.36            dB     schematic, B
-   Noise figure, 30 mismatch samples at tt                    1.37    1.43    dB     extracted, A
-   Noise figure, model                                0.99    1.38    1.79    dB     model, A
+   Noise figure                                       1.02    1.43    1.85    dB     extracted, A
+   Noise figure                                               1.38            dB     schematic, B
+   Noise figure, 30 mismatch samples at tt                    1.38    1.46    dB     extracted, A
+   Noise figure, model                                1.00    1.41    1.83    dB     model, A
    Model noise figure less transistors, magnitude     0.016   0.018   0.020   dB     model, A
-   Voltage gain                                       25.2    26.6    27.5    dB     extracted, A
-   Gain of a 915 MHz tone after power-up              25.2    26.6    27.4    dB     extracted, A
-   S11, worst from 902 to 928 MHz                     -21.5   -17.5   -15.4   dB     extracted, A
-   S11, gate coil 5 % and DC block 10 % off                           -13.4   dB     extracted, A
-   S11, VDD wire 0.1 to 2 nH                                          -15.4   dB     extracted, A
-   Rollett K, least from 10 MHz to 10 GHz             3.45    5.20    7.64           extracted, A
+   Voltage gain                                       25.0    26.4    27.4    dB     extracted, A
+   Gain of a 915 MHz tone after power-up              25.0    26.4    27.3    dB     extracted, A
+   S11, worst from 902 to 928 MHz                     -22.0   -17.9   -15.6   dB     extracted, A
+   S11, gate coil 5 % and DC block 10 % off                           -13.6   dB     extracted, A
+   S11, VDD wire 0.1 to 2 nH                                          -15.6   dB     extracted, A
+   Rollett K, least from 10 MHz to 10 GHz             3.42    5.13    7.54           extracted, A
+   Rollett K, port 1 at the pad                       1.30    1.86    1.86           extracted, A
    abs(Delta), greatest from 10 MHz to 10 GHz         0.9994  0.9994  0.9995         extracted, A
    Supply current                                             3.17            mA     schematic, B
    Supply current                                     2.93    3.17    3.39    mA     extracted, A
    Bias settling after power-up                       10.3    12.3    14.3    us     extracted, A
-   IIP3, tones at 914 and 916 MHz, model              -5.2    -4.4    -4.1    dBm    model, A
-   IIP3, two-tone transient                           -5.8    -2.5    -2.5    dBm    schematic, C
-   IIP3, two-tone transient                           -5.6    -2.3    -2.3    dBm    extracted, D
-   Input P1dB                                         -15.2   -14.0   -13.2   dBm    schematic, C
+   IIP3, tones at 914 and 916 MHz, model              -6.0    -2.7    -2.7    dBm    model, A
+   IIP3, two-tone transient                           {IIP3_SCH}    dBm    schematic, C
+   IIP3, two-tone transient                           {IIP3_EXT}    dBm    extracted, D
+   Input P1dB                                         {P1DB_SCH}    dBm    schematic, C
    Gate resistance of M1                              0.54    0.71    0.87    ohm    extracted, A
    =================================================  ======  ======  ======  =====  ==============
 
@@ -155,55 +175,165 @@ input match.
 
    Figure 2. S11 against frequency with the -8 dB limit, extracted core, run F
 
-5. Noise
+5. Modes
 ========
 
-5.1 Budget
+5.1 Power-down and turn-on
+--------------------------
+
+With EN low an inverter in the bias cell turns on an nfet that shunts IREF to
+VSS. M3 and M1 turn off, M1's gate discharges through Rb, and the cascode
+gate filter stays on VDD with no current in it. The VDD pin then carries only
+leakage. When EN rises, the reference charges the mirror bypass in tens of ns
+and Rb charges M1's gate, the pad and the off-chip DC block, which sets the
+turn-on time.
+
+The turn_on bench starts from the operating point with EN low and the
+reference driven, reads the VDD pin current, and raises EN at 0.5 us with the
+tone off. The band of M1's gate voltage that keeps the .ac gain within 1 dB of
+settled is found first by scaling the reference. Turn-on is the time from EN
+to the last time the gate voltage lies outside that band. A -40 dBm tone is
+then started at that time in a second run, and its gain over the last 18
+periods of a 40 ns window is compared with the gain that the band predicts
+for the gate voltage of that window. Table 5 gives the figures.
+
+.. table:: Table 5. Power-down and turn-on, extracted, run A
+
+   =================================================  ======  ======  ======  =====
+   Parameter                                          Min     Typ     Max     Unit
+   =================================================  ======  ======  ======  =====
+   VDD pin current, EN low, reference driven          0.3     0.7     2.9     nA
+   Turn-on, EN to gain within 1 dB of settled         5.1     6.0     6.7     us
+   Tone gain at turn-on less the band's gain, mag.    0.02    0.02    0.12    dB
+   Tone gain at turn-on below settled                 0.94    1.01    1.11    dB
+   =================================================  ======  ======  ======  =====
+
+The leakage is largest at ss_085C_1v62, against a limit of 1 uA. The tone
+read at the turn-on time lies within 0.12 dB of the gain that the band
+predicts, so the quasi-static reading holds to that accuracy. The gain
+reaches its settled value with the time constant of Rb and the gate node,
+about 1.5 us.
+
+5.2 Gain step
+-------------
+
+M2A and M2B carry the whole signal current to the tank in high gain. In low
+gain the gates of M2B and M2C are exchanged, so M2C takes three quarters of
+the current to VDD and the gain falls by about 20 log(4), 12 dB. M1's current, the
+middle node, the input match and the tank stay as they are. Each switched gate
+is held at the filtered VCAS through a small pfet when on and at MID through
+an nfet when off, with 1 pF of its own as its AC ground. An off gate at MID
+has zero gate-source voltage and keeps the gate-drain voltage of M2B in low
+gain well below the gate-drain voltage that a gate at VSS would see.
+
+Table 6 gives the low-gain figures and the step, with the high-gain figures of
+Table 4 as the reference.
+
+.. table:: Table 6. Low gain and gain step
+
+   =================================================  ======  ======  ======  =====  ==============
+   Parameter                                          Min     Typ     Max     Unit   Source, run
+   =================================================  ======  ======  ======  =====  ==============
+   Noise figure, low gain                             4.26    5.11    6.09    dB     extracted, A
+   Noise figure, low gain                                     4.86            dB     schematic, B
+   Voltage gain, low gain                             13.0    14.6    15.7    dB     extracted, A
+   Gain step, high less low gain                      11.66   11.81   11.95   dB     extracted, A
+   Gain step, high less low gain                              12.04           dB     schematic, B
+   Gain step settling to within 1 dB, -40 dBm tone    33      37      77      ns     extracted, A
+   S11 from 902 to 928 MHz, low gain                  -18.3   -17.2   -15.2   dB     extracted, A
+   Rollett K, low gain, VDD wire 0.1 to 2 nH          6.93    10.5    15.4           extracted, A
+   Rollett K, low gain, port 1 at the pad             3.71    8.12    8.12           extracted, A
+   Supply current with reference, low gain                    3.19            mA     extracted, A
+   Supply current, low gain less high gain                    0.4             %      extracted, A
+   IIP3, two-tone transient, low gain                 {IIP3_LOW}    dBm    schematic, C
+   Input P1dB, low gain                               {P1DB_LOW}    dBm    schematic, C
+   =================================================  ======  ======  ======  =====  ==============
+
+The low-gain noise figure is set by the cascode's partition noise. M2A and
+M2C divide M1's signal current four to one, but each adds its own channel
+noise at MID and the output node's noise is not cut with the signal, so the
+cascode and tank terms of F - 1 rise to 1.35 and 0.58 at typical (design
+notes, section 1). The settling time covers both edges of GAIN_LOW. When M2C
+or M2B turns on, its 1 pF bypass takes charge from VCAS, whose 12 kohm feed
+restores it in tens of ns. The supply current rises by 0.3 to 0.5 % in low
+gain over the corners.
+
+5.3 Control logic
+-----------------
+
+The mode inputs drive three CMOS inverters and the switches, all drawn as
+transistors in the bias cell and simulated with the kit's models in every
+bench. There is no synthesised logic, so no OpenROAD flow, logic testbench or
+logic fault applies to BIELNA. The planted fault on the modes swaps the two
+switched cascode gates at the core's instance, which inverts the modes, and
+the row gain_step_db fails at every corner (-11.9 dB against 10 to 14 dB).
+
+5.4 Largest safe input
+----------------------
+
+{STRESS_PARAGRAPH}
+
+6. Noise
+========
+
+6.1 Budget
 ----------
 
 The model cascades the gate network, the input stage and the cascode as
 noise correlation matrices and adds the output node as a noise current at the
 corner temperature. Each contributor's share of F - 1 is computed with every
-other block silent. Table 5 puts the model's shares beside the groups of the
+other block silent. Table 7 puts the model's shares beside the groups of the
 transistor run of the whole amplifier (noise bench), both with the extracted
 core.
 
-.. table:: Table 5. Terms of F - 1, model against transistors, run A
+.. table:: Table 7. Terms of F - 1, model against transistors, high gain, run A
 
-   ================================  =========  ===============  ===========  =================
-   Contributor                       tt, model  tt, transistors  ss85, model  ss85, transistors
-   ================================  =========  ===============  ===========  =================
-   Gate coil (20 nH, Q 30)           0.0793     0.0793           0.0947       0.0947
-   Gate resistance from the GDS      0.0139     0.0139           0.0127       0.0127
-   Rb and mirror                     0.0019     0.0062           0.0027       0.0075
-   Input stage (M1 and source coil)  0.1984     0.1971           0.2770       0.2753
-   Cascode (M2 and its gate filter)  0.0460     0.0463           0.0672       0.0675
-   Output node (tank, de-Q, 2 kohm)  0.0357     0.0359           0.0560       0.0563
-   Wires between cells                          0.0025                        0.0030
-   Total F - 1                       0.3753     0.3812           0.5102       0.5170
-   Noise figure (dB)                 1.38       1.40             1.79         1.81
-   ================================  =========  ===============  ===========  =================
+   =========================================  =========  ===============  ===========  =================
+   Contributor                                tt, model  tt, transistors  ss85, model  ss85, transistors
+   =========================================  =========  ===============  ===========  =================
+   Gate coil (20 nH, Q 30)                    0.0793     0.0793           0.0947       0.0947
+   Gate resistance from the GDS               0.0139     0.0139           0.0127       0.0127
+   Rb and mirror                              0.0019     0.0062           0.0027       0.0075
+   Input stage (M1 and source coil)           0.1984     0.1971           0.2770       0.2754
+   Cascode with its gate filter and switches  0.0530     0.0533           0.0776       0.0779
+   Output node (tank, de-Q, 2 kohm)           0.0367     0.0369           0.0580       0.0583
+   Wires between cells                                   0.0025                        0.0030
+   Total F - 1                                0.3832     0.3892           0.5227       0.5294
+   Noise figure (dB)                          1.41       1.43             1.83         1.85
+   =========================================  =========  ===============  ===========  =================
 
 The model reads 0.02 dB low at every corner. Most of the difference is in the
 Rb and mirror line. M3's channel noise enters at S in the circuit, but the
 model carries the mirror as a shunt at the gate, where only the part that
 passes Rb is seen. The estimated wires are left out of the model.
 
-The fitted noise parameters of the two active blocks at the typical corner are
-in Table 6. Each comes from six .noise runs at source impedances of 25 to
-150 ohm (input stage) and 100 to 1600 ohm (cascode), fitted by least squares.
-The input stage's parameters are referred to the gate, behind R_g.
+The agreement checks the cascade, not the transistor models. The block fits
+come from the same extracted netlist, top cell and kit models as the
+whole-amplifier run that the model is compared with, so an error in the kit's
+noise models or in the extraction moves both alike and leaves model_nf_error
+small. What the agreement does show is that the amplifier's noise is that of
+its blocks cascaded as noisy two-ports with the shares of Table 7, that the
+fits hold with the residuals of Table 8, and that no coupling between the
+blocks outside the cascade adds noise beyond the 0.02 dB named above. The
+transistor models themselves are not checked by any run here against
+measured silicon.
 
-.. table:: Table 6. Fitted noise parameters at tt_027C_1v80, extracted, run A
+The fitted noise parameters of the two active blocks at the typical corner are
+in Table 8. Each comes from six .noise runs at source impedances of 25 to
+150 ohm (input stage) and 100 to 1600 ohm (cascode), fitted by least squares.
+The input stage's parameters are referred to the gate, behind R_g. The
+cascode block holds M2A, M2B, the off M2C and the switched gates.
+
+.. table:: Table 8. Fitted noise parameters at tt_027C_1v80, high gain, extracted, run A
 
    ============  ===========  ========  ===============  =====================
    Block         NFmin (dB)   Rn (ohm)  Yopt (mS)        rms residual in F
    ============  ===========  ========  ===============  =====================
    Input stage   0.387        35.3      1.27 - j8.69     1.9e-5
-   Cascode       0.039        60.3      0.075 - j0.561   2.5e-11
+   Cascode       1.291        61.4      2.42 - j0.95     3.4e-11
    ============  ===========  ========  ===============  =====================
 
-5.2 Mechanisms
+6.2 Mechanisms
 --------------
 
 The kit's nfet_01v8 is BSIM4 with tnoimod = 1, fnoimod = 1 and rbodymod = 1.
@@ -222,7 +352,7 @@ are fixed series resistances with thermal noise, which give their Q at
 are lossless, and the 100 uA reference is an ideal bench source with no
 noise.
 
-6. Linearity
+7. Linearity
 ============
 
 The model takes the input devices' power series from short two-tone runs at
@@ -235,10 +365,10 @@ adds the return of the second-order products through the source coil and the
 gate at the difference and second-harmonic frequencies, and of the third-order
 one at 2 f1 - f2.
 
-Table 7 compares them with the two-tone transient runs of the whole
+Table 9 compares them with the two-tone transient runs of the whole
 amplifier, which use the 50 ohm source, five levels and 0.5 us windows.
 
-.. table:: Table 7. IIP3 per tone (dBm), tones at 914 and 916 MHz
+.. table:: Table 9. IIP3 per tone (dBm), tones at 914 and 916 MHz
 
    ============  ============  ==============  ====================  ====================  =============
    Corner        Model, g3, A  Model, loop, A  Transistors, sch., C  Transistors, ext., D  P1dB, sch., C
@@ -263,7 +393,7 @@ corner.
 
    Figure 3. Output fundamental and IM3 per tone against available input power per tone, schematic, tt, run C
 
-7. Stability
+8. Stability
 ============
 
 K and abs(Delta) are taken from two-port S-parameters from 10 MHz to 10 GHz
@@ -282,14 +412,14 @@ The cascode gate bypass (2 pF) is what holds K. With it drawn at 20 fF, K
 falls to between -1.4 and -0.7 at every corner, which the planted fault
 tests/faults/small_cascode_bypass.patch shows.
 
-8. Off-chip parts
+9. Off-chip parts
 =================
 
 The parts below are on the board. The match is held with the gate coil 5 %
 and the DC block 10 % off in either direction at every corner (row
 s11_part_tolerance), with S11 at worst -13.4 dB (run A).
 
-.. table:: Table 8. Off-chip parts
+.. table:: Table 11. Off-chip parts
 
    ==============  ======  ==========  ==========================================
    Part            Value   Tolerance   Note
@@ -300,8 +430,8 @@ s11_part_tolerance), with S11 at worst -13.4 dB (run A).
    VDD bond wire   2 nH    maximum     with 0.2 ohm
    ==============  ======  ==========  ==========================================
 
-9. Layout
-=========
+10. Layout
+==========
 
 The core is drawn by layout/bielna_core.py (``make layout``) and measures
 65.9 by 30.8 um, 2031 um^2. M1 and M3 are three rows of 62 fingers, with M3's
@@ -318,7 +448,7 @@ the bias and load cells are not drawn. Figure 5 shows the core.
 
    Figure 5. Drawn core, diffusion, poly and metal layers, ``make layout-plot``
 
-10. Known limits
+11. Known limits
 ================
 
 The model's IIP3 is within 2.3 dB of the extracted two-tone runs and is not a
