@@ -398,26 +398,36 @@ corner.
 
 K and abs(Delta) are taken from two-port S-parameters from 10 MHz to 10 GHz
 with port 2 at the mixer node referenced to 2 kohm and the mixer's 200 fF kept
-in the circuit. K is at least 3.45 (ff_n40C_1v98) and abs(Delta) at most
-0.9995 (ss_n40C_1v62) over the corners with the extracted core (run A), and K
-holds with the VDD wire at 0.1, 1 and 2 nH. abs(Delta) comes close to 1 at
-the ends of the sweep, because both ports then see nearly lossless
-reactances. Figure 4 shows both against frequency.
+in the circuit. In high gain K is at least 3.42 (ff_n40C_1v98) and abs(Delta)
+at most 0.9995 (ss_n40C_1v62) over the corners with the extracted core
+(run A), and K holds with the VDD wire at 0.1, 1 and 2 nH. In low gain K is at
+least 6.93 with the same wires. abs(Delta) comes close to 1 at the ends of the
+sweep, because both ports then see nearly lossless reactances. Figure 4 shows
+both against frequency in high gain.
 
 .. figure:: stability.png
 
-   Figure 4. Rollett K and abs(Delta) against frequency, extracted core, run F
+   Figure 4. Rollett K and abs(Delta) against frequency, high gain, extracted core, run F
 
-The cascode gate bypass (2 pF) is what holds K. With it drawn at 20 fF, K
-falls to between -1.4 and -0.7 at every corner, which the planted fault
-tests/faults/small_cascode_bypass.patch shows.
+A board with another source network sees the chip without the gate coil and
+DC block. With port 1 on the pad (50 ohm, its DC level set to the pad's own
+bias) K is at least 1.30 in high gain, at 8.1 GHz at ss_085C_1v62, and 3.71
+in low gain. The minimum lies at the resonance of the source coil with M1's
+gate capacitance, where abs(S11) at the pad is 0.994. This is the thinnest
+stability margin of the design.
+
+The cascode gate bypass (2 pF on VCAS) and the 1 pF on each switched gate hold
+the cascode gates at AC ground. With the VCAS capacitor drawn at 20 fF, K on
+the extracted core falls to 2.6 at ff_n40C_1v98 and the noise figure rises by
+0.12 to 0.24 dB, which the planted fault tests/faults/small_cascode_bypass.patch
+shows through row nf_high_gain_typical.
 
 9. Off-chip parts
 =================
 
 The parts below are on the board. The match is held with the gate coil 5 %
 and the DC block 10 % off in either direction at every corner (row
-s11_part_tolerance), with S11 at worst -13.4 dB (run A).
+s11_part_tolerance), with S11 at worst -13.6 dB in high gain (run A).
 
 .. table:: Table 11. Off-chip parts
 
@@ -434,15 +444,18 @@ s11_part_tolerance), with S11 at worst -13.4 dB (run A).
 ==========
 
 The core is drawn by layout/bielna_core.py (``make layout``) and measures
-65.9 by 30.8 um, 2031 um^2. M1 and M3 are three rows of 62 fingers, with M3's
-six fingers at the centre of the middle row so that both see the same
-neighbours. Poly-only dummies close each row, and a VSS tap ring surrounds the
-array. Each finger is contacted at both ends with two licons, and the gate
-bus runs in met1, met2 and met3. M2 sits beside the array. The core is clean in
-Magic DRC and the kit's KLayout deck, and netgen LVS matches its three devices
-and six ports (run G). R_g is 0.71 ohm at typical and 0.87 ohm with res high,
-computed from the GDS by scripts/gate_resistance.py. The coils, the pad and
-the bias and load cells are not drawn. Figure 5 shows the core.
+70.9 by 30.6 um, 2194 um^2 as signoff reports it (run G). M1 and M3 are three
+rows of 62 fingers, with M3's six fingers at the centre of the middle row so
+that both see the same neighbours. Poly-only dummies close each row, and a
+VSS tap ring surrounds the array. Each finger is contacted at both ends with
+two licons, and the gate bus runs in met1, met2 and met3. The cascode sits
+beside the array as one row of 28 fingers, M2C, M2A and M2B from left to
+right. The groups share the MID strips at their boundaries, and each group has
+its own gate straps, contacted at both ends. The core is clean in Magic DRC
+and the kit's KLayout deck, and netgen LVS matches its five devices and ten
+ports (run G). R_g is 0.71 ohm at typical and 0.87 ohm with res high, computed
+from the GDS by scripts/gate_resistance.py, as before the split. The coils,
+the pad and the bias and load cells are not drawn. Figure 5 shows the core.
 
 .. figure:: bielna_core_layout.png
 
@@ -451,8 +464,9 @@ the bias and load cells are not drawn. Figure 5 shows the core.
 11. Known limits
 ================
 
-The model's IIP3 is within 2.3 dB of the extracted two-tone runs and is not a
-bound. The row iip3_dbm holds at least 6.7 dB above -12 dBm at every corner.
+The model's IIP3 is an estimate, not a bound. It lies {MODEL_ERROR_TEXT} the
+extracted two-tone runs (section 7), and the row iip3_dbm holds at least
+6.0 dB above -12 dBm at every corner.
 
 The model leaves out M3's noise at S (about 0.004 in F - 1) and the
 estimated wires, and reads about 0.02 dB low.
@@ -460,11 +474,18 @@ estimated wires, and reads about 0.02 dB low.
 P1dB was run on the schematic core only. One compression run on the extracted
 core took more than six minutes, and a sweep needs 14 to 20 of them.
 
+K with port 1 on the pad is 1.30 at ss_085C_1v62 in high gain, the least
+margin of any stability figure. The ESD diodes that the pad still lacks will
+change the pad's capacitance there.
+
 The coils are modelled with a fixed series resistance, so their loss away
 from 915 MHz, and with it K near 10 GHz, is not that of a real spiral.
 
 The gain and K depend on a VDD connection of at most 2 nH and on the cascode
-gate bypass.
+gate bypasses.
+
+The reference current keeps flowing in power-down, into the IREF shunt. The
+receiver must gate it with EN if the reference's own current matters.
 
 The status lines of ``signoff run`` on signoff/bielna.toml read "met on the
 schematic" for every row, although the core in those runs is the netlist
