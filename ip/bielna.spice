@@ -7,7 +7,7 @@
 .include ../build/gate/bielna_gate.spice
 
 * source coil, centred on the extracted core
-.param lsource=1.7n
+.param lsource=1.6n
 
 .subckt bielna RFIN RFOUT IREF VDD VSS EN GAIN_LOW
 
