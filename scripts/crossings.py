@@ -21,6 +21,7 @@ import spice
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tb/crossings.toml"
 BENCHES = ("sparam", "stability", "noise", "tran", "modes", "turn_on", "gain_step", "stability_pad", "model")
+WORKERS = 4
 OUT = ROOT / "build" / "crossings"
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)[^:]*: (.*)$")
 FIGURE = re.compile(r"^(-?[0-9.eE+-]+) ?(\S*) \((at (?:most|least) -?[0-9.eE+-]+)\) at (.+)$")
@@ -119,7 +120,7 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     corners = crossing_corners()
     start = time.time()
-    with ThreadPoolExecutor(max_workers=len(BENCHES)) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda bench: run_bench(bench, corners), BENCHES))
     rows = [row for bench_rows in results for row in bench_rows]
     misses = write_record(rows, corners, time.time() - start, ROOT / "doc" / "crossings.rst")
