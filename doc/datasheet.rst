@@ -9,7 +9,7 @@ BIELNA is an inductively degenerated cascode low-noise amplifier for the
 receiver and drives the on-chip mixer input, 200 fF in parallel with
 2 kohm. It runs from 1.62 to 1.98 V and draws 2.9 to 3.4 mA over the
 corners, set by a current mirror from a 100 uA reference. At the typical
-corner it gives 1.4 dB noise figure and 26.4 dB voltage gain with a 50 ohm
+corner it gives 1.4 dB noise figure and 26.6 dB voltage gain with a 50 ohm
 input match. Two CMOS inputs select its modes. EN low powers it down, and
 GAIN_LOW high steps the gain down by 12 dB.
 
@@ -22,7 +22,7 @@ gain, the width at which its own noise is balanced against the loading of the
 middle node. It is split into M2A (4 fingers, always on) and M2B (12 fingers,
 on in high gain), both to the tank, and M2C (12 fingers, on in low gain),
 which returns its share of the signal current to VDD. The gate coil (20 nH,
-Q 30) and the DC block (10 pF) are off-chip. The source coil (1.7 nH, Q 8)
+Q 30) and the DC block (10 pF) are off-chip. The source coil (1.6 nH, Q 8)
 and the tank (17 nH, Q 8, with a 1.35 pF MIM capacitor and a 420 ohm de-Q
 resistor) are lumped on-chip coils.
 
@@ -42,7 +42,7 @@ of supply decoupling.
                           IREF --+---+-- Rb 134k -------+    M2B (VGB)  -----+   coil 17n Q 8, MIM 1.35p,
                         100 uA   M3 (source on S)       M1 --MID--+               de-Q 420R, to VDD
                        EN shunt  2p to VSS              |         M2C (VGC) --- VDD
-                                                    Ls 1.7n, Q 8
+                                                    Ls 1.6n, Q 8
                                                         VSS
     VCAS: 12k from VDD, 2p to VSS
     VGB, VGC: switched by GAIN_LOW between VCAS (pfet) and MID (nfet), 1p each
@@ -137,23 +137,23 @@ voltage (half the EMF) to the mixer node. Section 5 gives the low-gain mode.
    =================================================  ======  ======  ======  =====  ==============
    Parameter                                          Min     Typ     Max     Unit   Source, run
    =================================================  ======  ======  ======  =====  ==============
-   Noise figure                                       1.02    1.43    1.85    dB     extracted, A
-   Noise figure                                               1.38            dB     schematic, B
-   Noise figure, 30 mismatch samples at tt                    1.38    1.46    dB     extracted, A
-   Noise figure, model                                1.00    1.41    1.83    dB     model, A
-   Model noise figure less transistors, magnitude     0.016   0.018   0.020   dB     model, A
-   Voltage gain                                       25.0    26.4    27.4    dB     extracted, A
-   Gain of a 915 MHz tone after power-up              25.0    26.4    27.3    dB     extracted, A
-   S11, worst from 902 to 928 MHz                     -22.0   -17.9   -15.6   dB     extracted, A
-   S11, gate coil 5 % and DC block 10 % off                           -13.6   dB     extracted, A
-   S11, VDD wire 0.1 to 2 nH                                          -15.6   dB     extracted, A
-   Rollett K, least from 10 MHz to 10 GHz             3.42    5.13    7.54           extracted, A
-   Rollett K, port 1 at the pad                       1.30    1.86    1.86           extracted, A
+   Noise figure                                       1.01    1.42    1.83    dB     extracted, A
+   Noise figure                                               1.37            dB     schematic, B
+   Noise figure, 30 mismatch samples at tt                    1.37    1.45    dB     extracted, A
+   Noise figure, model                                1.00    1.40    1.82    dB     model, A
+   Model noise figure less transistors, magnitude     0.014   0.016   0.018   dB     model, A
+   Voltage gain                                       25.1    26.6    27.5    dB     extracted, A
+   Gain of a 915 MHz tone after power-up              25.2    26.6    27.4    dB     extracted, A
+   S11, worst from 902 to 928 MHz                     -19.8   -16.5   -14.7   dB     extracted, A
+   S11, gate coil 5 % and DC block 10 % off                           -13.1   dB     extracted, A
+   S11, VDD wire 0.1 to 2 nH                                          -14.7   dB     extracted, A
+   Rollett K, least from 10 MHz to 10 GHz             3.28    4.93    7.25           extracted, A
+   Rollett K, port 1 at the pad                       1.43    1.94    1.94           extracted, A
    abs(Delta), greatest from 10 MHz to 10 GHz         0.9994  0.9994  0.9995         extracted, A
    Supply current                                             3.17            mA     schematic, B
-   Supply current                                     2.93    3.17    3.39    mA     extracted, A
-   Bias settling after power-up                       10.3    12.3    14.3    us     extracted, A
-   IIP3, tones at 914 and 916 MHz, model              -6.0    -2.7    -2.7    dBm    model, A
+   Supply current                                     2.93    3.17    3.40    mA     extracted, A
+   Bias settling after power-up                       10.3    12.2    14.2    us     extracted, A
+   IIP3, tones at 914 and 916 MHz, model              -6.2    -2.8    -2.8    dBm    model, A
    IIP3, two-tone transient                           {IIP3_SCH}    dBm    schematic, C
    IIP3, two-tone transient                           {IIP3_EXT}    dBm    extracted, D
    Input P1dB                                         {P1DB_SCH}    dBm    schematic, C
@@ -203,13 +203,13 @@ for the gate voltage of that window. Table 5 gives the figures.
    Parameter                                          Min     Typ     Max     Unit
    =================================================  ======  ======  ======  =====
    VDD pin current, EN low, reference driven          0.3     0.7     2.9     nA
-   Turn-on, EN to gain within 1 dB of settled         5.1     6.0     6.7     us
-   Tone gain at turn-on less the band's gain, mag.    0.02    0.02    0.12    dB
+   Turn-on, EN to gain within 1 dB of settled         5.1     6.0     6.8     us
+   Tone gain at turn-on less the band's gain, mag.    0.02    0.02    0.13    dB
    Tone gain at turn-on below settled                 0.94    1.01    1.11    dB
    =================================================  ======  ======  ======  =====
 
 The leakage is largest at ss_085C_1v62, against a limit of 1 uA. The tone
-read at the turn-on time lies within 0.12 dB of the gain that the band
+read at the turn-on time lies within 0.13 dB of the gain that the band
 predicts, so the quasi-static reading holds to that accuracy. The gain
 reaches its settled value with the time constant of Rb and the gate node,
 about 1.5 us.
@@ -234,15 +234,15 @@ Table 4 as the reference.
    =================================================  ======  ======  ======  =====  ==============
    Parameter                                          Min     Typ     Max     Unit   Source, run
    =================================================  ======  ======  ======  =====  ==============
-   Noise figure, low gain                             4.26    5.11    6.09    dB     extracted, A
-   Noise figure, low gain                                     4.86            dB     schematic, B
-   Voltage gain, low gain                             13.0    14.6    15.7    dB     extracted, A
-   Gain step, high less low gain                      11.66   11.81   11.95   dB     extracted, A
-   Gain step, high less low gain                              12.04           dB     schematic, B
+   Noise figure, low gain                             4.15    5.00    5.98    dB     extracted, A
+   Noise figure, low gain                                     4.73            dB     schematic, B
+   Voltage gain, low gain                             13.2    14.8    15.9    dB     extracted, A
+   Gain step, high less low gain                      11.62   11.80   11.94   dB     extracted, A
+   Gain step, high less low gain                              12.03           dB     schematic, B
    Gain step settling to within 1 dB, -40 dBm tone    33      37      77      ns     extracted, A
-   S11 from 902 to 928 MHz, low gain                  -18.3   -17.2   -15.2   dB     extracted, A
-   Rollett K, low gain, VDD wire 0.1 to 2 nH          6.93    10.5    15.4           extracted, A
-   Rollett K, low gain, port 1 at the pad             3.71    8.12    8.12           extracted, A
+   S11 from 902 to 928 MHz, low gain                  -18.2   -16.5   -14.5   dB     extracted, A
+   Rollett K, low gain, VDD wire 0.1 to 2 nH          6.65    10.0    14.8           extracted, A
+   Rollett K, low gain, port 1 at the pad             4.47    8.62    8.62           extracted, A
    Supply current with reference, low gain                    3.19            mA     extracted, A
    Supply current, low gain less high gain                    0.4             %      extracted, A
    IIP3, two-tone transient, low gain                 {IIP3_LOW}    dBm    schematic, C
@@ -252,7 +252,7 @@ Table 4 as the reference.
 The low-gain noise figure is set by the cascode's partition noise. M2A and
 M2C divide M1's signal current four to one, but each adds its own channel
 noise at MID and the output node's noise is not cut with the signal, so the
-cascode and tank terms of F - 1 rise to 1.35 and 0.58 at typical (design
+cascode and tank terms of F - 1 rise to 1.29 and 0.55 at typical (design
 notes, section 1). The settling time covers both edges of GAIN_LOW. When M2C
 or M2B turns on, its 1 pF bypass takes charge from VCAS, whose 12 kohm feed
 restores it in tens of ns. The supply current rises by 0.3 to 0.5 % in low
@@ -266,7 +266,8 @@ transistors in the bias cell and simulated with the kit's models in every
 bench. There is no synthesised logic, so no OpenROAD flow, logic testbench or
 logic fault applies to BIELNA. The planted fault on the modes swaps the two
 switched cascode gates at the core's instance, which inverts the modes, and
-the row gain_step_db fails at every corner (-11.9 dB against 10 to 14 dB).
+the row gain_step_db fails at every corner (-11.6 to -11.9 dB against 10 to
+14 dB).
 
 5.4 Largest safe input
 ----------------------
@@ -293,16 +294,16 @@ core.
    =========================================  =========  ===============  ===========  =================
    Gate coil (20 nH, Q 30)                    0.0793     0.0793           0.0947       0.0947
    Gate resistance from the GDS               0.0139     0.0139           0.0127       0.0127
-   Rb and mirror                              0.0019     0.0062           0.0027       0.0075
-   Input stage (M1 and source coil)           0.1984     0.1971           0.2770       0.2754
-   Cascode with its gate filter and switches  0.0530     0.0533           0.0776       0.0779
-   Output node (tank, de-Q, 2 kohm)           0.0367     0.0369           0.0580       0.0583
+   Rb and mirror                              0.0019     0.0057           0.0027       0.0070
+   Input stage (M1 and source coil)           0.1985     0.1970           0.2773       0.2756
+   Cascode with its gate filter and switches  0.0523     0.0525           0.0765       0.0768
+   Output node (tank, de-Q, 2 kohm)           0.0351     0.0353           0.0557       0.0559
    Wires between cells                                   0.0025                        0.0030
-   Total F - 1                                0.3832     0.3892           0.5227       0.5294
-   Noise figure (dB)                          1.41       1.43             1.83         1.85
+   Total F - 1                                0.3810     0.3863           0.5196       0.5257
+   Noise figure (dB)                          1.40       1.42             1.82         1.83
    =========================================  =========  ===============  ===========  =================
 
-The model reads 0.02 dB low at every corner. Most of the difference is in the
+The model reads 0.014 to 0.018 dB low at every corner. Most of the difference is in the
 Rb and mirror line. M3's channel noise enters at S in the circuit, but the
 model carries the mirror as a shunt at the gate, where only the part that
 passes Rb is seen. The estimated wires are left out of the model.
@@ -329,8 +330,8 @@ cascode block holds M2A, M2B, the off M2C and the switched gates.
    ============  ===========  ========  ===============  =====================
    Block         NFmin (dB)   Rn (ohm)  Yopt (mS)        rms residual in F
    ============  ===========  ========  ===============  =====================
-   Input stage   0.387        35.3      1.27 - j8.69     1.9e-5
-   Cascode       1.291        61.4      2.42 - j0.95     3.4e-11
+   Input stage   0.377        35.5      1.23 - j8.68     1.9e-5
+   Cascode       1.291        61.4      2.42 - j0.95     2.9e-11
    ============  ===========  ========  ===============  =====================
 
 6.2 Mechanisms
@@ -398,10 +399,10 @@ corner.
 
 K and abs(Delta) are taken from two-port S-parameters from 10 MHz to 10 GHz
 with port 2 at the mixer node referenced to 2 kohm and the mixer's 200 fF kept
-in the circuit. In high gain K is at least 3.42 (ff_n40C_1v98) and abs(Delta)
+in the circuit. In high gain K is at least 3.28 (ff_n40C_1v98) and abs(Delta)
 at most 0.9995 (ss_n40C_1v62) over the corners with the extracted core
 (run A), and K holds with the VDD wire at 0.1, 1 and 2 nH. In low gain K is at
-least 6.93 with the same wires. abs(Delta) comes close to 1 at the ends of the
+least 6.65 with the same wires. abs(Delta) comes close to 1 at the ends of the
 sweep, because both ports then see nearly lossless reactances. Figure 4 shows
 both against frequency in high gain.
 
@@ -411,9 +412,9 @@ both against frequency in high gain.
 
 A board with another source network sees the chip without the gate coil and
 DC block. With port 1 on the pad (50 ohm, its DC level set to the pad's own
-bias) K is at least 1.30 in high gain, at 8.1 GHz at ss_085C_1v62, and 3.71
+bias) K is at least 1.43 in high gain, at 8.3 GHz at ss_085C_1v62, and 4.47
 in low gain. The minimum lies at the resonance of the source coil with M1's
-gate capacitance, where abs(S11) at the pad is 0.994. This is the thinnest
+gate capacitance, where abs(S11) at the pad is 0.992. This is the thinnest
 stability margin of the design.
 
 The cascode gate bypass (2 pF on VCAS) and the 1 pF on each switched gate hold
@@ -427,7 +428,7 @@ shows through row nf_high_gain_typical.
 
 The parts below are on the board. The match is held with the gate coil 5 %
 and the DC block 10 % off in either direction at every corner (row
-s11_part_tolerance), with S11 at worst -13.6 dB in high gain (run A).
+s11_part_tolerance), with S11 at worst -13.1 dB in high gain (run A).
 
 .. table:: Table 11. Off-chip parts
 
@@ -466,7 +467,7 @@ the pad and the bias and load cells are not drawn. Figure 5 shows the core.
 
 The model's IIP3 is an estimate, not a bound. It lies {MODEL_ERROR_TEXT} the
 extracted two-tone runs (section 7), and the row iip3_dbm holds at least
-6.0 dB above -12 dBm at every corner.
+5.8 dB above -12 dBm at every corner.
 
 The model leaves out M3's noise at S (about 0.004 in F - 1) and the
 estimated wires, and reads about 0.02 dB low.
@@ -474,7 +475,7 @@ estimated wires, and reads about 0.02 dB low.
 P1dB was run on the schematic core only. One compression run on the extracted
 core took more than six minutes, and a sweep needs 14 to 20 of them.
 
-K with port 1 on the pad is 1.30 at ss_085C_1v62 in high gain, the least
+K with port 1 on the pad is 1.43 at ss_085C_1v62 in high gain, the least
 margin of any stability figure. The ESD diodes that the pad still lacks will
 change the pad's capacitance there.
 

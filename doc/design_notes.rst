@@ -20,17 +20,17 @@ added noise factor. The cascode line holds M2A, M2B and the off M2C.
    =============================  ======  ========  ========  ==========  ==========
    Gate coil (20 nH, Q 30)        0.11    0.079     0.079     0.095       0.095
    Gate resistance from the GDS   0.03    0.014     0.014     0.013       0.013
-   Source coil (1.7 nH, Q 8)              0.019     0.015     0.024       0.018
-   Input device M1                        0.182     0.182     0.256       0.257
-   Cascode M2A, M2B, M2C                  0.035     0.051     0.051       0.074
-   Source coil, M1 and cascode    0.25    0.236     0.248     0.331       0.349
-   Tank (coil, de-Q, 2 kohm)              0.033     0.037     0.052       0.058
-   Rb and mirror                          0.007     0.006     0.008       0.007
+   Source coil (1.6 nH, Q 8)              0.018     0.014     0.022       0.017
+   Input device M1                        0.183     0.183     0.258       0.258
+   Cascode M2A, M2B, M2C                  0.034     0.050     0.050       0.073
+   Source coil, M1 and cascode    0.25    0.235     0.247     0.331       0.349
+   Tank (coil, de-Q, 2 kohm)              0.032     0.035     0.050       0.056
+   Rb and mirror                          0.006     0.006     0.007       0.007
    Cascode gate filter and wires          0.003     0.002     0.004       0.003
-   Mode switches and inverters            0.002     0.003     0.003       0.004
-   Tank, Rb, mirror and wires     0.065   0.045     0.048     0.067       0.072
-   Total F - 1                            0.375     0.389     0.506       0.529
-   Noise figure (dB)              1.6     1.38      1.43      1.78        1.85
+   Mode switches and inverters            0.002     0.002     0.003       0.003
+   Tank, Rb, mirror and wires     0.065   0.043     0.046     0.064       0.069
+   Total F - 1                            0.372     0.386     0.502       0.526
+   Noise figure (dB)              1.6     1.37      1.42      1.77        1.83
    =============================  ======  ========  ========  ==========  ==========
 
 The tank line is held to 0.065 at typical and 0.10 at ss_085C_1v62, and the
@@ -38,16 +38,16 @@ noise figure to 1.6 and 2.1 dB. Every line is inside its budget at both
 corners. The extracted core raises the cascode term by about 45 %, because
 the drawn MID strips add capacitance at the middle node, so more of the
 cascode's noise current reaches the output. Before the split the cascode
-term was 0.046 at tt and 0.067 at ss_085C_1v62, extracted, and the noise
-figure 1.40 and 1.81 dB. The input device is half of F - 1, as the
+term was 0.046 at tt and 0.067 at ss_085C_1v62, extracted, with a 1.7 nH
+source coil, and the noise figure 1.40 and 1.81 dB. The input device is half of F - 1, as the
 specification's technique expects once the gate coil is no longer dominant.
 Every res_high_po of the design shows up in the noise vectors with its head
 and body, and the 1e15 ohm ties that signoff puts on the dummy poly of the
 extracted core add nothing.
 
-In low gain the same run gives F - 1 of 2.25 at tt and 3.07 at
-ss_085C_1v62 (5.11 and 6.09 dB). The cascode's partition noise is 1.35 and
-1.74 of it and the tank 0.58 and 0.92, because three quarters of the signal
+In low gain the same run gives F - 1 of 2.16 at tt and 2.96 at
+ss_085C_1v62 (5.00 and 5.98 dB). The cascode's partition noise is 1.29 and
+1.67 of it and the tank 0.55 and 0.88, because three quarters of the signal
 current leaves through M2C while the noise of M2A and M2C and of the output
 node is not cut with it. The input side is the same as in high gain.
 

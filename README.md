@@ -28,7 +28,7 @@ power-down shunt and the gate switches with their inverters. The load cell
   IREF 100 uA --+--- Rb 134k ---+                   |   M2B (VGB)  ---+   tank 17n Q 8, 1.35p,
                 |                                   M1 --MID--+            de-Q 420R, to VDD
                M3 (source on S), 2p                 |         M2C (VGC) --- VDD
-                |                                 Ls 1.7n, Q 8
+                |                                 Ls 1.6n, Q 8
   EN low: IREF shunted to VSS                       |
   GAIN_LOW: VGB and VGC switched between VCAS and MID, each with 1 pF
   VCAS: 12k from VDD, 2p to VSS
@@ -46,26 +46,26 @@ column. Low-gain rows were run with GAIN_LOW high (`--at gain_low=1`).
 
 | Figure | Schematic, typical | Extracted, typical | Extracted, worst corner | Limit | Bench |
 |---|---|---|---|---|---|
-| Noise figure at 915 MHz, high gain | 1.38 dB | 1.43 dB | 1.85 dB (ss_085C_1v62) | 3.5 dB | noise |
-| Noise figure at 915 MHz, low gain | 4.86 dB | 5.11 dB | 6.09 dB (ss_085C_1v62) | 6.5 dB | noise |
-| Voltage gain, available source voltage to mixer node, high gain | 27.1 dB | 26.4 dB | 25.0 dB (ss_085C_1v62) | 16 dB min | noise |
-| Gain step, high less low gain | 12.0 dB | 11.8 dB | 11.7 dB (ff_n40C_1v98) | 10 to 14 dB | modes |
-| Gain of a -40 dBm tone after power-up | 27.1 dB | 26.4 dB | 25.0 dB (ss_085C_1v62) | 16 dB min | tran |
-| S11, worst from 902 to 928 MHz, high gain | -15.9 dB | -17.9 dB | -15.6 dB (ss_085C_1v62) | -8 dB | sparam |
-| S11, worst from 902 to 928 MHz, low gain | -12.6 dB | -17.2 dB | -15.2 dB (ss_085C_1v62) | -8 dB | sparam |
-| S11, gate coil 5 % and DC block 10 % off | | -14.8 dB | -13.6 dB (ss_085C_1v62) | -8 dB | sparam |
-| Rollett K, least from 10 MHz to 10 GHz | 5.39 | 5.13 | 3.42 (ff_n40C_1v98) | 1 min | stability |
-| Rollett K, low gain, VDD wire 0.1 to 2 nH | | 10.5 | 6.93 (ff_n40C_1v98) | 1 min | stability |
-| Rollett K, port 1 at the pad, both modes | | 1.86 | 1.30 (ss_085C_1v62, high gain) | 1 min | stability_pad |
+| Noise figure at 915 MHz, high gain | 1.37 dB | 1.42 dB | 1.83 dB (ss_085C_1v62) | 3.5 dB | noise |
+| Noise figure at 915 MHz, low gain | 4.73 dB | 5.00 dB | 5.98 dB (ss_085C_1v62) | 6.5 dB | noise |
+| Voltage gain, available source voltage to mixer node, high gain | 27.3 dB | 26.6 dB | 25.1 dB (ss_085C_1v62) | 16 dB min | noise |
+| Gain step, high less low gain | 12.0 dB | 11.8 dB | 11.6 dB (ff_n40C_1v98) | 10 to 14 dB | modes |
+| Gain of a -40 dBm tone after power-up | 27.3 dB | 26.6 dB | 25.2 dB (ss_085C_1v62) | 16 dB min | tran |
+| S11, worst from 902 to 928 MHz, high gain | -15.7 dB | -16.5 dB | -14.7 dB (ss_085C_1v62) | -8 dB | sparam |
+| S11, worst from 902 to 928 MHz, low gain | -12.6 dB | -16.5 dB | -14.5 dB (ss_085C_1v62) | -8 dB | sparam |
+| S11, gate coil 5 % and DC block 10 % off | | -13.8 dB | -13.1 dB (ss_085C_1v62) | -8 dB | sparam |
+| Rollett K, least from 10 MHz to 10 GHz | 5.16 | 4.93 | 3.28 (ff_n40C_1v98) | 1 min | stability |
+| Rollett K, low gain, VDD wire 0.1 to 2 nH | | 10.0 | 6.65 (ff_n40C_1v98) | 1 min | stability |
+| Rollett K, port 1 at the pad, both modes | | 1.94 | 1.43 (ss_085C_1v62, high gain) | 1 min | stability_pad |
 | abs(Delta), greatest from 10 MHz to 10 GHz | 0.9987 | 0.9994 | 0.9995 (ss_n40C_1v62) | 1 | stability |
 | Supply current with reference, high gain | 3.17 mA | 3.17 mA | | 6 mA | tran |
 | Supply current with reference, low gain | 3.19 mA | 3.19 mA | | 6 mA | gain_step |
 | VDD pin current, EN low | | 0.7 nA | 2.9 nA (ss_085C_1v62) | 1 uA | turn_on |
-| Turn-on, EN rising to gain within 1 dB | | 6.0 us | 6.7 us (ff_n40C_1v98) | 20 us | turn_on |
+| Turn-on, EN rising to gain within 1 dB | | 6.0 us | 6.8 us (ff_n40C_1v98) | 20 us | turn_on |
 | Gain-step settling to within 1 dB | | 37 ns | 77 ns (ss_n40C_1v62) | 1 us | gain_step |
 | Gate resistance from the GDS | 0.71 ohm | 0.71 ohm | 0.87 ohm (res high) | 1.5 ohm | noise |
-| Model NF less transistor NF, magnitude | | 0.018 dB | 0.020 dB (ss_085C_1v62) | 0.3 dB | model |
-| IIP3 from the model, tones at 914 and 916 MHz | | -2.7 dBm | -6.0 dBm (ff_n40C_1v98) | -12 dBm min | model |
+| Model NF less transistor NF, magnitude | | 0.016 dB | 0.018 dB (ss_085C_1v62) | 0.3 dB | model |
+| IIP3 from the model, tones at 914 and 916 MHz | | -2.8 dBm | -6.2 dBm (ff_n40C_1v98) | -12 dBm min | model |
 
 MODEL_AND_RECORDS_PARAGRAPH
 
