@@ -419,7 +419,7 @@ stability margin of the design.
 
 The cascode gate bypass (2 pF on VCAS) and the 1 pF on each switched gate hold
 the cascode gates at AC ground. With the VCAS capacitor drawn at 20 fF, K on
-the extracted core falls to 2.6 at ff_n40C_1v98 and the noise figure rises by
+the extracted core falls to 2.5 at ff_n40C_1v98 and the noise figure rises by
 0.12 to 0.24 dB, which the planted fault tests/faults/small_cascode_bypass.patch
 shows through row nf_high_gain_typical.
 

@@ -316,10 +316,10 @@ lower, which does not pay for the area.
 
 After the split only M2A's gate rests on the 2 pF of VCAS directly, and M2B's
 and M2C's gates have their own 1 pF. With the VCAS capacitor drawn at 20 fF,
-K on the extracted core fell from 5.1 to 3.3 at tt and from 3.4 to 2.6 at
+K on the extracted core fell from 4.9 to 3.2 at tt and from 3.3 to 2.5 at
 ff_n40C_1v98, and the fault passed rollett_k, which it had failed at every
-corner before. The noise figure rose by 0.12 to 0.24 dB (1.60 dB at tt,
-2.09 dB at ss_085C_1v62). The high-gain noise figure is now held within
+corner before. The noise figure rose by 0.12 to 0.24 dB (1.59 dB at tt,
+2.07 dB at ss_085C_1v62), and in low gain to 9.2 to 11.9 dB. The high-gain noise figure is now held within
 0.1 dB of the amplifier before the split by the rows nf_high_gain_typical
 (1.50 dB) and nf_high_gain_hot (1.91 dB), and the fault fails the first.
 

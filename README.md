@@ -131,10 +131,10 @@ both modes beside them. It plants four faults, and each is caught: the de-Q
 resistor returned to VSS (row idd_ma), the far-end gate contacts of M1
 dropped (row rg_ohm), the cascode gate bypass drawn at 20 fF instead of 2 pF
 (row nf_high_gain_typical) and the switched cascode gates swapped at the
-core's instance (row gain_step_db). With the bypass fault on a copy, the model bench put the cascode's share of
-F - 1 at 0.163 against 0.078 at ss_085C_1v62. Only a run whose
-last line is SIGNOFF PASS is signed off. Both configurations end SIGNOFF
-PASS.
+core's instance (row gain_step_db). With the bypass fault on a copy, the
+model bench put the cascode's share of F - 1 at 0.161 against 0.077 at
+ss_085C_1v62. Only a run whose last line is SIGNOFF PASS is signed off. Both
+configurations end SIGNOFF PASS.
 
 ## 6. Noise mechanisms
 
