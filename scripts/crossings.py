@@ -24,7 +24,8 @@ BENCHES = ("sparam", "stability", "noise", "tran", "modes", "turn_on", "gain_ste
 WORKERS = 4
 OUT = ROOT / "build" / "crossings"
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)[^:]*: (.*)$")
-FIGURE = re.compile(r"^(-?[0-9.eE+-]+) ?(\S*) \((at (?:most|least) -?[0-9.eE+-]+)\) at (.+)$")
+LIMIT = r"at (?:most|least) -?[0-9.eE+-]+"
+FIGURE = re.compile(rf"^(-?[0-9.eE+-]+) ?(\S*) \(({LIMIT}(?:, {LIMIT})?)\) at (.+)$")
 
 
 def crossing_corners():
@@ -39,7 +40,8 @@ def run_bench(bench, corners):
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
         log = OUT / f"{bench}_{corner['name']}.log"
         log.write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
+        # Exit 1 only says that a row missed, which the row lines show
+        if result.returncode not in (0, 1):
             rows.append((corner["name"], bench, "bench", "failed", f"signoff sim exited {result.returncode}"))
             continue
         found = 0
@@ -61,13 +63,25 @@ def run_bench(bench, corners):
     return rows
 
 
+def spec_rows():
+    rows = []
+    for name in ("bielna.limits.toml", "bielna.toml"):
+        rows += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
+    return rows
+
+
 def stretch_rows():
-    text = (ROOT / "signoff" / "bielna.limits.toml").read_text()
-    return {row["name"] for row in tomllib.loads(text)["spec"] if row.get("stretch")}
+    return {row["name"] for row in spec_rows() if row.get("stretch")}
+
+
+def corner_rows():
+    """Rows held at named corners only, which a crossing does not bind."""
+    return {row["name"]: row["corners"] for row in spec_rows() if "corners" in row}
 
 
 def write_record(rows, corners, seconds, path):
     stretch = stretch_rows()
+    named = corner_rows()
     head = ("Crossing", "Process", "Temp (C)", "VDD (V)", "Res, cap", "Bench", "Row", "Worst", "Status")
     body = []
     for corner in corners:
@@ -79,9 +93,14 @@ def write_record(rows, corners, seconds, path):
                      f"{corner['res']}, {corner['cap']}") if first \
                 else ("", "", "", "", "")
             first = False
-            shown = status + (" (stretch)" if row in stretch and status == "missed" else "")
+            shown = status
+            if status == "missed" and row in stretch:
+                shown += " (stretch)"
+            elif status == "missed" and row in named:
+                shown += f" ({', '.join(named[row])} only)"
             body.append(label + (bench, row, figure, shown))
-    misses = [row for row in rows if row[3] != "met" and row[2] not in stretch]
+    misses = [row for row in rows if row[3] != "met" and row[2] not in stretch
+              and not (row[3] == "missed" and row[2] in named)]
     lines = [
         "5. Crossings of the ranges",
         "==========================",
@@ -93,9 +112,10 @@ def write_record(rows, corners, seconds, path):
         "of the temperature range. The runs are ``make crossings`` (scripts/crossings.py),",
         "which calls ``signoff sim tb/crossings.toml BENCH --corner NAME --samples 0``",
         "for each bench and crossing and keeps each row as signoff judged it against",
-        f"the specification's limits. Every figure is from ngspice on the netlists that",
-        "signoff/bielna.toml simulates. The whole set took "
-        f"{seconds / 60:.0f} minutes.",
+        "the specification's limits. Every figure is from ngspice on the netlists that",
+        "signoff/bielna.toml simulates. A row held at named corners only is judged at",
+        "the crossings too, and a miss there is marked with its corners and binds",
+        f"nothing. The whole set took {seconds / 60:.0f} minutes.",
         "",
         "Table 6 gives every row at every crossing.",
         "",
