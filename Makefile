@@ -46,11 +46,15 @@ supply-case: install
 # Design records outside CI
 # -----------------------------------------------------------------------------
 linearity: install
-	$(PYTHON) scripts/two_tone.py --record doc/linearity.rst --plot doc/two_tone.png
+	$(PYTHON) scripts/two_tone.py --low-gain --record doc/linearity.rst --plot doc/two_tone.png
 
 linearity-extracted: layout
 	signoff extract signoff/bielna_core.toml bielna_core
 	$(PYTHON) scripts/two_tone.py --extracted --no-p1db --record doc/linearity_extracted.rst
+
+.PHONY: stress
+stress: install
+	$(PYTHON) scripts/stress.py --record doc/stress.rst
 
 crossings: layout
 	$(PYTHON) scripts/crossings.py

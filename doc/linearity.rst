@@ -6,7 +6,7 @@ linearity`` (scripts/two_tone.py). Every figure is from ngspice on the
 schematic of the whole amplifier, with the 50 ohm source, the DC block and
 gate coil on the board, and the mixer load. Two tones at 914 and 916 MHz of
 equal available power were applied at -45 to -35 dBm per tone in 2.5 dB steps.
-Each level is a transient from the operating point that settles for 100 ns and
+Each level is a transient from the operating point that settles for 6 us and
 is analysed over 0.5 us, whole periods of the tone spacing, with a uniform
 step of 1/64 of the 916 MHz period. A level is used where IM3 stands at least
 20 dB above the numerical floor, the median of the 2 MHz bins from 940 to
@@ -14,10 +14,16 @@ step of 1/64 of the 916 MHz period. A level is used where IM3 stands at least
 ratio of fundamental to IM3, which equals the intercept of slope-1 and
 slope-3 lines fitted to them. The IM3 slope is a least-squares fit over the
 same levels and must lie within 2.5 to 3.5. P1dB is the available power of one
-915 MHz tone at which the gain over 0.2 us has fallen 1 dB below its value at
--35 dBm. The sweep steps by 2.5 dB and then by 0.5 dB near compression, and
-the crossing is interpolated. Gain is from the available source voltage to the
-mixer node, as in the specification.
+915 MHz tone at which the gain over 0.2 us, after the same 6 us of settling,
+has fallen 1 dB below its value at -35 dBm. The sweep steps by 2.5 dB and then
+by 0.5 dB near compression, and the crossing is interpolated. Gain is from the
+available source voltage to the mixer node, as in the specification.
+
+A large tone moves the gate's DC level through Rb and the DC block with a time
+constant near 1.4 us, which lowers the gain over several microseconds, and the
+rest of that transient leaks into the IM3 bins of a window that starts early.
+The settling of 6 us is over four time constants, so both compression and
+IM3 are read in the steady state.
 
 The default Newton tolerances of ngspice leave an error that follows the
 signal and read as IM3 about 11 dB high at -40 dBm per tone, with a floor that
@@ -25,32 +31,55 @@ still looked clean. The decks therefore set reltol to 1e-5, vntol to 1 nV and
 abstol to 10 fA, and raise trtol to 700 so that the step stays uniform.
 IM3 then moves by less than 0.1 dB with a step four times smaller.
 
-Table 5 lists the figures at the 4 corners of the specification and at the
-6 crossings of tb/crossings.toml.
+Table 5 lists the high-gain figures at the 4 corners of the specification and
+at the 6 crossings of tb/crossings.toml.
 
-.. table:: Table 5. Two-tone IIP3 and P1dB, schematic
+.. table:: Table 5. Two-tone IIP3 and P1dB, high gain, schematic
 
    =================  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
    Corner             Process  Temp (C)  VDD (V)  R, C        IIP3 (dBm)  IM3 slope  P1dB (dBm)  Gain (dB)  Levels used
    =================  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
-   tt_027C_1v80       tt       27        1.80     typical     -2.5        3.00       -14.0       27.3       5 of 5
-   ss_n40C_1v62       ss       -40       1.62     high, high  -3.0        3.00       -15.2       28.0       5 of 5
-   ss_085C_1v62       ss       85        1.62     low, low    -2.8        3.00       -13.2       25.7       5 of 5
-   ff_n40C_1v98       ff       -40       1.98     high, high  -5.8        2.95       -15.2       28.2       5 of 5
-   ss_n40C_1v98       ss       -40       1.98     typical     -2.6        3.00       -13.9       27.8       5 of 5
-   ff_085C_1v62       ff       85        1.62     typical     -3.4        2.98       -14.0       26.6       5 of 5
-   ff_n40C_1v98_low   ff       -40       1.98     low, low    -5.3        2.96       -13.5       27.0       5 of 5
-   ss_085C_1v62_high  ss       85        1.62     high, high  -3.4        3.01       -15.0       27.3       5 of 5
-   tt_n40C_1v80       tt       -40       1.80     typical     -2.1        3.00       -14.2       27.7       5 of 5
-   tt_085C_1v80       tt       85        1.80     typical     -2.5        3.00       -13.8       26.9       5 of 5
+   tt_027C_1v80       tt       27        1.80     typical     -3.0        2.87       -15.3       27.1       5 of 5
+   ss_n40C_1v62       ss       -40       1.62     high, high  -3.3        2.90       -16.3       27.8       5 of 5
+   ss_085C_1v62       ss       85        1.62     low, low    -3.0        2.90       -14.2       25.5       5 of 5
+   ff_n40C_1v98       ff       -40       1.98     high, high  -6.3        2.92       -16.5       28.0       5 of 5
+   ss_n40C_1v98       ss       -40       1.98     typical     -2.9        2.89       -15.8       27.6       5 of 5
+   ff_085C_1v62       ff       85        1.62     typical     -4.4        2.82       -14.8       26.3       5 of 5
+   ff_n40C_1v98_low   ff       -40       1.98     low, low    -5.7        2.92       -16.1       26.8       5 of 5
+   ss_085C_1v62_high  ss       85        1.62     high, high  -3.6        2.92       -15.6       27.1       5 of 5
+   tt_n40C_1v80       tt       -40       1.80     typical     -2.7        2.87       -15.9       27.5       5 of 5
+   tt_085C_1v80       tt       85        1.80     typical     -3.0        2.87       -14.8       26.7       5 of 5
    =================  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
 
 Every corner keeps IIP3 at or above -9 dBm, 3 dB above the specification's
 -12 dBm.
 
-Figure 4 shows the output tones against the input level at the typical
+Table 11 lists the low-gain figures at the 4 corners of the specification. The
+board's GAIN_LOW input is held high (gain_low = 1), so M2C carries the current
+that M2B carries in high gain, and every other setting is as in the high-gain
+runs. The step is the high-gain gain less the low-gain gain at the same
 corner.
+
+.. table:: Table 11. Two-tone IIP3 and P1dB, low gain, schematic
+
+   ============  =======  ========  =======  ==========  ==========  =========  ==========  =========  =========  ===========
+   Corner        Process  Temp (C)  VDD (V)  R, C        IIP3 (dBm)  IM3 slope  P1dB (dBm)  Gain (dB)  Step (dB)  Levels used
+   ============  =======  ========  =======  ==========  ==========  =========  ==========  =========  =========  ===========
+   tt_027C_1v80  tt       27        1.80     typical     -1.2        2.89       -14.0       15.0       12.0       5 of 5
+   ss_n40C_1v62  ss       -40       1.62     high, high  -1.7        2.89       -15.0       16.0       11.8       5 of 5
+   ss_085C_1v62  ss       85        1.62     low, low    -1.5        2.88       -12.9       13.4       12.1       5 of 5
+   ff_n40C_1v98  ff       -40       1.98     high, high  -3.4        2.96       -16.0       16.0       12.0       5 of 5
+   ============  =======  ========  =======  ==========  ==========  =========  ==========  =========  =========  ===========
+
+The architecture budgets the low-gain input P1dB at -10 dBm or more (BIELNA
+architecture, section 10). The least is -16.0 dBm at ff_n40C_1v98, so the
+budget is missed at every corner of the table. Low-gain P1dB lies +0.6 to
++1.3 dB from high-gain P1dB at the same corners, although the output swing is
+about 12 dB smaller, so the input stage sets compression in both modes.
+
+Figure 4 shows the high-gain output tones against the input level at the
+typical corner.
 
 .. figure:: two_tone.png
 
-   Figure 4. Output fundamental and IM3 per tone against available input power per tone, schematic, tt, 27 C, 1.8 V
+   Figure 4. Output fundamental and IM3 per tone against available input power per tone, high gain, ``make linearity``, schematic, tt, 27 C, 1.8 V

@@ -44,7 +44,7 @@ IM3_HZ            = (912e6, 918e6)
 SPACING_HZ        = 2e6
 FLOOR_BAND_HZ     = (940e6, 960e6)
 WINDOW_S          = 0.5e-6
-SETTLE_S          = 100e-9
+SETTLE_S          = 6e-6
 STEPS_PER_PERIOD  = 64
 LEVELS_DBM        = (-45.0, -42.5, -40.0, -37.5, -35.0)
 FLOOR_MARGIN_DB   = 20.0
@@ -52,12 +52,19 @@ SLOPE_RANGE       = (2.5, 3.5)
 
 COMPRESSION_HZ    = 915e6
 COMPRESSION_S     = 0.2e-6
-COARSE_DBM        = tuple(-35.0 + 2.5 * index for index in range(13))
+COARSE_DBM        = tuple(-35.0 + 2.5 * index for index in range(17))
 FINE_STEP_DB      = 0.5
 
 TARGET_MARGIN_DB  = 3.0
+LOW_P1DB_DBM      = -10.0
 WORKERS           = 3
 WAVE              = "wave.txt"
+
+# A large tone moves the gate's DC level through Rb and the DC block with a
+# time constant near 1.4 us. From 200 ns, low-gain compression at
+# ff_n40C_1v98 read 1.0 dB at -10.5 dBm against 2.7 dB settled, and IM3 at
+# -40 dBm swung by 0.6 dB with the window's start, so every level settles
+# for over four time constants.
 
 # The default Newton tolerances leave an error that follows the signal. At
 # -40 dBm it read as IM3 11 dB high while the floor still looked clean.
@@ -85,6 +92,9 @@ echo "samples = $&samples"
 
 TYPICAL = "tt_027C_1v80"
 
+# gain_low of the board's mode inputs
+MODES = {"high": 0, "low": 1}
+
 
 class TwoToneError(ValueError):
     pass
@@ -93,6 +103,16 @@ class TwoToneError(ValueError):
 # =============================================================================
 # Levels and decks
 # =============================================================================
+
+def mode_netlist(netlist_text, mode):
+    """Netlist with the board's GAIN_LOW set for the mode.
+
+    The parameter goes after the board parts, so it overrides board.spice's
+    own default."""
+    if mode not in MODES:
+        raise TwoToneError(f"no gain mode '{mode}'")
+    return netlist_text + f"\n.param gain_low={MODES[mode]}\n"
+
 
 def emf_peak(level_dbm, source_ohm=SOURCE_OHM):
     """EMF peak that gives the available power per tone."""
@@ -345,14 +365,22 @@ def iip3_limit(path=LIMITS):
     return float(rows[0]["min"])
 
 
-def run_corner(corner, netlist_text, compression=True, out=OUT):
-    folder = out / corner["name"]
+def run_corner(corner, netlist_text, compression=True, out=OUT, mode="high"):
+    folder = out / corner["name"] if mode == "high" else out / f"{mode}_gain" / corner["name"]
     try:
-        result = linearity(netlist_text, corner["process"], corner["temp"], corner["vdd"],
+        result = linearity(mode_netlist(netlist_text, mode), corner["process"], corner["temp"], corner["vdd"],
                            corner["res"], corner["cap"], folder, compression)
     except (spice.SimulationError, TwoToneError) as error:
-        return {"corner": corner, "failed": str(error).replace(str(ROOT) + "/", "")}
-    return {"corner": corner, "failed": "", **result}
+        return {"corner": corner, "mode": mode, "failed": str(error).replace(str(ROOT) + "/", "")}
+    return {"corner": corner, "mode": mode, "failed": "", **result}
+
+
+def least(rows, key):
+    """Row with the lowest value of key among the runs that did not fail."""
+    good = [row for row in rows if not row["failed"] and row.get(key) is not None]
+    if not good:
+        raise TwoToneError(f"no run gives {key}")
+    return min(good, key=lambda row: row[key])
 
 
 # =============================================================================
@@ -367,23 +395,93 @@ def share(count, whole):
     return f"the {whole}" if count == whole else f"{count} of the {whole}"
 
 
-def write_record(results, limit, path, plot=None, extracted=False, compression=True):
+def passives_text(corner):
+    return "typical" if corner["res"] == corner["cap"] == "typical" else f"{corner['res']}, {corner['cap']}"
+
+
+def corner_table(rows, steps=None):
+    """Table lines of one mode; steps maps corner name to the gain step."""
+    head = ["Corner", "Process", "Temp (C)", "VDD (V)", "R, C", "IIP3 (dBm)", "IM3 slope",
+            "P1dB (dBm)", "Gain (dB)"]
+    if steps is not None:
+        head.append("Step (dB)")
+    head.append("Levels used")
+    body = []
+    for row in rows:
+        corner = row["corner"]
+        first = [corner["name"], corner["process"], f"{corner['temp']:g}", f"{corner['vdd']:.2f}",
+                 passives_text(corner)]
+        if row["failed"]:
+            body.append(first + ["failed"] + [""] * (len(head) - len(first) - 1))
+            continue
+        slope = f"{row['slope']:.2f}" + ("" if row["slope_ok"] else " !")
+        cells = first + [f"{row['iip3_dbm']:.1f}", slope, p1db_text(row), f"{row['gain_db']:.1f}"]
+        if steps is not None:
+            step = steps.get(corner["name"])
+            cells.append("" if step is None else f"{step:.1f}")
+        body.append(cells + [usable_text(row)])
+    return ["   " + line for line in gmid.format_table(head, body)]
+
+
+def gain_steps(high, low):
+    """High-gain less low-gain gain at each corner where both ran."""
+    gains = {row["corner"]["name"]: row["gain_db"] for row in high if not row["failed"]}
+    return {row["corner"]["name"]: gains[row["corner"]["name"]] - row["gain_db"]
+            for row in low if not row["failed"] and row["corner"]["name"] in gains}
+
+
+def low_p1db_text(rows, budget=LOW_P1DB_DBM):
+    """Sentences on the low-gain P1dB budget."""
+    text = (f"The architecture budgets the low-gain input P1dB at {budget:g} dBm or more (BIELNA "
+            "architecture, section 10). ")
+    try:
+        worst = least(rows, "p1db_dbm")
+    except TwoToneError:
+        return text + "No low-gain compression run completed, so the budget is not shown to be met."
+    missed = [row["corner"]["name"] for row in rows
+              if not row["failed"] and row["p1db_dbm"] is not None and row["p1db_dbm"] < budget]
+    unknown = [row["corner"]["name"] for row in rows if row["failed"] or row["p1db_dbm"] is None]
+    text += f"The least is {worst['p1db_dbm']:.1f} dBm at {worst['corner']['name']}, "
+    if missed and len(missed) == len(rows):
+        text += "so the budget is missed at every corner of the table."
+    elif missed:
+        text += f"so the budget is missed at {', '.join(missed)}."
+    elif unknown:
+        text += f"so the budget is met where the runs completed but not shown at {', '.join(unknown)}."
+    else:
+        text += "so the budget is met at every corner of the table."
+    return text
+
+
+def p1db_spread_text(high, low):
+    """How far low-gain P1dB lies from high-gain P1dB at the same corners."""
+    high_p1db = {row["corner"]["name"]: row["p1db_dbm"] for row in high
+                 if not row["failed"] and row["p1db_dbm"] is not None}
+    shifts = [row["p1db_dbm"] - high_p1db[row["corner"]["name"]] for row in low
+              if not row["failed"] and row["p1db_dbm"] is not None and row["corner"]["name"] in high_p1db]
+    if not shifts:
+        return ""
+    return (f"Low-gain P1dB lies {min(shifts):+.1f} to {max(shifts):+.1f} dB from high-gain P1dB at the same "
+            "corners, although the output swing is about 12 dB smaller, so the input stage sets compression in "
+            "both modes.")
+
+
+def write_record(results, limit, path, plot=None, extracted=False, compression=True, low=None):
     netlist = ("the whole amplifier with the drawn core extracted by Magic and R_g from the GDS"
                if extracted else "the schematic of the whole amplifier")
     label = "extracted" if extracted else "schematic"
     added = [corner["name"] for corner in crossings()]
     listed = len(corners()) - len(added)
     crossed = sum(row["corner"]["name"] in added for row in results)
-    target = "``make linearity-extracted``" if extracted else "``make linearity``"
     measured = "The two-tone intercept and the 1 dB compression point were" if compression \
         else "The two-tone intercept was"
     method = (
-        f"{measured} simulated by {target} "
+        f"{measured} simulated by {target_name(extracted)} "
         f"(scripts/two_tone.py). Every figure is from ngspice on {netlist}, with "
         "the 50 ohm source, the DC block and gate coil on the board, and the mixer load. Two tones at 914 and "
         f"916 MHz of equal available power were applied at {LEVELS_DBM[0]:g} to {LEVELS_DBM[-1]:g} dBm per "
         f"tone in {LEVELS_DBM[1] - LEVELS_DBM[0]:g} dB steps. Each level is a transient from the operating "
-        f"point that settles for {SETTLE_S * 1e9:.0f} ns and is analysed over {WINDOW_S * 1e6:g} us, whole "
+        f"point that settles for {SETTLE_S * 1e6:g} us and is analysed over {WINDOW_S * 1e6:g} us, whole "
         f"periods of the tone spacing, with a uniform step of 1/{STEPS_PER_PERIOD} of the 916 MHz period. "
         f"A level is used where IM3 stands at least {FLOOR_MARGIN_DB:g} dB above the numerical floor, the "
         f"median of the 2 MHz bins from {FLOOR_BAND_HZ[0] / 1e6:.0f} to {FLOOR_BAND_HZ[1] / 1e6:.0f} MHz. "
@@ -394,14 +492,20 @@ def write_record(results, limit, path, plot=None, extracted=False, compression=T
     if compression:
         method += (
             f"P1dB is the available power of one {COMPRESSION_HZ / 1e6:.0f} MHz tone at "
-            f"which the gain over {COMPRESSION_S * 1e6:g} us has fallen 1 dB below its value at "
-            f"{COARSE_DBM[0]:g} dBm. The sweep steps by {COARSE_DBM[1] - COARSE_DBM[0]:g} dB and then by "
-            f"{FINE_STEP_DB:g} dB near compression, and the crossing is interpolated. ")
+            f"which the gain over {COMPRESSION_S * 1e6:g} us, after the same {SETTLE_S * 1e6:g} us of "
+            f"settling, has fallen 1 dB below its value at {COARSE_DBM[0]:g} dBm. The sweep steps by "
+            f"{COARSE_DBM[1] - COARSE_DBM[0]:g} dB and then by {FINE_STEP_DB:g} dB near compression, and "
+            "the crossing is interpolated. ")
     else:
         method += ("P1dB was not run on this netlist, because one compression run took more than six "
                    "minutes on the extracted core and a sweep holds 14 to 20 of them. The gain is that of "
                    "the lowest two-tone level. ")
     method += "Gain is from the available source voltage to the mixer node, as in the specification."
+    settling = (
+        "A large tone moves the gate's DC level through Rb and the DC block with a time constant near 1.4 us, "
+        "which lowers the gain over several microseconds, and the rest of that transient leaks into the IM3 "
+        f"bins of a window that starts early. The settling of {SETTLE_S * 1e6:g} us is over four time "
+        "constants, so both compression and IM3 are read in the steady state.")
     solver = (
         "The default Newton tolerances of ngspice leave an error that follows the signal and read as IM3 "
         "about 11 dB high at -40 dBm per tone, with a floor that still looked clean. The decks therefore set "
@@ -410,62 +514,71 @@ def write_record(results, limit, path, plot=None, extracted=False, compression=T
     title = "7. Linearity of the extracted core" if extracted else "4. Linearity"
     table = 10 if extracted else 5
     lines = [title, "=" * len(title), ""]
-    lines += gmid.wrap(method) + [""] + gmid.wrap(solver) + [""]
-    lines += gmid.wrap(f"Table {table} lists the figures at {share(len(results) - crossed, listed)} corners of "
-                       f"the specification and at {share(crossed, len(added))} crossings of tb/crossings.toml.")
-    lines += ["", f".. table:: Table {table}. Two-tone IIP3 and P1dB, {label}", ""]
-    head = ("Corner", "Process", "Temp (C)", "VDD (V)", "R, C", "IIP3 (dBm)", "IM3 slope",
-            "P1dB (dBm)", "Gain (dB)", "Levels used")
-    body = []
-    for row in results:
-        corner = row["corner"]
-        passives = "typical" if corner["res"] == corner["cap"] == "typical" else f"{corner['res']}, {corner['cap']}"
-        first = (corner["name"], corner["process"], f"{corner['temp']:g}", f"{corner['vdd']:.2f}", passives)
-        if row["failed"]:
-            body.append(first + ("failed", "", "", "", ""))
-            continue
-        slope = f"{row['slope']:.2f}" + ("" if row["slope_ok"] else " !")
-        body.append(first + (f"{row['iip3_dbm']:.1f}", slope, p1db_text(row),
-                             f"{row['gain_db']:.1f}", usable_text(row)))
-    lines += ["   " + line for line in gmid.format_table(head, body)]
+    lines += gmid.wrap(method) + [""] + gmid.wrap(settling) + [""] + gmid.wrap(solver) + [""]
+    lines += gmid.wrap(f"Table {table} lists the high-gain figures at {share(len(results) - crossed, listed)} "
+                       f"corners of the specification and at {share(crossed, len(added))} crossings of "
+                       "tb/crossings.toml.")
+    lines += ["", f".. table:: Table {table}. Two-tone IIP3 and P1dB, high gain, {label}", ""]
+    lines += corner_table(results)
     lines.append("")
 
     target = limit + TARGET_MARGIN_DB
     good = [row for row in results if not row["failed"]]
     missed = [row["corner"]["name"] for row in good if row["iip3_dbm"] < target]
-    sloped = [row["corner"]["name"] for row in good if not row["slope_ok"]]
-    failed = [row for row in results if row["failed"]]
+    sloped = [row["corner"]["name"] for row in good + [row for row in low or [] if not row["failed"]]
+              if not row["slope_ok"]]
+    failed = [row for row in results + (low or []) if row["failed"]]
     if missed:
         lines += gmid.wrap(f"IIP3 falls short of {target:g} dBm, {TARGET_MARGIN_DB:g} dB above the specification's "
                            f"{limit:g} dBm, at {', '.join(missed)}.")
     elif good:
-        which = "Every corner that ran" if failed else "Every corner"
+        which = "Every corner that ran" if any(row["failed"] for row in results) else "Every corner"
         lines += gmid.wrap(f"{which} keeps IIP3 at or above {target:g} dBm, {TARGET_MARGIN_DB:g} dB above the "
                            f"specification's {limit:g} dBm.")
     lines.append("")
+
+    if low is not None:
+        low_table = table + 6
+        lines += gmid.wrap(
+            f"Table {low_table} lists the low-gain figures at {share(len(low), listed)} corners of the "
+            "specification. The board's GAIN_LOW input is held high (gain_low = 1), so M2C carries the "
+            "current that M2B carries in high gain, and every other setting is as in the high-gain runs. "
+            "The step is the high-gain gain less the low-gain gain at the same corner.")
+        lines += ["", f".. table:: Table {low_table}. Two-tone IIP3 and P1dB, low gain, {label}", ""]
+        lines += corner_table(low, gain_steps(results, low))
+        lines.append("")
+        if compression:
+            lines += gmid.wrap(" ".join(filter(None, [low_p1db_text(low), p1db_spread_text(results, low)])))
+            lines.append("")
+
     if sloped:
         lines += gmid.wrap(f"The IM3 slope lies outside {SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g} (marked !) at "
                            f"{', '.join(sloped)}, so IIP3 there is not a clean third-order figure.")
         lines.append("")
     for row in failed:
-        lines += gmid.wrap(f"The run at {row['corner']['name']} failed ({row['failed']}).")
+        lines += gmid.wrap(f"The {row.get('mode', 'high')}-gain run at {row['corner']['name']} failed "
+                           f"({row['failed']}).")
         lines.append("")
 
     if plot is not None:
+        lines += gmid.wrap("Figure 4 shows the high-gain output tones against the input level at the typical "
+                           "corner.")
         lines += [
-            "Figure 4 shows the output tones against the input level at the typical",
-            "corner.",
             "",
             f".. figure:: {plot}",
             "",
-            "   Figure 4. Output fundamental and IM3 per tone against available input power per tone, "
-            f"{label}, tt, 27 C, 1.8 V",
+            "   Figure 4. Output fundamental and IM3 per tone against available input power per tone, high "
+            f"gain, {target_name(extracted)}, {label}, tt, 27 C, 1.8 V",
             "",
         ]
     Path(path).write_text("\n".join(lines))
 
 
-def write_plot(row, path):
+def target_name(extracted):
+    return "``make linearity-extracted``" if extracted else "``make linearity``"
+
+
+def write_plot(row, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -487,6 +600,7 @@ def write_plot(row, path):
     axis.set_xlabel("available input power per tone (dBm)")
     axis.set_ylabel("output per tone at the mixer node (dBV)")
     axis.set_ylim(min(floor.min(), im3.min()) - 10.0, oip3 + 10.0)
+    axis.set_title(title, fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
@@ -525,6 +639,8 @@ def main(argv=None):
                         help="simulate the core of signoff extract with R_g from the GDS")
     parser.add_argument("--no-p1db", action="store_true",
                         help="two-tone levels only, without the compression sweep")
+    parser.add_argument("--low-gain", action="store_true",
+                        help="add low-gain runs at the chosen corners of the specification")
     options = parser.parse_args(argv)
     chosen = [corner for corner in every if options.corner is None or corner["name"] in options.corner]
     if options.plot is not None and TYPICAL not in [corner["name"] for corner in chosen]:
@@ -539,16 +655,23 @@ def main(argv=None):
     except FileNotFoundError as error:
         print(f"two_tone: {error}", file=sys.stderr)
         return 1
+    specified = [corner["name"] for corner in spice.corners(LIMITS)]
+    jobs = [(corner, "high") for corner in chosen]
+    if options.low_gain:
+        jobs += [(corner, "low") for corner in chosen if corner["name"] in specified]
+
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         out = OUT / "extracted" if options.extracted else OUT
-        results = list(pool.map(lambda corner: run_corner(corner, netlist_text, not options.no_p1db, out),
-                                chosen))
-    for row in results:
-        print(corner_line(row))
+        finished = list(pool.map(lambda job: run_corner(job[0], netlist_text, not options.no_p1db, out, job[1]),
+                                 jobs))
+    results = [row for row in finished if row["mode"] == "high"]
+    low = [row for row in finished if row["mode"] == "low"] if options.low_gain else None
+    for row in finished:
+        print(f"{row['mode']} gain, {corner_line(row)}")
     print(f"total {time.monotonic() - started:.0f} s")
 
-    status = 0 if all(not row["failed"] for row in results) else 1
+    status = 0 if all(not row["failed"] for row in finished) else 1
     plot = None
     if options.plot is not None:
         typical = next(row for row in results if row["corner"]["name"] == TYPICAL)
@@ -556,12 +679,14 @@ def main(argv=None):
             print(f"two_tone: no plot, {TYPICAL} failed", file=sys.stderr)
             status = 1
         else:
-            write_plot(typical, options.plot)
+            label = "extracted" if options.extracted else "schematic"
+            write_plot(typical, options.plot, f"{target_name(options.extracted).strip('`')}, {label}, "
+                                              f"{TYPICAL}, high gain")
             plot = options.plot
     if options.record is not None:
         if plot is not None:
             plot = os.path.relpath(plot.resolve(), options.record.resolve().parent)
-        write_record(results, limit, options.record, plot, options.extracted, not options.no_p1db)
+        write_record(results, limit, options.record, plot, options.extracted, not options.no_p1db, low)
     return status
 
 

@@ -241,3 +241,87 @@ def test_record_keeps_failed_and_short_corners(tmp_path):
     assert "see run.log" in prose
     assert "falls short of -9 dBm" in prose and every[0]["name"] in prose.split("falls short")[1]
     assert "make linearity" in prose
+
+
+# -----------------------------------------------------------------------------
+# Gain modes
+# -----------------------------------------------------------------------------
+
+def test_mode_sets_gain_low_after_the_board():
+    netlist = "* cells\n.subckt board_modes EN GAIN_LOW\n.ends board_modes\n"
+    for mode, value in (("high", 0), ("low", 1)):
+        deck = two_tone.two_tone_deck(two_tone.mode_netlist(netlist, mode), "title\n", -40.0)
+        assert deck.count(f".param gain_low={value}") == 1
+        assert deck.index(".ends board_modes") < deck.index(f".param gain_low={value}") < deck.index("XMODES")
+    with pytest.raises(two_tone.TwoToneError):
+        two_tone.mode_netlist(netlist, "medium")
+
+
+@pytest.mark.parametrize("deck", [two_tone.two_tone_deck, two_tone.compression_deck])
+def test_windows_start_after_settling(deck):
+    text = deck("* netlist\n", "title\n", -20.0)
+    start = float(re.search(r"(?m)^tran \S+ \S+ (\S+) \S+$", text).group(1))
+    assert start >= 200e-9
+
+
+def low_row(name, p1db, failed=""):
+    corner = next(corner for corner in two_tone.corners() if corner["name"] == name)
+    if failed:
+        return {"corner": corner, "mode": "low", "failed": failed}
+    return {"corner": corner, "mode": "low", "failed": "", "iip3_dbm": -1.5, "slope": 2.9, "slope_ok": True,
+            "p1db_dbm": p1db, "gain_db": 15.0, "usable": [-45.0, -40.0], "levels": [{}] * 5}
+
+
+def test_least_takes_the_lower_in_either_order():
+    first, second = low_row("tt_027C_1v80", -7.0), low_row("ff_n40C_1v98", -9.5)
+    assert two_tone.least([first, second], "p1db_dbm") is second
+    assert two_tone.least([second, first], "p1db_dbm") is second
+    failed = low_row("ss_085C_1v62", None, failed="ngspice failed")
+    assert two_tone.least([failed, first], "p1db_dbm") is first
+    with pytest.raises(two_tone.TwoToneError):
+        two_tone.least([failed], "p1db_dbm")
+
+
+def test_low_gain_budget_statement():
+    met = " ".join(two_tone.low_p1db_text([low_row("tt_027C_1v80", -7.0), low_row("ff_n40C_1v98", -9.5)]).split())
+    assert "least is -9.5 dBm at ff_n40C_1v98" in met and "budget is met" in met
+    missed = two_tone.low_p1db_text([low_row("ff_n40C_1v98", -10.5), low_row("tt_027C_1v80", -7.0)])
+    assert "missed at ff_n40C_1v98" in missed and "met" not in missed.split("budgets")[1]
+    partial = two_tone.low_p1db_text([low_row("tt_027C_1v80", -7.0),
+                                      low_row("ss_085C_1v62", None, failed="ngspice failed")])
+    assert "not shown at ss_085C_1v62" in partial
+    assert "not shown to be met" in two_tone.low_p1db_text([low_row("ss_085C_1v62", None, failed="x")])
+
+
+def test_gain_step_per_corner():
+    high = [{"corner": {"name": "tt"}, "failed": "", "gain_db": 27.1},
+            {"corner": {"name": "ff"}, "failed": "x"}]
+    low = [{"corner": {"name": "tt"}, "failed": "", "gain_db": 15.0},
+           {"corner": {"name": "ff"}, "failed": "", "gain_db": 16.0}]
+    assert two_tone.gain_steps(high, low) == {"tt": pytest.approx(12.1)}
+
+
+def test_record_has_the_low_gain_table(tmp_path):
+    every = two_tone.corners()
+    high = {"corner": every[0], "mode": "high", "failed": "", "iip3_dbm": -3.0, "slope": 2.9, "slope_ok": True,
+            "p1db_dbm": -14.1, "gain_db": 27.1, "usable": [-40.0, -37.5], "levels": [{}] * 5}
+    low = [low_row(every[0]["name"], -6.8), low_row(every[1]["name"], None, failed="ngspice failed in low")]
+    path = tmp_path / "linearity.rst"
+    two_tone.write_record([high], -12.0, path, low=low)
+    text = path.read_text()
+    assert re.search(rf"(?m)^   {every[0]['name']} .* -6\.8 +15\.0 +12\.1 +2 of 5$", text)
+    assert re.search(rf"(?m)^   {every[1]['name']} .* failed\s*$", text)
+    prose = " ".join(text.split())
+    assert "low gain, schematic" in prose
+    assert "low-gain run at " + every[1]["name"] + " failed" in prose
+    assert "not shown at " + every[1]["name"] in prose
+
+
+def test_low_gain_budget_missed_everywhere_and_spread():
+    rows = [low_row("tt_027C_1v80", -14.0), low_row("ff_n40C_1v98", -16.0)]
+    assert "missed at every corner" in " ".join(two_tone.low_p1db_text(rows).split())
+    high = [{"corner": {"name": "tt_027C_1v80"}, "failed": "", "p1db_dbm": -15.3},
+            {"corner": {"name": "ff_n40C_1v98"}, "failed": "", "p1db_dbm": -16.5}]
+    assert "+0.5 to +1.3 dB" in two_tone.p1db_spread_text(high, rows)
+    assert "+0.5 to +1.3 dB" in two_tone.p1db_spread_text(high, rows[::-1])
+    assert two_tone.p1db_spread_text(high, [low_row("ss_085C_1v62", None, failed="x")]) == ""
