@@ -186,6 +186,8 @@ def devices(root=ROOT, supply=amplifier.SUPPLY):
 
     def top_vector(net):
         net = net.lower()
+        if net == GROUND:
+            return None
         if net in top_map:
             outer = top_map[net]
             return None if outer == GROUND else f"v({outer.lower()})"
@@ -205,7 +207,9 @@ def devices(root=ROOT, supply=amplifier.SUPPLY):
             vectors = {}
             for terminal, node in terminals.items():
                 node = node.lower()
-                if node in cell_map:
+                if node == GROUND:
+                    vectors[terminal] = None
+                elif node in cell_map:
                     vectors[terminal] = top_vector(cell_map[node])
                 else:
                     vectors[terminal] = f"v({INSTANCE}.{instance.lower()}.{node})"

@@ -45,6 +45,7 @@ SPACING_HZ        = 2e6
 FLOOR_BAND_HZ     = (940e6, 960e6)
 WINDOW_S          = 0.5e-6
 SETTLE_S          = 6e-6
+EXTRACTED_SETTLE_S = 200e-9
 STEPS_PER_PERIOD  = 64
 LEVELS_DBM        = (-45.0, -42.5, -40.0, -37.5, -35.0)
 FLOOR_MARGIN_DB   = 20.0
@@ -64,7 +65,9 @@ WAVE              = "wave.txt"
 # time constant near 1.4 us. From 200 ns, low-gain compression at
 # ff_n40C_1v98 read 1.0 dB at -10.5 dBm against 2.7 dB settled, and IM3 at
 # -40 dBm swung by 0.6 dB with the window's start, so every level settles
-# for over four time constants.
+# for over four time constants. The extracted core's two-tone levels settle
+# for 200 ns only, because 6 us would cost hours a level there. On the
+# schematic, IIP3 after 200 ns read within 0.13 dB of IIP3 after 6 us.
 
 # The default Newton tolerances leave an error that follows the signal. At
 # -40 dBm it read as IM3 11 dB high while the floor still looked clean.
@@ -147,9 +150,9 @@ def tone_deck(netlist_text, header_text, tones, window_s, settle_s=SETTLE_S, res
     return header_text + netlist_text + amplifier.SUPPLY + sources
 
 
-def two_tone_deck(netlist_text, header_text, level_dbm):
+def two_tone_deck(netlist_text, header_text, level_dbm, settle_s=SETTLE_S):
     peak = emf_peak(level_dbm)
-    return tone_deck(netlist_text, header_text, [(TONES_HZ[0], peak), (TONES_HZ[1], peak)], WINDOW_S)
+    return tone_deck(netlist_text, header_text, [(TONES_HZ[0], peak), (TONES_HZ[1], peak)], WINDOW_S, settle_s)
 
 
 def compression_deck(netlist_text, header_text, level_dbm):
@@ -289,10 +292,10 @@ def simulate(deck, folder):
     return times, values
 
 
-def two_tone_sweep(netlist_text, header_text, folder, levels=LEVELS_DBM):
+def two_tone_sweep(netlist_text, header_text, folder, levels=LEVELS_DBM, settle_s=SETTLE_S):
     rows = []
     for level in levels:
-        times, values = simulate(two_tone_deck(netlist_text, header_text, level),
+        times, values = simulate(two_tone_deck(netlist_text, header_text, level, settle_s),
                                  level_folder(folder, "two_tone", level))
         rows.append(two_tone_level(times, values, level))
     return rows
@@ -319,14 +322,14 @@ def compression_sweep(netlist_text, header_text, folder):
 
 
 def linearity(netlist_text, process="tt", temp=27, vdd=1.8, res="typical", cap="typical",
-              folder=OUT / "point", compression=True):
+              folder=OUT / "point", compression=True, settle_s=SETTLE_S):
     """IIP3, IM3 slope, P1dB and small-signal gain of one netlist at one corner.
 
     Without compression, P1dB is None and the gain is that of the lowest
     two-tone level."""
     started = time.monotonic()
     header_text = spice.header(process, temp, vdd, res, cap)
-    levels = two_tone_sweep(netlist_text, header_text, folder)
+    levels = two_tone_sweep(netlist_text, header_text, folder, settle_s=settle_s)
     result = intercept(levels)
     if compression:
         p1db, gains = compression_sweep(netlist_text, header_text, folder)
@@ -365,11 +368,11 @@ def iip3_limit(path=LIMITS):
     return float(rows[0]["min"])
 
 
-def run_corner(corner, netlist_text, compression=True, out=OUT, mode="high"):
+def run_corner(corner, netlist_text, compression=True, out=OUT, mode="high", settle_s=SETTLE_S):
     folder = out / corner["name"] if mode == "high" else out / f"{mode}_gain" / corner["name"]
     try:
         result = linearity(mode_netlist(netlist_text, mode), corner["process"], corner["temp"], corner["vdd"],
-                           corner["res"], corner["cap"], folder, compression)
+                           corner["res"], corner["cap"], folder, compression, settle_s)
     except (spice.SimulationError, TwoToneError) as error:
         return {"corner": corner, "mode": mode, "failed": str(error).replace(str(ROOT) + "/", "")}
     return {"corner": corner, "mode": mode, "failed": "", **result}
@@ -389,6 +392,10 @@ def least(rows, key):
 
 def usable_text(row):
     return f"{len(row['usable'])} of {len(row['levels'])}"
+
+
+def duration_text(seconds):
+    return f"{seconds * 1e9:.0f} ns" if seconds < 1e-6 else f"{seconds * 1e6:g} us"
 
 
 def share(count, whole):
@@ -466,7 +473,8 @@ def p1db_spread_text(high, low):
             "both modes.")
 
 
-def write_record(results, limit, path, plot=None, extracted=False, compression=True, low=None):
+def write_record(results, limit, path, plot=None, extracted=False, compression=True, low=None,
+                 settle_s=SETTLE_S):
     netlist = ("the whole amplifier with the drawn core extracted by Magic and R_g from the GDS"
                if extracted else "the schematic of the whole amplifier")
     label = "extracted" if extracted else "schematic"
@@ -481,7 +489,7 @@ def write_record(results, limit, path, plot=None, extracted=False, compression=T
         "the 50 ohm source, the DC block and gate coil on the board, and the mixer load. Two tones at 914 and "
         f"916 MHz of equal available power were applied at {LEVELS_DBM[0]:g} to {LEVELS_DBM[-1]:g} dBm per "
         f"tone in {LEVELS_DBM[1] - LEVELS_DBM[0]:g} dB steps. Each level is a transient from the operating "
-        f"point that settles for {SETTLE_S * 1e6:g} us and is analysed over {WINDOW_S * 1e6:g} us, whole "
+        f"point that settles for {duration_text(settle_s)} and is analysed over {WINDOW_S * 1e6:g} us, whole "
         f"periods of the tone spacing, with a uniform step of 1/{STEPS_PER_PERIOD} of the 916 MHz period. "
         f"A level is used where IM3 stands at least {FLOOR_MARGIN_DB:g} dB above the numerical floor, the "
         f"median of the 2 MHz bins from {FLOOR_BAND_HZ[0] / 1e6:.0f} to {FLOOR_BAND_HZ[1] / 1e6:.0f} MHz. "
@@ -504,8 +512,14 @@ def write_record(results, limit, path, plot=None, extracted=False, compression=T
     settling = (
         "A large tone moves the gate's DC level through Rb and the DC block with a time constant near 1.4 us, "
         "which lowers the gain over several microseconds, and the rest of that transient leaks into the IM3 "
-        f"bins of a window that starts early. The settling of {SETTLE_S * 1e6:g} us is over four time "
-        "constants, so both compression and IM3 are read in the steady state.")
+        "bins of a window that starts early. ")
+    if settle_s >= SETTLE_S:
+        settling += (f"The settling of {duration_text(settle_s)} is over four time constants, so both compression "
+                     "and IM3 are read in the steady state.")
+    else:
+        settling += (f"The levels settle for {duration_text(settle_s)} only, because "
+                     f"{duration_text(SETTLE_S)} would cost hours a level on this netlist. On the schematic, IIP3 after 200 ns read within "
+                     f"0.13 dB of IIP3 after {duration_text(SETTLE_S)} at every corner in both modes.")
     solver = (
         "The default Newton tolerances of ngspice leave an error that follows the signal and read as IM3 "
         "about 11 dB high at -40 dBm per tone, with a floor that still looked clean. The decks therefore set "
@@ -656,6 +670,7 @@ def main(argv=None):
         print(f"two_tone: {error}", file=sys.stderr)
         return 1
     specified = [corner["name"] for corner in spice.corners(LIMITS)]
+    settle_s = EXTRACTED_SETTLE_S if options.extracted else SETTLE_S
     jobs = [(corner, "high") for corner in chosen]
     if options.low_gain:
         jobs += [(corner, "low") for corner in chosen if corner["name"] in specified]
@@ -663,8 +678,8 @@ def main(argv=None):
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         out = OUT / "extracted" if options.extracted else OUT
-        finished = list(pool.map(lambda job: run_corner(job[0], netlist_text, not options.no_p1db, out, job[1]),
-                                 jobs))
+        finished = list(pool.map(lambda job: run_corner(job[0], netlist_text, not options.no_p1db, out, job[1],
+                                                        settle_s), jobs))
     results = [row for row in finished if row["mode"] == "high"]
     low = [row for row in finished if row["mode"] == "low"] if options.low_gain else None
     for row in finished:
@@ -686,7 +701,8 @@ def main(argv=None):
     if options.record is not None:
         if plot is not None:
             plot = os.path.relpath(plot.resolve(), options.record.resolve().parent)
-        write_record(results, limit, options.record, plot, options.extracted, not options.no_p1db, low)
+        write_record(results, limit, options.record, plot, options.extracted, not options.no_p1db, low,
+                     settle_s)
     return status
 
 

@@ -325,3 +325,23 @@ def test_low_gain_budget_missed_everywhere_and_spread():
     assert "+0.5 to +1.3 dB" in two_tone.p1db_spread_text(high, rows)
     assert "+0.5 to +1.3 dB" in two_tone.p1db_spread_text(high, rows[::-1])
     assert two_tone.p1db_spread_text(high, [low_row("ss_085C_1v62", None, failed="x")]) == ""
+
+
+def test_extracted_windows_start_after_200_ns():
+    text = two_tone.two_tone_deck("* netlist\n", "title\n", -40.0, two_tone.EXTRACTED_SETTLE_S)
+    start = float(re.search(r"(?m)^tran \S+ \S+ (\S+) \S+$", text).group(1))
+    assert start == pytest.approx(two_tone.EXTRACTED_SETTLE_S) and start >= 200e-9
+
+
+def test_record_states_its_settling(tmp_path):
+    every = two_tone.corners()
+    row = {"corner": every[0], "mode": "high", "failed": "", "iip3_dbm": -3.0, "slope": 2.9, "slope_ok": True,
+           "p1db_dbm": None, "gain_db": 27.1, "usable": [-40.0, -37.5], "levels": [{}] * 5}
+    path = tmp_path / "linearity.rst"
+    two_tone.write_record([row], -12.0, path, extracted=True, compression=False,
+                          settle_s=two_tone.EXTRACTED_SETTLE_S)
+    prose = " ".join(path.read_text().split())
+    assert "settles for 200 ns" in prose and "settle for 200 ns only" in prose
+    two_tone.write_record([row], -12.0, path)
+    prose = " ".join(path.read_text().split())
+    assert "settles for 6 us" in prose and "steady state" in prose
