@@ -164,10 +164,10 @@ def corner_figures(point, folder):
         place = folder / corner["name"]
         figures = simulate(point, point["gate_coil_centred"], place, corner)
         linear = two_tone.linearity(text, corner["process"], corner["temp"], corner["vdd"],
-                                    corner["res"], corner["cap"], place / "two_tone")
+                                    corner["res"], corner["cap"], place / "two_tone", compression=False)
         rows[corner["name"]] = {"nf_db": figures["nf_db"], "gain_db": figures["gain_db"],
                                 "s11_db": figures["s11_db"], "iip3_dbm": linear["iip3_dbm"],
-                                "slope": linear["slope"], "p1db_dbm": linear["p1db_dbm"]}
+                                "slope": linear["slope"]}
     return rows
 
 
@@ -219,20 +219,19 @@ def sweep_table(results, chosen, valley):
 def corner_table(qualified):
     names = [corner["name"] for corner in spice.corners()]
     head = ("Point", "Lg (nH)", "S11 corners (dB)", "S11 tolerance (dB)", "Corner",
-            "NF (dB)", "Gain (dB)", "IIP3 (dBm)", "slope", "P1dB (dBm)")
+            "NF (dB)", "Gain (dB)", "IIP3 (dBm)", "slope")
     body = []
     for row in qualified:
         label = f"L {row['length_um']:g}, gm/ID {row['gm_id']:g}"
         if row["failed"]:
-            body.append((label, "", "", "", "failed", "", "", "", "", ""))
+            body.append((label, "", "", "", "failed", "", "", "", ""))
             continue
         for index, name in enumerate(names):
             figures = row["corners"][name]
             first = (label, f"{row['gate_coil_centred'] * 1e9:.2f}", f"{row['s11_corners_db']:.1f}",
                      f"{row['s11_tolerance_db']:.1f}") if index == 0 else ("", "", "", "")
             body.append(first + (name, f"{figures['nf_db']:.2f}", f"{figures['gain_db']:.1f}",
-                                 f"{figures['iip3_dbm']:.1f}", f"{figures['slope']:.2f}",
-                                 f"{figures['p1db_dbm']:.1f}"))
+                                 f"{figures['iip3_dbm']:.1f}", f"{figures['slope']:.2f}"))
     return ["   " + line for line in gmid.format_table(head, body)]
 
 
@@ -269,8 +268,9 @@ def write_record(results, qualified, chosen, valley, path):
         "from 0.94 to 1.06 times its typical trim and keeping the value with the",
         "least worst S11 from 902 to 928 MHz over the corners, with the gate coil",
         "at 0.95, 1 and 1.05 times and the DC block at 0.9, 1 and 1.1 times its",
-        "value. NF, gain and the two-tone IIP3 and P1dB of scripts/two_tone.py were",
-        "then run at each corner. Table 3 gives the results.",
+        "value. NF, gain and the two-tone IIP3 of scripts/two_tone.py were then run",
+        "at each corner. The compression point of the chosen device is in the",
+        "linearity record. Table 3 gives the results.",
         "",
         ".. table:: Table 3. Candidates over the corners, schematic",
         "",

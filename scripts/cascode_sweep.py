@@ -69,7 +69,7 @@ def evaluate(fingers):
         middle = spice.run(head + text + probe, folder / "op", expect=expect)
         fast = spice.run(spice.corner_header(cold) + text + probe, folder / "op_cold", expect=expect)
         linear = two_tone.linearity(text, cold["process"], cold["temp"], cold["vdd"],
-                                    cold["res"], cold["cap"], folder / "two_tone_cold")
+                                    cold["res"], cold["cap"], folder / "two_tone_cold", compression=False)
     except (spice.SimulationError, noise_report.NoiseFileError, RuntimeError, ValueError) as error:
         return {"fingers": fingers, "failed": str(error).replace(str(ROOT) + "/", "")}
     return {"fingers": fingers, "failed": "", "nf_db": 10 * math.log10(factor),
