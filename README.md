@@ -92,6 +92,9 @@ and 2 nH. A VDD connection of more than 2 nH is outside the design.
 
 ## 4. Use
 
+Two commands cover normal use, each from a fresh clone: `make typical` runs
+every bench at tt_027C_1v80 and prints the table of rows, and `make test`
+runs the tests and signs off every configuration. Both draw the core first.
 The commands below install the Python packages that they need
 (requirements.txt) with pip. ngspice-45, Magic, netgen, KLayout, the SKY130
 kit under PDK_ROOT and `signoff` must be on the machine.
@@ -110,13 +113,13 @@ kit under PDK_ROOT and `signoff` must be on the machine.
 | `make stress` | largest terminal voltage of every transistor against input level, both modes, schematic (doc/stress.rst) |
 | `make crossings` | every bench at the crossings of the ranges (doc/crossings.rst) |
 | `make layout-plot` | the core layout picture (doc/bielna_core_layout.png) |
-| `make supply-case` | the VDD bond-wire case with the cascode gate on VDD |
+| `make supply-case` | the VDD bond-wire case with the cascode gates on VDD |
 | `make model` | the model bench at the four corners, through `signoff sim` |
 | `make freq-plots` | NF, gain, S11, K and abs(Delta) against frequency (doc/nf_gain.png, doc/s11.png, doc/stability.png) |
 | `make plots` | every datasheet plot: freq-plots, linearity and layout-plot |
 
-CI runs `.ci/run`, which installs what it uses and calls `make all` and
-`make test`, then prints signoff/pending. The sweeps, the linearity runs and
+CI runs `.ci/run`, which installs what it uses and calls `make typical`,
+`make clean`, `make test` and `make all`, then prints signoff/pending. The sweeps, the linearity runs and
 the crossings are outside CI, and their records are in doc/.
 
 ## 5. Sign-off
@@ -143,7 +146,7 @@ The noise figure is referred to a 50 ohm source at 290 K at every corner. The
 source resistor is noiseless in the deck and its 290 K noise is added by
 calculation (scripts/noise_report.py), because ngspice-45 puts a resistor given
 temp=16.85 at 317 K. The noise mechanisms that the kit's models include and
-omit are listed in section 5.2 of the datasheet.
+omit are listed in section 6.2 of the datasheet.
 
 ## 7. Files
 
@@ -152,8 +155,8 @@ omit are listed in section 5.2 of the datasheet.
 | ip/ | bielna_core, bielna_bias, bielna_load, bielna_coil and the top cell bielna |
 | model/ | the noise and linearity model (bielna_model.py) and its command bench (model_bench.py) |
 | layout/ | the gdstk script of the drawn core |
-| tb/ | the benches (tran, noise, sparam, stability), board parts, the gm/ID deck and the crossings configuration |
-| scripts/ | noise figure report, gate resistance from the GDS, two-tone runs, sweeps and their netlist builder |
+| tb/ | the benches (tran, noise, sparam, stability, stability_pad, modes, turn_on, gain_step), board parts, the gm/ID deck and the crossings configuration |
+| scripts/ | noise figure report, gain-step envelope, gate resistance from the GDS, two-tone and stress runs, sweeps and their netlist builder |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet, sweep, match, linearity and crossing records, design notes, the review table and the plots |
