@@ -261,9 +261,10 @@ from g1 and g3 in v_gs, read -13.6 to -12.5 dBm and failed its row, but the
 two-tone runs of that circuit on the schematic gave -8.0 dBm at tt and
 -8.6 dBm at ss_n40C_1v62. The row would have failed on the model's error, not
 on the circuit, so that slip was not planted. The planted fault is the cascode
-gate bypass drawn 3.2 um square. It fails rollett_k at every corner, and on a
-patched copy the model bench put the cascode's share of F - 1 at 0.63 against
-0.067 at ss_085C_1v62.
+gate bypass drawn 3.2 um square. Before the cascode was split it failed
+rollett_k at every corner (see 2.23 for after), and on a patched copy the
+model bench put the cascode's share of F - 1 at 0.63 against 0.067 at
+ss_085C_1v62.
 
 2.21 Cascode distortion missed with the drain held
 --------------------------------------------------
@@ -334,6 +335,34 @@ redirection. Figures are now carried across analyses in control variables,
 and comparisons use ``lt`` and ``gt``. Every figure that a row reads is
 printed last, so a missing one leaves the row unmeasured and failing.
 
+2.25 Compression read before the gate bias had settled
+------------------------------------------------------
+
+A large tone moves the DC level of M1's gate through Rb and the DC block,
+with a time constant near 1.4 us, and M1's current and MID follow it. With
+the analysis window from 200 ns, low-gain compression at ff_n40C_1v98 read
+1.0 dB at -10.5 dBm against 2.7 dB once settled, and IM3 at -40 dBm moved by
+0.6 dB with the window's start. Every schematic two-tone and compression level
+of ``make linearity`` and ``make stress`` now settles for 6 us, over four
+time constants. The extracted two-tone levels settle for 200 ns only,
+because 6 us would cost hours a level there. On the schematic, IIP3 after
+200 ns read within 0.13 dB of IIP3 after 6 us.
+
+2.26 Low-gain compression set by the input stage
+------------------------------------------------
+
+The architecture budgets the low-gain input P1dB at -10 dBm or more, from a
+review run whose window started at 200 ns. Settled, the low-gain P1dB is
+{P1DB_LOW_RANGE} on the schematic (``make linearity``), within about 1 dB of
+the high-gain P1dB at the same corners. The gain step acts at the cascode,
+after M1, so it cuts the output swing by 12 dB but leaves M1's gate-source
+swing, which sets compression in both modes, as it is. The budget is not met
+and stays open in signoff/pending. Meeting it needs attenuation ahead of M1
+in low gain, for example a switched shunt at the gate with the match centred
+again in that mode, which changes the architecture and goes to its review
+before the next step. No row of the specification or of signoff/bielna.toml
+holds P1dB.
+
 3. Open points
 ==============
 
@@ -353,3 +382,10 @@ extracted by Magic").
 The model carries Rb and the mirror as a shunt at the gate, but M3's channel
 noise enters at S in the circuit. That part, about 0.004 in F - 1, is left
 out, and the model reads 0.02 dB below the transistors at every corner.
+
+K with port 1 on the pad is 1.43 at 8.3 GHz at ss_085C_1v62 in high gain,
+at the resonance of the source coil with M1's gate capacitance. It is the
+thinnest stability margin, and the ESD diodes of the next step change the
+capacitance at that node.
+
+The low-gain input P1dB misses its budget of -10 dBm (2.26).
