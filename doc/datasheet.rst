@@ -356,43 +356,37 @@ noise.
 7. Linearity
 ============
 
-The model takes the input devices' power series from short two-tone runs at
-each corner. Gate and source are driven in turn by two 10 mV tones 20 MHz
-apart, with the drain held at its operating point. The devices follow
-u = v_G - n v_S, with n between 1.245 and 1.252 and the source run within
-2.4 % of n^2 a2 and -n^3 a3. The sign-off figure is IIP3 from g1 and g3 alone,
-through the swing of u per volt of EMF at 914 and 916 MHz. The loop figure
-adds the return of the second-order products through the source coil and the
-gate at the difference and second-harmonic frequencies, and of the third-order
-one at 2 f1 - f2.
+The model's IIP3 (row iip3_dbm) is a third-order Volterra series of the
+input devices and the cascode. The second-order series of the currents into
+G, S and D comes from six short tone runs of the devices, each terminal alone
+and each pair, and the third-order currents from one run with G, S and D
+driven at their swings in the amplifier at -40 dBm per tone. Both are carried
+through the amplifier's linear responses to currents drawn from each
+terminal, at the second-order products and at IM3. The figure from g1 and g3
+of runs with D held at its operating point is printed beside it. It misses
+the cascode's distortion, which comes with the swing at D (design notes
+2.21).
 
-Table 9 compares them with the two-tone transient runs of the whole
-amplifier, which use the 50 ohm source, five levels and 0.5 us windows.
+Table 9 compares both with the two-tone transient runs of the whole amplifier
+in high gain, which use the 50 ohm source, five levels and 0.5 us windows. The
+schematic levels settle for 6 us and the extracted ones for 200 ns (design
+notes 2.25).
 
-.. table:: Table 9. IIP3 per tone (dBm), tones at 914 and 916 MHz
+.. table:: Table 9. IIP3 per tone (dBm), tones at 914 and 916 MHz, high gain
 
-   ============  ============  ==============  ====================  ====================  =============
-   Corner        Model, g3, A  Model, loop, A  Transistors, sch., C  Transistors, ext., D  P1dB, sch., C
-   ============  ============  ==============  ====================  ====================  =============
-   tt_027C_1v80  -4.4          2.3             -2.5                  -2.3                  -14.0
-   ss_n40C_1v62  -5.2          1.1             -3.0                  -2.9                  -15.2
-   ss_085C_1v62  -4.8          3.5             -2.8                  -2.7                  -13.2
-   ff_n40C_1v98  -4.1          1.9             -5.8                  -5.6                  -15.2
-   ============  ============  ==============  ====================  ====================  =============
+{IIP3_TABLE}
 
-The g3 figure lies within 2.3 dB of the extracted transistor runs. It is low
-at three corners, where the second-order return partly cancels g3 in the
-circuit. It is high at ff_n40C_1v98, where the cascode has its least
-overdrive and the transistor runs show an IM3 slope of 2.95. The model, which
-holds the input devices alone, does not show what adds the distortion there.
-The loop figure overstates the cancellation by 4 to 8 dB, most likely
-because the model's power series leaves out the nonlinear capacitances and
-the drain, so it is printed for comparison only. Figure 3 shows the output tones of run C at the typical
-corner.
+{IIP3_TEXT} Figure 3 shows the output tones of run C at the typical corner.
 
 .. figure:: two_tone.png
 
-   Figure 3. Output fundamental and IM3 per tone against available input power per tone, schematic, tt, run C
+   Figure 3. Output fundamental and IM3 per tone against available input power per tone, high gain, schematic, tt, run C
+
+In low gain IIP3 is 1.3 to 2.9 dB higher than in high gain, because the
+cascode and tank carry a quarter of the signal, but P1dB stays within about
+1 dB of high gain (Table 6). M1 sets compression in both modes, and the
+low-gain P1dB misses the architecture's budget of -10 dBm (design notes
+2.26).
 
 8. Stability
 ============
