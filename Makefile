@@ -56,6 +56,10 @@ linearity-extracted: layout
 stress: install
 	$(PYTHON) scripts/stress.py --record doc/stress.rst
 
+.PHONY: p1db-attempts
+p1db-attempts: install
+	$(PYTHON) scripts/p1db_attempts.py --record doc/p1db_attempts.rst
+
 crossings: layout
 	$(PYTHON) scripts/crossings.py
 

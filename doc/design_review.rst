@@ -9,7 +9,10 @@ Each finding below is a failing case worked against the architecture of
 BIELNA, by hand calculation or by simulation, with the fix now in the design.
 Findings 1 to 9 were found before the first circuit, 10 to 14 by simulating
 the first circuit at the corners with the off-chip parts at tolerance and by
-reading its files, and 15 to 17 against the architecture of the drawn core.
+reading its files, 15 to 17 against the architecture of the drawn core, 18
+to 24 on the signed-off amplifier, and 25 to 29 against the architecture of
+the two modes. Findings 21, 22, 26 and 27 are covered in the next step, which
+draws the bias and load cells and puts ESD at the pad.
 
 Table 8 gives each failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. A run named in the last column is
@@ -116,5 +119,68 @@ extracted, or a make target whose record is in doc/.
    |      |            | 0.050 at typical and 0.086 at        | budget 1.6 and 2.1 dB. Extracted:    | both corners.                        |
    |      |            | ss_085C_1v62.                        | 0.045 and 0.067, NF 1.40 and 1.81    |                                      |
    |      |            |                                      | dB.                                  |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 18   | moderate   | On a fresh clone make typical and    | Both targets depend on make layout.  | .ci/run runs make typical in a fresh |
+   |      |            | make test stopped at once, because   |                                      | clone, then make clean and make      |
+   |      |            | neither depended on the drawn core   |                                      | test, with an empty HOME.            |
+   |      |            | and its gate resistance.             |                                      |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 19   | moderate   | The model's tone runs held MID, so   | The tone runs include the cascode.   | Row iip3_dbm at every corner.        |
+   |      |            | its IIP3 missed the cascode stage    | Holding D still read 2.5 dB high, so | Datasheet section 7 compares the     |
+   |      |            | and read 1.2 to 1.5 dB high at       | IIP3 is a Volterra series of the     | model with the extracted two-tone    |
+   |      |            | ff_n40C_1v98.                        | input devices and cascode with G, S  | record at every corner:              |
+   |      |            |                                      | and D swinging (design notes 2.21).  | MODEL_ERROR_RANGE.                   |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 20   | moderate   | model_nf_error compares block fits   | The datasheet says what the          | Datasheet section 6.1.               |
+   |      |            | made from the same netlist and       | agreement shows and what it does     |                                      |
+   |      |            | models as the transistor run, so it  | not.                                 |                                      |
+   |      |            | checks the cascade, not the kit's    |                                      |                                      |
+   |      |            | models.                              |                                      |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 21   | serious    | The core's 2,031 um2 was the only    | The bias and load cells are drawn,   | Next step: the drawn bias and load   |
+   |      |            | area given. The MIM capacitors alone | and every on-chip block gets an      | cells and the datasheet's area       |
+   |      |            | are about 52,900 um2 and the coils   | area, with the coils as estimates.   | table.                               |
+   |      |            | are not sized.                       |                                      |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 22   | serious    | RFIN reaches M1's thin-oxide gate    | A diode pair at the pad, the upper   | Next step: the supply-wire,          |
+   |      |            | with no ESD device.                  | diode to the pad ring's ESD rail,    | tolerance and noise rows with the    |
+   |      |            |                                      | and both coils centred again.        | diodes in place.                     |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 23   | note       | K of the chip alone, port 1 at the   | An own row holds K above 1 with port | Row rollett_k_pad at every corner:   |
+   |      |            | pad, was 1.78 at 8.9 GHz at          | 1 at the pad in both modes.          | least 1.30 at 8.1 GHz, ss_085C_1v62, |
+   |      |            | ff_n40C_1v98.                        |                                      | high gain.                           |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 24   | minor      | Two-tone levels analysed from 100 ns | Every two-tone and compression level | Records of make linearity and make   |
+   |      |            | read IIP3 0.15 to 0.36 dB low.       | settles for 6 us on the schematic    | linearity-extracted.                 |
+   |      |            |                                      | and 200 ns on the extracted core     |                                      |
+   |      |            |                                      | before its window.                   |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 25   | serious    | With current steering the low-gain   | Budget 6.5 dB, with partition noise  | Row nf_low_gain_db at every corner:  |
+   |      |            | NF is 4.9 dB at tt and 5.9 dB at     | named as the main term.              | 5.11 dB at tt and 6.09 dB at         |
+   |      |            | ss_085C_1v62, over a 5 dB budget,    |                                      | ss_085C_1v62, extracted.             |
+   |      |            | because the cascode's partition      |                                      |                                      |
+   |      |            | noise and the output node are not    |                                      |                                      |
+   |      |            | cut with the signal.                 |                                      |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 26   | serious    | An ESD diode from RFIN to VDD        | The upper diode goes to the ESD rail | Next step: rollett_k_supply_wire and |
+   |      |            | couples the input to the VDD wire,   | VESD with its own wire in the        | rollett_k_pad with the diodes.       |
+   |      |            | and K at ff_n40C_1v98 fell to 1.36   | benches.                             |                                      |
+   |      |            | with 75 fF there.                    |                                      |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 27   | moderate   | 150 fF at the pad lowers Re Zin from | Both coils are centred again by make | Next step: s11_part_tolerance at     |
+   |      |            | about 46 to 39 ohm, which the gate   | match-centre, and the diodes stay    | every corner with the diodes.        |
+   |      |            | coil alone cannot restore.           | within 150 fF.                       |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 28   | serious    | A turn-on row read from a tone held  | Turn-on is read from M1's gate       | Rows turn_on_us (5.1 to 6.7 us) and  |
+   |      |            | through 20 us takes 0.4 to 1.2       | voltage with the tone off, against   | turn_on_tone_error_db (at most 0.12  |
+   |      |            | million steps a corner on the        | the band of gate voltage that keeps  | dB) at every corner, extracted. The  |
+   |      |            | extracted core.                      | the .ac gain within 1 dB, and a 40   | turn_on bench takes TURN_ON_SECONDS  |
+   |      |            |                                      | ns tone at that time checks the      | a corner.                            |
+   |      |            |                                      | band.                                |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 29   | moderate   | With the off cascode gate at VSS,    | The off gate goes to MID, and a      | make stress (doc/stress.rst) and the |
+   |      |            | M2B in low gain sees 2.55 V from     | stress record gives every device's   | datasheet's largest safe input:      |
+   |      |            | gate to drain at ff_n40C_1v98 with   | largest terminal voltage against     | STRESS_TEXT.                         |
+   |      |            | -10 dBm in.                          | input level.                         |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
 
