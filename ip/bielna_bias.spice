@@ -7,8 +7,15 @@
 * -----------------------------------------------------------------------------
 * Input gate bias
 * -----------------------------------------------------------------------------
-* isolation, 114 kohm at res low
-XRB IREF G VSS sky130_fd_pr__res_high_po w=0.35 l=134
+* isolation, 114 kohm at res low, drawn as eight straight segments
+XRB1 IREF RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
+XRB2 RB1  RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
+XRB3 RB2  RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
+XRB4 RB3  RB4 VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
+XRB5 RB4  RB5 VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
+XRB6 RB5  RB6 VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
+XRB7 RB6  RB7 VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
+XRB8 RB7  G   VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
 
 * mirror gate bypass
 XCB IREF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32

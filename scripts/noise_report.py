@@ -30,10 +30,10 @@ GROUPS = [
     ("source_coil", r"xdut\.xls\."),
     ("m1",          r"xdut\.xcore\.xm1\."),
     ("m2",          r"xdut\.xcore\.xm2[abc]?\."),
-    ("cascode_gate", r"xdut\.xbias\.xrc\."),
+    ("cascode_gate", r"xdut\.xbias\.xrc\d*\."),
     ("mode_switches", r"xdut\.xbias\.x(en|sh|gl|pb|nb|pc|nc)[a-z0-9]*\.|xmodes\."),
     ("tank",        r"xdut\.xload\.|xmix\."),
-    ("rb_mirror",   r"xdut\.xbias\.xrb\.|xdut\.xcore\.xm3\."),
+    ("rb_mirror",   r"xdut\.xbias\.xrb\d*\.|xdut\.xcore\.xm3\."),
     ("wires",       r"xdut\.rw[a-z]*$"),
     ("supply",      r"xsup\."),
     ("float_ties",  r"xdut\.xcore\.rfloat\d+$"),
@@ -43,6 +43,13 @@ GROUPS = [
 # for the extracted core, whose devices are renamed X0, X1 and so on
 CORE = re.compile(r"^xdut\.xcore\.([^.]+)\.")
 CORE_GATES = {"g": "m1", "vcas": "m2", "vgb": "m2", "vgc": "m2", "iref": "rb_mirror"}
+
+# Extracted bias devices: transistors by gate net, resistor segments by the
+# ports that their series chain joins
+BIAS = re.compile(r"^xdut\.xbias\.([^.]+)\.")
+BIAS_GATES = {"en", "enb", "gain_low", "gl", "glb"}
+BIAS_CHAINS = {frozenset({"vdd", "vcas"}): "cascode_gate",
+               frozenset({"iref", "g"}): "rb_mirror"}
 
 LINE = re.compile(r"^\s*([A-Za-z_][\w.\-]*)\s*=\s*([-+0-9.eE]+)\s*$")
 DEVICE = re.compile(r"^onoise[._]([a-z])\.(.+)$")
@@ -119,21 +126,68 @@ def core_devices(path):
     return owners
 
 
-def owner_of(device, groups, core):
-    if core is not None:
-        match = CORE.match(device)
-        if match:
-            if match.group(1) not in core:
-                raise NoiseFileError(f"device {device} is not a transistor of bielna_core")
-            return [core[match.group(1)]]
+def bias_devices(path):
+    """Group of every noisy device of bielna_bias in a cells file, or None
+    when the file holds no extracted bias cell."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NoiseFileError(f"cannot read {path}: {error.strerror}")
+    body = re.search(r"(?ims)^\.subckt\s+bielna_bias\b(.*?)$(.*?)^\.ends", text)
+    if not body:
+        return None
+    ports = set(body.group(1).lower().split())
+    owners, resistors, parent = {}, {}, {}
+
+    def root(net):
+        while parent.setdefault(net, net) != net:
+            net = parent[net]
+        return net
+
+    for line in re.sub(r"\n\+", " ", body.group(2)).splitlines():
+        fields = line.lower().split()
+        if not fields or fields[0][0] not in "xmr":
+            continue
+        model = next((field for field in fields if "sky130_fd_pr__" in field), "")
+        if "fet" in model:
+            if fields[2] not in BIAS_GATES:
+                raise NoiseFileError(f"{path}: bias device {fields[0]} has its gate on {fields[2]}")
+            owners[fields[0]] = "mode_switches"
+        elif "res_" in model:
+            ends = fields[1:3]
+            inner = [net for net in ends if net not in ports]
+            resistors[fields[0]] = (ends, inner)
+            for net in inner[1:]:
+                parent[root(net)] = root(inner[0])
+    chains = {}
+    for name, (ends, inner) in resistors.items():
+        key = root(inner[0]) if inner else name
+        chains.setdefault(key, []).append(name)
+    for members in chains.values():
+        joined = frozenset(net for name in members for net in resistors[name][0] if net in ports)
+        if joined not in BIAS_CHAINS:
+            raise NoiseFileError(f"{path}: bias resistors {', '.join(members)} join {sorted(joined)}")
+        owners.update((name, BIAS_CHAINS[joined]) for name in members)
+    return owners
+
+
+def owner_of(device, groups, core, bias=None):
+    for pattern, owners, cell in ((CORE, core, "bielna_core"), (BIAS, bias, "bielna_bias")):
+        if owners is not None:
+            match = pattern.match(device)
+            if match:
+                if match.group(1) not in owners:
+                    raise NoiseFileError(f"device {device} is not a noisy device of {cell}")
+                return [owners[match.group(1)]]
     return [name for name, pattern in groups if re.search(pattern, device)]
 
 
-def group_shares(values, source_term, groups=GROUPS, core=None):
+def group_shares(values, source_term, groups=GROUPS, core=None, bias=None):
     """Added noise factor of each group; every device must fall in one.
 
     With core, the map of core_devices, the core's transistors are grouped
-    by their gate net instead of their names."""
+    by their gate net instead of their names, and likewise the bias cell's
+    devices with bias, the map of bias_devices."""
     totals = device_totals(values)
     total_power = sum(density ** 2 for density in totals.values())
     spectrum = values["onoise_spectrum"] ** 2
@@ -142,7 +196,7 @@ def group_shares(values, source_term, groups=GROUPS, core=None):
             f"devices add to {total_power:.4e} V2/Hz, spectrum is {spectrum:.4e}")
     terms = {name: 0.0 for name, _ in groups}
     for device, density in totals.items():
-        owners = owner_of(device, groups, core)
+        owners = owner_of(device, groups, core, bias)
         if len(owners) != 1:
             raise NoiseFileError(f"device {device} is in groups {owners or 'none'}")
         terms[owners[0]] += density ** 2 / source_term
@@ -152,7 +206,9 @@ def group_shares(values, source_term, groups=GROUPS, core=None):
 def report(path, cells=None):
     values = read_vectors(path)
     factor, gain, source_term = noise_figure(values)
-    terms = group_shares(values, source_term, core=core_devices(cells) if cells else None)
+    core = core_devices(cells) if cells else None
+    bias = bias_devices(cells) if cells else None
+    terms = group_shares(values, source_term, core=core, bias=bias)
     lines = [f"nf_db = {10.0 * math.log10(factor):.4f}",
              f"gain_db = {20.0 * math.log10(gain):.4f}",
              f"f_minus_1 = {factor - 1.0:.5f}"]
