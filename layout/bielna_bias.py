@@ -208,6 +208,7 @@ def resistor_row(x0, y0, segments, width, length):
 rb_x0 = area_x0
 rb_top = (RB_SEGMENTS - 1) * nm(RB_WIDTH + 0.48) + nm(RB_WIDTH)
 iref_head, g_head = resistor_row(rb_x0, rb_top, RB_SEGMENTS, nm(RB_WIDTH), nm(RB_LENGTH))
+rb_x1 = rb_x0 + 2 * HEAD + nm(RB_LENGTH)
 rb_rpm_top = rb_top + RPM_SIDE
 
 for head in (iref_head, g_head):
@@ -342,8 +343,8 @@ rect("psdm", block_x0 - IMPLANT, TAP_Y0 - IMPLANT, block_x1 + IMPLANT, TAP_Y1 + 
 rect("li1", block_x0, TAP_Y0, block_x1, TAP_Y1)
 cuts("licon", CONTACT, 330, block_x0 + 60, TAP_Y0 + 60, block_x1 - 60, TAP_Y1 - 60)
 cuts("mcon", CONTACT, 330, block_x0 + 60, TAP_Y0 + 60, block_x1 - 60, TAP_Y1 - 60)
-rect("met1", block_x0, TAP_Y0, area_x1, TAP_Y1)
-vss_strap_x = area_x1 - 500
+vss_strap_x = (rb_x1 + RPM_END + CAPS["XCGC"][1][0]) // 2
+rect("met1", block_x0, TAP_Y0, vss_strap_x + 250, TAP_Y1)
 
 # Well tap and VDD rail over the p row
 well_x0 = en["x0"] - 400
