@@ -275,7 +275,8 @@ def whole(corner, netlist):
     bias = corner.values("op.txt")
     noise = noise_report.read_vectors(corner.folder / "noise_vectors.txt")
     factor, gain, source_term = noise_report.noise_figure(noise)
-    groups = noise_report.group_shares(noise, source_term, core=noise_report.core_devices(netlist))
+    groups = noise_report.group_shares(noise, source_term, core=noise_report.core_devices(netlist),
+                                       bias=noise_report.bias_devices(netlist))
     return bias, factor, gain, groups
 
 

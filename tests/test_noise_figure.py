@@ -198,3 +198,81 @@ def test_cells_without_core_fails(tmp_path):
     path.write_text(vectors())
     with pytest.raises(noise_report.NoiseFileError):
         noise_report.report(path, cells)
+
+
+# -----------------------------------------------------------------------------
+# Bias devices by gate net and resistor chain
+# -----------------------------------------------------------------------------
+
+BIAS_CELLS = CELLS + """\
+.subckt bielna_bias G VCAS VGB VGC MID IREF EN GAIN_LOW VDD VSS
+X0 IREF net_1 VSS sky130_fd_pr__res_high_po_0p35 l=16.75
+X1 VGB gl MID VSS sky130_fd_pr__nfet_01v8 ad=0.9 pd=4.9 as=0.9 ps=4.9 w=2 l=0.15
+X2 net_1 G VSS sky130_fd_pr__res_high_po_0p35 l=16.75
+X3 VDD VCAS VSS sky130_fd_pr__res_high_po_0p35 l=11
+X4 IREF VSS sky130_fd_pr__cap_mim_m3_1 l=32 w=32
+Cw0 G VSS 4e-16
+.ends
+"""
+
+
+def bias_report(folder, cells_text, terms):
+    """Known added noise factors on renamed bias devices, M1's term halved.
+    The gain of 3 from the EMF puts 9 times each term in the output."""
+    lines = [line for line in vectors().splitlines() if not line.startswith("onoise_spectrum")]
+    lines = [line for line in lines if ".xm1." not in line]
+    device = "onoise.m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8"
+    m1 = f"{math.sqrt(9 * 0.15 * SOURCE_TERM):.10e}"
+    lines += [f"{device} = {m1}", f"{device}.id = {m1}"]
+    total = 0.1 + 0.15
+    for name, term in terms.items():
+        density = f"{math.sqrt(9 * term * SOURCE_TERM):.10e}"
+        lines += [f"{name} = {density}", f"{name}_thermal = {density}"]
+        total += term
+    lines.append(f"onoise_spectrum = {math.sqrt(9 * total * SOURCE_TERM):.10e}")
+    cells = folder / "cells.spice"
+    cells.write_text(cells_text)
+    path = folder / "noise_vectors.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return dict(line.split(" = ") for line in noise_report.report(path, cells))
+
+
+BIAS_TERMS = {
+    "onoise_r.xdut.xbias.x0.x0.rbody": 0.02,
+    "onoise_r.xdut.xbias.x2.x0.rbody": 0.03,
+    "onoise_r.xdut.xbias.x3.x0.rbody": 0.005,
+    "onoise.m.xdut.xbias.x1.msky130_fd_pr__nfet_01v8": 0.01,
+}
+
+
+def test_extracted_bias_by_chain_and_gate(tmp_path):
+    figures = bias_report(tmp_path, BIAS_CELLS, BIAS_TERMS)
+    assert float(figures["term_rb_mirror"]) == pytest.approx(0.05, rel=1e-4)
+    assert float(figures["term_cascode_gate"]) == pytest.approx(0.005, rel=1e-4)
+    assert float(figures["term_mode_switches"]) == pytest.approx(0.01, rel=1e-4)
+    assert float(figures["term_m1"]) == pytest.approx(0.15, rel=1e-4)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("X2 net_1 G VSS", "X2 net_1 VDD VSS"),
+    ("X1 VGB gl MID", "X1 VGB G MID"),
+])
+def test_bias_device_unknown_fails(tmp_path, old, new):
+    with pytest.raises(noise_report.NoiseFileError):
+        bias_report(tmp_path, BIAS_CELLS.replace(old, new), BIAS_TERMS)
+
+
+def test_bias_device_missing_from_cells_fails(tmp_path):
+    terms = dict(BIAS_TERMS, **{"onoise_r.xdut.xbias.x9.x0.rbody": 0.01})
+    with pytest.raises(noise_report.NoiseFileError):
+        bias_report(tmp_path, BIAS_CELLS, terms)
+
+
+def test_schematic_segments_of_rb(tmp_path):
+    path = tmp_path / "noise_vectors.txt"
+    rb = f"{math.sqrt(0.9 * SOURCE_TERM):.10e}"
+    path.write_text(vectors(**{
+        "onoise_r.xdut.xbias.xrb1.rbody": rb, "onoise_r.xdut.xbias.xrb1.rbody_thermal": rb,
+        "onoise_spectrum": f"{math.sqrt(4.5 * SOURCE_TERM):.10e}"}))
+    figures = dict(line.split(" = ") for line in noise_report.report(path))
+    assert float(figures["term_rb_mirror"]) == pytest.approx(0.1, rel=1e-4)
