@@ -20,12 +20,12 @@ RC_LENGTH   = 11.0
 CAP_BIG   = 32.0
 CAP_SMALL = 22.0
 
-GATE_LENGTH = 0.15
-SWITCH_N    = 2.0
-SWITCH_P    = 0.42
-INVERTER_N  = 0.42
-INVERTER_P  = 0.84
-SHUNT_N     = 2.0
+GATE_LENGTH   = 0.15
+SWITCH_N      = 2.0
+SWITCH_P      = 0.42
+INVERTER_N    = 0.42
+INVERTER_P    = 0.84
+SHUNT_N       = 2.0
 SHUNT_FINGERS = 4
 
 # -----------------------------------------------------------------------------
@@ -140,22 +140,22 @@ BIG, SMALL = nm(CAP_BIG), nm(CAP_SMALL)
 RIGHT = BIG + CAP_GAP
 TOP = SMALL + ROW_GAP
 
-# Name, net and capm box; the big ones on top, the small ones at the outer corners
+# Capm boxes, the big ones on top and the small ones at the outer corners
 CAPS = {
-    "XCB":  ("IREF", (0, TOP, BIG, TOP + BIG)),
-    "XCC":  ("VCAS", (RIGHT, TOP, RIGHT + BIG, TOP + BIG)),
-    "XCGB": ("VGB",  (0, 0, SMALL, SMALL)),
-    "XCGC": ("VGC",  (RIGHT + BIG - SMALL, 0, RIGHT + BIG, SMALL)),
+    "XCB":  (0, TOP, BIG, TOP + BIG),
+    "XCC":  (RIGHT, TOP, RIGHT + BIG, TOP + BIG),
+    "XCGB": (0, 0, SMALL, SMALL),
+    "XCGC": (RIGHT + BIG - SMALL, 0, RIGHT + BIG, SMALL),
 }
 
-for name, (net, box) in CAPS.items():
+for box in CAPS.values():
     rect("capm", *box)
     rect("met4", *grow(box, -TOP_INSET))
     cuts("via3", VIA3, VIA3_SPACE, *grow(box, -VIA3_INSET))
 
 # Bottom plates on VSS, one for each column
-left_plates = [grow(CAPS["XCB"][1], PLATE), grow(CAPS["XCGB"][1], PLATE)]
-right_plates = [grow(CAPS["XCC"][1], PLATE), grow(CAPS["XCGC"][1], PLATE)]
+left_plates = [grow(CAPS["XCB"], PLATE), grow(CAPS["XCGB"], PLATE)]
+right_plates = [grow(CAPS["XCC"], PLATE), grow(CAPS["XCGC"], PLATE)]
 for upper, lower in (left_plates, right_plates):
     rect("met3", *upper)
     rect("met3", *lower)
@@ -186,7 +186,7 @@ def resistor_row(x0, y0, segments, width, length):
         rect("npc", x0 - NPC_MARGIN, bottom - NPC_MARGIN, x1 + NPC_MARGIN, top + NPC_MARGIN)
         count = max(1, (width - 330 + HEAD_PITCH // 2) // HEAD_PITCH)
         first = (bottom + top) // 2 - ((count - 1) * HEAD_PITCH + HEAD_CUT) // 2
-        for left, right in ((x0 + 80, body_x0), (body_x1, x1 - 80)):
+        for left, right in ((body_x0 - HEAD_LICON, body_x0), (body_x1, body_x1 + HEAD_LICON)):
             for c in range(count):
                 y = first + c * HEAD_PITCH
                 rect("licon", left, y, right, y + HEAD_CUT)
@@ -206,7 +206,7 @@ def resistor_row(x0, y0, segments, width, length):
 
 # Rb along the bottom, hanging from its top segment
 rb_x0 = area_x0
-rb_top = (RB_SEGMENTS - 1) * nm(RB_WIDTH + 0.48) + nm(RB_WIDTH)
+rb_top = (RB_SEGMENTS - 1) * (nm(RB_WIDTH) + RES_SPACE) + nm(RB_WIDTH)
 iref_head, g_head = resistor_row(rb_x0, rb_top, RB_SEGMENTS, nm(RB_WIDTH), nm(RB_LENGTH))
 rb_x1 = rb_x0 + 2 * HEAD + nm(RB_LENGTH)
 rb_rpm_top = rb_top + RPM_SIDE
@@ -219,17 +219,17 @@ label("G", "met1", (g_head[0] + g_head[2]) // 2, (g_head[1] + g_head[3]) // 2)
 # -----------------------------------------------------------------------------
 # Transistors
 # -----------------------------------------------------------------------------
-L = nm(GATE_LENGTH)
-TAP_Y0 = rb_rpm_top + 600
-TAP_Y1 = TAP_Y0 + TAP
-N_Y0 = TAP_Y1 + 460
-N_TOP = N_Y0 + nm(SWITCH_N)
-LEVEL_A = N_TOP + 700
-LEVEL_C = LEVEL_A + 900
-P_Y0 = LEVEL_C + 800
-NTAP_Y0 = P_Y0 + nm(INVERTER_P) + 360
-NTAP_Y1 = NTAP_Y0 + TAP
-MID_Y = N_Y0 + nm(SWITCH_N) // 2
+L          = nm(GATE_LENGTH)
+TAP_Y0     = rb_rpm_top + 600
+TAP_Y1     = TAP_Y0 + TAP
+N_Y0       = TAP_Y1 + 460
+N_TOP      = N_Y0 + nm(SWITCH_N)
+MID_Y      = N_Y0 + nm(SWITCH_N) // 2
+LOW_TRACK  = N_TOP + 700
+HIGH_TRACK = LOW_TRACK + 900
+P_Y0       = HIGH_TRACK + 800
+NTAP_Y0    = P_Y0 + nm(INVERTER_P) + 360
+NTAP_Y1    = NTAP_Y0 + TAP
 
 
 def diffusion(x0, y0, height, strips, kind):
@@ -271,27 +271,28 @@ shunt_x0 = rb_x0 + 1800
 shunt_strips = [OUTER] + [INNER] * (SHUNT_FINGERS - 1) + [OUTER]
 shunt_spans, shunt_gates = diffusion(shunt_x0, N_Y0, nm(SHUNT_N), shunt_strips, "n")
 for gate in shunt_gates:
-    rect("poly", gate[0], N_Y0 - ENDCAP, gate[1], LEVEL_A)
-strap = (shunt_gates[0][0], LEVEL_A - 165, shunt_gates[-1][1], LEVEL_A + 165)
+    rect("poly", gate[0], N_Y0 - ENDCAP, gate[1], LOW_TRACK)
+strap = (shunt_gates[0][0], LOW_TRACK - 165, shunt_gates[-1][1], LOW_TRACK + 165)
 rect("poly", *strap)
 strap_x = (strap[0] + strap[2]) // 2
-rect("licon", strap_x - 85, LEVEL_A - 85, strap_x + 85, LEVEL_A + 85)
-rect("npc", strap[0] - 20, LEVEL_A - 185, strap[2] + 20, LEVEL_A + 185)
-rect("li1", strap_x - 165, LEVEL_A - 85, strap_x + 165, LEVEL_A + 85)
-mcon_pad(strap_x, LEVEL_A)
+rect("licon", strap_x - 85, LOW_TRACK - 85, strap_x + 85, LOW_TRACK + 85)
+rect("npc", strap[0] - 20, LOW_TRACK - 185, strap[2] + 20, LOW_TRACK + 185)
+rect("li1", strap_x - 165, LOW_TRACK - 85, strap_x + 165, LOW_TRACK + 85)
+mcon_pad(strap_x, LOW_TRACK)
 
-# Inverter-like pairs: name, x, gate net, p and n sources, output, widths
+# Inverters and gate switches as p over n pairs on one gate, sources on the
+# left: p and n source nets, p and n widths
 PAIR_PITCH = 2000
 pairs = [
-    ("en",   "EN",       "VDD",  "VSS", "ENB", INVERTER_P, INVERTER_N),
-    ("gl1",  "GAIN_LOW", "VDD",  "VSS", "GLB", INVERTER_P, INVERTER_N),
-    ("gl2",  "GLB",      "VDD",  "VSS", "GL",  INVERTER_P, INVERTER_N),
-    ("b",    "GL",       "VCAS", "MID", "VGB", SWITCH_P,   SWITCH_N),
-    ("c",    "GLB",      "VCAS", "MID", "VGC", SWITCH_P,   SWITCH_N),
+    ("en",  "VDD",  "VSS", INVERTER_P, INVERTER_N),
+    ("gl1", "VDD",  "VSS", INVERTER_P, INVERTER_N),
+    ("gl2", "VDD",  "VSS", INVERTER_P, INVERTER_N),
+    ("b",   "VCAS", "MID", SWITCH_P,   SWITCH_N),
+    ("c",   "VCAS", "MID", SWITCH_P,   SWITCH_N),
 ]
 pair_x0 = shunt_x0 + sum(shunt_strips) + (SHUNT_FINGERS * L) + 900
 drawn = {}
-for index, (name, gate_net, p_source, n_source, output, p_width, n_width) in enumerate(pairs):
+for index, (name, p_source, n_source, p_width, n_width) in enumerate(pairs):
     x0 = pair_x0 + index * PAIR_PITCH
     n_spans, gates = diffusion(x0, N_Y0, nm(n_width), [OUTER, OUTER], "n")
     p_spans, _ = diffusion(x0, P_Y0, nm(p_width), [OUTER, OUTER], "p")
@@ -303,8 +304,7 @@ for index, (name, gate_net, p_source, n_source, output, p_width, n_width) in enu
         rect("li1", source_x - 85, TAP_Y0, source_x + 85, N_Y0)
     if p_source == "VDD":
         rect("li1", source_x - 85, P_Y0 + nm(p_width), source_x + 85, NTAP_Y1)
-    drawn[name] = dict(gate=gate, source=source_x, drain=drain_x, x0=x0,
-                       x1=n_spans[1][1], p_top=P_Y0 + nm(p_width))
+    drawn[name] = dict(gate=gate, source=source_x, drain=drain_x, x0=x0, x1=n_spans[1][1])
 
 for span in shunt_spans[::2]:
     rect("li1", centre(span) - 85, TAP_Y0, centre(span) + 85, N_Y0)
@@ -314,22 +314,22 @@ for span in shunt_spans[::2]:
 # -----------------------------------------------------------------------------
 en, gl1, gl2, sw_b, sw_c = (drawn[name] for name in ("en", "gl1", "gl2", "b", "c"))
 
-# Level A: ENB to the shunt, GL to switch B, GAIN_LOW pad
-mcon_pad(en["drain"], LEVEL_A)
-rect("met1", strap_x - TRACK, LEVEL_A - TRACK, en["drain"] + TRACK, LEVEL_A + TRACK)
-gain_low_x = gate_contact(gl1["gate"], LEVEL_A)
-label("GAIN_LOW", "met1", gain_low_x, LEVEL_A)
-mcon_pad(gl2["drain"], LEVEL_A)
-b_pad = gate_contact(sw_b["gate"], LEVEL_A)
-rect("met1", gl2["drain"] - TRACK, LEVEL_A - TRACK, b_pad + TRACK, LEVEL_A + TRACK)
+# Low track: ENB to the shunt, GL to switch B, GAIN_LOW pad
+mcon_pad(en["drain"], LOW_TRACK)
+rect("met1", strap_x - TRACK, LOW_TRACK - TRACK, en["drain"] + TRACK, LOW_TRACK + TRACK)
+gain_low_x = gate_contact(gl1["gate"], LOW_TRACK)
+label("GAIN_LOW", "met1", gain_low_x, LOW_TRACK)
+mcon_pad(gl2["drain"], LOW_TRACK)
+b_pad = gate_contact(sw_b["gate"], LOW_TRACK)
+rect("met1", gl2["drain"] - TRACK, LOW_TRACK - TRACK, b_pad + TRACK, LOW_TRACK + TRACK)
 
-# Level C: EN pad, GLB to the second inverter and switch C
-en_x = gate_contact(en["gate"], LEVEL_C)
-label("EN", "met1", en_x, LEVEL_C)
-mcon_pad(gl1["drain"], LEVEL_C)
-gate_contact(gl2["gate"], LEVEL_C)
-c_pad = gate_contact(sw_c["gate"], LEVEL_C)
-rect("met1", gl1["drain"] - TRACK, LEVEL_C - TRACK, c_pad + TRACK, LEVEL_C + TRACK)
+# High track: EN pad, GLB to the second inverter and switch C
+en_x = gate_contact(en["gate"], HIGH_TRACK)
+label("EN", "met1", en_x, HIGH_TRACK)
+mcon_pad(gl1["drain"], HIGH_TRACK)
+gate_contact(gl2["gate"], HIGH_TRACK)
+c_pad = gate_contact(sw_c["gate"], HIGH_TRACK)
+rect("met1", gl1["drain"] - TRACK, HIGH_TRACK - TRACK, c_pad + TRACK, HIGH_TRACK + TRACK)
 
 # -----------------------------------------------------------------------------
 # Supplies, MID and IREF
@@ -343,7 +343,7 @@ rect("psdm", block_x0 - IMPLANT, TAP_Y0 - IMPLANT, block_x1 + IMPLANT, TAP_Y1 + 
 rect("li1", block_x0, TAP_Y0, block_x1, TAP_Y1)
 cuts("licon", CONTACT, 330, block_x0 + 60, TAP_Y0 + 60, block_x1 - 60, TAP_Y1 - 60)
 cuts("mcon", CONTACT, 330, block_x0 + 60, TAP_Y0 + 60, block_x1 - 60, TAP_Y1 - 60)
-vss_strap_x = (rb_x1 + RPM_END + CAPS["XCGC"][1][0]) // 2
+vss_strap_x = (rb_x1 + RPM_END + CAPS["XCGC"][0]) // 2
 rect("met1", block_x0, TAP_Y0, vss_strap_x + 250, TAP_Y1)
 
 # Well tap and VDD rail over the p row
@@ -401,7 +401,7 @@ vcas_x = (vcas_head[0] + vcas_head[2]) // 2
 via_stack(vcas_x, rc_y - nm(RC_WIDTH) // 2, "met2")
 rect("met2", vcas_x - 200, VCAS_Y - 200, vcas_x + 200, rc_y)
 rect("met2", sw_b["source"] - 200, VCAS_Y - 200, vcas_x + 200, VCAS_Y + 200)
-xcc_x = CAPS["XCC"][1][0] + 1500
+xcc_x = CAPS["XCC"][0] + 1500
 via_stack(xcc_x, stack_y, "met4")
 rect("met2", xcc_x - 200, VCAS_Y, xcc_x + 200, stack_y)
 rect("met4", xcc_x - 500, stack_y - 500, xcc_x + 500, TOP + TOP_INSET + 500)
@@ -419,7 +419,7 @@ TAB_Y = P_Y0 + nm(SWITCH_P) // 2
 for pair, name, net in ((sw_b, "XCGB", "VGB"), (sw_c, "XCGC", "VGC")):
     mcon_pad(pair["drain"], TAB_Y)
     via_stack(pair["drain"], TAB_Y, "met4")
-    box = CAPS[name][1]
+    box = CAPS[name]
     edge = box[2] - TOP_INSET - 500 if name == "XCGB" else box[0] + TOP_INSET + 500
     rect("met4", edge, TAB_Y - 500, pair["drain"], TAB_Y + 500)
     label(net, "met1", pair["drain"], TAB_Y)
@@ -482,10 +482,9 @@ def write_png(path):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.legend(loc="upper center", ncol=5, fontsize=7, frameon=False,
-                bbox_to_anchor=(0.5, 1.14))
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    axes.legend(loc="lower center", ncol=len(shown), fontsize=7, frameon=False,
+                bbox_to_anchor=(0.5, 1.0))
+    figure.savefig(path, dpi=100, bbox_inches="tight")
 
 
 def main():
