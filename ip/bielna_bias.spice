@@ -8,14 +8,16 @@
 * Input gate bias
 * -----------------------------------------------------------------------------
 * isolation, 114 kohm at res low, drawn as eight straight segments
-XRB1 IREF RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
-XRB2 RB1  RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
-XRB3 RB2  RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
-XRB4 RB3  RB4 VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
-XRB5 RB4  RB5 VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
-XRB6 RB5  RB6 VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
-XRB7 RB6  RB7 VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
-XRB8 RB7  G   VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
+* The seven added contact heads make up 5 % of Rb, so the segments total
+* 127.24 um against 134 um for one resistor of the same value.
+XRB1 IREF RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=15.905
+XRB2 RB1  RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=15.905
+XRB3 RB2  RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=15.905
+XRB4 RB3  RB4 VSS sky130_fd_pr__res_high_po w=0.35 l=15.905
+XRB5 RB4  RB5 VSS sky130_fd_pr__res_high_po w=0.35 l=15.905
+XRB6 RB5  RB6 VSS sky130_fd_pr__res_high_po w=0.35 l=15.905
+XRB7 RB6  RB7 VSS sky130_fd_pr__res_high_po w=0.35 l=15.905
+XRB8 RB7  G   VSS sky130_fd_pr__res_high_po w=0.35 l=15.905
 
 * mirror gate bypass
 XCB IREF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32

@@ -12,7 +12,7 @@ import gdstk
 # Devices (um)
 # -----------------------------------------------------------------------------
 RB_WIDTH    = 0.35
-RB_LENGTH   = 16.75
+RB_LENGTH   = 15.905
 RB_SEGMENTS = 8
 RC_WIDTH    = 0.35
 RC_LENGTH   = 11.0
@@ -185,7 +185,7 @@ def resistor_row(x0, y0, segments, width, length):
         rect("polyres", body_x0, bottom, body_x1, top)
         rect("npc", x0 - NPC_MARGIN, bottom - NPC_MARGIN, x1 + NPC_MARGIN, top + NPC_MARGIN)
         count = max(1, (width - 330 + HEAD_PITCH // 2) // HEAD_PITCH)
-        first = (bottom + top) // 2 - ((count - 1) * HEAD_PITCH + HEAD_CUT) // 2
+        first = ((bottom + top) // 2 - ((count - 1) * HEAD_PITCH + HEAD_CUT) // 2) // 5 * 5
         for left, right in ((body_x0 - HEAD_LICON, body_x0), (body_x1, body_x1 + HEAD_LICON)):
             for c in range(count):
                 y = first + c * HEAD_PITCH
@@ -343,7 +343,7 @@ rect("psdm", block_x0 - IMPLANT, TAP_Y0 - IMPLANT, block_x1 + IMPLANT, TAP_Y1 + 
 rect("li1", block_x0, TAP_Y0, block_x1, TAP_Y1)
 cuts("licon", CONTACT, 330, block_x0 + 60, TAP_Y0 + 60, block_x1 - 60, TAP_Y1 - 60)
 cuts("mcon", CONTACT, 330, block_x0 + 60, TAP_Y0 + 60, block_x1 - 60, TAP_Y1 - 60)
-vss_strap_x = (rb_x1 + RPM_END + CAPS["XCGC"][0]) // 2
+vss_strap_x = (rb_x1 + RPM_END + CAPS["XCGC"][0]) // 10 * 5
 rect("met1", block_x0, TAP_Y0, vss_strap_x + 250, TAP_Y1)
 
 # Well tap and VDD rail over the p row
