@@ -36,7 +36,7 @@ GROUPS = [
     ("rb_mirror",   r"xdut\.xbias\.xrb\d*\.|xdut\.xcore\.xm3\."),
     ("wires",       r"xdut\.rw[a-z]*$"),
     ("supply",      r"xsup\."),
-    ("float_ties",  r"xdut\.xcore\.rfloat\d+$"),
+    ("float_ties",  r"xdut\.x(core|bias)\.rfloat\d+$"),
 ]
 
 # Core devices by the net on their gate, which holds for the schematic and
@@ -127,8 +127,8 @@ def core_devices(path):
 
 
 def bias_devices(path):
-    """Group of every noisy device of bielna_bias in a cells file, or None
-    when the file holds no extracted bias cell."""
+    """Group of every noisy device of bielna_bias in a cells file, drawn or
+    schematic, or None when the file holds no bielna_bias."""
     try:
         text = Path(path).read_text()
     except OSError as error:
