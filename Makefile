@@ -18,14 +18,16 @@ install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # -----------------------------------------------------------------------------
-# Drawn core and its gate resistance
+# Drawn cells and the core's gate resistance
 # -----------------------------------------------------------------------------
 layout: install
 	$(PYTHON) layout/bielna_core.py build/gds/bielna_core.gds
 	$(PYTHON) scripts/gate_resistance.py build/gds/bielna_core.gds --spice build/gate/bielna_gate.spice
+	$(PYTHON) layout/bielna_load.py build/gds/bielna_load.gds
 
 layout-plot: install
 	$(PYTHON) layout/bielna_core.py build/gds/bielna_core.gds --png doc/bielna_core_layout.png
+	$(PYTHON) layout/bielna_load.py build/gds/bielna_load.gds --png doc/bielna_load_layout.png
 
 # -----------------------------------------------------------------------------
 # Sizing

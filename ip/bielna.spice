@@ -1,7 +1,10 @@
 * =============================================================================
 * bielna.spice  BIELNA top level
 * =============================================================================
-* Decks include bielna_coil, bielna_core, bielna_bias and bielna_load first.
+* Decks include bielna_core, bielna_bias and bielna_load first.
+
+* lumped coil model
+.include bielna_coil.spice
 
 * gate resistance from the GDS
 .include ../build/gate/bielna_gate.spice
@@ -24,6 +27,13 @@ XCORE G S D MID VCAS VGB VGC IREF VDD VSS bielna_core
 XBIAS G VCAS VGB VGC MID IREF EN GAIN_LOW VDD VSS bielna_bias
 XLS SC VSS bielna_coil l={lsource} q=8
 XLOAD RFOUT VDD VSS bielna_load
+
+* -----------------------------------------------------------------------------
+* Tank coil
+* -----------------------------------------------------------------------------
+* Lumped here, since Magic extracts no inductance from the load cell.
+* 780 ohm parallel at Q 8
+XLC VDD RFOUT bielna_coil l=17n q=8
 
 * -----------------------------------------------------------------------------
 * Estimated wires between cells

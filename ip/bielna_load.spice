@@ -1,17 +1,14 @@
 * =============================================================================
-* bielna_load.spice  tuned load and supply decoupling
+* bielna_load.spice  tank capacitor, de-Q resistor and supply decoupling
 * =============================================================================
-
-.include bielna_coil.spice
+* The tank coil is lumped in the top cell, since Magic extracts no
+* inductance. This cell holds what layout/bielna_load.py draws.
 
 .subckt bielna_load D VDD VSS
 
 * -----------------------------------------------------------------------------
 * Tank
 * -----------------------------------------------------------------------------
-* 780 ohm parallel at Q 8
-XLC VDD D bielna_coil l=17n q=8
-
 * bottom plate on VDD
 XCT D VDD sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
@@ -22,7 +19,22 @@ XRQ D VDD VSS sky130_fd_pr__res_high_po w=2.85 l=2.43
 * Supply decoupling
 * -----------------------------------------------------------------------------
 * 100 pF puts the resonance with a 2 nH bond wire near 360 MHz, below the
-* band, and holds VDD within 2 ohm at 915 MHz.
-XCD VDD VSS sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+* band, and holds VDD within 2 ohm at 915 MHz. MIM tiles with their top
+* plates on VSS lie over MOS rows in the same area.
+XCD1  VSS VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=36
+XCD2  VSS VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=36
+XCD3  VSS VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=36
+XCD4  VSS VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=36
+XCD5  VSS VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=36
+XCD6  VSS VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=36
+XCD7  VSS VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=36
+XCD8  VSS VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=36
+XCD9  VSS VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=36
+XCD10 VSS VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=36
+XCD11 VSS VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=36
+
+* Gate on VDD, channel in inversion. Source, drain and body are all on VSS,
+* so the junctions carry no signal and need no areas.
+XMD VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=6690 l=1.5 nf=1115
 
 .ends bielna_load

@@ -54,7 +54,7 @@ SOLVER       = "option reltol=1e-5 trtol=700 vntol=1e-9 abstol=1e-14"
 # Wires and parts of the top level, by block
 SOURCE_PARTS  = ("XLS", "RWS", "CWS")
 CASCODE_PARTS = ("CWM", "CWB", "CWC")
-OUTPUT_PARTS  = ("RWO", "CWO", "XLOAD")
+OUTPUT_PARTS  = ("RWO", "CWO", "XLOAD", "XLC")
 
 # Core nets by block
 CORE_PORTS    = {"g", "s", "d", "mid", "vcas", "vgb", "vgc", "iref", "vdd", "vss"}

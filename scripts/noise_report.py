@@ -32,7 +32,7 @@ GROUPS = [
     ("m2",          r"xdut\.xcore\.xm2[abc]?\."),
     ("cascode_gate", r"xdut\.xbias\.xrc\."),
     ("mode_switches", r"xdut\.xbias\.x(en|sh|gl|pb|nb|pc|nc)[a-z0-9]*\.|xmodes\."),
-    ("tank",        r"xdut\.xload\.|xmix\."),
+    ("tank",        r"xdut\.xload\.|xdut\.xlc\.|xmix\."),
     ("rb_mirror",   r"xdut\.xbias\.xrb\.|xdut\.xcore\.xm3\."),
     ("wires",       r"xdut\.rw[a-z]*$"),
     ("supply",      r"xsup\."),

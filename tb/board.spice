@@ -1,7 +1,7 @@
 * =============================================================================
 * board.spice  off-chip parts and mixer load
 * =============================================================================
-* Decks include ../ip/bielna_load.spice, which brings bielna_coil, first.
+* Decks include ../ip/bielna.spice, which brings bielna_coil, first.
 
 * -----------------------------------------------------------------------------
 * Source
