@@ -33,8 +33,10 @@ XCD9  VSS VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=36
 XCD10 VSS VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=36
 XCD11 VSS VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=36
 
-* Gate on VDD, channel in inversion. Source, drain and body are all on VSS,
-* so the junctions carry no signal and need no areas.
+* 15 rows of 70 fingers and one of 65 beside XRQ, 6 x 1.5 um each, gate on
+* VDD. Source, drain and body are all on VSS, so the junctions carry no
+* signal and need no areas. At ff_n40C_1v98 the gate oxide sees 1.98 V, above
+* the 1.95 V rating of the 1.8 V devices.
 XMD VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=6690 l=1.5 nf=1115
 
 .ends bielna_load

@@ -77,8 +77,10 @@ CAPM_VIA3  = 200
 PLATE_EDGE = 140
 TILE_GAP   = 1000
 WIDE_SPACE = 400
+WIDE_MET2  = 280
 SIDE_STRIP = 1900
 BAR_END    = 700
+VIA2_END   = 85
 
 # De-Q resistor: contact slots, poly beyond the body, implant margins
 SLOT_WIDTH  = 190
@@ -87,6 +89,7 @@ SLOT_OFFSETS = (-1160, -450, 260, 970)
 DEQ_END     = 2080
 RPM_MARGIN  = 200
 NPC_MARGIN  = 95
+DEQ_RING    = 600
 DEQ_CLEAR   = 1000
 
 
@@ -133,12 +136,12 @@ def outward(edge, sign, span):
 # -----------------------------------------------------------------------------
 # Floor plan
 # -----------------------------------------------------------------------------
-# The MIM tiles set the width; the MOS rows under them set the height.
+# The MIM tiles set the width and the MOS rows beneath them the height.
 plate_x0 = EDGE + SIDE_STRIP + WIDE_SPACE
 tiles_x0 = EDGE + SIDE_STRIP + CAPM_MET3
 tiles_x1 = tiles_x0 + TILE_COLUMNS * TILE_W + (TILE_COLUMNS - 1) * TILE_GAP
 right_via2 = tiles_x1 + CAPM_VIA2
-WIDTH = right_via2 + VIA2 + 85 + BAR_END
+WIDTH = right_via2 + VIA2 + VIA2_END + BAR_END
 ring_in = (EDGE + RING, WIDTH - EDGE - RING)
 array_x = (ring_in[0] + RING_GAP, ring_in[1] - RING_GAP)
 
@@ -158,9 +161,9 @@ HEIGHT = y + ROW_CLEAR + RING + EDGE
 ring_top = (EDGE + RING, HEIGHT - EDGE - RING)
 
 # De-Q resistor along the top right, clear of the ring and the rows
-rpm_box = (WIDTH - EDGE - RING - 600 - nm(DEQ_LENGTH) - 2 * DEQ_END - 2 * RPM_MARGIN,
-           HEIGHT - EDGE - RING - 600 - nm(DEQ_WIDTH) - 2 * RPM_MARGIN,
-           WIDTH - EDGE - RING - 600, HEIGHT - EDGE - RING - 600)
+rpm_box = (ring_in[1] - DEQ_RING - nm(DEQ_LENGTH) - 2 * DEQ_END - 2 * RPM_MARGIN,
+           ring_top[1] - DEQ_RING - nm(DEQ_WIDTH) - 2 * RPM_MARGIN,
+           ring_in[1] - DEQ_RING, ring_top[1] - DEQ_RING)
 keepout = (rpm_box[0] - DEQ_CLEAR, rpm_box[1] - DEQ_CLEAR)
 
 
@@ -185,9 +188,11 @@ def row_end(r):
 # -----------------------------------------------------------------------------
 # Decoupling MOS rows
 # -----------------------------------------------------------------------------
-# nfet_01v8 in inversion, gate on VDD: 8 fF/um2 within 2 % at every corner
-# and no well to tie. Fingers of 1.5 um keep the channel's RC corner near
-# 20 GHz, so its series resistance stays under 0.1 ohm in the band.
+# Thin-oxide nfet_01v8 in inversion is used rather than the varactor,
+# because it needs no well of its own and holds 8.0 fF/um2 within 2 % at
+# every corner. Fingers of 1.5 um keep the channel's series resistance near
+# 0.1 ohm at the slow hot corner (BSIM4 with acnqsmod on), against the
+# 1.7 ohm of 100 pF at 915 MHz.
 bars = []
 for r, y0 in enumerate(row_y):
     y1, n = y0 + W, row_fingers[r]
@@ -223,10 +228,10 @@ for r, y0 in enumerate(row_y):
 
 # Gate heads: licons, li, mcons and met1, then met2 with via2 to the plate
 tile_columns = [tiles_x0 + c * (TILE_W + TILE_GAP) for c in range(TILE_COLUMNS)]
-via2_columns = [(plate_x0 + 600, tiles_x0 - CAPM_VIA2)]
+via2_columns = [(tiles_x0 - CAPM_VIA2 - VIA2, tiles_x0 - CAPM_VIA2)]
 via2_columns += [(x + TILE_W + CAPM_VIA2, x + TILE_W + TILE_GAP - CAPM_VIA2) for x in tile_columns[:-1]]
 via2_columns += [(right_via2, right_via2 + VIA2)]
-bar_x0 = EDGE + SIDE_STRIP + 280
+bar_x0 = EDGE + SIDE_STRIP + WIDE_MET2
 for edge, sign, n in bars:
     first, last = gate_x(0), gate_x(n - 1) + L
     bar_x1 = WIDTH - BAR_END if n == full else last
@@ -245,7 +250,7 @@ for edge, sign, n in bars:
     cuts("via", VIA, 400, bar_x0 + 85, low, min(last, bar_x1) - 85, high)
     low, high = outward(edge, sign, HEAD_VIA2)
     for x0, x1 in via2_columns:
-        if bar_x0 + 85 <= x0 and x1 <= bar_x1 - 85:
+        if bar_x0 + VIA2_END <= x0 and x1 <= bar_x1 - VIA2_END:
             cuts("via2", VIA2, VIA2_SPACE, x0, low, x1, high)
 
 # -----------------------------------------------------------------------------
@@ -277,7 +282,7 @@ rect("psdm", ring_in[1] - 125, ring_top[0], WIDTH, ring_top[1])
 label("VSS", "met1", WIDTH // 2, (EDGE + ring_top[0]) // 2)
 
 # -----------------------------------------------------------------------------
-# VSS spine, ring and side strip
+# VSS spine and side strip
 # -----------------------------------------------------------------------------
 spine = (EDGE, EDGE, EDGE + SIDE_STRIP, HEIGHT - EDGE)
 rect("met2", *spine)
@@ -301,17 +306,16 @@ rect("polyres", body[0], poly[1], body[1], poly[3])
 rect("rpm", *rpm_box)
 rect("psdm", *rpm_box)
 rect("npc", poly[0] - NPC_MARGIN, poly[1] - NPC_MARGIN, poly[2] + NPC_MARGIN, poly[3] + NPC_MARGIN)
-ends = {"D": (poly[0], body[0]), "VDD": (body[1], poly[2])}
+
+# Contacts as the kit draws them, slots from the body edge outwards, with li
+# 80 nm and met1 25 nm into the body
 pads = {}
-for net, (x0, x1) in ends.items():
-    slot = (body[0] - SLOT_LENGTH, body[0]) if net == "D" else (body[1], body[1] + SLOT_LENGTH)
+for net, inner, outer, sign in (("D", body[0], poly[0], -1), ("VDD", body[1], poly[2], 1)):
     for offset in SLOT_OFFSETS:
-        rect("licon", slot[0], middle + offset, slot[1], middle + offset + SLOT_WIDTH)
-    li = (x0, poly[1], x1, poly[3])
-    li = (li[0] - (0 if net == "D" else 80), li[1], li[2] + (80 if net == "D" else 0), li[3])
-    rect("li1", *li)
-    pad = (min(x0, x1) + 60, poly[1] + 20, max(x0, x1) - 60, poly[3] - 20)
-    pad = (pad[0] + (0 if net == "D" else -85), pad[1], pad[2] + (85 if net == "D" else 0), pad[3])
+        rect("licon", inner, middle + offset, inner + sign * SLOT_LENGTH, middle + offset + SLOT_WIDTH)
+    rect("li1", inner - sign * 80, poly[1], outer, poly[3])
+    low, high = sorted((inner - sign * 25, outer - sign * 60))
+    pad = (low, poly[1] + 20, high, poly[3] - 20)
     cuts("mcon", CONTACT, MCON_SPACE, pad[0] + 60, pad[1] + 60, pad[2] - 60, pad[3] - 60)
     rect("met1", *pad)
     rect("met2", *pad)
