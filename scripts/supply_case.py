@@ -38,7 +38,7 @@ def variant(gate_on_vdd, decoupling_um, wire):
         if count != 1:
             raise RuntimeError("no core instance line")
     if decoupling_um is not None:
-        text, count = re.subn(r"(?m)^X(CD\d*|MD) VSS VDD .*\n", "", text)
+        text, count = re.subn(r"(?m)^X(CD\d+|MD) +VSS +VDD .*\n", "", text)
         if count == 0:
             raise RuntimeError("no decoupling lines")
         mim = f"XCD VSS VDD sky130_fd_pr__cap_mim_m3_1 w={decoupling_um} l={decoupling_um}\n"
