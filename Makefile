@@ -24,10 +24,12 @@ layout: install
 	$(PYTHON) layout/bielna_core.py build/gds/bielna_core.gds
 	$(PYTHON) scripts/gate_resistance.py build/gds/bielna_core.gds --spice build/gate/bielna_gate.spice
 	$(PYTHON) layout/bielna_bias.py build/gds/bielna_bias.gds
+	$(PYTHON) layout/bielna_load.py build/gds/bielna_load.gds
 
 layout-plot: install
 	$(PYTHON) layout/bielna_core.py build/gds/bielna_core.gds --png doc/bielna_core_layout.png
 	$(PYTHON) layout/bielna_bias.py build/gds/bielna_bias.gds --png doc/bielna_bias_layout.png
+	$(PYTHON) layout/bielna_load.py build/gds/bielna_load.gds --png doc/bielna_load_layout.png
 
 # -----------------------------------------------------------------------------
 # Sizing
