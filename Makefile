@@ -7,7 +7,7 @@ CORNER  ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tran noise sparam stability modes turn_on gain_step stability_pad
 
-.PHONY: all install gmid layout layout-plot bias-sweep cascode-sweep supply-case linearity linearity-extracted crossings match-centre freq-plots plots model typical test signoff clean
+.PHONY: all install gmid layout layout-plot bias-sweep cascode-sweep supply-case linearity linearity-extracted crossings match-centre freq-plots touchstone plots model typical test signoff clean
 
 all: gmid layout
 
@@ -72,6 +72,10 @@ match-centre: layout
 freq-plots: layout
 	signoff extract signoff/bielna_core.toml bielna_core
 	$(PYTHON) scripts/freq_plots.py
+
+touchstone: layout
+	signoff extract signoff/bielna_core.toml bielna_core
+	$(PYTHON) scripts/touchstone.py
 
 plots: freq-plots linearity layout-plot
 

@@ -117,6 +117,7 @@ kit under PDK_ROOT and `signoff` must be on the machine.
 | `make supply-case` | the VDD bond-wire case with the cascode gates on VDD |
 | `make model` | the model bench at the four corners, through `signoff sim` |
 | `make freq-plots` | NF, gain, S11, K and abs(Delta) against frequency (doc/nf_gain.png, doc/s11.png, doc/stability.png) |
+| `make touchstone` | S-parameters and noise parameters of both modes at tt_027C_1v80 and ss_085C_1v62, extracted core (build/touchstone/*.s2p) |
 | `make plots` | every datasheet plot: freq-plots, linearity and layout-plot |
 
 CI runs `.ci/run`, which installs what it uses and calls `make typical`,
