@@ -1,7 +1,7 @@
 * =============================================================================
 * bielna.spice  BIELNA top level
 * =============================================================================
-* Decks include bielna_core, bielna_bias and bielna_load first.
+* Decks include bielna_core, bielna_bias, bielna_load and bielna_esd first.
 
 * lumped coil model
 .include bielna_coil.spice
@@ -12,12 +12,13 @@
 * source coil, centred on the extracted core
 .param lsource=1.6n
 
-.subckt bielna RFIN RFOUT IREF VDD VSS EN GAIN_LOW
+.subckt bielna RFIN RFOUT IREF VDD VSS EN GAIN_LOW VESD
 
 * -----------------------------------------------------------------------------
 * Pad and gate
 * -----------------------------------------------------------------------------
 CPAD RFIN VSS 47f
+XESD RFIN VESD VSS bielna_esd
 RG RFIN G {rgate}
 
 * -----------------------------------------------------------------------------

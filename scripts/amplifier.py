@@ -124,14 +124,16 @@ def netlist(m1=None, m2=None, source_coil=None, gate_coil=None, extracted=False)
     coil = cell_text("ip/bielna_coil.spice")
     bias = cell_text("ip/bielna_bias.spice")
     load = cell_text("ip/bielna_load.spice")
-    return "\n".join([gate, coil, core, bias, load, top, board])
+    esd = cell_text("ip/bielna_esd.spice")
+    return "\n".join([gate, coil, core, bias, load, esd, top, board])
 
 
 SUPPLY = """
 VSUP VB 0 dc {vdd}
 XSUP VB VDD board_supply
+XESDS VB VESD board_esd_supply
 IREF VB IREF dc 100u
-XDUT RFIN RFOUT IREF VDD 0 EN GAIN_LOW bielna
+XDUT RFIN RFOUT IREF VDD 0 EN GAIN_LOW VESD bielna
 XMODES EN GAIN_LOW board_modes
 """
 

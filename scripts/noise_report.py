@@ -27,6 +27,7 @@ SOURCE_OHM = 50.0
 GROUPS = [
     ("gate_coil",   r"xin\.xlg\."),
     ("rg",          r"xdut\.rg$"),
+    ("esd",         r"xdut\.xesd\."),
     ("source_coil", r"xdut\.xls\."),
     ("m1",          r"xdut\.xcore\.xm1\."),
     ("m2",          r"xdut\.xcore\.xm2[abc]?\."),

@@ -33,6 +33,13 @@ LW VBOARD NW {lvdd}
 RW NW VDD {rvdd}
 .ends board_supply
 
+* ESD rail of the pad ring, its own wire from the supply
+.param lesd=2n resd=0.2
+.subckt board_esd_supply VBOARD VESD
+LE VBOARD NE {lesd}
+RE NE VESD {resd}
+.ends board_esd_supply
+
 * -----------------------------------------------------------------------------
 * Mixer input
 * -----------------------------------------------------------------------------

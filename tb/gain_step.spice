@@ -6,6 +6,7 @@ BIELNA gain-step settling with a tone
 .include ../ip/bielna_core.spice
 .include ../ip/bielna_bias.spice
 .include ../ip/bielna_load.spice
+.include ../ip/bielna_esd.spice
 .include ../ip/bielna.spice
 .include board.spice
 
@@ -14,6 +15,7 @@ BIELNA gain-step settling with a tone
 * -----------------------------------------------------------------------------
 VSUP VB 0 dc {vdd}
 XSUP VB VDD board_supply
+XESDS VB VESD board_esd_supply
 IREF VB IREF dc 100u
 
 * -----------------------------------------------------------------------------
@@ -23,7 +25,7 @@ IREF VB IREF dc 100u
 VEMF EMF 0 dc 0 sin(0 6.3246m 915e6 0)
 XSRC EMF IN board_source
 XIN IN RFIN board_input
-XDUT RFIN RFOUT IREF VDD 0 EN GAIN_LOW bielna
+XDUT RFIN RFOUT IREF VDD 0 EN GAIN_LOW VESD bielna
 XMIX RFOUT VDD 0 board_mixer
 
 * -----------------------------------------------------------------------------

@@ -6,6 +6,7 @@ BIELNA power-up and 915 MHz tone
 .include ../ip/bielna_core.spice
 .include ../ip/bielna_bias.spice
 .include ../ip/bielna_load.spice
+.include ../ip/bielna_esd.spice
 .include ../ip/bielna.spice
 .include board.spice
 
@@ -22,6 +23,7 @@ BIELNA power-up and 915 MHz tone
 * -----------------------------------------------------------------------------
 VSUP VB 0 pwl(0 0 1u {vdd})
 XSUP VB VDD board_supply
+XESDS VB VESD board_esd_supply
 IREF VB IREF pwl(0 0 0.5u 0 1.5u 100u)
 
 * enable follows the supply, high gain
@@ -37,7 +39,7 @@ RGL NGL GAIN_LOW 1k
 VEMF EMF 0 dc 0 sin(0 {emf_peak} {ftone} {tone_start})
 XSRC EMF IN board_source
 XIN IN RFIN board_input
-XDUT RFIN RFOUT IREF VDD 0 EN GAIN_LOW bielna
+XDUT RFIN RFOUT IREF VDD 0 EN GAIN_LOW VESD bielna
 XMIX RFOUT VDD 0 board_mixer
 
 .control
