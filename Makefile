@@ -25,11 +25,13 @@ layout: install
 	$(PYTHON) scripts/gate_resistance.py build/gds/bielna_core.gds --spice build/gate/bielna_gate.spice
 	$(PYTHON) layout/bielna_bias.py build/gds/bielna_bias.gds
 	$(PYTHON) layout/bielna_load.py build/gds/bielna_load.gds
+	$(PYTHON) layout/bielna_esd.py build/gds/bielna_esd.gds
 
 layout-plot: install
 	$(PYTHON) layout/bielna_core.py build/gds/bielna_core.gds --png doc/bielna_core_layout.png
 	$(PYTHON) layout/bielna_bias.py build/gds/bielna_bias.gds --png doc/bielna_bias_layout.png
 	$(PYTHON) layout/bielna_load.py build/gds/bielna_load.gds --png doc/bielna_load_layout.png
+	$(PYTHON) layout/bielna_esd.py build/gds/bielna_esd.gds --png doc/bielna_esd_layout.png
 
 # -----------------------------------------------------------------------------
 # Sizing
