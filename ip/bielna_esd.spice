@@ -11,6 +11,7 @@
 * budget together with the cell's 9 fF of wiring. The kit's models hold
 * junction capacitance and forward conduction only, with no high-current
 * behaviour, so the ESD strength rests on the drawn contacts and metal.
+
 * n+ in the substrate, 5 x 9 um
 XDN VSS RFIN sky130_fd_pr__diode_pw2nd_05v5 area=45 perim=28
 
