@@ -26,6 +26,10 @@ layout: install
 	$(PYTHON) layout/bielna_bias.py build/gds/bielna_bias.gds
 	$(PYTHON) layout/bielna_load.py build/gds/bielna_load.gds
 	$(PYTHON) layout/bielna_esd.py build/gds/bielna_esd.gds
+	# The kit's diodes carry a 0.6 nohm series resistor whose internal node
+	# leaks about 1 uA through rounding, so the simulated pad cell sets rs_int=0
+	signoff extract signoff/bielna_esd.toml bielna_esd
+	sed -E 's/(sky130_fd_pr__diode_[a-z0-9_]+ .*)$$/\1 rs_int=0/' build/extracted/bielna_esd.spice > build/extracted/bielna_esd_rs0.spice
 
 layout-plot: install
 	$(PYTHON) layout/bielna_core.py build/gds/bielna_core.gds --png doc/bielna_core_layout.png

@@ -25,8 +25,8 @@ import spice
 ROOT = spice.ROOT
 OUT = ROOT / "build" / "match_centre"
 CONFIG = "signoff/bielna.toml"
-GATE_COILS_NH = tuple(np.round(np.arange(19.0, 22.01, 0.5), 2))
-SOURCE_COILS_NH = tuple(np.round(np.arange(1.5, 2.31, 0.1), 2))
+GATE_COILS_NH = tuple(np.round(np.arange(18.5, 20.51, 0.5), 2))
+SOURCE_COILS_NH = tuple(np.round(np.arange(1.6, 2.21, 0.1), 2))
 TARGET_DB = -13.0
 LINE = re.compile(r"^sparam (\S+) (.*): s11_max_db=(-?[0-9.eE+-]+)$")
 
@@ -57,7 +57,8 @@ def sweep():
             item.split("=") for item in match.group(2).split()), float(match.group(3))
         key = (float(settings["lgate"].rstrip("n")), float(settings["lsource"].rstrip("n")))
         worst[key] = max(worst.get(key, -np.inf), value)
-        if "lgate_tol" not in settings and settings.get("lvdd", "2n") == "2n":
+        if ("lgate_tol" not in settings and settings.get("lvdd", "2n") == "2n"
+                and settings.get("lesd", "2n") == "2n" and settings.get("gain_low", "0") == "0"):
             nominal.setdefault(key, {})[corner] = value
     expected = len(GATE_COILS_NH) * len(SOURCE_COILS_NH)
     if len(worst) != expected or any(len(row) != len(spice.corners()) for row in nominal.values()):
@@ -81,15 +82,16 @@ def write_record(worst, nominal, best, seconds, path):
     ]
     lines += gmid.wrap(
         "The drawn core adds gate capacitance to VSS, S and MID that the schematic does "
-        "not hold, which moves the input match. The gate coil and the source coil were "
+        "not hold, which moves the input match, and the pad diodes lower the real part of the "
+        "input impedance further. The gate coil and the source coil were "
         "therefore centred on the extracted core by ``make match-centre`` "
         "(scripts/match_centre.py), which runs the sparam bench of signoff/bielna.toml "
         "through ``signoff sim`` at the four corners of the specification over a grid of "
         "both coils. Every figure is the worst S11 from 902 to 928 MHz in dB, from ngspice "
         "with the core extracted by Magic. The last column is the worst over the corners, "
-        "the gate coil 5 % and the DC block 10 % off either way and the VDD wire of 0.1 to "
-        f"2 nH. The grid took {seconds / 60:.0f} minutes.")
-    lines += ["", "Table 9 lists every grid point, with the nominal parts and a 2 nH VDD wire.", "",
+        "both modes, the gate coil 5 % and the DC block 10 % off either way and the VDD and "
+        f"VESD wires of 0.1 to 2 nH. The grid took {seconds / 60:.0f} minutes.")
+    lines += ["", "Table 9 lists every grid point in high gain, with the nominal parts and 2 nH wires.", "",
               ".. table:: Table 9. Worst in-band S11 (dB) against the gate and source coils, extracted",
               ""]
     lines += ["   " + line for line in gmid.format_table(head, body)]

@@ -36,7 +36,7 @@ GROUPS = [
     ("tank",        r"xdut\.xload\.|xdut\.xlc\.|xmix\."),
     ("rb_mirror",   r"xdut\.xbias\.xrb\d*\.|xdut\.xcore\.xm3\."),
     ("wires",       r"xdut\.rw[a-z]*$"),
-    ("supply",      r"xsup\."),
+    ("supply",      r"xsup\.|xesds\."),
     ("float_ties",  r"xdut\.x(core|bias)\.rfloat\d+$"),
 ]
 
