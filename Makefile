@@ -7,7 +7,7 @@ CORNER  ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tran noise sparam stability modes turn_on gain_step stability_pad
 
-.PHONY: all install gmid layout layout-plot bias-sweep cascode-sweep supply-case linearity linearity-extracted crossings match-centre freq-plots touchstone plots model typical test signoff clean
+.PHONY: all install gmid layout layout-plot area bias-sweep cascode-sweep supply-case linearity linearity-extracted crossings match-centre freq-plots touchstone plots model typical test signoff clean
 
 all: gmid layout
 
@@ -69,6 +69,9 @@ stress: install
 .PHONY: p1db-attempts
 p1db-attempts: install
 	$(PYTHON) scripts/p1db_attempts.py --record doc/p1db_attempts.rst
+
+area: layout
+	$(PYTHON) scripts/area.py --record doc/area.rst
 
 crossings: layout
 	$(PYTHON) scripts/crossings.py

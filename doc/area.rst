@@ -1,0 +1,47 @@
+10. Area
+========
+
+Written by ``make area`` (scripts/area.py); do not edit by hand.
+
+The drawn cells are measured on their GDS (``make layout``), as the bounding
+box of every layer of the top cell. The coils are lumped in every bench
+because Magic extracts no inductance, so their area is an estimate: the
+smallest square spiral on met5 whose DC resistance alone gives Q 8 at 915 MHz,
+with the inductance from the current-sheet expression of Mohan et al., "Simple
+accurate expressions for planar spiral inductances", and met5 at its typical
+28.5 mohm per square. The spacing is 2 um, the turns step by a quarter, and
+the hole is at least 3 track widths across. The pad is not part of BIELNA's
+cells and is taken as a 60 um square. The blocks' placement and the wires
+between them are not drawn, so the total is a sum of footprints, not a
+floorplan.
+
+Table 18 gives the area of every on-chip block.
+
+.. table:: Table 18. On-chip area
+
+   ===========  ================================================  =============  ==========  =======================
+   Block        Contents                                          Size (um)      Area (um2)  Source
+   ===========  ================================================  =============  ==========  =======================
+   bielna_core  input device, split cascode and mirror            71.2 x 30.8    2,194       GDS
+   bielna_bias  Rb, bypasses, gate filter, mode switches          71.5 x 59.1    4,223       GDS
+   bielna_load  tank capacitor, de-Q resistor, 100 pF decoupling  127.6 x 111.9  14,273      GDS
+   bielna_esd   pad diodes                                        21.6 x 17.2    372         GDS
+   pad          RFIN bond pad                                     60 x 60        3,600       estimate
+   tank coil    17 nH, met5 spiral                                415 x 415      172,563     estimate
+   source coil  1.6 nH, met5 spiral                               436 x 436      189,802     estimate
+   total                                                                         387,027     coils and pad estimated
+   ===========  ================================================  =============  ==========  =======================
+
+Table 19 gives the coil estimates.
+
+.. table:: Table 19. Square met5 spirals at Q 8 from DC resistance
+
+   ===========  ======  =====  ==========  ============  ==========  ==========  ===========  ==========  ===============
+   Coil         L (nH)  Turns  Width (um)  Spacing (um)  Inner (um)  Outer (um)  Length (mm)  R DC (ohm)  R for Q 8 (ohm)
+   ===========  ======  =====  ==========  ============  ==========  ==========  ===========  ==========  ===============
+   tank coil    17      8.5    19          2             62          415         8.12         12.18       12.22
+   source coil  1.6     1.75   58          2             230         436         2.33         1.14        1.15
+   ===========  ======  =====  ==========  ============  ==========  ==========  ===========  ==========  ===============
+
+A coil's skin and substrate losses at 915 MHz lower its Q below the DC figure,
+so a drawn coil meeting Q 8 will be larger than this estimate.

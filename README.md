@@ -112,6 +112,7 @@ kit under PDK_ROOT and `signoff` must be on the machine.
 | `make linearity-extracted` | two-tone IIP3 at the corners and crossings, extracted core (doc/linearity_extracted.rst) |
 | `make stress` | largest terminal voltage of every transistor against input level, both modes, schematic (doc/stress.rst) |
 | `make p1db-attempts` | three variants aimed at the low-gain P1dB budget, schematic (doc/p1db_attempts.rst) |
+| `make area` | area of every on-chip block, the coils estimated (doc/area.rst) |
 | `make crossings` | every bench at the crossings of the ranges (doc/crossings.rst) |
 | `make layout-plot` | the core layout picture (doc/bielna_core_layout.png) |
 | `make supply-case` | the VDD bond-wire case with the cascode gates on VDD |
