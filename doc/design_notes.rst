@@ -356,12 +356,32 @@ review run whose window started at 200 ns. Settled, the low-gain P1dB is
 {P1DB_LOW_RANGE} on the schematic (``make linearity``), within about 1 dB of
 the high-gain P1dB at the same corners. The gain step acts at the cascode,
 after M1, so it cuts the output swing by 12 dB but leaves M1's gate-source
-swing, which sets compression in both modes, as it is. The budget is not met
-and stays open in signoff/pending. Meeting it needs attenuation ahead of M1
-in low gain, for example a switched shunt at the gate with the match centred
-again in that mode, which changes the architecture and goes to its review
-before the next step. No row of the specification or of signoff/bielna.toml
-holds P1dB.
+swing, which sets compression in both modes, as it is.
+
+Three ways of cutting that swing in low gain were run at ff_n40C_1v98, where
+the low-gain P1dB is least (``make p1db-attempts``, doc/p1db_attempts.rst,
+schematic).
+
+- A1, a 150 ohm shunt from the pad switched on in low gain, moved P1dB to
+  -11.3 dBm, but the low-gain noise figure rose to 10.2 dB at ss_085C_1v62
+  against its row of 6.5 dB. A shunt ahead of M1 dissipates signal, and its
+  loss adds to the noise figure almost dB for dB. Even 1 kohm cost 1 dB at
+  typical.
+- A2, a resistor in series with the source coil, appears at the gate
+  multiplied by 1 + wT/(jw), mostly as a capacitive reactance. 3 ohm already
+  took the low-gain S11 to -8.9 dB, and 2 ohm left P1dB at -15.8 dBm.
+- A3, 75 uA more reference current in low gain, moved P1dB to -13.4 dBm with
+  the match and noise figure held. The supply then rises to 5.4 mA at
+  typical, 70 % above high gain against a budget of 5 %, and P1dB still falls
+  3.4 dB short.
+
+The noise figure row leaves about 0.5 dB for loss ahead of M1, the S11 row
+0.6 dB of mismatch, and the supply budget a few tenths of a dB of bias, while
+5 to 6 dB are needed. The budget stays open in signoff/pending with the
+as-built figure. Meeting it needs a low-gain path of another kind, for example
+a switched attenuator with its own match and a noise budget near its loss,
+which changes the architecture and goes to its review. No row of the
+specification or of signoff/bielna.toml holds P1dB.
 
 3. Open points
 ==============

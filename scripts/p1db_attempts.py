@@ -13,11 +13,13 @@ A2  switched resistor in series with the source coil, shorted in high gain
 A3  more reference current in low gain, an ideal switched source into IREF
 
 Each variant's size is the strongest that keeps low-gain S11 at -9 dB or
-better at typical (A1, A2) or the low-gain supply within the 6 mA row (A3).
+better at typical (A1, A2) or the low-gain supply within the 6 mA row (A3),
+or the weakest tried where none does.
 The switches are kit transistors; the attempt parts that are not drawn
 (coupling capacitor, resistors, A3's source) are ideal."""
 
 import argparse
+import json
 import math
 import sys
 import time
@@ -68,9 +70,12 @@ GBOOST VDD IREF GAIN_LOW VSS {siemens:.6e}
 
 ATTEMPTS = {
     "A1": {"title": "shunt resistor at the pad", "unit": "ohm", "values": (1000, 500, 300, 200, 150, 100, 75)},
-    "A2": {"title": "resistor in series with the source coil", "unit": "ohm", "values": (5, 10, 15, 20, 30, 40)},
+    "A2": {"title": "resistor in series with the source coil", "unit": "ohm", "values": (1, 2, 3, 5, 10, 20)},
     "A3": {"title": "reference current raised in low gain", "unit": "uA", "values": (25, 50, 75, 100)},
 }
+
+
+NAMES = ["base", "A1", "A2", "A3"]
 
 
 def variant(name, value):
@@ -128,8 +133,14 @@ def p1db(text, folder):
     netlist = two_tone.mode_netlist(text, "low")
 
     def gain_at(level):
-        times, values = two_tone.simulate(two_tone.compression_deck(netlist, head, level),
-                                          two_tone.level_folder(folder, "compression", level))
+        deck = two_tone.compression_deck(netlist, head, level)
+        place = two_tone.level_folder(folder, "compression", level)
+        # A level already run on the same deck is read again, not rerun
+        if (place / "run.spice").is_file() and (place / "run.spice").read_text() == deck \
+                and (place / two_tone.WAVE).is_file():
+            times, values = two_tone.read_wave(place / two_tone.WAVE)
+        else:
+            times, values = two_tone.simulate(deck, place)
         return two_tone.tone_gain(times, values, level)
 
     gains = {REFERENCE_DBM: gain_at(REFERENCE_DBM)}
@@ -168,7 +179,7 @@ def evaluate(name):
         else:
             value, tried = choose(name)
             if value is None:
-                return {"name": name, "failed": "no size keeps the guard", "tried": tried}
+                value = ATTEMPTS[name]["values"][0]
         text = variant(name, value)
         folder = OUT / name
         result = {"name": name, "value": value, "tried": tried, "failed": "",
@@ -181,7 +192,15 @@ def evaluate(name):
     except (spice.SimulationError, two_tone.TwoToneError, noise_report.NoiseFileError, RuntimeError) as error:
         return {"name": name, "failed": str(error).replace(str(ROOT) + "/", ""), "tried": []}
     result["seconds"] = time.monotonic() - started
+    (OUT / name / "result.json").write_text(json.dumps(result))
     return result
+
+
+def cached(name):
+    path = OUT / name / "result.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path.relative_to(ROOT)} is missing, run {name} first")
+    return json.loads(path.read_text())
 
 
 def value_text(row):
@@ -218,6 +237,7 @@ def write_record(rows, path, minutes):
         "architecture, section 10). Each attempt cuts M1's gate-source swing in low gain",
         "and is sized as strongly as its guard allows: low-gain S11 at typical no worse",
         f"than {S11_AIM_DB:g} dB for A1 and A2, the low-gain supply within {IDD_LIMIT_MA:g} mA for A3.",
+        "Where no size keeps its guard, the weakest size tried is run.",
         "A1 is a 10 pF coupling capacitor and a resistor from the pad to a 20 um",
         "nfet switch on GAIN_LOW. A2 is a resistor between the source wire and the",
         "source coil with a 400 um nfet across it, on in high gain. A3 adds an ideal",
@@ -256,23 +276,26 @@ def write_record(rows, path, minutes):
         else:
             lines.append(f"No attempt reaches {BUDGET_DBM:g} dBm with low-gain NF within {NF_LOW_LIMIT_DB:g} dB "
                          "and S11 within -8 dB.")
-    lines += ["", f"The set took {minutes:.0f} minutes.", ""]
+    lines += ["", f"The run took {minutes:.0f} minutes. A compression level already run on the same deck is read",
+              "again from build/p1db_attempts, not rerun.", ""]
     Path(path).write_text("\n".join(lines))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--record", required=True)
-    parser.add_argument("--only", nargs="*", default=["base", "A1", "A2", "A3"])
+    parser.add_argument("--only", nargs="*", default=NAMES,
+                        help="variants to run; the others are read from their last run")
     options = parser.parse_args(argv)
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        rows = list(pool.map(evaluate, options.only))
+        fresh = dict(zip(options.only, pool.map(evaluate, options.only)))
+    rows = [fresh[name] if name in fresh else cached(name) for name in NAMES]
     for row in rows:
         print(row["name"], row.get("value"), row["failed"] or f"P1dB {row['p1db_dbm']:.2f} dBm")
     write_record(rows, options.record, (time.monotonic() - started) / 60)
     # A variant that failed to run is a failed record
-    return 1 if any(row["failed"] and row["failed"] != "no size keeps the guard" for row in rows) else 0
+    return 1 if any(row["failed"] for row in rows) else 0
 
 
 if __name__ == "__main__":
