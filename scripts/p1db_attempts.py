@@ -276,7 +276,7 @@ def write_record(rows, path, minutes):
         else:
             lines.append(f"No attempt reaches {BUDGET_DBM:g} dBm with low-gain NF within {NF_LOW_LIMIT_DB:g} dB "
                          "and S11 within -8 dB.")
-    lines += ["", f"The run took {minutes:.0f} minutes. A compression level already run on the same deck is read",
+    lines += ["", f"The run took {minutes:.1f} minutes. A compression level already run on the same deck is read",
               "again from build/p1db_attempts, not rerun.", ""]
     Path(path).write_text("\n".join(lines))
 
