@@ -102,8 +102,8 @@ from a source with a 1 ns edge through 1 kohm.
 The design is specified over the conditions below. The four corners of the
 specification are tt_027C_1v80, ss_n40C_1v62 (res and cap high),
 ss_085C_1v62 (res and cap low) and ff_n40C_1v98 (res and cap high). Six
-further crossings of the ranges were run once (run E), and every row was met
-there.
+further crossings of the ranges were run once (run E), and every row that
+binds there was met.
 
 .. table:: Table 3. Operating conditions
 
@@ -154,9 +154,9 @@ voltage (half the EMF) to the mixer node. Section 5 gives the low-gain mode.
    Supply current                                     2.93    3.17    3.40    mA     extracted, A
    Bias settling after power-up                       10.3    12.2    14.2    us     extracted, A
    IIP3, tones at 914 and 916 MHz, model              -6.2    -2.8    -2.8    dBm    model, A
-   IIP3, two-tone transient                           {IIP3_SCH}    dBm    schematic, C
-   IIP3, two-tone transient                           {IIP3_EXT}    dBm    extracted, D
-   Input P1dB                                         {P1DB_SCH}    dBm    schematic, C
+   IIP3, two-tone transient                           -6.6    -3.1    -3.1    dBm    schematic, C
+   IIP3, two-tone transient                           -6.2    -2.8    -2.8    dBm    extracted, D
+   Input P1dB                                         -16.7   -15.3   -14.2   dBm    schematic, C
    Gate resistance of M1                              0.54    0.71    0.87    ohm    extracted, A
    =================================================  ======  ======  ======  =====  ==============
 
@@ -219,7 +219,8 @@ about 1.5 us.
 
 M2A and M2B carry the whole signal current to the tank in high gain. In low
 gain the gates of M2B and M2C are exchanged, so M2C takes three quarters of
-the current to VDD and the gain falls by about 20 log(4), 12 dB. M1's current, the
+the current to VDD and the gain falls by about 20 log(4), 12 dB. M1's current,
+the
 middle node, the input match and the tank stay as they are. Each switched gate
 is held at the filtered VCAS through a small pfet when on and at MID through
 an nfet when off, with 1 pF of its own as its AC ground. An off gate at MID
@@ -245,8 +246,8 @@ Table 4 as the reference.
    Rollett K, low gain, port 1 at the pad             4.47    8.62    8.62           extracted, A
    Supply current with reference, low gain                    3.19            mA     extracted, A
    Supply current, low gain less high gain                    0.4             %      extracted, A
-   IIP3, two-tone transient, low gain                 {IIP3_LOW}    dBm    schematic, C
-   Input P1dB, low gain                               {P1DB_LOW}    dBm    schematic, C
+   IIP3, two-tone transient, low gain                 -3.5    -1.3    -1.3    dBm    schematic, C
+   Input P1dB, low gain                               -15.9   -13.7   -12.6   dBm    schematic, C
    =================================================  ======  ======  ======  =====  ==============
 
 The low-gain noise figure is set by the cascode's partition noise. M2A and
@@ -272,7 +273,16 @@ the row gain_step_db fails at every corner (-11.6 to -11.9 dB against 10 to
 5.4 Largest safe input
 ----------------------
 
-{STRESS_PARAGRAPH}
+The tank lets RFOUT swing above VDD, so the cascode sees more than the supply
+at large inputs. Run H gives the largest gate-drain, gate-source and
+drain-source voltage of every transistor of the core and the bias cell
+against the available input power at the four corners (doc/stress.rst). Every
+device stays within the kit's 1.95 V up to -15.0 dBm in high gain, where the
+drain-source voltage of M2A and M2B passes it first (ss_n40C_1v62), and up to
+-4.0 dBm in low gain, where the gate-drain voltage of the off M2B passes it
+first. At every corner both lie above the input P1dB of that corner and mode.
+At ff_n40C_1v98 the 1.98 V supply alone puts 1.98 V across the inverters and
+the off switches at any input level (section 11).
 
 6. Noise
 ========
@@ -303,7 +313,8 @@ core.
    Noise figure (dB)                          1.40       1.42             1.82         1.83
    =========================================  =========  ===============  ===========  =================
 
-The model reads 0.014 to 0.018 dB low at every corner. Most of the difference is in the
+The model reads 0.014 to 0.018 dB low at every corner. Most of the difference
+is in the
 Rb and mirror line. M3's channel noise enters at S in the circuit, but the
 model carries the mirror as a shunt at the gate, where only the part that
 passes Rb is seen. The estimated wires are left out of the model.
@@ -374,17 +385,29 @@ notes 2.25).
 
 .. table:: Table 9. IIP3 per tone (dBm), tones at 914 and 916 MHz, high gain
 
-{IIP3_TABLE}
+   ============  ========  =============  ============  ============  ============  =======
+   Corner        Model, A  Drain held, A  Schematic, C  Extracted, D  Model less D  P1dB, C
+   ============  ========  =============  ============  ============  ============  =======
+   tt_027C_1v80  -2.8      -3.1           -3.1          -2.8          +0.0          -15.3
+   ss_n40C_1v62  -3.2      -3.6           -3.5          -3.2          +0.0          -16.4
+   ss_085C_1v62  -2.9      -3.1           -3.2          -2.9          +0.0          -14.2
+   ff_n40C_1v98  -6.2      -3.2           -6.6          -6.2          +0.0          -16.7
+   ============  ========  =============  ============  ============  ============  =======
 
-{IIP3_TEXT} Figure 3 shows the output tones of run C at the typical corner.
+The model lies within 0.1 dB of the extracted runs at every corner. With the
+drain held, the figure misses the cascode's distortion, which sets the least
+IIP3 at ff_n40C_1v98, and reads 3.0 dB high there. The schematic runs read 0.3
+to 0.4 dB below the extracted ones, of which at most 0.13 dB comes from their
+longer settling (design notes 2.25). Figure 3 shows the output tones of run C
+at the typical corner.
 
 .. figure:: two_tone.png
 
    Figure 3. Output fundamental and IM3 per tone against available input power per tone, high gain, schematic, tt, run C
 
-In low gain IIP3 is 1.3 to 2.9 dB higher than in high gain, because the
-cascode and tank carry a quarter of the signal, but P1dB stays within about
-1 dB of high gain (Table 6). M1 sets compression in both modes, and the
+In low gain IIP3 is 1.6 to 3.1 dB higher than in high gain, because the
+cascode and tank carry a quarter of the signal, but P1dB rises by only 0.8 to
+1.6 dB (Table 6). M1 sets compression in both modes, and the
 low-gain P1dB misses the architecture's budget of -10 dBm (design notes
 2.26).
 
@@ -459,9 +482,9 @@ the pad and the bias and load cells are not drawn. Figure 5 shows the core.
 11. Known limits
 ================
 
-The model's IIP3 is an estimate, not a bound. It lies {MODEL_ERROR_TEXT} the
-extracted two-tone runs (section 7), and the row iip3_dbm holds at least
-5.8 dB above -12 dBm at every corner.
+The model's IIP3 is an estimate, not a bound. It lies within 0.1 dB of the
+extracted two-tone runs at every corner (section 7), and the row iip3_dbm
+holds at least 5.8 dB above -12 dBm at every corner.
 
 The model leaves out M3's noise at S (about 0.004 in F - 1) and the
 estimated wires, and reads about 0.02 dB low.
@@ -472,6 +495,14 @@ core took more than six minutes, and a sweep needs 14 to 20 of them.
 K with port 1 on the pad is 1.43 at ss_085C_1v62 in high gain, the least
 margin of any stability figure. The ESD diodes that the pad still lacks will
 change the pad's capacitance there.
+
+The supply reaches 1.98 V at ff_n40C_1v98, above the 1.95 V at which the
+kit rates its 1.8 V devices. The inverters and the off switches of the bias
+cell then hold the whole supply across one terminal pair at any input level.
+
+The low-gain input P1dB misses the architecture's budget of -10 dBm at every
+corner. It is set by M1's gate swing, which the gain step at the cascode does
+not reduce (design notes 2.26, doc/p1db_attempts.rst).
 
 The coils are modelled with a fixed series resistance, so their loss away
 from 915 MHz, and with it K near 10 GHz, is not that of a real spiral.

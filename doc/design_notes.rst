@@ -353,8 +353,8 @@ because 6 us would cost hours a level there. On the schematic, IIP3 after
 
 The architecture budgets the low-gain input P1dB at -10 dBm or more, from a
 review run whose window started at 200 ns. Settled, the low-gain P1dB is
-{P1DB_LOW_RANGE} on the schematic (``make linearity``), within about 1 dB of
-the high-gain P1dB at the same corners. The gain step acts at the cascode,
+-15.9 to -12.6 dBm on the schematic (``make linearity``), only 0.8 to 1.6 dB
+above the high-gain P1dB at the same corners. The gain step acts at the cascode,
 after M1, so it cuts the output swing by 12 dB but leaves M1's gate-source
 swing, which sets compression in both modes, as it is.
 

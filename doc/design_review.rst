@@ -128,8 +128,8 @@ extracted, or a make target whose record is in doc/.
    | 19   | moderate   | The model's tone runs held MID, so   | The tone runs include the cascode.   | Row iip3_dbm at every corner.        |
    |      |            | its IIP3 missed the cascode stage    | Holding D still read 2.5 dB high, so | Datasheet section 7 compares the     |
    |      |            | and read 1.2 to 1.5 dB high at       | IIP3 is a Volterra series of the     | model with the extracted two-tone    |
-   |      |            | ff_n40C_1v98.                        | input devices and cascode with G, S  | record at every corner:              |
-   |      |            |                                      | and D swinging (design notes 2.21).  | MODEL_ERROR_RANGE.                   |
+   |      |            | ff_n40C_1v98.                        | input devices and cascode with G, S  | record at every corner: within 0.1   |
+   |      |            |                                      | and D swinging (design notes 2.21).  | dB of it, -2.8 to -6.2 dBm.          |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 20   | moderate   | model_nf_error compares block fits   | The datasheet says what the          | Datasheet section 6.1.               |
    |      |            | made from the same netlist and       | agreement shows and what it does     |                                      |
@@ -147,8 +147,8 @@ extracted, or a make target whose record is in doc/.
    |      |            |                                      | and both coils centred again.        | diodes in place.                     |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 23   | note       | K of the chip alone, port 1 at the   | An own row holds K above 1 with port | Row rollett_k_pad at every corner:   |
-   |      |            | pad, was 1.78 at 8.9 GHz at          | 1 at the pad in both modes.          | least 1.30 at 8.1 GHz, ss_085C_1v62, |
-   |      |            | ff_n40C_1v98.                        |                                      | high gain.                           |
+   |      |            | pad, was 1.78 at 8.9 GHz at          | 1 at the pad in both modes.          | least 1.43 at 8.3 GHz, ss_085C_1v62, |
+   |      |            | ff_n40C_1v98.                        |                                      | high gain (run A).                   |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 24   | minor      | Two-tone levels analysed from 100 ns | Every two-tone and compression level | Records of make linearity and make   |
    |      |            | read IIP3 0.15 to 0.36 dB low.       | settles for 6 us on the schematic    | linearity-extracted.                 |
@@ -156,8 +156,8 @@ extracted, or a make target whose record is in doc/.
    |      |            |                                      | before its window.                   |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 25   | serious    | With current steering the low-gain   | Budget 6.5 dB, with partition noise  | Row nf_low_gain_db at every corner:  |
-   |      |            | NF is 4.9 dB at tt and 5.9 dB at     | named as the main term.              | 5.11 dB at tt and 6.09 dB at         |
-   |      |            | ss_085C_1v62, over a 5 dB budget,    |                                      | ss_085C_1v62, extracted.             |
+   |      |            | NF is 4.9 dB at tt and 5.9 dB at     | named as the main term.              | 5.00 dB at tt and 5.98 dB at         |
+   |      |            | ss_085C_1v62, over a 5 dB budget,    |                                      | ss_085C_1v62, extracted (run A).     |
    |      |            | because the cascode's partition      |                                      |                                      |
    |      |            | noise and the output node are not    |                                      |                                      |
    |      |            | cut with the signal.                 |                                      |                                      |
@@ -171,16 +171,17 @@ extracted, or a make target whose record is in doc/.
    |      |            | about 46 to 39 ohm, which the gate   | match-centre, and the diodes stay    | every corner with the diodes.        |
    |      |            | coil alone cannot restore.           | within 150 fF.                       |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-   | 28   | serious    | A turn-on row read from a tone held  | Turn-on is read from M1's gate       | Rows turn_on_us (5.1 to 6.7 us) and  |
-   |      |            | through 20 us takes 0.4 to 1.2       | voltage with the tone off, against   | turn_on_tone_error_db (at most 0.12  |
+   | 28   | serious    | A turn-on row read from a tone held  | Turn-on is read from M1's gate       | Rows turn_on_us (5.1 to 6.8 us) and  |
+   |      |            | through 20 us takes 0.4 to 1.2       | voltage with the tone off, against   | turn_on_tone_error_db (at most 0.13  |
    |      |            | million steps a corner on the        | the band of gate voltage that keeps  | dB) at every corner, extracted. The  |
-   |      |            | extracted core.                      | the .ac gain within 1 dB, and a 40   | turn_on bench takes TURN_ON_SECONDS  |
-   |      |            |                                      | ns tone at that time checks the      | a corner.                            |
+   |      |            | extracted core.                      | the .ac gain within 1 dB, and a 40   | turn_on bench took 20 to 26 s a      |
+   |      |            |                                      | ns tone at that time checks the      | corner in run A.                     |
    |      |            |                                      | band.                                |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 29   | moderate   | With the off cascode gate at VSS,    | The off gate goes to MID, and a      | make stress (doc/stress.rst) and the |
    |      |            | M2B in low gain sees 2.55 V from     | stress record gives every device's   | datasheet's largest safe input:      |
-   |      |            | gate to drain at ff_n40C_1v98 with   | largest terminal voltage against     | STRESS_TEXT.                         |
-   |      |            | -10 dBm in.                          | input level.                         |                                      |
+   |      |            | gate to drain at ff_n40C_1v98 with   | largest terminal voltage against     | -15.0 dBm in high gain (M2A and M2B  |
+   |      |            | -10 dBm in.                          | input level.                         | drain-source) and -4.0 dBm in low    |
+   |      |            |                                      |                                      | gain (M2B gate-drain).               |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
 

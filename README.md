@@ -67,7 +67,18 @@ column. Low-gain rows were run with GAIN_LOW high (`--at gain_low=1`).
 | Model NF less transistor NF, magnitude | | 0.016 dB | 0.018 dB (ss_085C_1v62) | 0.3 dB | model |
 | IIP3 from the model, tones at 914 and 916 MHz | | -2.8 dBm | -6.2 dBm (ff_n40C_1v98) | -12 dBm min | model |
 
-MODEL_AND_RECORDS_PARAGRAPH
+The records in doc/ give the large-signal figures, which `signoff run` does
+not judge. Two-tone IIP3 is -3.1 dBm at typical and -6.6 dBm at ff_n40C_1v98
+on the schematic (`make linearity`), and -2.8 and -6.2 dBm with the core
+extracted (`make linearity-extracted`), at least 5.4 dB above the
+specification's -12 dBm. The model's IIP3 lies within 0.1 dB of the extracted
+runs at every corner. Input P1dB is -15.3 dBm at typical and -16.7 dBm at
+worst in high gain, and -13.7 and -15.9 dBm in low gain. The low-gain figure
+misses the architecture's budget of -10 dBm and stays in signoff/pending, with
+three recorded attempts in doc/p1db_attempts.rst. Every transistor stays
+within the kit's 1.95 V up to -15.0 dBm of input in high gain and -4.0 dBm in
+low gain (`make stress`), and every binding row is met at the six crossings of
+supply, temperature and passives (`make crossings`).
 
 ## 3. Ports
 
