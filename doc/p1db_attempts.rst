@@ -1,5 +1,5 @@
-Low-gain input P1dB: three attempts
-===================================
+9. Low-gain input P1dB attempts
+===============================
 
 Written by ``make p1db-attempts`` (scripts/p1db_attempts.py); do not edit by hand.
 
@@ -56,5 +56,5 @@ The best low-gain P1dB is -11.3 dBm (150 ohm, A1), against -15.7 dBm as built.
 
 No attempt reaches -10 dBm with low-gain NF within 6.5 dB and S11 within -8 dB.
 
-The run took 0.2 minutes. A compression level already run on the same deck is read
+The run took 0.3 minutes. A compression level already run on the same deck is read
 again from build/p1db_attempts, not rerun.

@@ -228,8 +228,8 @@ def write_record(rows, path, minutes):
             sizes.append([row["name"], f"{value:g} {ATTEMPTS[row['name']]['unit']}", f"{figures['s11_db']:.1f}",
                           f"{figures['nf_db']:.2f}", f"{figures['idd_ma']:.2f}"])
     lines = [
-        "Low-gain input P1dB: three attempts",
-        "===================================",
+        "9. Low-gain input P1dB attempts",
+        "===============================",
         "",
         "Written by ``make p1db-attempts`` (scripts/p1db_attempts.py); do not edit by hand.",
         "",
