@@ -383,6 +383,69 @@ a switched attenuator with its own match and a noise budget near its loss,
 which changes the architecture and goes to its review. No row of the
 specification or of signoff/bielna.toml holds P1dB.
 
+2.27 Drawn bias cell
+--------------------
+
+Rb is eight straight res_high_po segments joined by li1 at alternate ends.
+Eight segments of 16.75 um read 141.0 kohm against 134.3 kohm for the single
+resistor at typical, because each extra contact head adds its own
+resistance. The segments are 15.905 um long, 127.24 um in all, which matches
+the single resistor within 0.1 % at every res corner. Magic renames the
+extracted devices X0, X1 and so on, so the noise report groups the bias
+cell's transistors by gate net and its resistor segments by the ports that
+their chain joins, as it already grouped the core. The first drawing failed
+li.5, met1.2, capm.11, licon.7 and the 5 nm grid on a halved midpoint. Each
+was fixed in the script (licons 80 nm from the strip ends, met1 tracks and
+pads at 320 nm, one met3 bottom plate per capacitor column, 410 nm tap
+strips, coordinates snapped to 5 nm).
+
+The planted layout fault swaps the width and length of Rb's segments. Rb then
+falls to about 270 ohm and the mirror bypass loads the gate, and the cell's
+row nf_db fails at tt_027C_1v80 and ss_085C_1v62 (4.3 and 5.3 dB against
+3.5 dB). DRC and LVS fail on it as well. LVS compares the merged size of a resistor and
+leaves only its body terminal unchecked, so no slip in the bias cell that
+passes DRC and LVS was found to move nf_db past its limit: 1 pF on G or 2 pF
+on MID moves it by less than the 1.66 dB of margin at ss_085C_1v62.
+
+2.28 Drawn load cell
+--------------------
+
+The 100 pF decoupling drawn as MIM alone took 50,000 um2 against a budget of
+15,000 um2 for the cell. It is eleven MIM tiles of 30 by 36 um (21 to 27 pF)
+over one nfet_01v8 of 1,115 fingers of 6 by 1.5 um with its gate on VDD
+(80 to 82 pF), 105 to 109 pF from VDD to VSS over the corners and 14,273 um2
+in all. The nfet needs no well of its own and holds 8.0 fF/um2 within 2 % at
+every corner. The tank coil moved from the load cell to the top cell, because
+the cell holds only what is drawn. A met2 band that stopped at the end of the
+short top row left a via1 with 50 nm of met2 around it, and a via2 column
+0.1 um from the MIM plate failed Magic's rule, which measures from its own
+contact outline. The band runs 0.2 um past the row and the via2 column is
+0.2 um clear. The extracted tank node adds 67 fF across the tank, which moves
+its centre by about 2.4 %.
+
+2.29 Pad diode leakage through rounding
+---------------------------------------
+
+With the pad diodes in place, M1's gate sat 0.15 V above the mirror's gate,
+the supply current rose from 3.2 to 14.5 mA and S11 read -0.8 dB. The diodes
+reported about 1 pA, but 0.95 uA flowed through Rb. The kit's diode
+subcircuits carry a series resistance of 0.6 nohm (rs_int), divided by the
+area, so the internal node is tied through about 1e11 S and the rounding of
+its voltage leaves a current error of microamperes. The instances set
+rs_int=0, which removes the internal node. The extracted netlist of the drawn
+cell has no such parameter, so ``make layout`` writes a copy of Magic's
+netlist with rs_int=0 on each diode, and signoff/bielna.toml simulates that
+copy as the cell's extraction.
+
+2.30 Wiring capacitance of the pad diode cell
+---------------------------------------------
+
+The first drawing of the diode cell extracted 13.4 fF of wiring on RFIN,
+mostly from the met2 bridge over met1 on the VSS bar and on the VESD ring,
+which put the pad at 150.2 fF at ss_085C_1v62 against a budget of 150 fF.
+With li1, met1 and their contacts taken off the tap diffusion under the
+bridge, the wiring is 9.0 fF and the pad 145.8 fF.
+
 3. Open points
 ==============
 
@@ -403,9 +466,6 @@ The model carries Rb and the mirror as a shunt at the gate, but M3's channel
 noise enters at S in the circuit. That part, about 0.004 in F - 1, is left
 out, and the model reads 0.02 dB below the transistors at every corner.
 
-K with port 1 on the pad is 1.43 at 8.3 GHz at ss_085C_1v62 in high gain,
-at the resonance of the source coil with M1's gate capacitance. It is the
-thinnest stability margin, and the ESD diodes of the next step change the
-capacitance at that node.
+K with port 1 on the pad is KPAD_TEXT
 
 The low-gain input P1dB misses its budget of -10 dBm (2.26).

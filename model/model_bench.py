@@ -31,7 +31,8 @@ HERTZ = 915e6
 TOP = ROOT / "ip" / "bielna.spice"
 BOARD = ROOT / "tb" / "board.spice"
 NOISE_BENCH = ROOT / "tb" / "noise.spice"
-CELLS = ("bielna_core", "bielna_bias", "bielna_load")
+PAD_CELL = "build/extracted/bielna_esd_rs0.spice"
+CELLS = ("bielna_core", "bielna_bias", "bielna_load", "bielna_esd")
 
 # Source impedances of the fits, ohm
 INPUT_SOURCES   = [complex(r, x) for r in (25.0, 60.0, 150.0) for x in (30.0, 120.0)]
@@ -290,10 +291,13 @@ XGATE PIN 0 board_input
 IPIN 0 PIN dc 0 ac 1
 {pad}
 IPAD 0 PPAD dc 0 ac 1
+VESDR PESD 0 dc {{vdd}}
 
-* DC returns of the capacitive nodes, 1 H is 5.7 Gohm at 915 MHz
+* DC returns of the capacitive nodes, 1 H is 5.7 Gohm at 915 MHz. The pad
+* sits at the gate's operating point, which sets its diodes' capacitance.
 LPIN PIN 0 1
-LPAD PPAD 0 1
+LPAD PPAD PBIAS 1
+VPAD PBIAS 0 dc {v_pad}
 {rg}
 IRG 0 PRG dc 0 ac 1
 {output}
@@ -333,10 +337,10 @@ print all > bias_noise.txt
 
 
 def one_ports(corner, bias):
-    pad = top_parts(["CPAD"], {"RFIN": "PPAD", "VSS": "0"})
+    pad = top_parts(["CPAD", "XESD"], {"RFIN": "PPAD", "VSS": "0", "VESD": "PESD"})
     rg = top_parts(["RG"], {"RFIN": "PRG", "G": "0"})
     output = top_parts(OUTPUT_PARTS, {"D": "OD", "RFOUT": "OUT", "VDD": "OVDD", "VSS": "0"})
-    body = PARTS_BODY.format(pad=pad, rg=rg, output=output)
+    body = PARTS_BODY.format(pad=pad, rg=rg, output=output, v_pad=bias["v_g"])
     names = ["z_gate", "z_pad", "z_rg", "z_output"]
     control = PARTS_CONTROL.format(listing=print_complex(names, "parts.txt", append=False))
     corner.run("parts", corner.deck(body, control))
@@ -746,10 +750,25 @@ def intercept(gate_series, n, loops, series, direct, higher):
 # Model at one corner
 # =============================================================================
 
+def with_pad_cell(netlist, folder):
+    """The cells with the pad diode cell, which signoff leaves out of a
+    command's netlist when the project extracts it; the benches' copy of
+    Magic's netlist with rs_int=0 is added then."""
+    text = netlist.read_text()
+    if re.search(r"(?im)^\.subckt\s+bielna_esd\b", text):
+        return netlist
+    pad_cell = ROOT / PAD_CELL
+    if not pad_cell.is_file():
+        raise BenchError(f"{PAD_CELL} is missing, run make layout")
+    combined = folder / "cells_with_pad.spice"
+    combined.write_text(text + "\n" + pad_cell.read_text())
+    return combined
+
+
 def run_corner(folder, header, netlist, celsius):
     started = time.monotonic()
     kelvin = celsius + 273.15
-    netlist = Path(netlist)
+    netlist = with_pad_cell(Path(netlist), Path(folder))
     cells, bridging = split_core(netlist.read_text())
     corner = Corner(folder, Path(header).read_text(), [netlist, TOP, BOARD], cells)
 
