@@ -5,6 +5,9 @@
 PYTHON  ?= python3
 CORNER  ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+EXTRACT := signoff extract signoff/bielna_core.toml bielna_core \
+           && signoff extract signoff/bielna_bias.toml bielna_bias \
+           && signoff extract signoff/bielna_load.toml bielna_load
 BENCHES := tran noise sparam stability modes turn_on gain_step stability_pad
 
 .PHONY: all install gmid layout layout-plot area bias-sweep cascode-sweep supply-case linearity linearity-extracted crossings match-centre freq-plots touchstone plots model typical test signoff clean
@@ -59,7 +62,7 @@ linearity: install
 	$(PYTHON) scripts/two_tone.py --low-gain --record doc/linearity.rst --plot doc/two_tone.png
 
 linearity-extracted: layout
-	signoff extract signoff/bielna_core.toml bielna_core
+	$(EXTRACT)
 	$(PYTHON) scripts/two_tone.py --extracted --no-p1db --record doc/linearity_extracted.rst
 
 .PHONY: stress
@@ -83,11 +86,11 @@ match-centre: layout
 # Datasheet plots and the model
 # -----------------------------------------------------------------------------
 freq-plots: layout
-	signoff extract signoff/bielna_core.toml bielna_core
+	$(EXTRACT)
 	$(PYTHON) scripts/freq_plots.py
 
 touchstone: layout
-	signoff extract signoff/bielna_core.toml bielna_core
+	$(EXTRACT)
 	$(PYTHON) scripts/touchstone.py
 
 plots: freq-plots linearity layout-plot

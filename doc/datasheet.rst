@@ -21,53 +21,59 @@ the 50 ohm power match. M1 is 180 fingers of 4.11 um at L 0.25 um (Cgg
 gain, the width at which its own noise is balanced against the loading of the
 middle node. It is split into M2A (4 fingers, always on) and M2B (12 fingers,
 on in high gain), both to the tank, and M2C (12 fingers, on in low gain),
-which returns its share of the signal current to VDD. The gate coil (20 nH,
-Q 30) and the DC block (10 pF) are off-chip. The source coil (1.6 nH, Q 8)
+which returns its share of the signal current to VDD. The gate coil (LGATE_NH nH,
+Q 30) and the DC block (10 pF) are off-chip. The source coil (LSOURCE_NH nH, Q 8)
 and the tank (17 nH, Q 8, with a 1.35 pF MIM capacitor and a 420 ohm de-Q
-resistor) are lumped on-chip coils.
+resistor) are lumped on-chip coils. A pair of diodes protects the pad, one to
+VSS and one to the pad ring's ESD rail VESD.
 
 The block diagram is below. The drawn core holds M1, the three cascode
 devices and the mirror device M3 (six of M1's fingers, with its source on
 S). The bias cell holds the isolation resistor Rb, the mirror gate bypass,
 the cascode gate filter, the power-down shunt on IREF and the switches of the
-cascode gates with their inverters. The load cell holds the tank and 100 pF
-of supply decoupling.
+cascode gates with their inverters. The load cell holds the tank capacitor,
+the de-Q resistor and 105 pF of supply decoupling, and the pad cell holds the
+two diodes. All four cells are drawn, and every bench simulates their
+extracted netlists. The coils stay lumped.
 
 ::
 
-    50R src   Cdc 10p   Lg 20n, Q 30    PAD 47f   R_g 0.71R (from the GDS)
+    50R src   Cdc 10p   Lg LGATE_NHn, Q 30  PAD 47f   R_g 0.71R (from the GDS)
     (290 K) --||--------UUU----------+------------/\/\--+ G
               off-chip               |                  |                    +-- RFOUT (mixer node)
                                      |                  |    M2A (VCAS) -----+   200 fF || 2 kohm
                           IREF --+---+-- Rb 134k -------+    M2B (VGB)  -----+   coil 17n Q 8, MIM 1.35p,
                         100 uA   M3 (source on S)       M1 --MID--+               de-Q 420R, to VDD
                        EN shunt  2p to VSS              |         M2C (VGC) --- VDD
-                                                    Ls 1.6n, Q 8
+                                                    Ls LSOURCE_NHn, Q 8
                                                         VSS
     VCAS: 12k from VDD, 2p to VSS
     VGB, VGC: switched by GAIN_LOW between VCAS (pfet) and MID (nfet), 1p each
+    PAD: diode to VSS (n+ 5 x 9 um) and diode to VESD (p+ 7 x 10 um in n-well)
 
 Every figure in this datasheet names the run that made it and says whether it
-comes from the model, the schematic core or the extracted core. Table 1 lists
+comes from the model, the schematic cells or the extracted cells. Table 1 lists
 the runs.
 
 .. table:: Table 1. Runs behind the figures
 
-   ===  ===========================================================================  =========================================
+   ===  ===========================================================================  ==========================================
    Run  Command                                                                      Netlist
-   ===  ===========================================================================  =========================================
-   A    ``signoff run signoff/bielna.toml``                                          core extracted by Magic, R_g from the GDS
-   B    ``signoff sim signoff/bielna.toml BENCH --corner tt_027C_1v80 --schematic``  hand-written core
-   C    ``make linearity`` (doc/linearity.rst), both modes                           hand-written core
-   D    ``make linearity-extracted`` (doc/linearity_extracted.rst)                   core extracted by Magic
-   E    ``make crossings`` (doc/crossings.rst)                                       core extracted by Magic
-   F    ``make freq-plots``                                                          core extracted by Magic
-   G    ``signoff run signoff/bielna_core.toml``                                     drawn core alone
-   H    ``make stress`` (doc/stress.rst)                                             hand-written core
-   ===  ===========================================================================  =========================================
+   ===  ===========================================================================  ==========================================
+   A    ``signoff run signoff/bielna.toml``                                          cells extracted by Magic, R_g from the GDS
+   B    ``signoff sim signoff/bielna.toml BENCH --corner tt_027C_1v80 --schematic``  hand-written cells
+   C    ``make linearity`` (doc/linearity.rst), both modes                           hand-written cells
+   D    ``make linearity-extracted`` (doc/linearity_extracted.rst)                   cells extracted by Magic
+   E    ``make crossings`` (doc/crossings.rst)                                       cells extracted by Magic
+   F    ``make freq-plots``                                                          cells extracted by Magic
+   G    ``signoff run`` on bielna_core, bielna_bias, bielna_load, bielna_esd.toml    each drawn cell extracted
+   H    ``make stress`` (doc/stress.rst)                                             hand-written cells
+   I    ``make area`` (doc/area.rst)                                                 GDS of the drawn cells
+   J    ``make touchstone``                                                          cells extracted by Magic
+   ===  ===========================================================================  ==========================================
 
 The model figures come from the bench ``model`` of run A (model/model_bench.py),
-which simulates the blocks with the extracted core at each corner. Low-gain
+which simulates the blocks with the extracted cells at each corner. Low-gain
 figures of runs A and B are the same benches with GAIN_LOW high
 (``--at gain_low=1``).
 
@@ -78,17 +84,18 @@ The top cell bielna has the ports below.
 
 .. table:: Table 2. Ports of bielna
 
-   ========  =========  ==============================================================
+   ========  =========  ======================================================================
    Port      Direction  Description
-   ========  =========  ==============================================================
-   RFIN      input      pad, gate side of the off-chip gate coil, 47 fF
+   ========  =========  ======================================================================
+   RFIN      input      pad, gate side of the off-chip gate coil, 47 fF and the pad diodes
    RFOUT     output     mixer node, tank to VDD, AC-coupled inside the mixer
    IREF      input      sinks the 100 uA reference into the mirror
    VDD       supply     1.62 to 1.98 V through a bond wire of at most 2 nH
    VSS       ground     substrate and source coil return, downbonded
    EN        input      1.8 V CMOS from on-die logic, high for on, low for power-down
    GAIN_LOW  input      1.8 V CMOS from on-die logic, high for the low-gain mode
-   ========  =========  ==============================================================
+   VESD      supply     the pad ring's ESD rail with its clamp, cathode of the upper pad diode
+   ========  =========  ======================================================================
 
 EN and GAIN_LOW come from the receiver's control logic on the same die, so
 neither has a pad or ESD device of its own. With EN low the IREF node is held
@@ -113,13 +120,15 @@ binds there was met.
    Supply voltage VDD                  1.62    1.80    1.98    V
    Temperature                         -40     27      85      C
    VDD bond wire and lead                              2       nH
+   VESD wire from the supply                           2       nH
    Bias reference into IREF                    100             uA
    Source impedance                            50              ohm
    ==================================  ======  ======  ======  =====
 
 VSS is ideal in every bench, as for a die downbonded to a ground paddle. VDD
-arrives through 2 nH and 0.2 ohm in every bench, and the match and K are held
-with 0.1, 1 and 2 nH (rows s11_supply_wire and rollett_k_supply_wire). A
+and VESD each arrive through 2 nH and 0.2 ohm of their own in every bench,
+and the match and K are held with 0.1, 1 and 2 nH on each in both modes
+(rows s11_supply_wire and rollett_k_supply_wire). A
 longer VDD connection is outside the design, because the tank current then
 returns through the cascode gate and Cgd to the input.
 
@@ -169,11 +178,11 @@ input match.
 
 .. figure:: nf_gain.png
 
-   Figure 1. Noise figure and voltage gain against frequency, extracted core, run F
+   Figure 1. Noise figure and voltage gain against frequency, extracted cells, run F
 
 .. figure:: s11.png
 
-   Figure 2. S11 against frequency with the -8 dB limit, extracted core, run F
+   Figure 2. S11 against frequency with the -8 dB limit, extracted cells, run F
 
 5. Modes
 ========
@@ -282,7 +291,7 @@ drain-source voltage of M2A and M2B passes it first (ss_n40C_1v62), and up to
 -4.0 dBm in low gain, where the gate-drain voltage of the off M2B passes it
 first. At every corner both lie above the input P1dB of that corner and mode.
 At ff_n40C_1v98 the 1.98 V supply alone puts 1.98 V across the inverters and
-the off switches at any input level (section 11).
+the off switches at any input level (section 13).
 
 6. Noise
 ========
@@ -417,7 +426,7 @@ low-gain P1dB misses the architecture's budget of -10 dBm (design notes
 K and abs(Delta) are taken from two-port S-parameters from 10 MHz to 10 GHz
 with port 2 at the mixer node referenced to 2 kohm and the mixer's 200 fF kept
 in the circuit. In high gain K is at least 3.28 (ff_n40C_1v98) and abs(Delta)
-at most 0.9995 (ss_n40C_1v62) over the corners with the extracted core
+at most 0.9995 (ss_n40C_1v62) over the corners with the extracted cells
 (run A), and K holds with the VDD wire at 0.1, 1 and 2 nH. In low gain K is at
 least 6.65 with the same wires. abs(Delta) comes close to 1 at the ends of the
 sweep, because both ports then see nearly lossless reactances. Figure 4 shows
@@ -425,7 +434,7 @@ both against frequency in high gain.
 
 .. figure:: stability.png
 
-   Figure 4. Rollett K and abs(Delta) against frequency, high gain, extracted core, run F
+   Figure 4. Rollett K and abs(Delta) against frequency, high gain, extracted cells, run F
 
 A board with another source network sees the chip without the gate coil and
 DC block. With port 1 on the pad (50 ohm, its DC level set to the pad's own
@@ -440,46 +449,143 @@ the extracted core falls to 2.5 at ff_n40C_1v98 and the noise figure rises by
 0.12 to 0.24 dB, which the planted fault tests/faults/small_cascode_bypass.patch
 shows through row nf_high_gain_typical.
 
-9. Off-chip parts
+9. Pad protection
 =================
+
+RFIN carries a pair of the kit's diodes at the pad. The lower one
+(sky130_fd_pr__diode_pw2nd_05v5, n+ in the substrate, 5 by 9 um) has its
+anode on VSS, and the upper one (sky130_fd_pr__diode_pd2nw_05v5, p+ in an
+n-well, 7 by 10 um) has its cathode on VESD, the pad ring's ESD rail with its
+clamp. The upper diode never goes to the amplifier's VDD, because a diode
+there ties the input to the VDD wire, which resonates with the decoupling
+near 356 MHz with the whole drain current in it. The benches feed VESD from
+the supply through its own 2 nH and 0.2 ohm. Both diodes are reverse biased in
+operation, by the gate's DC level (0.7 V) and by VESD less that level.
+
+.. table:: Table 11. Pad diodes
+
+   =================================================  ======  ======  ======  =====  ==============
+   Parameter                                          Min     Typ     Max     Unit   Source, run
+   =================================================  ======  ======  ======  =====  ==============
+   Pad diodes with the cell's wiring, 0 V             105.3   126.0   145.8   fF     extracted, G
+   NF cost of the diodes, high gain                   ESDNF_MIN  ESDNF_TYP  ESDNF_MAX  dB     extracted
+   =================================================  ======  ======  ======  =====  ==============
+
+The kit's diode models hold junction capacitance and forward conduction only,
+with no breakdown or high-current behaviour, so no HBM or CDM rating was
+simulated. The diodes' strength rests on their drawn size, their contacts
+(364 and 580 licons) and the 9 um met2 bridge to the pad, and the rating
+belongs to the pad ring with its clamp. The diodes' instances set rs_int=0,
+which drops the kit's 0.6 nohm series resistor (design notes 2.29).
+
+10. Off-chip parts
+==================
 
 The parts below are on the board. The match is held with the gate coil 5 %
 and the DC block 10 % off in either direction at every corner (row
 s11_part_tolerance), with S11 at worst -13.1 dB in high gain (run A).
 
-.. table:: Table 11. Off-chip parts
+.. table:: Table 12. Off-chip parts
 
    ==============  ======  ==========  ==========================================
    Part            Value   Tolerance   Note
    ==============  ======  ==========  ==========================================
-   Gate coil       20 nH   5 %         Q 30 at 915 MHz, about 3.8 ohm of loss
+   Gate coil       LGATE_NH nH   5 %         Q 30 at 915 MHz, about 3.8 ohm of loss
    DC block        10 pF   10 %        in series before the gate coil
-   VDD decoupling                      on-chip, 100 pF in the load cell
+   VDD decoupling                      on-chip, 105 pF in the load cell
    VDD bond wire   2 nH    maximum     with 0.2 ohm
+   VESD wire       2 nH    maximum     with 0.2 ohm, to the pad ring's ESD rail
    ==============  ======  ==========  ==========================================
 
-10. Layout
-==========
+11. Layout and area
+===================
 
-The core is drawn by layout/bielna_core.py (``make layout``) and measures
-70.9 by 30.6 um, 2194 um^2 as signoff reports it (run G). M1 and M3 are three
-rows of 62 fingers, with M3's six fingers at the centre of the middle row so
-that both see the same neighbours. Poly-only dummies close each row, and a
-VSS tap ring surrounds the array. Each finger is contacted at both ends with
-two licons, and the gate bus runs in met1, met2 and met3. The cascode sits
-beside the array as one row of 28 fingers, M2C, M2A and M2B from left to
-right. The groups share the MID strips at their boundaries, and each group has
-its own gate straps, contacted at both ends. The core is clean in Magic DRC
-and the kit's KLayout deck, and netgen LVS matches its five devices and ten
-ports (run G). R_g is 0.71 ohm at typical and 0.87 ohm with res high, computed
-from the GDS by scripts/gate_resistance.py, as before the split. The coils,
-the pad and the bias and load cells are not drawn. Figure 5 shows the core.
+Each drawn cell has its own gdstk script (``make layout``) and its own
+configuration, which runs Magic DRC with the full rules, the kit's KLayout
+deck and netgen LVS, and judges one row with that cell extracted (run G).
+Every cell is clean and matches, and every row is met at every corner.
+
+.. table:: Table 13. Drawn cells
+
+   ===========  ====================  =============  ==========  =======================================  ==============
+   Cell         Script                Size (um)      Area (um2)  Own row, worst corner                    Budget (um2)
+   ===========  ====================  =============  ==========  =======================================  ==============
+   bielna_core  layout/bielna_core.py  71.2 x 30.8    2,194       nf_db CORE_NF dB (at most 3.5)              3,000
+   bielna_bias  layout/bielna_bias.py  71.5 x 59.1    4,223       nf_db BIAS_NF dB (at most 3.5)              6,000
+   bielna_load  layout/bielna_load.py  127.6 x 111.9  14,273      gain_db LOAD_GAIN dB (at least 16)          15,000
+   bielna_esd   layout/bielna_esd.py   21.6 x 17.2    372         esd_cap_ff 145.8 fF (at most 150)        150 fF
+   ===========  ====================  =============  ==========  =======================================  ==============
+
+The core holds M1 and M3 in three rows of 62 fingers, with M3's six fingers
+at the centre of the middle row so that both see the same neighbours.
+Poly-only dummies close each row, and a VSS tap ring surrounds the array.
+Each finger is contacted at both ends with two licons, and the gate bus runs
+in met1, met2 and met3. The cascode sits beside the array as one row of 28
+fingers, M2C, M2A and M2B from left to right, which share the MID strips at
+their boundaries. R_g is 0.71 ohm at typical and 0.87 ohm with res high,
+computed from the GDS by scripts/gate_resistance.py.
+
+The bias cell places its four MIM capacitors in the corners, Rb as eight
+straight res_high_po segments of 15.905 um joined by li1, the 12 kohm filter
+resistor as one segment, and the inverters and switches between them. The
+load cell stacks eleven MIM tiles of 30 by 36 um over one nfet_01v8 of 1,115
+fingers (6 by 1.5 um, gate on VDD), which together give 105 to 109 pF of
+decoupling over the corners in the footprint that 100 pF of MIM alone would
+take at a fifth of. The tank capacitor and the de-Q resistor share the cell's
+met3 VDD plate. The pad cell holds the two diodes in their own tap rings.
+
+The coils, the pad and the wiring between the cells are not drawn. The top
+cell keeps estimated wires between the cells (0.2 ohm and 30 fF from S to the
+source coil, 0.3 ohm and 30 fF from D to RFOUT, 10 fF on each of MID, VGB and
+VGC), and the wiring inside each drawn cell comes from its extraction.
+
+Table 14 gives the area of every on-chip block (run I, doc/area.rst). The
+coils are estimated as square met5 spirals whose DC resistance alone gives
+Q 8 at 915 MHz, with the inductance from the current-sheet expression of
+Mohan et al., "Simple accurate expressions for planar spiral inductances".
+They set the IP's area.
+
+AREA_TABLE
+
+Figures 5 to 8 show the drawn cells.
 
 .. figure:: bielna_core_layout.png
 
    Figure 5. Drawn core, diffusion, poly and metal layers, ``make layout-plot``
 
-11. Known limits
+.. figure:: bielna_bias_layout.png
+
+   Figure 6. Drawn bias cell, ``make layout-plot``
+
+.. figure:: bielna_load_layout.png
+
+   Figure 7. Drawn load cell, ``make layout-plot``
+
+.. figure:: bielna_esd_layout.png
+
+   Figure 8. Drawn pad diode cell, ``make layout-plot``
+
+12. Touchstone view
+===================
+
+``make touchstone`` (run J) writes four files to build/touchstone, one for
+each gain mode at tt_027C_1v80 and at ss_085C_1v62, the corner of the worst
+noise figure. They are generated from the amplifier with the drawn cells
+extracted and are not kept in the repository. Port 1 is the 50 ohm source
+plane ahead of the DC block and the gate coil, and port 2 is the mixer node
+referenced to 2 kohm, with the mixer's 200 fF in the circuit. The
+S-parameters run from 100 MHz to 3 GHz in 5 MHz steps. The noise parameters
+run from 800 MHz to 1 GHz and are fitted at each frequency from .noise runs
+at six source admittances around 20 mS. The files use the Touchstone 2.0
+keywords, because the two ports have different reference impedances, so a
+reader that takes version 1.0 only cannot open them. The mixer's 2 kohm is
+the port-2 load and carries no noise in the fit, so the noise figure that the
+files give at 50 ohm lies 0.01 to 0.1 dB below the bench's figure, which
+includes that resistor's noise.
+
+TOUCHSTONE_TABLE
+
+13. Known limits
 ================
 
 The model's IIP3 is an estimate, not a bound. It lies within 0.1 dB of the
@@ -492,13 +598,18 @@ estimated wires, and reads about 0.02 dB low.
 P1dB was run on the schematic core only. One compression run on the extracted
 core took more than six minutes, and a sweep needs 14 to 20 of them.
 
-K with port 1 on the pad is 1.43 at ss_085C_1v62 in high gain, the least
-margin of any stability figure. The ESD diodes that the pad still lacks will
-change the pad's capacitance there.
+KPAD_LIMIT_TEXT
 
 The supply reaches 1.98 V at ff_n40C_1v98, above the 1.95 V at which the
 kit rates its 1.8 V devices. The inverters and the off switches of the bias
-cell then hold the whole supply across one terminal pair at any input level.
+cell then hold the whole supply across one terminal pair at any input level,
+and so does the gate oxide of the MOS decoupling in the load cell.
+
+No ESD rating was simulated, because the kit's diode models hold no
+high-current behaviour (section 9).
+
+The coils' areas are estimates from their DC resistance. A drawn coil that
+reaches Q 8 at 915 MHz with its skin and substrate losses will be larger.
 
 The low-gain input P1dB misses the architecture's budget of -10 dBm at every
 corner. It is set by M1's gate swing, which the gain step at the cascode does
@@ -514,5 +625,5 @@ The reference current keeps flowing in power-down, into the IREF shunt. The
 receiver must gate it with EN if the reference's own current matters.
 
 The status lines of ``signoff run`` on signoff/bielna.toml read "met on the
-schematic" for every row, although the core in those runs is the netlist
+schematic" for every row, although the cells in those runs are the netlists
 extracted by Magic, as the cells file of each run shows.

@@ -76,7 +76,10 @@ def device_sizes(text, name):
     return fingers, width / fingers, length
 
 
-EXTRACTED_CORE = "build/extracted/bielna_core.spice"
+EXTRACTED = {"bielna_core": "build/extracted/bielna_core.spice",
+             "bielna_bias": "build/extracted/bielna_bias.spice",
+             "bielna_load": "build/extracted/bielna_load.spice",
+             "bielna_esd":  "build/extracted/bielna_esd_rs0.spice"}
 GATE_FROM_GDS = "build/gate/bielna_gate.spice"
 
 
@@ -86,17 +89,17 @@ def netlist(m1=None, m2=None, source_coil=None, gate_coil=None, extracted=False)
     m1 and m2 are (fingers, finger_um, length_um), m2 the cascode's on-state
     total, of which M2A takes a quarter; coils are in henry. R_g is
     the schematic estimate for M1's fingers, not the figure from the GDS.
-    With extracted, the core is the netlist of signoff extract and R_g the
-    figure from the GDS, and no size can be replaced."""
+    With extracted, every drawn cell is the netlist of signoff extract and
+    R_g the figure from the GDS, and no size can be replaced."""
+    cells = {name: cell_text(f"ip/{name}.spice") for name in EXTRACTED}
     if extracted:
         if m1 or m2:
             raise ValueError("the extracted core has fixed sizes")
-        for name in (EXTRACTED_CORE, GATE_FROM_GDS):
+        for name in list(EXTRACTED.values()) + [GATE_FROM_GDS]:
             if not (ROOT / name).is_file():
                 raise FileNotFoundError(f"{name} is missing, run make layout and signoff extract")
-        core = (ROOT / EXTRACTED_CORE).read_text()
-    else:
-        core = cell_text("ip/bielna_core.spice")
+        cells = {name: (ROOT / path).read_text() for name, path in EXTRACTED.items()}
+    core = cells["bielna_core"]
     top = cell_text("ip/bielna.spice")
     board = cell_text("tb/board.spice")
     if m1 is not None:
@@ -122,10 +125,7 @@ def netlist(m1=None, m2=None, source_coil=None, gate_coil=None, extracted=False)
     else:
         gate = f".param rgate={gate_resistance(*device_sizes(core, 'XM1'))}"
     coil = cell_text("ip/bielna_coil.spice")
-    bias = cell_text("ip/bielna_bias.spice")
-    load = cell_text("ip/bielna_load.spice")
-    esd = cell_text("ip/bielna_esd.spice")
-    return "\n".join([gate, coil, core, bias, load, esd, top, board])
+    return "\n".join([gate, coil, core, cells["bielna_bias"], cells["bielna_load"], cells["bielna_esd"], top, board])
 
 
 SUPPLY = """

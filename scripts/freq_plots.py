@@ -2,7 +2,7 @@
 # =============================================================================
 # freq_plots.py  noise, gain, match and stability against frequency
 # =============================================================================
-"""Datasheet plots of the whole amplifier with the extracted core, at the
+"""Datasheet plots of the whole amplifier with the extracted cells, at the
 corners of the specification.
 
 The noise figure is taken as in scripts/noise_report.py, from a noiseless
@@ -305,7 +305,7 @@ def write_nf_gain(results, path):
     high = max(row["nf_db"].max() for row in results)
     nf_axis.set_ylim(low - 0.05 * (high - low), high + 0.8 * (high - low))
     nf_axis.legend(fontsize=7, ncol=3, loc="upper center")
-    nf_axis.set_title("Noise figure and voltage gain, extracted core", fontsize=10)
+    nf_axis.set_title("Noise figure and voltage gain, extracted cells", fontsize=10)
     save(figure, path)
     plt.close(figure)
 
@@ -323,7 +323,7 @@ def write_s11(results, limit_db, path):
     axis.set_ylabel("S11 (dB)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    axis.set_title("Input reflection, 50 ohm source, extracted core", fontsize=10)
+    axis.set_title("Input reflection, 50 ohm source, extracted cells", fontsize=10)
     save(figure, path)
     plt.close(figure)
 
@@ -347,7 +347,7 @@ def write_stability(results, path):
     # One legend for both panels, where |Delta| leaves room above 2 GHz
     handles, labels = k_axis.get_legend_handles_labels()
     delta_axis.legend(handles, labels, fontsize=7, loc="lower right")
-    k_axis.set_title("Stability, port 2 referenced to 2 kohm, extracted core", fontsize=10)
+    k_axis.set_title("Stability, port 2 referenced to 2 kohm, extracted cells", fontsize=10)
     save(figure, path)
     plt.close(figure)
 
@@ -367,7 +367,7 @@ def summary_lines(row):
 
 
 def main():
-    for name in (amplifier.EXTRACTED_CORE, amplifier.GATE_FROM_GDS):
+    for name in list(amplifier.EXTRACTED.values()) + [amplifier.GATE_FROM_GDS]:
         if not (ROOT / name).is_file():
             print(f"freq_plots: {MISSING.format(name=name)}", file=sys.stderr)
             return 1

@@ -2,7 +2,7 @@
 # =============================================================================
 # touchstone.py  generated S-parameter and noise views of BIELNA
 # =============================================================================
-"""Touchstone files of the whole amplifier with the extracted core, one for
+"""Touchstone files of the whole amplifier with the extracted cells, one for
 each gain mode at each corner named below. The files are generated into
 build/touchstone and are not kept under version control.
 
@@ -306,7 +306,7 @@ def write_network(network, folder):
 
 
 def file_comments(mode, corner, extracted):
-    core = "extracted core" if extracted else "schematic core"
+    core = "extracted cells" if extracted else "schematic core"
     load = port_ohms()[1]
     return "\n".join([
         f" BIELNA 915 MHz LNA, {mode} gain, {corner['name']}, {core}",

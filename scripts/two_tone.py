@@ -475,7 +475,7 @@ def p1db_spread_text(high, low):
 
 def write_record(results, limit, path, plot=None, extracted=False, compression=True, low=None,
                  settle_s=SETTLE_S):
-    netlist = ("the whole amplifier with the drawn core extracted by Magic and R_g from the GDS"
+    netlist = ("the whole amplifier with the drawn cells extracted by Magic and R_g from the GDS"
                if extracted else "the schematic of the whole amplifier")
     label = "extracted" if extracted else "schematic"
     added = [corner["name"] for corner in crossings()]
