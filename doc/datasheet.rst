@@ -49,7 +49,7 @@ extracted netlists. The coils stay lumped.
                                                         VSS
     VCAS: 12k from VDD, 2p to VSS
     VGB, VGC: switched by GAIN_LOW between VCAS (pfet) and MID (nfet), 1p each
-    PAD: diode to VSS (n+ 5 x 9 um) and diode to VESD (p+ 7 x 10 um in n-well)
+    PAD: diode to VSS (n+ 4 x 8 um) and diode to VESD (p+ 6 x 8 um in n-well)
 
 Every figure in this datasheet names the run that made it and says whether it
 comes from the model, the schematic cells or the extracted cells. Table 1 lists
@@ -453,9 +453,9 @@ shows through row nf_high_gain_typical.
 =================
 
 RFIN carries a pair of the kit's diodes at the pad. The lower one
-(sky130_fd_pr__diode_pw2nd_05v5, n+ in the substrate, 5 by 9 um) has its
+(sky130_fd_pr__diode_pw2nd_05v5, n+ in the substrate, 4 by 8 um) has its
 anode on VSS, and the upper one (sky130_fd_pr__diode_pd2nw_05v5, p+ in an
-n-well, 7 by 10 um) has its cathode on VESD, the pad ring's ESD rail with its
+n-well, 6 by 8 um) has its cathode on VESD, the pad ring's ESD rail with its
 clamp. The upper diode never goes to the amplifier's VDD, because a diode
 there ties the input to the VDD wire, which resonates with the decoupling
 near 356 MHz with the whole drain current in it. The benches feed VESD from
@@ -467,14 +467,15 @@ operation, by the gate's DC level (0.7 V) and by VESD less that level.
    =================================================  ======  ======  ======  =====  ==============
    Parameter                                          Min     Typ     Max     Unit   Source, run
    =================================================  ======  ======  ======  =====  ==============
-   Pad diodes with the cell's wiring, 0 V             105.3   126.0   145.8   fF     extracted, G
+   Pad diodes alone, 0 V                              67.8    82.4    96.4    fF     schematic
+   Pad diodes with the cell's wiring, 0 V             75.5    90.1    104.1   fF     extracted, G
    NF cost of the diodes, high gain                   ESDNF_MIN  ESDNF_TYP  ESDNF_MAX  dB     extracted
    =================================================  ======  ======  ======  =====  ==============
 
 The kit's diode models hold junction capacitance and forward conduction only,
 with no breakdown or high-current behaviour, so no HBM or CDM rating was
 simulated. The diodes' strength rests on their drawn size, their contacts
-(364 and 580 licons) and the 9 um met2 bridge to the pad, and the rating
+(253 and 391 licons) and the met2 bridge to the pad, and the rating
 belongs to the pad ring with its clamp. The diodes' instances set rs_int=0,
 which drops the kit's 0.6 nohm series resistor (design notes 2.29).
 
@@ -513,7 +514,7 @@ Every cell is clean and matches, and every row is met at every corner.
    bielna_core  layout/bielna_core.py  71.2 x 30.8    2,194       nf_db CORE_NF dB (at most 3.5)              3,000
    bielna_bias  layout/bielna_bias.py  71.5 x 59.1    4,223       nf_db BIAS_NF dB (at most 3.5)              6,000
    bielna_load  layout/bielna_load.py  127.6 x 111.9  14,273      gain_db LOAD_GAIN dB (at least 16)          15,000
-   bielna_esd   layout/bielna_esd.py   21.6 x 17.2    372         esd_cap_ff 145.8 fF (at most 150)        150 fF
+   bielna_esd   layout/bielna_esd.py   19.6 x 15.2    298         esd_cap_ff 104.1 fF (at most 150)        150 fF
    ===========  ====================  =============  ==========  =======================================  ==============
 
 The core holds M1 and M3 in three rows of 62 fingers, with M3's six fingers

@@ -437,14 +437,23 @@ cell has no such parameter, so ``make layout`` writes a copy of Magic's
 netlist with rs_int=0 on each diode, and signoff/bielna.toml simulates that
 copy as the cell's extraction.
 
-2.30 Wiring capacitance of the pad diode cell
----------------------------------------------
+2.30 Size of the pad diodes
+---------------------------
 
-The first drawing of the diode cell extracted 13.4 fF of wiring on RFIN,
-mostly from the met2 bridge over met1 on the VSS bar and on the VESD ring,
-which put the pad at 150.2 fF at ss_085C_1v62 against a budget of 150 fF.
-With li1, met1 and their contacts taken off the tap diffusion under the
-bridge, the wiring is 9.0 fF and the pad 145.8 fF.
+The first drawing of the diode cell (5 by 9 um and 7 by 10 um) extracted
+13.4 fF of wiring on RFIN, mostly from the met2 bridge over met1 on the VSS
+bar and on the VESD ring, which put the pad at 150.2 fF at ss_085C_1v62
+against a budget of 150 fF. With li1, met1 and their contacts taken off the
+tap diffusion under the bridge, the wiring was 9.0 fF and the pad 145.8 fF.
+
+With those diodes the high-gain noise figure at ss_085C_1v62 rose by
+0.054 dB with the coils as they were (1.6 nH source coil), and ``make
+match-centre`` then asked for a 1.9 nH source coil, which put it at
+1.922 dB against the row nf_high_gain_hot of 1.91 dB. The capacitance at the
+pad moves the noise match, and the larger source coil that restores the
+power match costs about 0.01 dB for each 0.1 nH. The diodes were cut to 4 by
+8 um and 6 by 8 um (82 fF at 0 V at typical, 96 fF at ss_085C_1v62), which
+costs ESDCOST_TEXT and lets the match be centred with 1.8 nH.
 
 3. Open points
 ==============

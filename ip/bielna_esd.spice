@@ -7,18 +7,19 @@
 * -----------------------------------------------------------------------------
 * Pad diodes
 * -----------------------------------------------------------------------------
-* 117 fF at 0 V typical and 137 fF slow and hot, within the pad's 150 fF
-* budget together with the cell's 9 fF of wiring. The kit's models hold
+* 82 fF at 0 V typical and 96 fF slow and hot, 90 and 104 fF with the
+* cell's wiring, against the pad's budget of 150 fF. The size was cut from
+* 137 fF to hold the high-gain noise figure at ss_085C_1v62. The kit's models hold
 * junction capacitance and forward conduction only, with no high-current
 * behaviour, so the ESD strength rests on the drawn contacts and metal.
 
 * rs_int=0 drops the kit's 0.6 nohm series resistor. Its internal node
 * leaked about 1 uA through rounding and lifted M1's gate by 0.15 V.
 
-* n+ in the substrate, 5 x 9 um
-XDN VSS RFIN sky130_fd_pr__diode_pw2nd_05v5 area=45 perim=28 rs_int=0
+* n+ in the substrate, 4 x 8 um
+XDN VSS RFIN sky130_fd_pr__diode_pw2nd_05v5 area=32 perim=24 rs_int=0
 
-* p+ in the VESD n-well, 7 x 10 um
-XDP RFIN VESD sky130_fd_pr__diode_pd2nw_05v5 area=70 perim=34 rs_int=0
+* p+ in the VESD n-well, 6 x 8 um
+XDP RFIN VESD sky130_fd_pr__diode_pd2nw_05v5 area=48 perim=28 rs_int=0
 
 .ends bielna_esd

@@ -25,8 +25,8 @@ import spice
 ROOT = spice.ROOT
 OUT = ROOT / "build" / "match_centre"
 CONFIG = "signoff/bielna.toml"
-GATE_COILS_NH = tuple(np.round(np.arange(18.5, 20.51, 0.5), 2))
-SOURCE_COILS_NH = tuple(np.round(np.arange(1.6, 2.21, 0.1), 2))
+GATE_COILS_NH = tuple(np.round(np.arange(19.5, 20.51, 0.5), 2))
+SOURCE_COILS_NH = tuple(np.round(np.arange(1.6, 2.01, 0.1), 2))
 TARGET_DB = -13.0
 LINE = re.compile(r"^sparam (\S+) (.*): s11_max_db=(-?[0-9.eE+-]+)$")
 
