@@ -35,7 +35,7 @@ MIDDLE_PROBE = """
 .control
 set num_threads=1
 op
-let vds1 = v(xdut.xcore.mid) - v(xdut.sc)
+let vds1 = v(xdut.mid) - v(xdut.s)
 let cmid_ff = (abs(@m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[cbs]) + abs(@m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[cbs]) + abs(@m.xdut.xcore.xm2c.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xdut.xcore.xm2c.msky130_fd_pr__nfet_01v8[cbs]) + abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cbd]) + abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgd]))*1e15
 let vov2 = @m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[vth]
 let vov1 = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vth]
