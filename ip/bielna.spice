@@ -10,7 +10,7 @@
 .include ../build/gate/bielna_gate.spice
 
 * source coil, centred on the extracted core
-.param lsource=1.9n
+.param lsource=1.8n
 
 .subckt bielna RFIN RFOUT IREF VDD VSS EN GAIN_LOW VESD
 
