@@ -25,11 +25,11 @@ Table 18 gives the area of every on-chip block.
    bielna_core  input device, split cascode and mirror            71.2 x 30.8    2,194       GDS
    bielna_bias  Rb, bypasses, gate filter, mode switches          71.5 x 59.1    4,223       GDS
    bielna_load  tank capacitor, de-Q resistor, 100 pF decoupling  127.6 x 111.9  14,273      GDS
-   bielna_esd   pad diodes                                        21.6 x 17.2    372         GDS
+   bielna_esd   pad diodes                                        19.6 x 15.2    298         GDS
    pad          RFIN bond pad                                     60 x 60        3,600       estimate
    tank coil    17 nH, met5 spiral                                415 x 415      172,563     estimate
-   source coil  1.6 nH, met5 spiral                               436 x 436      189,802     estimate
-   total                                                                         387,027     coils and pad estimated
+   source coil  1.8 nH, met5 spiral                               421 x 421      177,271     estimate
+   total                                                                         374,424     coils and pad estimated
    ===========  ================================================  =============  ==========  =======================
 
 Table 19 gives the coil estimates.
@@ -40,7 +40,7 @@ Table 19 gives the coil estimates.
    Coil         L (nH)  Turns  Width (um)  Spacing (um)  Inner (um)  Outer (um)  Length (mm)  R DC (ohm)  R for Q 8 (ohm)
    ===========  ======  =====  ==========  ============  ==========  ==========  ===========  ==========  ===============
    tank coil    17      8.5    19          2             62          415         8.12         12.18       12.22
-   source coil  1.6     1.75   58          2             230         436         2.33         1.14        1.15
+   source coil  1.8     2      55          2             197         421         2.47         1.28        1.29
    ===========  ======  =====  ==========  ============  ==========  ==========  ===========  ==========  ===============
 
 A coil's skin and substrate losses at 915 MHz lower its Q below the DC figure,

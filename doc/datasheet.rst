@@ -21,8 +21,8 @@ the 50 ohm power match. M1 is 180 fingers of 4.11 um at L 0.25 um (Cgg
 gain, the width at which its own noise is balanced against the loading of the
 middle node. It is split into M2A (4 fingers, always on) and M2B (12 fingers,
 on in high gain), both to the tank, and M2C (12 fingers, on in low gain),
-which returns its share of the signal current to VDD. The gate coil (LGATE_NH nH,
-Q 30) and the DC block (10 pF) are off-chip. The source coil (LSOURCE_NH nH, Q 8)
+which returns its share of the signal current to VDD. The gate coil (20 nH,
+Q 30) and the DC block (10 pF) are off-chip. The source coil (1.8 nH, Q 8)
 and the tank (17 nH, Q 8, with a 1.35 pF MIM capacitor and a 420 ohm de-Q
 resistor) are lumped on-chip coils. A pair of diodes protects the pad, one to
 VSS and one to the pad ring's ESD rail VESD.
@@ -38,14 +38,14 @@ extracted netlists. The coils stay lumped.
 
 ::
 
-    50R src   Cdc 10p   Lg LGATE_NHn, Q 30  PAD 47f   R_g 0.71R (from the GDS)
+    50R src   Cdc 10p   Lg 20n, Q 30  PAD 47f   R_g 0.71R (from the GDS)
     (290 K) --||--------UUU----------+------------/\/\--+ G
               off-chip               |                  |                    +-- RFOUT (mixer node)
                                      |                  |    M2A (VCAS) -----+   200 fF || 2 kohm
                           IREF --+---+-- Rb 134k -------+    M2B (VGB)  -----+   coil 17n Q 8, MIM 1.35p,
                         100 uA   M3 (source on S)       M1 --MID--+               de-Q 420R, to VDD
                        EN shunt  2p to VSS              |         M2C (VGC) --- VDD
-                                                    Ls LSOURCE_NHn, Q 8
+                                                    Ls 1.8n, Q 8
                                                         VSS
     VCAS: 12k from VDD, 2p to VSS
     VGB, VGC: switched by GAIN_LOW between VCAS (pfet) and MID (nfet), 1p each
@@ -146,23 +146,23 @@ voltage (half the EMF) to the mixer node. Section 5 gives the low-gain mode.
    =================================================  ======  ======  ======  =====  ==============
    Parameter                                          Min     Typ     Max     Unit   Source, run
    =================================================  ======  ======  ======  =====  ==============
-   Noise figure                                       1.01    1.42    1.83    dB     extracted, A
-   Noise figure                                               1.37            dB     schematic, B
-   Noise figure, 30 mismatch samples at tt                    1.37    1.45    dB     extracted, A
-   Noise figure, model                                1.00    1.40    1.82    dB     model, A
-   Model noise figure less transistors, magnitude     0.014   0.016   0.018   dB     model, A
-   Voltage gain                                       25.1    26.6    27.5    dB     extracted, A
-   Gain of a 915 MHz tone after power-up              25.2    26.6    27.4    dB     extracted, A
-   S11, worst from 902 to 928 MHz                     -19.8   -16.5   -14.7   dB     extracted, A
-   S11, gate coil 5 % and DC block 10 % off                           -13.1   dB     extracted, A
-   S11, VDD wire 0.1 to 2 nH                                          -14.7   dB     extracted, A
-   Rollett K, least from 10 MHz to 10 GHz             3.28    4.93    7.25           extracted, A
-   Rollett K, port 1 at the pad                       1.43    1.94    1.94           extracted, A
+   Noise figure                                       1.04    1.46    1.89    dB     extracted, A
+   Noise figure                                               1.39            dB     schematic, B
+   Noise figure, 30 mismatch samples at tt                    1.43    1.49    dB     extracted, A
+   Noise figure, model                                1.03    1.45    1.87    dB     model, A
+   Model noise figure less transistors, magnitude     0.016   0.019   0.020   dB     model, A
+   Voltage gain                                       24.9    26.2    26.9    dB     extracted, A
+   Gain of a 915 MHz tone after power-up              24.9    26.2    26.8    dB     extracted, A
+   S11, worst from 902 to 928 MHz                     -20.1   -16.9   -15.1   dB     extracted, A
+   S11, gate coil 5 % and DC block 10 % off                           -13.2   dB     extracted, A
+   S11, VDD and VESD wires 0.1 to 2 nH                                -15.0   dB     extracted, A
+   Rollett K, least from 10 MHz to 10 GHz             3.60    5.58    8.41           extracted, A
+   Rollett K, port 1 at the pad                       1.20    1.81    1.81           extracted, A
    abs(Delta), greatest from 10 MHz to 10 GHz         0.9994  0.9994  0.9995         extracted, A
    Supply current                                             3.17            mA     schematic, B
-   Supply current                                     2.93    3.17    3.40    mA     extracted, A
-   Bias settling after power-up                       10.3    12.2    14.2    us     extracted, A
-   IIP3, tones at 914 and 916 MHz, model              -6.2    -2.8    -2.8    dBm    model, A
+   Supply current                                     2.93    3.17    3.39    mA     extracted, A
+   Bias settling after power-up                       10.4    12.3    14.4    us     extracted, A
+   IIP3, tones at 914 and 916 MHz, model              -5.5    -2.5    -2.5    dBm    model, A
    IIP3, two-tone transient                           -6.6    -3.1    -3.1    dBm    schematic, C
    IIP3, two-tone transient                           -6.2    -2.8    -2.8    dBm    extracted, D
    Input P1dB                                         -16.7   -15.3   -14.2   dBm    schematic, C
@@ -213,12 +213,12 @@ for the gate voltage of that window. Table 5 gives the figures.
    =================================================  ======  ======  ======  =====
    VDD pin current, EN low, reference driven          0.3     0.7     2.9     nA
    Turn-on, EN to gain within 1 dB of settled         5.1     6.0     6.8     us
-   Tone gain at turn-on less the band's gain, mag.    0.02    0.02    0.13    dB
-   Tone gain at turn-on below settled                 0.94    1.01    1.11    dB
+   Tone gain at turn-on less the band's gain, mag.    0.02    0.06    0.17    dB
+   Tone gain at turn-on below settled                 0.96    1.04    1.15    dB
    =================================================  ======  ======  ======  =====
 
 The leakage is largest at ss_085C_1v62, against a limit of 1 uA. The tone
-read at the turn-on time lies within 0.13 dB of the gain that the band
+read at the turn-on time lies within 0.17 dB of the gain that the band
 predicts, so the quasi-static reading holds to that accuracy. The gain
 reaches its settled value with the time constant of Rb and the gate node,
 about 1.5 us.
@@ -244,17 +244,17 @@ Table 4 as the reference.
    =================================================  ======  ======  ======  =====  ==============
    Parameter                                          Min     Typ     Max     Unit   Source, run
    =================================================  ======  ======  ======  =====  ==============
-   Noise figure, low gain                             4.15    5.00    5.98    dB     extracted, A
-   Noise figure, low gain                                     4.73            dB     schematic, B
-   Voltage gain, low gain                             13.2    14.8    15.9    dB     extracted, A
-   Gain step, high less low gain                      11.62   11.80   11.94   dB     extracted, A
-   Gain step, high less low gain                              12.03           dB     schematic, B
-   Gain step settling to within 1 dB, -40 dBm tone    33      37      77      ns     extracted, A
-   S11 from 902 to 928 MHz, low gain                  -18.2   -16.5   -14.5   dB     extracted, A
-   Rollett K, low gain, VDD wire 0.1 to 2 nH          6.65    10.0    14.8           extracted, A
-   Rollett K, low gain, port 1 at the pad             4.47    8.62    8.62           extracted, A
-   Supply current with reference, low gain                    3.19            mA     extracted, A
-   Supply current, low gain less high gain                    0.4             %      extracted, A
+   Noise figure, low gain                             4.39    5.25    6.23    dB     extracted, A
+   Noise figure, low gain                                     4.98            dB     schematic, B
+   Voltage gain, low gain                             13.0    14.5    15.4    dB     extracted, A
+   Gain step, high less low gain                      11.56   11.72   11.86   dB     extracted, A
+   Gain step, high less low gain                              12.02           dB     schematic, B
+   Gain step settling to within 1 dB, -40 dBm tone    33      39      80      ns     extracted, A
+   S11 from 902 to 928 MHz, low gain                  -18.9   -17.3   -15.1   dB     extracted, A
+   Rollett K, low gain, VDD and VESD wires 0.1-2 nH   7.44    11.7    17.5           extracted, A
+   Rollett K, low gain, port 1 at the pad             3.15    7.81    7.81           extracted, A
+   Supply current with reference, low gain                    3.18            mA     extracted, A
+   Supply current, low gain less high gain                    0.2             %      extracted, A
    IIP3, two-tone transient, low gain                 -3.5    -1.3    -1.3    dBm    schematic, C
    Input P1dB, low gain                               -15.9   -13.7   -12.6   dBm    schematic, C
    =================================================  ======  ======  ======  =====  ==============
@@ -262,10 +262,10 @@ Table 4 as the reference.
 The low-gain noise figure is set by the cascode's partition noise. M2A and
 M2C divide M1's signal current four to one, but each adds its own channel
 noise at MID and the output node's noise is not cut with the signal, so the
-cascode and tank terms of F - 1 rise to 1.29 and 0.55 at typical (design
+cascode and tank terms of F - 1 rise to 1.42 and 0.61 at typical (design
 notes, section 1). The settling time covers both edges of GAIN_LOW. When M2C
 or M2B turns on, its 1 pF bypass takes charge from VCAS, whose 12 kohm feed
-restores it in tens of ns. The supply current rises by 0.3 to 0.5 % in low
+restores it in tens of ns. The supply current rises by 0.1 to 0.3 % in low
 gain over the corners.
 
 5.3 Control logic
@@ -312,19 +312,19 @@ core.
    Contributor                                tt, model  tt, transistors  ss85, model  ss85, transistors
    =========================================  =========  ===============  ===========  =================
    Gate coil (20 nH, Q 30)                    0.0793     0.0793           0.0947       0.0947
-   Gate resistance from the GDS               0.0139     0.0139           0.0127       0.0127
-   Rb and mirror                              0.0019     0.0057           0.0027       0.0070
-   Input stage (M1 and source coil)           0.1985     0.1970           0.2773       0.2756
-   Cascode with its gate filter and switches  0.0523     0.0525           0.0765       0.0768
-   Output node (tank, de-Q, 2 kohm)           0.0351     0.0353           0.0557       0.0559
-   Wires between cells                                   0.0025                        0.0030
-   Total F - 1                                0.3810     0.3863           0.5196       0.5257
-   Noise figure (dB)                          1.40       1.42             1.82         1.83
+   Gate resistance from the GDS               0.0129     0.0129           0.0116       0.0116
+   Pad diodes                                 0.0000     0.0000           0.0000       0.0000
+   Rb and mirror                              0.0031     0.0074           0.0038       0.0086
+   Input stage (M1 and source coil)           0.2076     0.2066           0.2905       0.2894
+   Cascode with its gate filter and switches  0.0532     0.0534           0.0777       0.0781
+   Output node (tank, de-Q, 2 kohm)           0.0387     0.0390           0.0611       0.0615
+   Wires between cells                                   0.0023                        0.0027
+   Total F - 1                                0.3949     0.4009           0.5395       0.5465
+   Noise figure (dB)                          1.45       1.46             1.87         1.89
    =========================================  =========  ===============  ===========  =================
 
-The model reads 0.014 to 0.018 dB low at every corner. Most of the difference
-is in the
-Rb and mirror line. M3's channel noise enters at S in the circuit, but the
+The model reads 0.016 to 0.020 dB low at every corner. Most of the difference
+is in the Rb and mirror line. M3's channel noise enters at S in the circuit, but the
 model carries the mirror as a shunt at the gate, where only the part that
 passes Rb is seen. The estimated wires are left out of the model.
 
@@ -350,8 +350,8 @@ cascode block holds M2A, M2B, the off M2C and the switched gates.
    ============  ===========  ========  ===============  =====================
    Block         NFmin (dB)   Rn (ohm)  Yopt (mS)        rms residual in F
    ============  ===========  ========  ===============  =====================
-   Input stage   0.377        35.5      1.23 - j8.68     1.9e-5
-   Cascode       1.291        61.4      2.42 - j0.95     2.9e-11
+   Input stage   0.396        35.0      1.31 - j8.69     1.9e-5
+   Cascode       1.289        61.2      2.43 - j0.95     1.6e-11
    ============  ===========  ========  ===============  =====================
 
 6.2 Mechanisms
@@ -425,10 +425,11 @@ low-gain P1dB misses the architecture's budget of -10 dBm (design notes
 
 K and abs(Delta) are taken from two-port S-parameters from 10 MHz to 10 GHz
 with port 2 at the mixer node referenced to 2 kohm and the mixer's 200 fF kept
-in the circuit. In high gain K is at least 3.28 (ff_n40C_1v98) and abs(Delta)
-at most 0.9995 (ss_n40C_1v62) over the corners with the extracted cells
-(run A), and K holds with the VDD wire at 0.1, 1 and 2 nH. In low gain K is at
-least 6.65 with the same wires. abs(Delta) comes close to 1 at the ends of the
+in the circuit. In high gain K is at least 3.60 (ff_n40C_1v98) and abs(Delta)
+at most 0.9995 (ss_n40C_1v62) over the corners with the extracted cells and
+the pad diodes (run A), and K holds with the VDD and VESD wires each at 0.1, 1
+and 2 nH. In low gain K is at least 7.44 with the same wires. Both stay above
+the architecture's aim of 2. abs(Delta) comes close to 1 at the ends of the
 sweep, because both ports then see nearly lossless reactances. Figure 4 shows
 both against frequency in high gain.
 
@@ -438,16 +439,18 @@ both against frequency in high gain.
 
 A board with another source network sees the chip without the gate coil and
 DC block. With port 1 on the pad (50 ohm, its DC level set to the pad's own
-bias) K is at least 1.43 in high gain, at 8.3 GHz at ss_085C_1v62, and 4.47
-in low gain. The minimum lies at the resonance of the source coil with M1's
-gate capacitance, where abs(S11) at the pad is 0.992. This is the thinnest
-stability margin of the design.
+bias) K is at least 1.20 in high gain, at ss_085C_1v62, and 3.15 in low
+gain. The minimum lies near the resonance of the source coil with M1's gate
+capacitance, where the pad reflects almost all of the power. The pad diodes
+lowered it from 1.43, and the 1.8 nH source coil that the match now needs
+moves that resonance down. This is the thinnest stability margin of the
+design, met with 0.20 to spare.
 
 The cascode gate bypass (2 pF on VCAS) and the 1 pF on each switched gate hold
-the cascode gates at AC ground. With the VCAS capacitor drawn at 20 fF, K on
-the extracted core falls to 2.5 at ff_n40C_1v98 and the noise figure rises by
-0.12 to 0.24 dB, which the planted fault tests/faults/small_cascode_bypass.patch
-shows through row nf_high_gain_typical.
+the cascode gates at AC ground. With the VCAS capacitor drawn at 20 fF in the
+bias cell, the noise figure at typical rises from 1.46 to 1.62 dB, which the
+planted fault tests/faults/small_cascode_bypass.patch shows through row
+nf_high_gain_typical.
 
 9. Pad protection
 =================
@@ -462,14 +465,14 @@ near 356 MHz with the whole drain current in it. The benches feed VESD from
 the supply through its own 2 nH and 0.2 ohm. Both diodes are reverse biased in
 operation, by the gate's DC level (0.7 V) and by VESD less that level.
 
-.. table:: Table 11. Pad diodes
+.. table:: Table 10. Pad diodes
 
    =================================================  ======  ======  ======  =====  ==============
    Parameter                                          Min     Typ     Max     Unit   Source, run
    =================================================  ======  ======  ======  =====  ==============
    Pad diodes alone, 0 V                              67.8    82.4    96.4    fF     schematic
    Pad diodes with the cell's wiring, 0 V             75.5    90.1    104.1   fF     extracted, G
-   NF cost of the diodes, high gain                   ESDNF_MIN  ESDNF_TYP  ESDNF_MAX  dB     extracted
+   NF cost of the diodes, high gain                   0.013   0.023   0.034   dB     extracted, A
    =================================================  ======  ======  ======  =====  ==============
 
 The kit's diode models hold junction capacitance and forward conduction only,
@@ -484,14 +487,14 @@ which drops the kit's 0.6 nohm series resistor (design notes 2.29).
 
 The parts below are on the board. The match is held with the gate coil 5 %
 and the DC block 10 % off in either direction at every corner (row
-s11_part_tolerance), with S11 at worst -13.1 dB in high gain (run A).
+s11_part_tolerance), with S11 at worst -13.1 dB in either mode (run A).
 
-.. table:: Table 12. Off-chip parts
+.. table:: Table 11. Off-chip parts
 
    ==============  ======  ==========  ==========================================
    Part            Value   Tolerance   Note
    ==============  ======  ==========  ==========================================
-   Gate coil       LGATE_NH nH   5 %         Q 30 at 915 MHz, about 3.8 ohm of loss
+   Gate coil       20 nH   5 %         Q 30 at 915 MHz, about 3.8 ohm of loss
    DC block        10 pF   10 %        in series before the gate coil
    VDD decoupling                      on-chip, 105 pF in the load cell
    VDD bond wire   2 nH    maximum     with 0.2 ohm
@@ -506,16 +509,16 @@ configuration, which runs Magic DRC with the full rules, the kit's KLayout
 deck and netgen LVS, and judges one row with that cell extracted (run G).
 Every cell is clean and matches, and every row is met at every corner.
 
-.. table:: Table 13. Drawn cells
+.. table:: Table 12. Drawn cells
 
-   ===========  ====================  =============  ==========  =======================================  ==============
-   Cell         Script                Size (um)      Area (um2)  Own row, worst corner                    Budget (um2)
-   ===========  ====================  =============  ==========  =======================================  ==============
-   bielna_core  layout/bielna_core.py  71.2 x 30.8    2,194       nf_db CORE_NF dB (at most 3.5)              3,000
-   bielna_bias  layout/bielna_bias.py  71.5 x 59.1    4,223       nf_db BIAS_NF dB (at most 3.5)              6,000
-   bielna_load  layout/bielna_load.py  127.6 x 111.9  14,273      gain_db LOAD_GAIN dB (at least 16)          15,000
-   bielna_esd   layout/bielna_esd.py   19.6 x 15.2    298         esd_cap_ff 104.1 fF (at most 150)        150 fF
-   ===========  ====================  =============  ==========  =======================================  ==============
+   ===========  =====================  =============  ==========  ====================================  ============
+   Cell         Script                 Size (um)      Area (um2)  Own row, worst corner                 Budget (um2)
+   ===========  =====================  =============  ==========  ====================================  ============
+   bielna_core  layout/bielna_core.py  71.2 x 30.8    2,194       nf_db 1.89 dB (at most 3.5)           3,000
+   bielna_bias  layout/bielna_bias.py  71.5 x 59.1    4,223       nf_db 1.89 dB (at most 3.5)           6,000
+   bielna_load  layout/bielna_load.py  127.6 x 111.9  14,273      gain_db 25.5 dB (at least 16)  15,00  0
+   bielna_esd   layout/bielna_esd.py   19.6 x 15.2    298         esd_cap_ff 104.1 fF (at most 150)     150 fF
+   ===========  =====================  =============  ==========  ====================================  ============
 
 The core holds M1 and M3 in three rows of 62 fingers, with M3's six fingers
 at the centre of the middle row so that both see the same neighbours.
@@ -540,13 +543,26 @@ cell keeps estimated wires between the cells (0.2 ohm and 30 fF from S to the
 source coil, 0.3 ohm and 30 fF from D to RFOUT, 10 fF on each of MID, VGB and
 VGC), and the wiring inside each drawn cell comes from its extraction.
 
-Table 14 gives the area of every on-chip block (run I, doc/area.rst). The
+Table 13 gives the area of every on-chip block (run I, doc/area.rst). The
 coils are estimated as square met5 spirals whose DC resistance alone gives
 Q 8 at 915 MHz, with the inductance from the current-sheet expression of
 Mohan et al., "Simple accurate expressions for planar spiral inductances".
 They set the IP's area.
 
-AREA_TABLE
+.. table:: Table 13. On-chip area, run I
+
+   ===========  ================================================  =============  ==========  =======================
+   Block        Contents                                          Size (um)      Area (um2)  Source
+   ===========  ================================================  =============  ==========  =======================
+   bielna_core  input device, split cascode and mirror            71.2 x 30.8    2,194       GDS
+   bielna_bias  Rb, bypasses, gate filter, mode switches          71.5 x 59.1    4,223       GDS
+   bielna_load  tank capacitor, de-Q resistor, 100 pF decoupling  127.6 x 111.9  14,273      GDS
+   bielna_esd   pad diodes                                        19.6 x 15.2    298         GDS
+   pad          RFIN bond pad                                     60 x 60        3,600       estimate
+   tank coil    17 nH, met5 spiral                                415 x 415      172,563     estimate
+   source coil  1.8 nH, met5 spiral                               421 x 421      177,271     estimate
+   total                                                                         374,424     coils and pad estimated
+   ===========  ================================================  =============  ==========  =======================
 
 Figures 5 to 8 show the drawn cells.
 
@@ -584,7 +600,19 @@ the port-2 load and carries no noise in the fit, so the noise figure that the
 files give at 50 ohm lies 0.01 to 0.1 dB below the bench's figure, which
 includes that resistor's noise.
 
-TOUCHSTONE_TABLE
+Table 14 gives the files' figures at 915 MHz. S21 is referenced to 2 kohm at
+port 2, so it lies about 16 dB below the voltage gain.
+
+.. table:: Table 14. Touchstone files at 915 MHz, run J
+
+   =========  ============  ==========  ========  ===========  =================  ========  ========
+   Mode       Corner        NFmin (dB)  Rn (ohm)  Yopt (mS)    NF at 50 ohm (dB)  S11 (dB)  S21 (dB)
+   =========  ============  ==========  ========  ===========  =================  ========  ========
+   high gain  tt_027C_1v80  1.44        7.6       21.5 - j1.8  1.45               -17.8     10.2
+   high gain  ss_085C_1v62  1.85        9.3       23.1 - j2.9  1.87               -15.4     8.9
+   low gain   tt_027C_1v80  5.12        25.7      24.4 - j1.8  5.16               -18.0     -1.5
+   low gain   ss_085C_1v62  6.04        31.6      26.5 - j2.1  6.12               -15.6     -3.0
+   =========  ============  ==========  ========  ===========  =================  ========  ========
 
 13. Known limits
 ================
@@ -599,7 +627,8 @@ estimated wires, and reads about 0.02 dB low.
 P1dB was run on the schematic core only. One compression run on the extracted
 core took more than six minutes, and a sweep needs 14 to 20 of them.
 
-KPAD_LIMIT_TEXT
+K with port 1 on the pad is 1.20 at ss_085C_1v62 in high gain, the least
+margin of any stability figure, with the pad diodes in place.
 
 The supply reaches 1.98 V at ff_n40C_1v98, above the 1.95 V at which the
 kit rates its 1.8 V devices. The inverters and the off switches of the bias

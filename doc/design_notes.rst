@@ -8,7 +8,7 @@ BIELNA design notes
 The noise bench prints the added noise factor of each contributor group.
 Table 7 gives them in high gain at the typical corner and at ss_085C_1v62,
 where the noise figure is worst. The extracted columns are from ``signoff run
-signoff/bielna.toml`` with the drawn core extracted by Magic. The schematic
+signoff/bielna.toml`` with the drawn cells extracted by Magic. The schematic
 columns are from ``signoff sim signoff/bielna.toml noise --schematic`` with the
 same R_g from the GDS. The budget is the one of the architecture, given as
 added noise factor. The cascode line holds M2A, M2B and the off M2C.
@@ -19,35 +19,41 @@ added noise factor. The cascode line holds M2A, M2B and the off M2C.
    Group                          Budget  tt, sch.  tt, ext.  ss85, sch.  ss85, ext.
    =============================  ======  ========  ========  ==========  ==========
    Gate coil (20 nH, Q 30)        0.11    0.079     0.079     0.095       0.095
-   Gate resistance from the GDS   0.03    0.014     0.014     0.013       0.013
-   Source coil (1.6 nH, Q 8)              0.018     0.014     0.022       0.017
-   Input device M1                        0.183     0.183     0.258       0.258
-   Cascode M2A, M2B, M2C                  0.034     0.050     0.050       0.073
-   Source coil, M1 and cascode    0.25    0.235     0.247     0.331       0.349
-   Tank (coil, de-Q, 2 kohm)              0.032     0.035     0.050       0.056
-   Rb and mirror                          0.006     0.006     0.007       0.007
+   Gate resistance from the GDS   0.03    0.013     0.013     0.012       0.012
+   Pad diodes                             0.000     0.000     0.000       0.000
+   Source coil (1.8 nH, Q 8)              0.019     0.015     0.023       0.018
+   Input device M1                        0.184     0.192     0.259       0.272
+   Cascode M2A, M2B, M2C                  0.035     0.051     0.052       0.075
+   Source coil, M1 and cascode    0.25    0.238     0.257     0.333       0.364
+   Tank (coil, de-Q, 2 kohm)              0.035     0.039     0.054       0.061
+   Rb and mirror                          0.007     0.007     0.009       0.009
    Cascode gate filter and wires          0.003     0.002     0.004       0.003
-   Mode switches and inverters            0.002     0.002     0.003       0.003
-   Tank, Rb, mirror and wires     0.065   0.043     0.046     0.064       0.069
-   Total F - 1                            0.372     0.386     0.502       0.526
-   Noise figure (dB)              1.6     1.37      1.42      1.77        1.83
+   Mode switches and inverters            0.003     0.003     0.003       0.004
+   Tank, Rb, mirror and wires     0.065   0.048     0.051     0.070       0.076
+   Total F - 1                            0.379     0.401     0.510       0.547
+   Noise figure (dB)              1.6     1.39      1.46      1.79        1.89
    =============================  ======  ========  ========  ==========  ==========
 
 The tank line is held to 0.065 at typical and 0.10 at ss_085C_1v62, and the
-noise figure to 1.6 and 2.1 dB. Every line is inside its budget at both
+noise figure to 1.6 and 2.1 dB. The line of the source coil, M1 and the
+cascode is 0.257 at typical with the cells extracted, 0.007 over its budget of
+0.25. The pad diodes move the noise match, and M1's term rose from 0.183 to
+0.192 with them (2.30). The noise figure stays inside its budget at both
 corners. The extracted core raises the cascode term by about 45 %, because
 the drawn MID strips add capacitance at the middle node, so more of the
 cascode's noise current reaches the output. Before the split the cascode
 term was 0.046 at tt and 0.067 at ss_085C_1v62, extracted, with a 1.7 nH
-source coil, and the noise figure 1.40 and 1.81 dB. The input device is half of F - 1, as the
+source coil, and the noise figure 1.40 and 1.81 dB. The diodes themselves add
+no noise, because they are reverse biased and carry no series resistance.
+The input device is half of F - 1, as the
 specification's technique expects once the gate coil is no longer dominant.
 Every res_high_po of the design shows up in the noise vectors with its head
 and body, and the 1e15 ohm ties that signoff puts on the dummy poly of the
 extracted core add nothing.
 
-In low gain the same run gives F - 1 of 2.16 at tt and 2.96 at
-ss_085C_1v62 (5.00 and 5.98 dB). The cascode's partition noise is 1.29 and
-1.67 of it and the tank 0.55 and 0.88, because three quarters of the signal
+In low gain the same run gives F - 1 of 2.35 at tt and 3.20 at
+ss_085C_1v62 (5.25 and 6.23 dB). The cascode's partition noise is 1.42
+and 1.81 of it and the tank 0.61 and 0.96, because three quarters of the signal
 current leaves through M2C while the noise of M2A and M2C and of the output
 node is not cut with it. The input side is the same as in high gain.
 
@@ -401,7 +407,7 @@ strips, coordinates snapped to 5 nm).
 
 The planted layout fault swaps the width and length of Rb's segments. Rb then
 falls to about 270 ohm and the mirror bypass loads the gate, and the cell's
-row nf_db fails at tt_027C_1v80 and ss_085C_1v62 (4.3 and 5.3 dB against
+row nf_db fails at tt_027C_1v80 and ss_085C_1v62 (up to 5.4 dB against
 3.5 dB). DRC and LVS fail on it as well. LVS compares the merged size of a resistor and
 leaves only its body terminal unchecked, so no slip in the bias cell that
 passes DRC and LVS was found to move nf_db past its limit: 1 pF on G or 2 pF
@@ -453,7 +459,11 @@ match-centre`` then asked for a 1.9 nH source coil, which put it at
 pad moves the noise match, and the larger source coil that restores the
 power match costs about 0.01 dB for each 0.1 nH. The diodes were cut to 4 by
 8 um and 6 by 8 um (82 fF at 0 V at typical, 96 fF at ss_085C_1v62), which
-costs ESDCOST_TEXT and lets the match be centred with 1.8 nH.
+costs 0.013 to 0.034 dB in high gain and 0.018 to 0.058 dB in low gain
+over the corners with the coils held (``signoff sim signoff/bielna.toml noise
+--samples 0`` with and without the XESD instance), within the budget of
+0.1 dB, and lets the match be centred with 1.8 nH. The worst S11 at part
+tolerance is then -13.1 dB in either mode.
 
 3. Open points
 ==============
@@ -475,6 +485,9 @@ The model carries Rb and the mirror as a shunt at the gate, but M3's channel
 noise enters at S in the circuit. That part, about 0.004 in F - 1, is left
 out, and the model reads 0.02 dB below the transistors at every corner.
 
-K with port 1 on the pad is KPAD_TEXT
+K with port 1 on the pad is 1.20 at ss_085C_1v62 in high gain, near the
+resonance of the source coil with M1's gate capacitance. It is the thinnest
+stability margin. The pad diodes and the 1.8 nH source coil lowered it from
+1.43.
 
 The low-gain input P1dB misses its budget of -10 dBm (2.26).

@@ -18,7 +18,10 @@ M2A (4 fingers of 5 um, always on), M2B (12 fingers, high gain) and M2C (12
 fingers, to VDD, low gain), all with their sources on MID. The bias cell
 (bielna_bias) holds Rb, the mirror gate bypass, the cascode gate filter, the
 power-down shunt and the gate switches with their inverters. The load cell
-(bielna_load) holds the tank and 100 pF of supply decoupling.
+(bielna_load) holds the tank capacitor, the de-Q resistor and 105 pF of
+supply decoupling, MIM over MOS. The pad cell (bielna_esd) holds a diode from
+RFIN to VSS and one to VESD, the pad ring's ESD rail. All four cells are drawn
+with gdstk and signed off on their own. The coils stay lumped.
 
 ```
  50R src  Cdc 10p  Lg 20n, Q 30   PAD 47f  R_g 0.71R (from the GDS)
@@ -28,44 +31,47 @@ power-down shunt and the gate switches with their inverters. The load cell
   IREF 100 uA --+--- Rb 134k ---+                   |   M2B (VGB)  ---+   tank 17n Q 8, 1.35p,
                 |                                   M1 --MID--+            de-Q 420R, to VDD
                M3 (source on S), 2p                 |         M2C (VGC) --- VDD
-                |                                 Ls 1.6n, Q 8
+                |                                 Ls 1.8n, Q 8
   EN low: IREF shunted to VSS                       |
   GAIN_LOW: VGB and VGC switched between VCAS and MID, each with 1 pF
   VCAS: 12k from VDD, 2p to VSS
+  PAD: n+ diode 4 x 8 um to VSS, p+ diode 6 x 8 um to VESD
 ```
 
 ## 2. Results
 
 The table below gives the main figures in each mode. The schematic column is
 from `signoff sim signoff/bielna.toml BENCH --corner tt_027C_1v80 --schematic`,
-with the core as hand-written transistors. The extracted columns are from
-`signoff run signoff/bielna.toml`, in which the core is the netlist that Magic
-extracts from build/gds/bielna_core.gds, over the four corners of the
-specification. R_g is from scripts/gate_resistance.py on the same GDS in every
+with the cells as hand-written netlists. The extracted columns are from
+`signoff run signoff/bielna.toml`, in which every cell is the netlist that
+Magic extracts from its GDS in build/gds/, over the four corners of the
+specification. The pad capacitance is from `signoff run
+signoff/bielna_esd.toml`. R_g is from scripts/gate_resistance.py on the same GDS in every
 column. Low-gain rows were run with GAIN_LOW high (`--at gain_low=1`).
 
 | Figure | Schematic, typical | Extracted, typical | Extracted, worst corner | Limit | Bench |
 |---|---|---|---|---|---|
-| Noise figure at 915 MHz, high gain | 1.37 dB | 1.42 dB | 1.83 dB (ss_085C_1v62) | 3.5 dB | noise |
-| Noise figure at 915 MHz, low gain | 4.73 dB | 5.00 dB | 5.98 dB (ss_085C_1v62) | 6.5 dB | noise |
-| Voltage gain, available source voltage to mixer node, high gain | 27.3 dB | 26.6 dB | 25.1 dB (ss_085C_1v62) | 16 dB min | noise |
-| Gain step, high less low gain | 12.0 dB | 11.8 dB | 11.6 dB (ff_n40C_1v98) | 10 to 14 dB | modes |
-| Gain of a -40 dBm tone after power-up | 27.3 dB | 26.6 dB | 25.2 dB (ss_085C_1v62) | 16 dB min | tran |
-| S11, worst from 902 to 928 MHz, high gain | -15.7 dB | -16.5 dB | -14.7 dB (ss_085C_1v62) | -8 dB | sparam |
-| S11, worst from 902 to 928 MHz, low gain | -12.6 dB | -16.5 dB | -14.5 dB (ss_085C_1v62) | -8 dB | sparam |
-| S11, gate coil 5 % and DC block 10 % off | | -13.8 dB | -13.1 dB (ss_085C_1v62) | -8 dB | sparam |
-| Rollett K, least from 10 MHz to 10 GHz | 5.16 | 4.93 | 3.28 (ff_n40C_1v98) | 1 min | stability |
-| Rollett K, low gain, VDD wire 0.1 to 2 nH | | 10.0 | 6.65 (ff_n40C_1v98) | 1 min | stability |
-| Rollett K, port 1 at the pad, both modes | | 1.94 | 1.43 (ss_085C_1v62, high gain) | 1 min | stability_pad |
-| abs(Delta), greatest from 10 MHz to 10 GHz | 0.9987 | 0.9994 | 0.9995 (ss_n40C_1v62) | 1 | stability |
+| Noise figure at 915 MHz, high gain | 1.39 dB | 1.46 dB | 1.89 dB (ss_085C_1v62) | 3.5 dB | noise |
+| Noise figure at 915 MHz, low gain | 4.98 dB | 5.25 dB | 6.23 dB (ss_085C_1v62) | 6.5 dB | noise |
+| Voltage gain, available source voltage to mixer node, high gain | 26.8 dB | 26.2 dB | 24.9 dB (ss_085C_1v62) | 16 dB min | noise |
+| Gain step, high less low gain | 12.0 dB | 11.7 dB | 11.6 dB (ff_n40C_1v98) | 10 to 14 dB | modes |
+| Gain of a -40 dBm tone after power-up | 26.9 dB | 26.2 dB | 24.9 dB (ss_085C_1v62) | 16 dB min | tran |
+| S11, worst from 902 to 928 MHz, high gain | -16.8 dB | -16.9 dB | -15.1 dB (ss_085C_1v62) | -8 dB | sparam |
+| S11, worst from 902 to 928 MHz, low gain | -13.4 dB | -17.3 dB | -15.1 dB (ss_085C_1v62) | -8 dB | sparam |
+| S11, gate coil 5 % and DC block 10 % off, both modes | | -13.9 dB | -13.1 dB (ss_085C_1v62, low gain) | -8 dB | sparam |
+| Rollett K, least from 10 MHz to 10 GHz | 5.76 | 5.58 | 3.60 (ff_n40C_1v98) | 1 min | stability |
+| Rollett K, VDD and VESD wires 0.1 to 2 nH, both modes | | 5.58 | 3.60 (ff_n40C_1v98, high gain) | 1 min | stability |
+| Rollett K, port 1 at the pad, both modes | | 1.81 | 1.20 (ss_085C_1v62, high gain) | 1 min | stability_pad |
+| abs(Delta), greatest from 10 MHz to 10 GHz | 0.9988 | 0.9994 | 0.9995 (ss_n40C_1v62) | 1 | stability |
 | Supply current with reference, high gain | 3.17 mA | 3.17 mA | | 6 mA | tran |
-| Supply current with reference, low gain | 3.19 mA | 3.19 mA | | 6 mA | gain_step |
+| Supply current with reference, low gain | | 3.18 mA | | 6 mA | gain_step |
 | VDD pin current, EN low | | 0.7 nA | 2.9 nA (ss_085C_1v62) | 1 uA | turn_on |
 | Turn-on, EN rising to gain within 1 dB | | 6.0 us | 6.8 us (ff_n40C_1v98) | 20 us | turn_on |
-| Gain-step settling to within 1 dB | | 37 ns | 77 ns (ss_n40C_1v62) | 1 us | gain_step |
+| Gain-step settling to within 1 dB | | 39 ns | 80 ns (ss_n40C_1v62) | 1 us | gain_step |
 | Gate resistance from the GDS | 0.71 ohm | 0.71 ohm | 0.87 ohm (res high) | 1.5 ohm | noise |
-| Model NF less transistor NF, magnitude | | 0.016 dB | 0.018 dB (ss_085C_1v62) | 0.3 dB | model |
-| IIP3 from the model, tones at 914 and 916 MHz | | -2.8 dBm | -6.2 dBm (ff_n40C_1v98) | -12 dBm min | model |
+| Model NF less transistor NF, magnitude | | 0.019 dB | 0.020 dB (ss_085C_1v62) | 0.3 dB | model |
+| IIP3 from the model, tones at 914 and 916 MHz | | -2.5 dBm | -5.5 dBm (ff_n40C_1v98) | -12 dBm min | model |
+| Pad diode capacitance at 0 V, with wiring | | 90 fF | 104 fF (ss_085C_1v62) | 150 fF | esd_cap |
 
 The records in doc/ give the large-signal figures, which `signoff run` does
 not judge. Two-tone IIP3 is -3.1 dBm at typical and -6.6 dBm at ff_n40C_1v98
@@ -93,13 +99,15 @@ The top cell bielna has the ports below.
 | VSS | ground | substrate and source coil return, downbonded |
 | EN | input | 1.8 V CMOS from on-die logic, high for on, low for power-down |
 | GAIN_LOW | input | 1.8 V CMOS from on-die logic, high for the low-gain mode |
+| VESD | supply | the pad ring's ESD rail with its clamp, cathode of the upper pad diode |
 
 With EN low the IREF node is shunted to VSS, so the receiver should gate its
 reference with the same enable. The benches drive EN and GAIN_LOW from a
-source with a 1 ns edge through 1 kohm. VSS is ideal in every bench, as for a die downbonded to a ground paddle. VDD
-arrives through 2 nH and 0.2 ohm in every bench, and the rows
-s11_supply_wire and rollett_k_supply_wire hold the match and K with 0.1, 1
-and 2 nH. A VDD connection of more than 2 nH is outside the design.
+source with a 1 ns edge through 1 kohm. VSS is ideal in every bench, as for a
+die downbonded to a ground paddle. VDD and VESD each arrive through 2 nH and
+0.2 ohm of their own in every bench, and the rows s11_supply_wire and
+rollett_k_supply_wire hold the match and K with 0.1, 1 and 2 nH on each in
+both modes. A VDD connection of more than 2 nH is outside the design.
 
 ## 4. Use
 
@@ -112,7 +120,7 @@ kit under PDK_ROOT and `signoff` must be on the machine.
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the core (build/gds/bielna_core.gds) and writes its gate resistance (build/gate/bielna_gate.spice) |
+| `make layout` | draws the four cells (build/gds/), writes M1's gate resistance (build/gate/bielna_gate.spice) and the pad cell's netlist for simulation |
 | `make typical` | every bench at tt_027C_1v80, printing the table of rows |
 | `make test` | the tests: pytest, then `signoff run` whole on each configuration in signoff/ |
 | `make gmid` | gm/ID tables of nfet_01v8 (doc/gmid.rst) |
@@ -133,26 +141,28 @@ kit under PDK_ROOT and `signoff` must be on the machine.
 | `make plots` | every datasheet plot: freq-plots, linearity and layout-plot |
 
 CI runs `.ci/run`, which installs what it uses and calls `make typical`,
-`make clean`, `make test` and `make all`, then prints signoff/pending. The sweeps, the linearity runs and
-the crossings are outside CI, and their records are in doc/.
+`make clean`, `make test` and `make all`, then prints signoff/pending. The
+sweeps, the linearity runs and the crossings are outside CI, and their records
+are in doc/.
 
 ## 5. Sign-off
 
-`signoff` is the sign-off tool that this project needs. There are two
-configurations. signoff/bielna_core.toml judges the drawn core alone: Magic
-DRC and the kit's KLayout deck, netgen LVS against ip/bielna_core.spice, and
-the noise figure with the core extracted, at every corner. It includes the
-locked limits in signoff/bielna_core.limits.toml and ends SIGNOFF PASS.
-signoff/bielna.toml judges the whole amplifier with the core extracted and
-includes the locked limits in signoff/bielna.limits.toml, with the rows of
-both modes beside them. It plants four faults, and each is caught: the de-Q
-resistor returned to VSS (row idd_ma), the far-end gate contacts of M1
-dropped (row rg_ohm), the cascode gate bypass drawn at 20 fF instead of 2 pF
-(row nf_high_gain_typical) and the switched cascode gates swapped at the
-core's instance (row gain_step_db). With the bypass fault on a copy, the
-model bench put the cascode's share of F - 1 at 0.161 against 0.077 at
-ss_085C_1v62. Only a run whose last line is SIGNOFF PASS is signed off. Both
-configurations end SIGNOFF PASS.
+`signoff` is the sign-off tool that this project needs. Each drawn cell has
+its own configuration, which runs Magic DRC and the kit's KLayout deck, netgen
+LVS against the cell's netlist in ip/, and one row with that cell extracted at
+every corner: signoff/bielna_core.toml and signoff/bielna_bias.toml the noise
+figure, signoff/bielna_load.toml the gain and signoff/bielna_esd.toml the pad
+capacitance. The first three include the locked limits of their cell.
+signoff/bielna_bias.toml plants Rb drawn with its segments' width and length
+swapped, which its row catches. signoff/bielna.toml judges the whole amplifier
+with every cell extracted and includes the locked limits in
+signoff/bielna.limits.toml, with the rows of both modes beside them. It plants
+four faults, and each is caught: the de-Q resistor strapped to the VSS ring in
+the load cell (row idd_ma), the far-end gate contacts of M1 dropped (row
+rg_ohm), the cascode gate bypass drawn at 20 fF instead of 2 pF in the bias
+cell (row nf_high_gain_typical) and the switched cascode gates swapped at the
+core's instance (row gain_step_db). Only a run whose last line is SIGNOFF PASS
+is signed off. Every configuration ends SIGNOFF PASS.
 
 ## 6. Noise mechanisms
 
@@ -168,7 +178,7 @@ omit are listed in section 6.2 of the datasheet.
 |---|---|
 | ip/ | bielna_core, bielna_bias, bielna_load, bielna_coil and the top cell bielna |
 | model/ | the noise and linearity model (bielna_model.py) and its command bench (model_bench.py) |
-| layout/ | the gdstk script of the drawn core |
+| layout/ | the gdstk scripts of the four drawn cells |
 | tb/ | the benches (tran, noise, sparam, stability, stability_pad, modes, turn_on, gain_step), board parts, the gm/ID deck and the crossings configuration |
 | scripts/ | noise figure report, gain-step envelope, gate resistance from the GDS, two-tone and stress runs, sweeps and their netlist builder |
 | signoff/ | sign-off configurations, locked limits and the pending list |
