@@ -286,12 +286,16 @@ The tank lets RFOUT swing above VDD, so the cascode sees more than the supply
 at large inputs. Run H gives the largest gate-drain, gate-source and
 drain-source voltage of every transistor of the core and the bias cell
 against the available input power at the four corners (doc/stress.rst). Every
-device stays within the kit's 1.95 V up to -15.0 dBm in high gain, where the
-drain-source voltage of M2A and M2B passes it first (ss_n40C_1v62), and up to
--4.0 dBm in low gain, where the gate-drain voltage of the off M2B passes it
-first. At every corner both lie above the input P1dB of that corner and mode.
-At ff_n40C_1v98 the 1.98 V supply alone puts 1.98 V across the inverters and
-the off switches at any input level (section 13).
+device stays within the kit's 1.95 V up to -14.5 dBm in high gain, where the
+drain-source voltage of M2A and M2B passes it first (ss_n40C_1v62). In low
+gain every device stays within 1.95 V up to -5.0 dBm at every corner, and up
+to -1.0 dBm at ss_085C_1v62, where the gate-drain voltage of the off M2B
+passes it first. At the other three corners the low-gain runs stopped at
+-2.5 dBm, where the pad diodes start to conduct on the peaks and ngspice's
+time step collapsed, so the low-gain limit above -5.0 dBm is not established
+there (signoff/pending). At every corner both limits lie above the input P1dB
+of that corner and mode. At ff_n40C_1v98 the 1.98 V supply alone puts 1.98 V
+across the inverters and the off switches at any input level (section 13).
 
 6. Noise
 ========

@@ -180,8 +180,11 @@ extracted, or a make target whose record is in doc/.
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 29   | moderate   | With the off cascode gate at VSS,    | The off gate goes to MID, and a      | make stress (doc/stress.rst) and the |
    |      |            | M2B in low gain sees 2.55 V from     | stress record gives every device's   | datasheet's largest safe input:      |
-   |      |            | gate to drain at ff_n40C_1v98 with   | largest terminal voltage against     | -15.0 dBm in high gain (M2A and M2B  |
-   |      |            | -10 dBm in.                          | input level.                         | drain-source) and -4.0 dBm in low    |
-   |      |            |                                      |                                      | gain (M2B gate-drain).               |
+   |      |            | gate to drain at ff_n40C_1v98 with   | largest terminal voltage against     | -14.5 dBm in high gain (M2A and M2B  |
+   |      |            | -10 dBm in.                          | input level.                         | drain-source), and in low gain at    |
+   |      |            |                                      |                                      | least -5.0 dBm, -1.0 dBm at          |
+   |      |            |                                      |                                      | ss_085C_1v62 (M2B gate-drain). Three |
+   |      |            |                                      |                                      | low-gain runs stopped at -2.5 dBm    |
+   |      |            |                                      |                                      | (signoff/pending).                   |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
 

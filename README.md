@@ -82,8 +82,8 @@ runs at every corner. Input P1dB is -15.3 dBm at typical and -16.7 dBm at
 worst in high gain, and -13.7 and -15.9 dBm in low gain. The low-gain figure
 misses the architecture's budget of -10 dBm and stays in signoff/pending, with
 three recorded attempts in doc/p1db_attempts.rst. Every transistor stays
-within the kit's 1.95 V up to -15.0 dBm of input in high gain and -4.0 dBm in
-low gain (`make stress`), and every binding row is met at the six crossings of
+within the kit's 1.95 V up to -14.5 dBm of input in high gain and at least
+-5.0 dBm in low gain (`make stress`), and every binding row is met at the six crossings of
 supply, temperature and passives (`make crossings`).
 
 ## 3. Ports
