@@ -137,18 +137,26 @@ extracted, or a make target whose record is in doc/.
    |      |            | checks the cascade, not the kit's    |                                      |                                      |
    |      |            | models.                              |                                      |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-   | 21   | serious    | The core's 2,031 um2 was the only    | The bias and load cells are drawn,   | Next step: the drawn bias and load   |
-   |      |            | area given. The MIM capacitors alone | and every on-chip block gets an      | cells and the datasheet's area       |
-   |      |            | are about 52,900 um2 and the coils   | area, with the coils as estimates.   | table.                               |
-   |      |            | are not sized.                       |                                      |                                      |
+   | 21   | serious    | The core's 2,031 um2 was the only    | The bias, load and pad diode cells   | signoff/bielna_bias.toml,            |
+   |      |            | area given. The MIM capacitors alone | are drawn, each with its own         | bielna_load.toml and bielna_esd.toml |
+   |      |            | are about 52,900 um2 and the coils   | configuration, and every on-chip     | end SIGNOFF PASS (run G). Datasheet  |
+   |      |            | are not sized.                       | block has an area, with the coils as | Table 13 and doc/area.rst (make      |
+   |      |            |                                      | estimates.                           | area): 374,000 um2 in all, of which  |
+   |      |            |                                      |                                      | the coils are 350,000 um2.           |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-   | 22   | serious    | RFIN reaches M1's thin-oxide gate    | A diode pair at the pad, the upper   | Next step: the supply-wire,          |
-   |      |            | with no ESD device.                  | diode to the pad ring's ESD rail,    | tolerance and noise rows with the    |
-   |      |            |                                      | and both coils centred again.        | diodes in place.                     |
+   | 22   | serious    | RFIN reaches M1's thin-oxide gate    | A diode pair at the pad (4 x 8 um to | Rows s11_supply_wire,                |
+   |      |            | with no ESD device.                  | VSS, 6 x 8 um to VESD), the upper    | s11_part_tolerance,                  |
+   |      |            |                                      | diode to the pad ring's ESD rail,    | rollett_k_supply_wire and            |
+   |      |            |                                      | and both coils centred again.        | rollett_k_pad with the diodes at     |
+   |      |            |                                      |                                      | every corner in both modes, and the  |
+   |      |            |                                      |                                      | noise bench with the diodes (run A). |
+   |      |            |                                      |                                      | NF cost 0.013 to 0.034 dB in high    |
+   |      |            |                                      |                                      | gain.                                |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-   | 23   | note       | K of the chip alone, port 1 at the   | An own row holds K above 1 with port | Row rollett_k_pad at every corner:   |
-   |      |            | pad, was 1.78 at 8.9 GHz at          | 1 at the pad in both modes.          | least 1.43 at 8.3 GHz, ss_085C_1v62, |
-   |      |            | ff_n40C_1v98.                        |                                      | high gain (run A).                   |
+   | 23   | note       | K of the chip alone, port 1 at the   | An own row holds K above 1 with port | Row rollett_k_pad at every corner in |
+   |      |            | pad, was 1.78 at 8.9 GHz at          | 1 at the pad in both modes.          | both modes: least 1.20 at            |
+   |      |            | ff_n40C_1v98.                        |                                      | ss_085C_1v62, high gain, with the    |
+   |      |            |                                      |                                      | pad diodes (run A).                  |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 24   | minor      | Two-tone levels analysed from 100 ns | Every two-tone and compression level | Records of make linearity and make   |
    |      |            | read IIP3 0.15 to 0.36 dB low.       | settles for 6 us on the schematic    | linearity-extracted.                 |
@@ -156,27 +164,30 @@ extracted, or a make target whose record is in doc/.
    |      |            |                                      | before its window.                   |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 25   | serious    | With current steering the low-gain   | Budget 6.5 dB, with partition noise  | Row nf_low_gain_db at every corner:  |
-   |      |            | NF is 4.9 dB at tt and 5.9 dB at     | named as the main term.              | 5.00 dB at tt and 5.98 dB at         |
+   |      |            | NF is 4.9 dB at tt and 5.9 dB at     | named as the main term.              | 5.25 dB at tt and 6.23 dB at         |
    |      |            | ss_085C_1v62, over a 5 dB budget,    |                                      | ss_085C_1v62, extracted (run A).     |
    |      |            | because the cascode's partition      |                                      |                                      |
    |      |            | noise and the output node are not    |                                      |                                      |
    |      |            | cut with the signal.                 |                                      |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-   | 26   | serious    | An ESD diode from RFIN to VDD        | The upper diode goes to the ESD rail | Next step: rollett_k_supply_wire and |
-   |      |            | couples the input to the VDD wire,   | VESD with its own wire in the        | rollett_k_pad with the diodes.       |
-   |      |            | and K at ff_n40C_1v98 fell to 1.36   | benches.                             |                                      |
-   |      |            | with 75 fF there.                    |                                      |                                      |
+   | 26   | serious    | An ESD diode from RFIN to VDD        | The upper diode goes to the ESD rail | rollett_k_supply_wire with VDD and   |
+   |      |            | couples the input to the VDD wire,   | VESD with its own wire in the        | VESD wires of 0.1 to 2 nH in both    |
+   |      |            | and K at ff_n40C_1v98 fell to 1.36   | benches.                             | modes: least 3.60 (ff_n40C_1v98,     |
+   |      |            | with 75 fF there.                    |                                      | high gain). rollett_k_pad: least     |
+   |      |            |                                      |                                      | 1.20 (ss_085C_1v62, high gain), run  |
+   |      |            |                                      |                                      | A.                                   |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-   | 27   | moderate   | 150 fF at the pad lowers Re Zin from | Both coils are centred again by make | Next step: s11_part_tolerance at     |
-   |      |            | about 46 to 39 ohm, which the gate   | match-centre, and the diodes stay    | every corner with the diodes.        |
-   |      |            | coil alone cannot restore.           | within 150 fF.                       |                                      |
+   | 27   | moderate   | 150 fF at the pad lowers Re Zin from | Both coils are centred again by make | s11_part_tolerance at every corner   |
+   |      |            | about 46 to 39 ohm, which the gate   | match-centre (20 nH and 1.8 nH), and | in both modes with the diodes: worst |
+   |      |            | coil alone cannot restore.           | the diodes were cut to 104 fF with   | -13.1 dB (run A). doc/match.rst.     |
+   |      |            |                                      | wiring at ss_085C_1v62.              |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 28   | serious    | A turn-on row read from a tone held  | Turn-on is read from M1's gate       | Rows turn_on_us (5.1 to 6.8 us) and  |
-   |      |            | through 20 us takes 0.4 to 1.2       | voltage with the tone off, against   | turn_on_tone_error_db (at most 0.13  |
+   |      |            | through 20 us takes 0.4 to 1.2       | voltage with the tone off, against   | turn_on_tone_error_db (at most 0.17  |
    |      |            | million steps a corner on the        | the band of gate voltage that keeps  | dB) at every corner, extracted. The  |
    |      |            | extracted core.                      | the .ac gain within 1 dB, and a 40   | turn_on bench took 20 to 26 s a      |
-   |      |            |                                      | ns tone at that time checks the      | corner in run A.                     |
-   |      |            |                                      | band.                                |                                      |
+   |      |            |                                      | ns tone at that time checks the      | corner in an earlier run A on an     |
+   |      |            |                                      | band.                                | idle machine.                        |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 29   | moderate   | With the off cascode gate at VSS,    | The off gate goes to MID, and a      | make stress (doc/stress.rst) and the |
    |      |            | M2B in low gain sees 2.55 V from     | stress record gives every device's   | datasheet's largest safe input:      |
