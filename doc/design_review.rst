@@ -184,10 +184,10 @@ extracted, or a make target whose record is in doc/.
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 28   | serious    | A turn-on row read from a tone held  | Turn-on is read from M1's gate       | Rows turn_on_us (5.1 to 6.8 us) and  |
    |      |            | through 20 us takes 0.4 to 1.2       | voltage with the tone off, against   | turn_on_tone_error_db (at most 0.17  |
-   |      |            | million steps a corner on the        | the band of gate voltage that keeps  | dB) at every corner, extracted. The  |
-   |      |            | extracted core.                      | the .ac gain within 1 dB, and a 40   | turn_on bench took 20 to 26 s a      |
-   |      |            |                                      | ns tone at that time checks the      | corner in an earlier run A on an     |
-   |      |            |                                      | band.                                | idle machine.                        |
+   |      |            | million steps a corner on the        | the band of gate voltage that keeps  | dB) at every corner, extracted (run  |
+   |      |            | extracted core.                      | the .ac gain within 1 dB, and a 40   | A). The turn_on bench took 20 to 26  |
+   |      |            |                                      | ns tone at that time checks the      | s a corner in the run before the pad |
+   |      |            |                                      | band.                                | diodes.                              |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 29   | moderate   | With the off cascode gate at VSS,    | The off gate goes to MID, and a      | make stress (doc/stress.rst) and the |
    |      |            | M2B in low gain sees 2.55 V from     | stress record gives every device's   | datasheet's largest safe input:      |
