@@ -163,9 +163,9 @@ voltage (half the EMF) to the mixer node. Section 5 gives the low-gain mode.
    Supply current                                     2.93    3.17    3.39    mA     extracted, A
    Bias settling after power-up                       10.4    12.3    14.4    us     extracted, A
    IIP3, tones at 914 and 916 MHz, model              -5.5    -2.5    -2.5    dBm    model, A
-   IIP3, two-tone transient                           -6.6    -3.1    -3.1    dBm    schematic, C
-   IIP3, two-tone transient                           -6.2    -2.8    -2.8    dBm    extracted, D
-   Input P1dB                                         -16.7   -15.3   -14.2   dBm    schematic, C
+   IIP3, two-tone transient                           -6.1    -2.9    -2.9    dBm    schematic, C
+   IIP3, two-tone transient, before the pad diodes    -6.2    -2.8    -2.8    dBm    extracted, D
+   Input P1dB                                         -16.5   -15.2   -14.2   dBm    schematic, C
    Gate resistance of M1                              0.54    0.71    0.87    ohm    extracted, A
    =================================================  ======  ======  ======  =====  ==============
 
@@ -255,8 +255,8 @@ Table 4 as the reference.
    Rollett K, low gain, port 1 at the pad             3.15    7.81    7.81           extracted, A
    Supply current with reference, low gain                    3.18            mA     extracted, A
    Supply current, low gain less high gain                    0.2             %      extracted, A
-   IIP3, two-tone transient, low gain                 -3.5    -1.3    -1.3    dBm    schematic, C
-   Input P1dB, low gain                               -15.9   -13.7   -12.6   dBm    schematic, C
+   IIP3, two-tone transient, low gain                 -3.3    -1.3    -1.3    dBm    schematic, C
+   Input P1dB, low gain                               -16.1   -14.3   -13.2   dBm    schematic, C
    =================================================  ======  ======  ======  =====  ==============
 
 The low-gain noise figure is set by the cascode's partition noise. M2A and
@@ -398,29 +398,33 @@ notes 2.25).
 
 .. table:: Table 9. IIP3 per tone (dBm), tones at 914 and 916 MHz, high gain
 
-   ============  ========  =============  ============  ============  ============  =======
-   Corner        Model, A  Drain held, A  Schematic, C  Extracted, D  Model less D  P1dB, C
-   ============  ========  =============  ============  ============  ============  =======
-   tt_027C_1v80  -2.8      -3.1           -3.1          -2.8          +0.0          -15.3
-   ss_n40C_1v62  -3.2      -3.6           -3.5          -3.2          +0.0          -16.4
-   ss_085C_1v62  -2.9      -3.1           -3.2          -2.9          +0.0          -14.2
-   ff_n40C_1v98  -6.2      -3.2           -6.6          -6.2          +0.0          -16.7
-   ============  ========  =============  ============  ============  ============  =======
+   ============  ========  =============  ============  ============  =======
+   Corner        Model, A  Drain held, A  Schematic, C  Extracted, D  P1dB, C
+   ============  ========  =============  ============  ============  =======
+   tt_027C_1v80  -2.5      -2.6           -2.9          -2.8          -15.2
+   ss_n40C_1v62  -3.0      -3.2           -3.3          -3.2          -16.3
+   ss_085C_1v62  -2.8      -2.7           -3.0          -2.9          -14.2
+   ff_n40C_1v98  -5.5      -2.8           -6.1          -6.2          -16.5
+   ============  ========  =============  ============  ============  =======
 
-The model lies within 0.1 dB of the extracted runs at every corner. With the
-drain held, the figure misses the cascode's distortion, which sets the least
-IIP3 at ff_n40C_1v98, and reads 3.0 dB high there. The schematic runs read 0.3
-to 0.4 dB below the extracted ones, of which at most 0.13 dB comes from their
-longer settling (design notes 2.25). Figure 3 shows the output tones of run C
+Run D was made before the pad diodes and the 1.8 nH source coil. Against it,
+the model of that circuit lay within 0.1 dB at every corner. With every cell
+extracted, one two-tone level takes over 15 minutes, because the load cell's
+MOS decoupling extracts as 1,115 transistors, so run D was not repeated on the
+final circuit. Today's model lies 0.2 to 0.6 dB above the schematic runs of
+the final circuit, which themselves read 0.3 to 0.4 dB below the extracted
+ones before the diodes. With the drain held, the figure misses the cascode's
+distortion, which sets the least IIP3 at ff_n40C_1v98, and reads 2.7 dB high
+there. Figure 3 shows the output tones of run C
 at the typical corner.
 
 .. figure:: two_tone.png
 
    Figure 3. Output fundamental and IM3 per tone against available input power per tone, high gain, schematic, tt, run C
 
-In low gain IIP3 is 1.6 to 3.1 dB higher than in high gain, because the
-cascode and tank carry a quarter of the signal, but P1dB rises by only 0.8 to
-1.6 dB (Table 6). M1 sets compression in both modes, and the
+In low gain IIP3 is 1.4 to 2.8 dB higher than in high gain, because the
+cascode and tank carry a quarter of the signal, but P1dB rises by only 0.3 to
+1.0 dB (Table 6). M1 sets compression in both modes, and the
 low-gain P1dB misses the architecture's budget of -10 dBm (design notes
 2.26).
 
@@ -621,9 +625,10 @@ port 2, so it lies about 16 dB below the voltage gain.
 13. Known limits
 ================
 
-The model's IIP3 is an estimate, not a bound. It lies within 0.1 dB of the
-extracted two-tone runs at every corner (section 7), and the row iip3_dbm
-holds at least 5.8 dB above -12 dBm at every corner.
+The model's IIP3 is an estimate, not a bound. It lay within 0.1 dB of the
+extracted two-tone runs before the pad diodes and lies 0.2 to 0.6 dB above
+the schematic runs now (section 7), and the row iip3_dbm holds at least
+6.4 dB above -12 dBm at every corner.
 
 The model leaves out M3's noise at S (about 0.004 in F - 1) and the
 estimated wires, and reads about 0.02 dB low.

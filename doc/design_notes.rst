@@ -359,14 +359,14 @@ because 6 us would cost hours a level there. On the schematic, IIP3 after
 
 The architecture budgets the low-gain input P1dB at -10 dBm or more, from a
 review run whose window started at 200 ns. Settled, the low-gain P1dB is
--15.9 to -12.6 dBm on the schematic (``make linearity``), only 0.8 to 1.6 dB
+-16.1 to -13.2 dBm on the schematic (``make linearity``), only 0.3 to 1.0 dB
 above the high-gain P1dB at the same corners. The gain step acts at the cascode,
 after M1, so it cuts the output swing by 12 dB but leaves M1's gate-source
 swing, which sets compression in both modes, as it is.
 
 Three ways of cutting that swing in low gain were run at ff_n40C_1v98, where
 the low-gain P1dB is least (``make p1db-attempts``, doc/p1db_attempts.rst,
-schematic).
+schematic, before the pad diodes and the 1.8 nH source coil).
 
 - A1, a 150 ohm shunt from the pad switched on in low gain, moved P1dB to
   -11.3 dBm, but the low-gain noise figure rose to 10.2 dB at ss_085C_1v62
@@ -491,3 +491,9 @@ stability margin. The pad diodes and the 1.8 nH source coil lowered it from
 1.43.
 
 The low-gain input P1dB misses its budget of -10 dBm (2.26).
+
+Four records were made before the pad diodes and the 1.8 nH source coil and
+were not run again: doc/linearity_extracted.rst, whose levels now take over
+15 minutes each with the load cell's 1,115 decoupling transistors extracted,
+and the sizing records doc/bias_sweep.rst, doc/cascode_sweep.rst and
+doc/p1db_attempts.rst.

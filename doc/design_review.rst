@@ -129,7 +129,8 @@ extracted, or a make target whose record is in doc/.
    |      |            | its IIP3 missed the cascode stage    | Holding D still read 2.5 dB high, so | Datasheet section 7 compares the     |
    |      |            | and read 1.2 to 1.5 dB high at       | IIP3 is a Volterra series of the     | model with the extracted two-tone    |
    |      |            | ff_n40C_1v98.                        | input devices and cascode with G, S  | record at every corner: within 0.1   |
-   |      |            |                                      | and D swinging (design notes 2.21).  | dB of it, -2.8 to -6.2 dBm.          |
+   |      |            |                                      | and D swinging (design notes 2.21).  | dB of it before the pad diodes (-2.8 |
+   |      |            |                                      |                                      | to -6.2 dBm).                        |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 20   | moderate   | model_nf_error compares block fits   | The datasheet says what the          | Datasheet section 6.1.               |
    |      |            | made from the same netlist and       | agreement shows and what it does     |                                      |

@@ -39,16 +39,16 @@ at the 6 crossings of tb/crossings.toml.
    =================  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
    Corner             Process  Temp (C)  VDD (V)  R, C        IIP3 (dBm)  IM3 slope  P1dB (dBm)  Gain (dB)  Levels used
    =================  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
-   tt_027C_1v80       tt       27        1.80     typical     -3.1        2.87       -15.3       27.3       5 of 5
-   ss_n40C_1v62       ss       -40       1.62     high, high  -3.5        2.90       -16.4       28.0       5 of 5
-   ss_085C_1v62       ss       85        1.62     low, low    -3.2        2.90       -14.2       25.7       5 of 5
-   ff_n40C_1v98       ff       -40       1.98     high, high  -6.6        2.92       -16.7       28.2       5 of 5
-   ss_n40C_1v98       ss       -40       1.98     typical     -3.0        2.89       -15.8       27.8       5 of 5
-   ff_085C_1v62       ff       85        1.62     typical     -4.5        2.83       -14.9       26.5       5 of 5
-   ff_n40C_1v98_low   ff       -40       1.98     low, low    -6.0        2.92       -16.1       27.1       5 of 5
-   ss_085C_1v62_high  ss       85        1.62     high, high  -3.8        2.92       -15.8       27.3       5 of 5
-   tt_n40C_1v80       tt       -40       1.80     typical     -2.8        2.87       -15.9       27.7       5 of 5
-   tt_085C_1v80       tt       85        1.80     typical     -3.1        2.87       -14.9       26.9       5 of 5
+   tt_027C_1v80       tt       27        1.80     typical     -2.9        2.87       -15.2       26.8       5 of 5
+   ss_n40C_1v62       ss       -40       1.62     high, high  -3.3        2.90       -16.3       27.6       5 of 5
+   ss_085C_1v62       ss       85        1.62     low, low    -3.0        2.90       -14.2       25.3       5 of 5
+   ff_n40C_1v98       ff       -40       1.98     high, high  -6.1        2.92       -16.5       27.8       5 of 5
+   ss_n40C_1v98       ss       -40       1.98     typical     -2.9        2.89       -15.8       27.3       5 of 5
+   ff_085C_1v62       ff       85        1.62     typical     -4.2        2.82       -14.7       26.1       5 of 5
+   ff_n40C_1v98_low   ff       -40       1.98     low, low    -5.6        2.93       -16.2       26.6       5 of 5
+   ss_085C_1v62_high  ss       85        1.62     high, high  -3.6        2.92       -15.5       26.9       5 of 5
+   tt_n40C_1v80       tt       -40       1.80     typical     -2.6        2.87       -15.9       27.3       5 of 5
+   tt_085C_1v80       tt       85        1.80     typical     -2.9        2.87       -14.8       26.5       5 of 5
    =================  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
 
 Every corner keeps IIP3 at or above -9 dBm, 3 dB above the specification's
@@ -65,16 +65,16 @@ corner.
    ============  =======  ========  =======  ==========  ==========  =========  ==========  =========  =========  ===========
    Corner        Process  Temp (C)  VDD (V)  R, C        IIP3 (dBm)  IM3 slope  P1dB (dBm)  Gain (dB)  Step (dB)  Levels used
    ============  =======  ========  =======  ==========  ==========  =========  ==========  =========  =========  ===========
-   tt_027C_1v80  tt       27        1.80     typical     -1.3        2.88       -13.7       15.3       12.0       5 of 5
-   ss_n40C_1v62  ss       -40       1.62     high, high  -1.7        2.89       -14.7       16.2       11.8       5 of 5
-   ss_085C_1v62  ss       85        1.62     low, low    -1.6        2.88       -12.6       13.6       12.1       5 of 5
-   ff_n40C_1v98  ff       -40       1.98     high, high  -3.5        2.96       -15.9       16.3       12.0       5 of 5
+   tt_027C_1v80  tt       27        1.80     typical     -1.3        2.89       -14.3       14.8       12.0       5 of 5
+   ss_n40C_1v62  ss       -40       1.62     high, high  -1.8        2.90       -15.3       15.8       11.8       5 of 5
+   ss_085C_1v62  ss       85        1.62     low, low    -1.6        2.89       -13.2       13.3       12.1       5 of 5
+   ff_n40C_1v98  ff       -40       1.98     high, high  -3.3        2.96       -16.1       15.8       12.0       5 of 5
    ============  =======  ========  =======  ==========  ==========  =========  ==========  =========  =========  ===========
 
 The architecture budgets the low-gain input P1dB at -10 dBm or more (BIELNA
-architecture, section 10). The least is -15.9 dBm at ff_n40C_1v98, so the
-budget is missed at every corner of the table. Low-gain P1dB lies +0.8 to
-+1.6 dB from high-gain P1dB at the same corners, although the output swing is
+architecture, section 10). The least is -16.1 dBm at ff_n40C_1v98, so the
+budget is missed at every corner of the table. Low-gain P1dB lies +0.3 to
++1.0 dB from high-gain P1dB at the same corners, although the output swing is
 about 12 dB smaller, so the input stage sets compression in both modes.
 
 Figure 4 shows the high-gain output tones against the input level at the

@@ -74,17 +74,17 @@ column. Low-gain rows were run with GAIN_LOW high (`--at gain_low=1`).
 | Pad diode capacitance at 0 V, with wiring | | 90 fF | 104 fF (ss_085C_1v62) | 150 fF | esd_cap |
 
 The records in doc/ give the large-signal figures, which `signoff run` does
-not judge. Two-tone IIP3 is -3.1 dBm at typical and -6.6 dBm at ff_n40C_1v98
-on the schematic (`make linearity`), and -2.8 and -6.2 dBm with the core
-extracted (`make linearity-extracted`), at least 5.4 dB above the
-specification's -12 dBm. The model's IIP3 lies within 0.1 dB of the extracted
-runs at every corner. Input P1dB is -15.3 dBm at typical and -16.7 dBm at
-worst in high gain, and -13.7 and -15.9 dBm in low gain. The low-gain figure
-misses the architecture's budget of -10 dBm and stays in signoff/pending, with
-three recorded attempts in doc/p1db_attempts.rst. Every transistor stays
-within the kit's 1.95 V up to -14.5 dBm of input in high gain and at least
--5.0 dBm in low gain (`make stress`), and every binding row is met at the six crossings of
-supply, temperature and passives (`make crossings`).
+not judge. Two-tone IIP3 is -2.9 dBm at typical and -6.1 dBm at ff_n40C_1v98
+on the schematic (`make linearity`), at least 5.9 dB above the specification's
+-12 dBm. With the core extracted (`make linearity-extracted`, run before the
+pad diodes) it was -2.8 and -6.2 dBm, within 0.1 dB of the model of that
+circuit. Input P1dB is -15.2 dBm at typical and -16.5 dBm at worst in high
+gain, and -14.3 and -16.1 dBm in low gain. The low-gain figure misses the
+architecture's budget of -10 dBm and stays in signoff/pending, with three
+recorded attempts in doc/p1db_attempts.rst. Every transistor stays within the
+kit's 1.95 V up to -14.5 dBm of input in high gain and at least -5.0 dBm in
+low gain (`make stress`). The crossings of supply, temperature and passives
+are in doc/crossings.rst (`make crossings`).
 
 ## 3. Ports
 
