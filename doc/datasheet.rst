@@ -9,7 +9,7 @@ BIELNA is an inductively degenerated cascode low-noise amplifier for the
 receiver and drives the on-chip mixer input, 200 fF in parallel with
 2 kohm. It runs from 1.62 to 1.98 V and draws 2.9 to 3.4 mA over the
 corners, set by a current mirror from a 100 uA reference. At the typical
-corner it gives 1.4 dB noise figure and 26.6 dB voltage gain with a 50 ohm
+corner it gives 1.5 dB noise figure and 26.2 dB voltage gain with a 50 ohm
 input match. Two CMOS inputs select its modes. EN low powers it down, and
 GAIN_LOW high steps the gain down by 12 dB.
 
