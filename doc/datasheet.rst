@@ -109,8 +109,8 @@ from a source with a 1 ns edge through 1 kohm.
 The design is specified over the conditions below. The four corners of the
 specification are tt_027C_1v80, ss_n40C_1v62 (res and cap high),
 ss_085C_1v62 (res and cap low) and ff_n40C_1v98 (res and cap high). Six
-further crossings of the ranges were run once (run E), and every row that
-binds there was met.
+further crossings of the ranges were run once (run E, before the pad diodes),
+and every row that binds there was met.
 
 .. table:: Table 3. Operating conditions
 

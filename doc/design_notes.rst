@@ -492,8 +492,8 @@ stability margin. The pad diodes and the 1.8 nH source coil lowered it from
 
 The low-gain input P1dB misses its budget of -10 dBm (2.26).
 
-Four records were made before the pad diodes and the 1.8 nH source coil and
+Five records were made before the pad diodes and the 1.8 nH source coil and
 were not run again: doc/linearity_extracted.rst, whose levels now take over
 15 minutes each with the load cell's 1,115 decoupling transistors extracted,
-and the sizing records doc/bias_sweep.rst, doc/cascode_sweep.rst and
-doc/p1db_attempts.rst.
+doc/crossings.rst, whose rerun was stopped unfinished, and the sizing records
+doc/bias_sweep.rst, doc/cascode_sweep.rst and doc/p1db_attempts.rst.
