@@ -465,6 +465,13 @@ over the corners with the coils held (``signoff sim signoff/bielna.toml noise
 0.1 dB, and lets the match be centred with 1.8 nH. The worst S11 at part
 tolerance is then -13.1 dB in either mode.
 
+2.31 Cascode sweep probe after the split
+---------------------------------------
+
+``make cascode-sweep`` failed at every point because its probe still read
+xdut.xcore.mid, which the split made a port of the top cell. It reads
+xdut.mid and xdut.s now, and the chosen width stayed at 16 fingers.
+
 3. Open points
 ==============
 

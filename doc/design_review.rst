@@ -164,12 +164,13 @@ extracted, or a make target whose record is in doc/.
    |      |            |                                      | and 200 ns on the extracted core     |                                      |
    |      |            |                                      | before its window.                   |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-   | 25   | serious    | With current steering the low-gain   | Budget 6.5 dB, with partition noise  | Row nf_low_gain_db at every corner:  |
-   |      |            | NF is 4.9 dB at tt and 5.9 dB at     | named as the main term.              | 5.25 dB at tt and 6.23 dB at         |
-   |      |            | ss_085C_1v62, over a 5 dB budget,    |                                      | ss_085C_1v62, extracted (run A).     |
-   |      |            | because the cascode's partition      |                                      |                                      |
-   |      |            | noise and the output node are not    |                                      |                                      |
-   |      |            | cut with the signal.                 |                                      |                                      |
+   | 25   | serious    | When the split cascode sends three   | Budget 6.5 dB, with partition noise  | Row nf_low_gain_db at every corner:  |
+   |      |            | quarters of the signal current to    | named as the main term.              | 5.25 dB at tt and 6.23 dB at         |
+   |      |            | VDD, the low-gain NF is 4.9 dB at tt |                                      | ss_085C_1v62, extracted (run A).     |
+   |      |            | and 5.9 dB at ss_085C_1v62, over a 5 |                                      |                                      |
+   |      |            | dB budget, because the cascode's     |                                      |                                      |
+   |      |            | partition noise and the output node  |                                      |                                      |
+   |      |            | are not cut with the signal.         |                                      |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 26   | serious    | An ESD diode from RFIN to VDD        | The upper diode goes to the ESD rail | rollett_k_supply_wire with VDD and   |
    |      |            | couples the input to the VDD wire,   | VESD with its own wire in the        | VESD wires of 0.1 to 2 nH in both    |
