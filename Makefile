@@ -101,14 +101,16 @@ model: layout
 # -----------------------------------------------------------------------------
 # Benches at the typical corner
 # -----------------------------------------------------------------------------
+# The benches run side by side, each in its own folder under build/signoff/
 typical: layout
 	@mkdir -p build
-	@for bench in $(BENCHES); do \
-	    signoff sim signoff/bielna.toml $$bench --corner $(CORNER) --samples 0 > build/typical-$$bench.log 2>&1 || { cat build/typical-$$bench.log; exit 1; }; \
-	    grep -v '^row \|^Not a sign-off' build/typical-$$bench.log; \
-	done
+	@$(MAKE) --no-print-directory -j $(words $(BENCHES)) $(addprefix typical-,$(BENCHES))
 	@head -n 2 build/signoff/bielna.sim.tran/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/bielna.sim.$$bench/spec/table.md; done
+
+typical-%:
+	@signoff sim signoff/bielna.toml $* --corner $(CORNER) --samples 0 > build/typical-$*.log 2>&1 || { cat build/typical-$*.log; exit 1; }
+	@grep -v '^row \|^Not a sign-off' build/typical-$*.log
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -117,13 +119,15 @@ test: layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
+# Each configuration in its own folder, side by side. A run counts only if
+# its last line is SIGNOFF PASS or OPEN.
 signoff:
-	@mkdir -p build; status=0; \
-	for config in $(CONFIGS); do \
-	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
-	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
-	done; \
-	exit $$status
+	@mkdir -p build
+	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(addprefix signoff-,$(notdir $(basename $(CONFIGS))))
+
+signoff-%:
+	@signoff run signoff/$*.toml > build/signoff-$*.log 2>&1; status=$$?; cat build/signoff-$*.log; \
+	tail -n 1 build/signoff-$*.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' && exit $$status; exit 1
 
 clean:
 	rm -rf build

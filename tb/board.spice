@@ -1,7 +1,7 @@
 * =============================================================================
 * board.spice  off-chip parts and mixer load
 * =============================================================================
-* Decks include ../ip/bielna.spice, which brings bielna_coil, first.
+* Decks include ../ip/bielna.spice first.
 
 * -----------------------------------------------------------------------------
 * Source
@@ -20,8 +20,14 @@ RS EMF IN 50 noisy=0
 .param cblock=10p   cblock_tol=1
 .subckt board_input IN RFIN
 CDC IN NC {cblock*cblock_tol}
-XLG NC RFIN bielna_coil l={lgate*lgate_tol} q=30
+XLG NC RFIN board_coil l={lgate*lgate_tol} q=30
 .ends board_input
+
+* wire-wound part, its loss independent of the die's metal corner
+.subckt board_coil a b l=1n q=30
+L1 a mid {l}
+R1 mid b {2*3.14159265*915e6*l/q}
+.ends board_coil
 
 * -----------------------------------------------------------------------------
 * Supply connection

@@ -31,17 +31,19 @@ XMIX RFOUT VDD 0 board_mixer
 * -----------------------------------------------------------------------------
 * Mode inputs
 * -----------------------------------------------------------------------------
-* low gain from 0.2 us, high gain again from 1.4 us, 1 ns edges
+* low gain from 100 ns, high gain again from 450 ns, 1 ns edges. Each mode
+* holds 350 ns, over four times the slowest settling seen at the corners
+* (80 ns) plus the 100 ns tail that the settled gain is taken over.
 VEN NEN 0 dc {vdd}
 REN NEN EN 1k
-VGL NGL 0 pwl(0 0 0.2u 0 0.201u {vdd} 1.4u {vdd} 1.401u 0)
+VGL NGL 0 pwl(0 0 0.1u 0 0.101u {vdd} 0.45u {vdd} 0.451u 0)
 RGL NGL GAIN_LOW 1k
 
 .control
 set num_threads=1
-let t_low = 0.2e-6
-let t_high = 1.4e-6
-let t_stop = 2.6e-6
+let t_low = 0.1e-6
+let t_high = 0.45e-6
+let t_stop = 0.8e-6
 let emf_peak = 6.3246e-3
 let hertz = 915e6
 
@@ -49,12 +51,12 @@ let hertz = 915e6
 let step = 1/(40*hertz)
 set step = "$&step"
 save v(rfout) vsup#branch
-tran $step 2.6u 0 $step
+tran $step 0.8u 0 $step
 print t_low t_high t_stop emf_peak hertz > gain_step_times.txt
 
 * supply current with reference, settled in each mode
-meas tran idd_high avg i(vsup) from=0.1u to=0.2u
-meas tran idd_low avg i(vsup) from=1.3u to=1.4u
+meas tran idd_high avg i(vsup) from=0.05u to=0.1u
+meas tran idd_low avg i(vsup) from=0.4u to=0.45u
 let idd_high_gain_ma = -idd_high*1e3
 let idd_low_gain_ma = -idd_low*1e3
 let idd_change_pct = 100*(idd_low - idd_high)/idd_high
