@@ -20,7 +20,8 @@ HIGH_DIODE = (6.0, 8.0)
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "licon": (66, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "li1": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "diode": (81, 23),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "diode": (81, 23),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5)}
 
@@ -29,6 +30,10 @@ LICON_SPACE = 170
 MCON_SPACE  = 190
 VIA         = 150
 VIA_SPACE   = 170
+VIA2        = 200
+VIA2_SPACE  = 200
+VIA3        = 200
+VIA3_SPACE  = 200
 IMPLANT     = 125
 EDGE        = 125
 
@@ -41,7 +46,11 @@ DIODE_CUT   = 120
 TAP_CUT     = 150
 VIA_EDGE    = 150
 STRAP_GAP   = 400
-STRAP       = 4000
+PLANE_GAP   = 1000
+
+# Rails on met2 to met4 above the rings
+PLANES = ("met2", "met3", "met4")
+PLANE_VIAS = (("via2", VIA2, VIA2_SPACE), ("via3", VIA3, VIA3_SPACE))
 
 
 def nm(um):
@@ -79,6 +88,12 @@ def grow(box, margin):
     return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
 
 
+def overlap(first, second):
+    box = (max(first[0], second[0]), max(first[1], second[1]),
+           min(first[2], second[2]), min(first[3], second[3]))
+    return box if box[0] < box[2] and box[1] < box[3] else None
+
+
 def ring_sides(box, width):
     x0, y0, x1, y1 = box
     return [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
@@ -91,16 +106,20 @@ def split(side, band):
     return [(side[0], side[1], side[2], band[0]), (side[0], band[1], side[2], side[3])]
 
 
-def tap_strip(side, implant, band=None):
+def tap(side, implant):
     rect("tap", *side)
     rect(implant, *grow(side, IMPLANT))
-    licons = mcons = 0
-    for piece in split(side, band):
-        rect("li1", *piece)
+
+
+def strap(piece, metal=True):
+    """li1 and licons on a tap, with met1 and mcons when the tap's own net
+    owns the met1 above it."""
+    rect("li1", *piece)
+    licons = cuts("licon", CONTACT, LICON_SPACE, *grow(piece, -TAP_CUT))
+    if metal:
         rect("met1", *piece)
-        licons += cuts("licon", CONTACT, LICON_SPACE, *grow(piece, -TAP_CUT))
-        mcons += cuts("mcon", CONTACT, MCON_SPACE, *grow(piece, -TAP_CUT))
-    return licons, mcons
+        cuts("mcon", CONTACT, MCON_SPACE, *grow(piece, -TAP_CUT))
+    return licons
 
 
 def diode(box, implant):
@@ -116,34 +135,56 @@ def diode(box, implant):
     return licons, mcons, vias
 
 
+def rail(boxes, met1_boxes):
+    """A rail's met2 to met4 over boxes, with via arrays down to its met1."""
+    counts = {"via": 0, "via2": 0, "via3": 0}
+    for box in boxes:
+        for metal in PLANES:
+            rect(metal, *box)
+        for name, size, space in PLANE_VIAS:
+            counts[name] += cuts(name, size, space, *grow(box, -VIA_EDGE))
+        for piece in met1_boxes:
+            shared = overlap(box, piece)
+            if shared:
+                counts["via"] += cuts("via", VIA, VIA_SPACE, *grow(shared, -VIA_EDGE))
+    return counts
+
+
 # -----------------------------------------------------------------------------
 # Floor plan
 # -----------------------------------------------------------------------------
-# A VSS p-tap ring holds two pockets split by a shared bar: the n+ diode on
-# the left, and on the right the n-well with its VESD n-tap ring and the p+
-# diode, so the well sits inside a second ring of the other type.
+# One VESD n-well holds the p+ diode on the right and has a hole on the left
+# for the n+ diode and its own VSS p-tap ring. The well's n-tap ring and bar
+# around the hole are the n+ diode's guard ring. A VSS p-tap ring encloses
+# the whole well.
 LOW_W, LOW_H = nm(LOW_DIODE[0]), nm(LOW_DIODE[1])
 HIGH_W, HIGH_H = nm(HIGH_DIODE[0]), nm(HIGH_DIODE[1])
-NTAP_W = HIGH_W + 2 * (DIODE_GAP + RING)
-NTAP_H = HIGH_H + 2 * (DIODE_GAP + RING)
-LEFT_POCKET = LOW_W + 2 * DIODE_GAP
-RIGHT_POCKET = NTAP_W + 2 * (WELL + WELL_GAP)
-POCKET_H = NTAP_H + 2 * (WELL + WELL_GAP)
-WIDTH = 2 * EDGE + 3 * RING + LEFT_POCKET + RIGHT_POCKET
-HEIGHT = 2 * EDGE + 2 * RING + POCKET_H
+HOLE_W = LOW_W + 2 * (DIODE_GAP + RING + WELL_GAP)
+HOLE_H = LOW_H + 2 * (DIODE_GAP + RING + WELL_GAP)
+WELL_X0 = EDGE + RING + WELL_GAP
+HOLE_X0 = WELL_X0 + WELL + RING + WELL
+HEIGHT = 2 * HOLE_X0 + HOLE_H
 centre_y = HEIGHT // 2
 
+hole = (HOLE_X0, HOLE_X0, HOLE_X0 + HOLE_W, HOLE_X0 + HOLE_H)
+inner = grow(hole, -WELL_GAP)
+bar_x0 = hole[2] + WELL
+high_x0 = bar_x0 + RING + DIODE_GAP
+ntap = (WELL_X0 + WELL, WELL_X0 + WELL, high_x0 + HIGH_W + DIODE_GAP + RING, HEIGHT - WELL_X0 - WELL)
+well = grow(ntap, WELL)
+WIDTH = well[2] + WELL_GAP + RING + EDGE
 outer = (EDGE, EDGE, WIDTH - EDGE, HEIGHT - EDGE)
-bar_x0 = EDGE + RING + LEFT_POCKET
-right_x0 = bar_x0 + RING
-well = (right_x0 + WELL_GAP, EDGE + RING + WELL_GAP,
-        right_x0 + RIGHT_POCKET - WELL_GAP, HEIGHT - EDGE - RING - WELL_GAP)
-ntap = grow(well, -WELL)
+bar = (bar_x0, ntap[1] + RING, bar_x0 + RING, ntap[3] - RING)
+pocket = (bar[2], ntap[1] + RING, ntap[2] - RING, ntap[3] - RING)
 
-low_x0 = EDGE + RING + DIODE_GAP
-high_x0 = ntap[0] + RING + DIODE_GAP
+low_x0 = inner[0] + RING + DIODE_GAP
 low = (low_x0, centre_y - LOW_H // 2, low_x0 + LOW_W, centre_y + LOW_H // 2)
 high = (high_x0, centre_y - HIGH_H // 2, high_x0 + HIGH_W, centre_y + HIGH_H // 2)
+
+# VSS owns the metal left of the hole's edge and VESD the metal from the bar
+# rightwards, so each rail leaves on three sides of the cell.
+vss_x1 = inner[2]
+vesd_x0 = bar[0]
 
 # -----------------------------------------------------------------------------
 # Diodes
@@ -153,41 +194,76 @@ high = (high_x0, centre_y - HIGH_H // 2, high_x0 + HIGH_W, centre_y + HIGH_H // 
 low_cuts = diode(low, "nsdm")
 high_cuts = diode(high, "psdm")
 
-# RFIN bridge on met2 between the two diodes, over the bar and the well ring
+# RFIN bridge on met2 between the two diodes, over the inner ring and the bar
 bridge = (low[2], low[1], high[0], low[3])
 rect("met2", *bridge)
 label("RFIN", "met2", (bridge[0] + bridge[2]) // 2, centre_y)
 
-# The bar and the well ring carry only bare tap under the bridge, because
-# met1 there would add 2.2 fF to the pad on each side.
+# The inner ring and the bar carry only bare tap under the bridge, because
+# met1 there would add 2.2 fF to the pad on each side. Every rail plane keeps
+# PLANE_GAP from RFIN's metal for the same reason.
 band = (bridge[1] - STRAP_GAP, bridge[3] + STRAP_GAP)
+keep_out = (low[0] - PLANE_GAP, low[1] - PLANE_GAP, high[2] + PLANE_GAP, high[3] + PLANE_GAP)
 
 # -----------------------------------------------------------------------------
-# VSS p-tap ring and bar
+# VSS p-tap rings
 # -----------------------------------------------------------------------------
-bar = (bar_x0, outer[1] + RING, bar_x0 + RING, outer[3] - RING)
-vss_cuts = [tap_strip(side, "psdm") for side in ring_sides(outer, RING)]
-vss_cuts.append(tap_strip(bar, "psdm", band))
-label("VSS", "met1", EDGE + RING // 2, centre_y)
+# The outer ring carries VSS met1 only left of vss_x1. Elsewhere VESD met1
+# runs over it and the ring is tied through its li1 alone.
+vss_met1 = []
+vss_licons = 0
+bottom, top, left, right = ring_sides(outer, RING)
+for side in (bottom, top):
+    tap(side, "psdm")
+    owned = (side[0], side[1], vss_x1, side[3])
+    vss_licons += strap(owned) + strap((vss_x1, side[1], side[2], side[3]), metal=False)
+    vss_met1.append(owned)
+tap(left, "psdm")
+vss_licons += strap(left)
+vss_met1.append(left)
+tap(right, "psdm")
+vss_licons += strap(right, metal=False)
+
+for k, side in enumerate(ring_sides(inner, RING)):
+    tap(side, "psdm")
+    for piece in split(side, band if k == 3 else None):
+        vss_licons += strap(piece)
+        vss_met1.append(piece)
+label("VSS", "met1", (left[0] + left[2]) // 2, centre_y)
 
 # -----------------------------------------------------------------------------
-# VESD n-well and n-tap ring
+# VESD n-well, n-tap ring and guard bar
 # -----------------------------------------------------------------------------
-rect("nwell", *well)
-vesd_sides = ring_sides(ntap, RING)
-vesd_cuts = [tap_strip(side, "nsdm", band if k == 2 else None) for k, side in enumerate(vesd_sides)]
+for piece in gdstk.boolean(gdstk.rectangle(well[:2], well[2:]), gdstk.rectangle(hole[:2], hole[2:]), "not"):
+    number, datatype = LAYERS["nwell"]
+    piece.layer, piece.datatype = number, datatype
+    cell.add(piece.scale(1e-3, center=(0, 0)))
 
-# met2 over the ring, open where the RFIN bridge crosses its left side
-strips = vesd_sides[:2] + vesd_sides[3:] + split(vesd_sides[2], band)
-vesd_vias = 0
-for strip in strips:
-    rect("met2", *strip)
-    vesd_vias += cuts("via", VIA, VIA_SPACE, *grow(strip, -VIA_EDGE))
+vesd_licons = 0
+for side in ring_sides(ntap, RING):
+    tap(side, "nsdm")
+    vesd_licons += strap(side)
+tap(bar, "nsdm")
+for piece in split(bar, band):
+    vesd_licons += strap(piece)
 
-# Strap out over the VSS ring to the cell's right edge
-strap = (ntap[2], centre_y - STRAP // 2, WIDTH - EDGE, centre_y + STRAP // 2)
-rect("met2", *strap)
-label("VESD", "met2", WIDTH - EDGE - RING // 2, centre_y)
+# VESD met1 from the ring out to the cell's top, bottom and right edges
+vesd_met1 = [(vesd_x0, outer[1], outer[2], pocket[1]), (vesd_x0, pocket[3], outer[2], outer[3]),
+             (pocket[2], pocket[1], outer[2], pocket[3])]
+for box in vesd_met1:
+    rect("met1", *box)
+vesd_met1 += [(bar[0], pocket[1], bar[2], keep_out[1]), (bar[0], keep_out[3], bar[2], pocket[3])]
+
+# -----------------------------------------------------------------------------
+# Rails on met2 to met4
+# -----------------------------------------------------------------------------
+vss_planes = [(outer[0], outer[1], vss_x1, keep_out[1]), (outer[0], keep_out[3], vss_x1, outer[3]),
+              (outer[0], keep_out[1], keep_out[0], keep_out[3])]
+vesd_planes = [(vesd_x0, outer[1], outer[2], keep_out[1]), (vesd_x0, keep_out[3], outer[2], outer[3]),
+               (keep_out[2], keep_out[1], outer[2], keep_out[3])]
+vss_vias = rail(vss_planes, vss_met1)
+vesd_vias = rail(vesd_planes, vesd_met1)
+label("VESD", "met2", (keep_out[2] + outer[2]) // 2, centre_y)
 
 
 # -----------------------------------------------------------------------------
@@ -236,8 +312,11 @@ def main():
         width, height = (box[2] - box[0]) / 1000, (box[3] - box[1]) / 1000
         print(f"{name} {width:g} x {height:g} um, area={width * height:g} perim={2 * (width + height):g}, "
               f"{licons} licons, {mcons} mcons, {vias} vias")
-    print(f"VSS ring {sum(c[0] for c in vss_cuts)} licons, VESD ring {sum(c[0] for c in vesd_cuts)} "
-          f"licons and {vesd_vias} vias")
+    for name, licons, vias in (("VSS", vss_licons, vss_vias), ("VESD", vesd_licons, vesd_vias)):
+        print(f"{name} {licons} licons, " + ", ".join(f"{count} {cut}s" for cut, count in vias.items()))
+    exits = {"VSS": (outer[3] - outer[1]) + 2 * (vss_x1 - outer[0]),
+             "VESD": (outer[3] - outer[1]) + 2 * (outer[2] - vesd_x0)}
+    print("edge length per metal, " + ", ".join(f"{name} {length / 1000:.1f} um" for name, length in exits.items()))
     print(f"esd {WIDTH / 1000:.2f} x {HEIGHT / 1000:.2f} um = {WIDTH * HEIGHT / 1e6:.0f} um2")
 
 
