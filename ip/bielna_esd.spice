@@ -7,7 +7,7 @@
 * -----------------------------------------------------------------------------
 * Pad diodes
 * -----------------------------------------------------------------------------
-* 82 fF at 0 V typical and 96 fF slow and hot, 90 and 104 fF with the
+* 82 fF at 0 V typical and 96 fF slow and hot, 92 and 106 fF with the
 * cell's wiring, against the pad's budget of 150 fF. The size was cut from
 * 137 fF to hold the high-gain noise figure at ss_085C_1v62. The kit's models hold
 * junction capacitance and forward conduction only, with no high-current
