@@ -8,9 +8,11 @@ build/touchstone and are not kept under version control.
 
 Port 1 is the 50 ohm source plane (node IN of the benches, ahead of the DC
 block and gate coil) and port 2 the mixer node, referenced to 2 kohm, with
-the mixer's 200 fF in the circuit. The files use Touchstone 2.0 syntax
-under .s2p names, because version 1.0 holds one reference impedance for
-both ports.
+the mixer's 200 fF in the circuit. Each case is written twice. NAME.ts is
+Touchstone 2.0 with both reference impedances. NAME.s2p is a Touchstone 1.0
+copy renormalised to 50 ohm at both ports, because version 1.0 holds one
+reference impedance. The noise parameters of both refer to 50 ohm at
+port 1. The pair is read back and compared before the run ends.
 
 The noise parameters are fitted at each noise frequency from .noise runs at
 the source admittances of SOURCES_MS. Each source is a noiseless resistor
@@ -60,6 +62,8 @@ NOISE_HZ         = tuple(sorted({800e6 + 25e6 * index for index in range(9)} | {
 CHECK_HZ         = amplifier.F0
 WORKERS          = 2
 SPARAM_FILE      = "sparam.txt"
+LEGACY_OHM       = 50.0
+PAIR_TOLERANCE   = 1e-9
 
 # Source admittances of the fit, conductance and susceptance in mS, around
 # the 50 ohm point (20 mS)
@@ -298,21 +302,78 @@ def build_network(name, frequencies, matrix, factors, comments):
     return network, {"fmin": fmin, "rn": rn, "yopt": yopt, "worst_db": worst_db}
 
 
-def write_network(network, folder):
+def file_paths(folder, name):
+    """Version-2 file and its version-1 copy."""
+    return folder / f"{name}.ts", folder / f"{name}.s2p"
+
+
+def write_network(network, folder, legacy_comments):
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{network.name}.s2p"
-    network.write_touchstone(str(path), skrf_comment=False, version="2.0")
-    return path
+    full, legacy = file_paths(folder, network.name)
+    network.write_touchstone(str(full), skrf_comment=False, version="2.0")
+    copy = network.copy()
+    copy.comments = legacy_comments
+    copy.write_touchstone(str(legacy), skrf_comment=False, version="1.0", r_ref=LEGACY_OHM)
+    compare_files(full, legacy)
+    return full, legacy
 
 
-def file_comments(mode, corner, extracted):
+def read_file(path, version):
+    """Network from one file, with the version the reader found in it."""
+    if not Path(path).is_file():
+        raise TouchstoneError(f"{display_path(path)} is missing")
+    # The reader raises many exception types on malformed text
+    try:
+        found = skrf.io.touchstone.Touchstone(str(path)).version
+        network = skrf.Network(str(path))
+    except Exception as error:
+        raise TouchstoneError(f"{display_path(path)} cannot be read: {error}") from error
+    if found != version:
+        raise TouchstoneError(f"{display_path(path)} reads as Touchstone {found}, not {version}")
+    if network.nports != 2 or not network.noisy:
+        raise TouchstoneError(f"{display_path(path)} is not a noisy two-port")
+    return network
+
+
+def compare_files(full_path, legacy_path, tolerance=PAIR_TOLERANCE):
+    """Largest relative difference between the version-2 file and its
+    version-1 copy, with the copy renormalised back to the version-2
+    reference impedances. Raises TouchstoneError beyond tolerance."""
+    full = read_file(full_path, "2.0")
+    legacy = read_file(legacy_path, "1.0")
+    if not np.allclose(full.z0, port_ohms(), rtol=0.0, atol=1e-9):
+        raise TouchstoneError(f"{display_path(full_path)} is not referenced to {port_ohms()} ohm")
+    if not np.allclose(legacy.z0, LEGACY_OHM, rtol=0.0, atol=1e-9):
+        raise TouchstoneError(f"{display_path(legacy_path)} is not referenced to {LEGACY_OHM:g} ohm")
+    if full.f.shape != legacy.f.shape or np.max(np.abs(full.f - legacy.f)) > 1e-3:
+        raise TouchstoneError("the two files hold different frequencies")
+    if full.noise_freq.f.shape != legacy.noise_freq.f.shape \
+            or np.max(np.abs(full.noise_freq.f - legacy.noise_freq.f)) > 1e-3:
+        raise TouchstoneError("the two files hold different noise frequencies")
+
+    legacy.renormalize(full.z0)
+    s_error = np.max(np.abs(legacy.s - full.s)) / np.max(np.abs(full.s))
+    noise_error = np.max(np.abs(legacy.noise - full.noise)) / np.max(np.abs(full.noise))
+    worst = max(s_error, noise_error)
+    if not worst <= tolerance:
+        raise TouchstoneError(f"the version-1 copy differs from the version-2 file by {worst:.3g} "
+                              f"(S {s_error:.3g}, noise {noise_error:.3g})")
+    return worst
+
+
+def file_comments(mode, corner, extracted, legacy=False):
     core = "extracted cells" if extracted else "schematic core"
     load = port_ohms()[1]
+    if legacy:
+        port = f" Port 2 is the mixer node with 200 fF, renormalised from {load:g} to {LEGACY_OHM:g} ohm"
+    else:
+        port = f" Port 2 is the mixer node with 200 fF, referenced to {load:g} ohm"
     return "\n".join([
         f" BIELNA 915 MHz LNA, {mode} gain, {corner['name']}, {core}",
         " Port 1 is the 50 ohm source plane, ahead of the DC block and gate coil",
-        f" Port 2 is the mixer node with 200 fF, referenced to {load:g} ohm",
-        f" Noise parameters fitted from .noise at {len(SOURCES_MS)} source admittances, T0 = 290 K",
+        port,
+        f" Noise parameters fitted from .noise at {len(SOURCES_MS)} source admittances, T0 = 290 K,"
+        " referred to 50 ohm at port 1",
     ])
 
 
@@ -370,7 +431,8 @@ def main(argv=None):
         jobs = []
         for mode, corner in cases:
             name = case_name(mode, corner["name"])
-            (args.out / f"{name}.s2p").unlink(missing_ok=True)
+            for path in file_paths(args.out, name):
+                path.unlink(missing_ok=True)
             jobs += case_jobs(mode, corner, netlist_text, options, args.out / "runs" / name)
         with ThreadPoolExecutor(max_workers=args.workers) as pool:
             results = list(pool.map(lambda job: job(), jobs))
@@ -378,6 +440,7 @@ def main(argv=None):
         # Every fit must succeed before any file is written
         per_case = len(SOURCES_MS) + 1
         networks = []
+        legacy_comments = []
         lines = []
         for position, (mode, corner) in enumerate(cases):
             block = results[position * per_case:(position + 1) * per_case]
@@ -386,10 +449,12 @@ def main(argv=None):
             network, fit = build_network(name, frequencies, matrix, np.array(block[1:]),
                                          file_comments(mode, corner, extracted))
             networks.append(network)
+            legacy_comments.append(file_comments(mode, corner, extracted, legacy=True))
             lines += summary(name, frequencies, matrix, fit)
-        for network in networks:
-            path = write_network(network, args.out)
-            lines.append(f"{network.name}.file = {display_path(path)}")
+        for network, comments in zip(networks, legacy_comments):
+            full, legacy = write_network(network, args.out, comments)
+            lines.append(f"{network.name}.file = {display_path(full)}")
+            lines.append(f"{network.name}.legacy_file = {display_path(legacy)}")
     except (OSError, subprocess.SubprocessError, spice.SimulationError, noise_report.NoiseFileError,
             freq_plots.FreqPlotError, two_tone.TwoToneError, TouchstoneError) as error:
         print(f"touchstone: {str(error).replace(str(ROOT) + '/', '')}", file=sys.stderr)

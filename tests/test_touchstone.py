@@ -26,6 +26,7 @@ CORNER = "tt_027C_1v80"
 NAME = touchstone.case_name(MODE, CORNER)
 NF_TOLERANCE_DB = 0.05
 S_TOLERANCE = 1e-4
+PAIR_TOLERANCE = 1e-9
 
 # Figures of the direct runs at 915 MHz
 DIRECT_SPARAM = """let s11_re = real(s_1_1)
@@ -93,9 +94,9 @@ def generated(tmp_path_factory):
                              "--corner", CORNER, "--schematic", "--workers", "1", "--out", str(folder)],
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
-    path = folder / f"{NAME}.s2p"
-    assert path.is_file(), f"no {path.name} written"
-    return folder, skrf.Network(str(path))
+    for path in touchstone.file_paths(folder, NAME):
+        assert path.is_file(), f"no {path.name} written"
+    return folder, skrf.Network(str(touchstone.file_paths(folder, NAME)[0]))
 
 
 def nearest(frequencies, hertz):
@@ -147,3 +148,104 @@ def test_s11_and_s21_meet_direct_run(generated):
     assert abs(network.s[index, 0, 0] - s11) < S_TOLERANCE
     assert abs(network.s[index, 1, 0] - s21) < S_TOLERANCE * abs(s21)
     assert 20.0 * math.log10(abs(network.s[index, 1, 0])) == pytest.approx(20.0 * math.log10(abs(s21)), abs=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Version-1 copy against the version-2 file
+# -----------------------------------------------------------------------------
+
+def data_lines(text):
+    return [index for index, line in enumerate(text.splitlines())
+            if line.strip() and line.lstrip()[0] not in "!#["]
+
+
+def difference(full_path, legacy_path):
+    """Largest relative difference in S and in the noise parameters, with
+    the version-2 network renormalised to the copy's 50 ohm."""
+    legacy_text = Path(legacy_path).read_text()
+    option = next(line for line in legacy_text.splitlines() if line.startswith("#"))
+    assert option.split()[-2:] == ["R", "50.0"], option
+    assert "[" not in legacy_text, "the version-1 copy holds version-2 keywords"
+
+    full = skrf.Network(str(full_path))
+    legacy = skrf.Network(str(legacy_path))
+    assert np.allclose(full.z0, touchstone.port_ohms())
+    assert np.allclose(legacy.z0, 50.0)
+    assert np.array_equal(full.f, legacy.f)
+    assert np.array_equal(full.noise_freq.f, legacy.noise_freq.f)
+
+    full.renormalize(50.0)
+    errors = [np.max(np.abs(legacy.s - full.s)) / np.max(np.abs(full.s))]
+    points = [nearest(full.f, hertz)[0] for hertz in full.noise_freq.f]
+    for name in ("nfmin", "rn", "g_opt"):
+        with np.errstate(invalid="ignore", divide="ignore"):
+            expected = getattr(full, name)[points]
+            found = getattr(legacy, name)[points]
+        errors.append(np.max(np.abs(found - expected)) / np.max(np.abs(expected)))
+    return max(errors)
+
+
+def flagged(full_path, legacy_path):
+    try:
+        return not difference(full_path, legacy_path) <= PAIR_TOLERANCE
+    except Exception:
+        return True
+
+
+def test_version_1_copy_meets_version_2_file(generated):
+    folder, _ = generated
+    full, legacy = touchstone.file_paths(folder, NAME)
+    assert difference(full, legacy) <= PAIR_TOLERANCE
+    assert touchstone.compare_files(full, legacy) <= PAIR_TOLERANCE
+
+
+def drop_value(text):
+    lines = text.splitlines()
+    index = data_lines(text)[10]
+    lines[index] = lines[index].rsplit(" ", 1)[0] if not lines[index].endswith(" ") \
+        else lines[index].rstrip().rsplit(" ", 1)[0]
+    return "\n".join(lines) + "\n"
+
+
+def scale_s21(text):
+    lines = text.splitlines()
+    index = data_lines(text)[100]
+    values = lines[index].split()
+    values[3] = repr(float(values[3]) * 1.01)
+    lines[index] = " ".join(values)
+    return "\n".join(lines) + "\n"
+
+
+def cut_last_noise_line(text):
+    lines = text.rstrip().splitlines()
+    return "\n".join(lines[:-1]) + "\n"
+
+
+GARBLED = {
+    "legacy missing":        ("legacy", None),
+    "legacy empty":          ("legacy", lambda text: ""),
+    "legacy value dropped":  ("legacy", drop_value),
+    "legacy S21 altered":    ("legacy", scale_s21),
+    "legacy reference 2k":   ("legacy", lambda text: text.replace("R 50.0", "R 2000.0")),
+    "legacy noise cut":      ("legacy", cut_last_noise_line),
+    "full missing":          ("full", None),
+    "full reference gone":   ("full", lambda text: "".join(line for line in text.splitlines(True)
+                                                            if not line.startswith("[Reference]"))),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_or_missing_file_fails(generated, tmp_path, case):
+    folder, _ = generated
+    which, garble = GARBLED[case]
+    paths = {}
+    for key, path in zip(("full", "legacy"), touchstone.file_paths(folder, NAME)):
+        paths[key] = tmp_path / path.name
+        shutil.copy(path, paths[key])
+    if garble is None:
+        paths[which].unlink()
+    else:
+        paths[which].write_text(garble(paths[which].read_text()))
+    assert flagged(paths["full"], paths["legacy"])
+    with pytest.raises(touchstone.TouchstoneError):
+        touchstone.compare_files(paths["full"], paths["legacy"])
