@@ -83,14 +83,19 @@ EXTRACTED = {"bielna_core": "build/extracted/bielna_core.spice",
 GATE_FROM_GDS = "build/gate/bielna_gate.spice"
 
 
-def netlist(m1=None, m2=None, source_coil=None, gate_coil=None, extracted=False):
+def netlist(m1=None, m2=None, source_coil=None, gate_coil=None, extracted=False,
+            mirror_fingers=None, integrated_coil=None, gate_mim_um=None):
     """Cells, top level and board parts, with the sizes given replaced.
 
     m1 and m2 are (fingers, finger_um, length_um), m2 the cascode's on-state
-    total, of which M2A takes a quarter; coils are in henry. R_g is
-    the schematic estimate for M1's fingers, not the figure from the GDS.
-    With extracted, every drawn cell is the netlist of signoff extract and
-    R_g the figure from the GDS, and no size can be replaced."""
+    total, of which M2A takes a quarter; coils are in henry. M3 takes
+    mirror_fingers of M1's finger, by default one thirtieth of M1's count.
+    integrated_coil is the text of a gate coil model whose subcircuit
+    bielna_gate_coil_half goes between the pad and R_g, and gate_mim_um the
+    side of a MIM capacitor from gate to source (Cex). R_g is the schematic
+    estimate for M1's fingers, not the figure from the GDS. With extracted,
+    every drawn cell is the netlist of signoff extract and R_g the figure
+    from the GDS, and no size can be replaced."""
     cells = {name: cell_text(f"ip/{name}.spice") for name in EXTRACTED}
     if extracted:
         if m1 or m2:
@@ -104,10 +109,13 @@ def netlist(m1=None, m2=None, source_coil=None, gate_coil=None, extracted=False)
     board = cell_text("tb/board.spice")
     if m1 is not None:
         fingers, finger_um, length_um = m1
-        if fingers % 60:
+        mirror = mirror_fingers if mirror_fingers is not None else fingers // 30
+        if mirror_fingers is None and fingers % 60:
             raise ValueError("M1's finger count must be a multiple of 60, for an even M3")
+        if mirror % 2 or mirror < 2 or fingers % mirror:
+            raise ValueError(f"M3's {mirror} fingers must be even and divide M1's {fingers}")
         core = replace_device(core, "XM1", mos_line("XM1", "MID G S VSS", fingers, finger_um, length_um))
-        core = replace_device(core, "XM3", mos_line("XM3", "IREF IREF S VSS", fingers // 30, finger_um, length_um))
+        core = replace_device(core, "XM3", mos_line("XM3", "IREF IREF S VSS", mirror, finger_um, length_um))
     if m2 is not None:
         fingers, finger_um, length_um = m2
         if fingers % 4:
@@ -120,12 +128,23 @@ def netlist(m1=None, m2=None, source_coil=None, gate_coil=None, extracted=False)
         top = replace_device(top, "XLS", f"XLS SC VSS bielna_coil l={source_coil:.4g} q=8")
     if gate_coil is not None:
         board = re.sub(r"(?m)^\.param lgate=\S+", f".param lgate={gate_coil:.4g}", board)
+    inserted = ""
+    if integrated_coil is not None:
+        if "bielna_gate_coil_half" not in integrated_coil:
+            raise ValueError("the gate coil model holds no subcircuit bielna_gate_coil_half")
+        top = replace_device(top, "RG", "XLGI RFIN GI VSS bielna_gate_coil_half\nRG GI G {rgate}")
+        inserted = re.sub(r"(?mi)^\.include.*$", "", integrated_coil)
+    if gate_mim_um is not None:
+        side = f"{gate_mim_um:.3f}"
+        top = replace_device(top, "RG", f"RG {'GI' if integrated_coil else 'RFIN'} G {{rgate}}\n"
+                             f"XCEX G S sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
     if extracted:
         gate = (ROOT / GATE_FROM_GDS).read_text()
     else:
         gate = f".param rgate={gate_resistance(*device_sizes(core, 'XM1'))}"
     coil = cell_text("ip/bielna_coil.spice")
-    return "\n".join([gate, coil, core, cells["bielna_bias"], cells["bielna_load"], cells["bielna_esd"], top, board])
+    return "\n".join([gate, coil, inserted, core, cells["bielna_bias"], cells["bielna_load"], cells["bielna_esd"],
+                      top, board])
 
 
 SUPPLY = """

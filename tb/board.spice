@@ -23,6 +23,11 @@ CDC IN NC {cblock*cblock_tol}
 XLG NC RFIN board_coil l={lgate*lgate_tol} q=30
 .ends board_input
 
+* DC block alone, for a die that carries its own gate coil
+.subckt board_block IN RFIN
+CDC IN RFIN {cblock*cblock_tol}
+.ends board_block
+
 * wire-wound part, its loss independent of the die's metal corner
 .subckt board_coil a b l=1n q=30
 L1 a mid {l}
