@@ -29,6 +29,7 @@ layout: install
 	$(PYTHON) layout/bielna_bias.py build/gds/bielna_bias.gds
 	$(PYTHON) layout/bielna_load.py build/gds/bielna_load.gds
 	$(PYTHON) layout/bielna_esd.py build/gds/bielna_esd.gds
+	$(PYTHON) layout/bielna_gate_coil.py build/gds/bielna_gate_coil.gds --model build/gate_coil/bielna_gate_coil.spice
 	# The kit's diodes carry a 0.6 nohm series resistor whose internal node
 	# leaks about 1 uA through rounding, so the simulated pad cell sets rs_int=0
 	signoff extract signoff/bielna_esd.toml bielna_esd
@@ -39,6 +40,7 @@ layout-plot: install
 	$(PYTHON) layout/bielna_bias.py build/gds/bielna_bias.gds --png doc/bielna_bias_layout.png
 	$(PYTHON) layout/bielna_load.py build/gds/bielna_load.gds --png doc/bielna_load_layout.png
 	$(PYTHON) layout/bielna_esd.py build/gds/bielna_esd.gds --png doc/bielna_esd_layout.png
+	$(PYTHON) layout/bielna_gate_coil.py build/gds/bielna_gate_coil.gds --png doc/bielna_gate_coil_layout.png
 
 # -----------------------------------------------------------------------------
 # Sizing

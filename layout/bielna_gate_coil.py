@@ -296,7 +296,7 @@ def draw(plan, name="bielna_gate_coil"):
             runs = [((a, -c), (a, c)), ((-a, -c), (-a, c))]
             for side in (1, -1):
                 window = plan.windows[i][side] or 0
-                if window and window != plan.cut:
+                if window:
                     window += plan.via
                 runs += [((window, side * a), (c, side * a)), ((-c, side * a), (-window, side * a))]
             for (x0, y0), (x1, y1) in runs:
