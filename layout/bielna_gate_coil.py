@@ -41,6 +41,7 @@ MET5_SPACE  = 1600
 CROSS_ROOM  = 400
 CUT_GAP     = 4000
 LEAD_MARK   = 3000
+LEAD        = 12000
 VIA4        = 800
 VIA4_SPACE  = 800
 VIA4_EDGE   = 400
@@ -313,7 +314,7 @@ def draw(plan, name="bielna_gate_coil"):
     # Pad leads on met5, down from the outer turn to the cell edge
     edge = plan.half
     for port, x_side in (("PADP", -1), ("PADN", 1)):
-        x0, x1 = x_side * plan.gap, x_side * (plan.gap + plan.w)
+        x0, x1 = x_side * plan.gap, x_side * (plan.gap + LEAD)
         rect("met5", x0, -plan.a[0], x1, -edge)
         # A metal resistor marker across each pad lead keeps the pad and
         # gate nets apart in the extraction, so LVS sees each half as the
@@ -335,7 +336,7 @@ def draw(plan, name="bielna_gate_coil"):
         y = sigma * plan.a[k]
         rect("met4", x0, y - w2, x1, y + w2)
         cuts("via4", VIA4, VIA4_SPACE, VIA4_EDGE, x0, y - w2, x1, y + w2)
-        rect("met3", x0, y - w2, x1, sigma * edge)
+        rect("met3", x0, y - sigma * w2, x1, sigma * edge)
         cuts("via3", VIA3, VIA3_SPACE, VIA3_EDGE, x0, y - w2, x1, y + w2)
         cell.add(gdstk.Label(port, (um((x0 + x1) / 2), um(sigma * (edge - plan.w))),
                              layer=LABELS["met3"][0], texttype=LABELS["met3"][1]))
@@ -538,7 +539,8 @@ def runs(plan):
     for name, path in plan.halves().items():
         out, position, ring = [], 0.0, 0
         if plan.leads:
-            lead = (plan.half - plan.a[0]) / 1000
+            # Pad lead, entered as its squares at the coil's width
+            lead = (plan.half - plan.a[0]) / 1000 * plan.w / LEAD
             out.append(Run(plan.metal, position, lead))
             position += lead
         for kind, line in path:
