@@ -10,7 +10,7 @@ EXTRACT := signoff extract signoff/bielna_core.toml bielna_core \
            && signoff extract signoff/bielna_load.toml bielna_load
 BENCHES := tran noise sparam stability modes turn_on gain_step stability_pad
 
-.PHONY: all install gmid layout layout-plot area bias-sweep cascode-sweep supply-case linearity linearity-extracted crossings match-centre freq-plots touchstone plots model typical test signoff clean
+.PHONY: all install gmid layout layout-plot area bias-sweep cascode-sweep supply-case linearity linearity-extracted crossings match-centre coil-sweep freq-plots touchstone plots model typical test signoff clean
 
 all: gmid layout
 
@@ -83,6 +83,9 @@ crossings: layout
 
 match-centre: layout
 	$(PYTHON) scripts/match_centre.py
+
+coil-sweep: install
+	$(PYTHON) scripts/coil_sweep.py
 
 # -----------------------------------------------------------------------------
 # Datasheet plots and the model

@@ -784,7 +784,7 @@ def model_text(plan, sections=SECTIONS):
             out.append(f"R{side}{k + 1} {side}{k + 1}M {b} r={{{resistance_expression(plan, result['terms'][k])}*{ac}}}")
 
     # -------------------------------------------------------------------------
-    lines.append(".subckt bielna_gate_coil PADP GATEP PADN GATEN VSS")
+    lines.append(".subckt bielna_gate_coil_model PADP GATEP PADN GATEN VSS")
     ladder("P", "PADP", "GATEP", values["half"] / sections, lines)
     ladder("N", "PADN", "GATEN", values["half"] / sections, lines)
     for a in range(sections):
@@ -798,7 +798,7 @@ def model_text(plan, sections=SECTIONS):
         nb = name_of(b_name, b, f"PAD{b_name}", f"GATE{b_name}")
         if na != nb:
             lines.append(f"CB{index} {na} {nb} {c:.4f}f")
-    lines.append(".ends bielna_gate_coil")
+    lines.append(".ends bielna_gate_coil_model")
     lines.append("")
 
     # Differential-mode half: M folded into each section, the capacitance

@@ -92,7 +92,8 @@ def netlist(m1=None, m2=None, source_coil=None, gate_coil=None, extracted=False,
     mirror_fingers of M1's finger, by default one thirtieth of M1's count.
     integrated_coil is the text of a gate coil model whose subcircuit
     bielna_gate_coil_half goes between the pad and R_g, and gate_mim_um the
-    side of a MIM capacitor from gate to source (Cex). R_g is the schematic
+    side of a MIM capacitor from gate to source (Cex), in um or as a
+    parameter expression. R_g is the schematic
     estimate for M1's fingers, not the figure from the GDS. With extracted,
     every drawn cell is the netlist of signoff extract and R_g the figure
     from the GDS, and no size can be replaced."""
@@ -135,7 +136,7 @@ def netlist(m1=None, m2=None, source_coil=None, gate_coil=None, extracted=False,
         top = replace_device(top, "RG", "XLGI RFIN GI VSS bielna_gate_coil_half\nRG GI G {rgate}")
         inserted = re.sub(r"(?mi)^\.include.*$", "", integrated_coil)
     if gate_mim_um is not None:
-        side = f"{gate_mim_um:.3f}"
+        side = gate_mim_um if isinstance(gate_mim_um, str) else f"{gate_mim_um:.3f}"
         top = replace_device(top, "RG", f"RG {'GI' if integrated_coil else 'RFIN'} G {{rgate}}\n"
                              f"XCEX G S sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
     if extracted:

@@ -7,16 +7,12 @@ drawn gate coil's differential-mode model between the pad and R_g and the
 off-chip DC block alone on the board. M1 runs at 2.75 mA from a 50 uA share
 of the reference (M3 at four of M1's 220 fingers). For every coil geometry
 and M1 width the source coil and a gate-source MIM capacitor (Cex) are
-centred so that Zin is 50 ohm at 915 MHz at typical, and NF and gain are then
-taken at typical and at ss_085C_1v62_rhigh.
-
-    Re Zin = gm Ls / (Cgs + Cex) + losses = 50 ohm
-    w0^2 (L_side + Ls - 1 / (w0^2 C_dc)) (Cgs + Cex) = 1
-
-The chosen coil has the least NF at the hot res-high corner among the points
-that hold 2.5 dB at typical. A lumped coil of the chosen inductance then
-gives NF against Q from 6 to 12 and against its capacitance, re-centred at
-every step."""
+chosen at typical, on a grid, as the pair with the least NF that holds S11
+at -12 dB or below at 915 MHz, and the same circuit is then run at
+ss_085C_1v62_rhigh. The chosen coil has the least NF at that hot res-high
+corner among the points that hold 2.5 dB at typical. A lumped coil of the
+chosen inductance then gives NF against Q from 6 to 12 and against its
+capacitance, chosen again at every step."""
 
 import argparse
 import importlib.util
@@ -30,7 +26,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import amplifier
-import noise_report
 import spice
 
 ROOT = spice.ROOT
@@ -46,14 +41,14 @@ M1_FINGERS = 220
 M1_LENGTH_UM = 0.25
 # today's M1 current density, 739.8 um at 3.0 mA, scaled to 2.75 mA
 BASE_WIDTH_UM = 739.8 * 2.75 / 3.0
-WIDTH_SCALES = (0.75, 1.0, 1.25)
+WIDTH_SCALES = (0.5, 0.75, 1.0)
 
 # -----------------------------------------------------------------------------
 # Coil grid
 # -----------------------------------------------------------------------------
-TURNS = (4, 5, 6, 7)
-WIDTHS_UM = (8.0, 12.0, 16.0)
-SPACINGS_UM = (3.0, 8.0)
+TURNS = (6, 7, 8, 9)
+WIDTHS_UM = (6.0, 8.0, 10.0, 12.0)
+SPACINGS_UM = (3.0, 6.0)
 OUTER_UM = 568.0
 SHIELDS = ("none", "poly")
 STRAPS = (False, True)
@@ -69,9 +64,11 @@ TYPICAL, HOT = "tt_027C_1v80", "ss_085C_1v62_rhigh"
 NF_AIM_DB = {TYPICAL: 2.5, HOT: 3.5}
 
 MIM_FF_PER_UM2 = 2.0
-MIN_MIM_PF = 0.02
-CENTRE_OHM = 1.0
-CENTRE_STEPS = 8
+S11_AIM_DB = -12.0
+COARSE_COILS_NH = tuple(np.round(np.arange(0.5, 6.01, 0.5), 2))
+COARSE_CEX_PF = tuple(np.round(np.arange(0.0, 2.01, 0.2), 2))
+FINE_COIL_STEPS_NH = (-0.375, -0.25, -0.125, 0.0, 0.125, 0.25, 0.375)
+FINE_CEX_STEPS_PF = (-0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15)
 Q_STEPS = (6, 7, 8, 9, 10, 11, 12)
 C_STEPS_PF = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0)
 
@@ -88,21 +85,38 @@ def coil_module():
 # Decks
 # -----------------------------------------------------------------------------
 
-def noise_deck():
-    deck = amplifier.NOISE_DECK
-    for old, new in (("IREF VB IREF dc 100u", f"IREF VB IREF dc {REFERENCE_A * 1e6:g}u"),
-                     ("XIN IN RFIN board_input", "XIN IN RFIN board_block"),
-                     ("let gain_im = imag(v(rfout))\n",
-                      "let gain_im = imag(v(rfout))\n"
-                      "let zin = 50*v(in)/(1 - v(in))\n"
-                      "let zin_re = real(zin)\n"
-                      "let zin_im = imag(zin)\n"
-                      "echo \"zin_re = $&zin_re\"\n"
-                      "echo \"zin_im = $&zin_im\"\n")):
-        if old not in deck:
-            raise RuntimeError(f"the noise deck no longer holds '{old.strip()}'")
-        deck = deck.replace(old, new)
-    return deck
+GRID_CONTROL = """
+VEMF EMF 0 dc 0 ac 1
+XSRC EMF IN board_source
+XIN IN RFIN board_block
+XMIX RFOUT VDD 0 board_mixer
+.param cexw=1
+.control
+set num_threads=1
+foreach ls {coils}
+  foreach cw {sides}
+    alterparam lsource = $ls
+    alterparam cexw = $cw
+    reset
+    ac lin 1 915e6 915e6
+    let hre = real(v(rfout))
+    let him = imag(v(rfout))
+    let zin = 50*v(in)/(1 - v(in))
+    let zre = real(zin)
+    let zim = imag(zin)
+    set shre = "$&hre"
+    set shim = "$&him"
+    set szre = "$&zre"
+    set szim = "$&zim"
+    noise v(rfout) VEMF lin 1 915e6 915e6 1
+    let factor = 1 + onoise_spectrum^2/((($shre)^2 + ($shim)^2)*4*1.380649e-23*290*50)
+    echo "point $ls $cw $&factor $shre $shim $szre $szim"
+    destroy all
+  end
+end
+.endc
+.end
+"""
 
 
 def lumped_coil(inductance, quality, capacitance):
@@ -115,59 +129,75 @@ def lumped_coil(inductance, quality, capacitance):
             ".ends bielna_gate_coil_half\n")
 
 
-def simulate(coil_text, width_um, source_coil, cex_pf, corner, folder):
+def mim_side(cex_pf):
+    """Side of a square MIM capacitor, 1 um (2 fF) standing for none."""
+    return max(1.0, math.sqrt(cex_pf * 1e3 / MIM_FF_PER_UM2))
+
+
+def grid(coil_text, width_um, corner, folder, coils_nh, cex_pf):
+    """NF, gain and Zin over a grid of source coil and Cex, in one run."""
     finger_um = width_um / M1_FINGERS
-    side = math.sqrt(cex_pf * 1e3 / MIM_FF_PER_UM2) if cex_pf >= MIN_MIM_PF else None
     text = amplifier.netlist(m1=(M1_FINGERS, finger_um, M1_LENGTH_UM), mirror_fingers=MIRROR_FINGERS,
-                             source_coil=source_coil * 1e-9, integrated_coil=coil_text, gate_mim_um=side)
-    head = spice.header(**CORNERS[corner])
-    figures = spice.run(head + text + noise_deck(), folder, expect=("idd_ma", "zin_re", "zin_im"))
-    values = noise_report.read_vectors(Path(folder) / "noise_vectors.txt")
-    factor, gain, _ = noise_report.noise_figure(values)
-    zin = complex(figures["zin_re"], figures["zin_im"])
-    s11 = abs((zin - 50) / (zin + 50))
-    return {"nf_db": 10 * math.log10(factor), "gain_db": 20 * math.log10(gain), "zin": zin,
-            "s11_db": 20 * math.log10(max(s11, 1e-6)), "idd_ma": figures["idd_ma"]}
+                             integrated_coil=coil_text, gate_mim_um="{cexw}")
+    supply = amplifier.SUPPLY.replace("IREF VB IREF dc 100u", f"IREF VB IREF dc {REFERENCE_A * 1e6:g}u")
+    if supply == amplifier.SUPPLY:
+        raise RuntimeError("the supply lines no longer hold the 100 uA reference")
+    control = GRID_CONTROL.format(coils=" ".join(f"{value:.4g}n" for value in coils_nh),
+                                  sides=" ".join(f"{mim_side(value):.4g}" for value in cex_pf))
+    folder = Path(folder)
+    spice.run(spice.header(**CORNERS[corner]) + text + supply + control, folder)
+    sides = {f"{mim_side(value):.4g}": value for value in cex_pf}
+    points = []
+    for line in (folder / "run.log").read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "point":
+            continue
+        if len(fields) != 8:
+            raise spice.SimulationError(f"{folder}: cannot read '{line}'")
+        coil, side = fields[1], fields[2]
+        factor, hre, him, zre, zim = (float(value) for value in fields[3:])
+        zin = complex(zre, zim)
+        points.append({"source_coil_nh": float(coil.rstrip("n")), "cex_pf": sides[side],
+                       "nf_db": 10 * math.log10(factor), "gain_db": 20 * math.log10(2 * abs(complex(hre, him))),
+                       "s11_db": 20 * math.log10(max(abs((zin - 50) / (zin + 50)), 1e-6))})
+    if len(points) != len(coils_nh) * len(cex_pf):
+        raise spice.SimulationError(f"{folder}: {len(points)} of {len(coils_nh) * len(cex_pf)} points printed")
+    return points
 
 
 # -----------------------------------------------------------------------------
 # Centring
 # -----------------------------------------------------------------------------
 
-def centre(coil_text, width_um, folder, source_coil=1.8, cex_pf=0.3):
-    """Source coil (nH) and Cex (pF) for Zin = 50 ohm at typical, by Newton
-    steps on finite differences. Cex never goes below zero, so a point whose
-    coil and M1 need less capacitance than M1 has stays off the match."""
-    for step in range(CENTRE_STEPS):
-        base = simulate(coil_text, width_um, source_coil, cex_pf, TYPICAL, folder / f"step{step}")
-        error = base["zin"] - 50
-        if abs(error) < CENTRE_OHM:
-            return source_coil, cex_pf, base, True
-        by_coil = simulate(coil_text, width_um, source_coil + 0.05, cex_pf, TYPICAL, folder / "by_coil")
-        by_cex = simulate(coil_text, width_um, source_coil, cex_pf + 0.02, TYPICAL, folder / "by_cex")
-        jacobian = np.array([[(by_coil["zin"] - base["zin"]).real / 0.05, (by_cex["zin"] - base["zin"]).real / 0.02],
-                             [(by_coil["zin"] - base["zin"]).imag / 0.05, (by_cex["zin"] - base["zin"]).imag / 0.02]])
-        move = np.linalg.solve(jacobian, -np.array([error.real, error.imag]))
-        move *= min(1.0, 1.0 / max(abs(move[0]), 1e-9), 0.5 / max(abs(move[1]), 1e-9))
-        source_coil = float(np.clip(source_coil + move[0], 0.2, 6.0))
-        cex_pf = float(max(0.0, cex_pf + move[1]))
-    base = simulate(coil_text, width_um, source_coil, cex_pf, TYPICAL, folder / "last")
-    return source_coil, cex_pf, base, abs(base["zin"] - 50) < CENTRE_OHM
+def centre(coil_text, width_um, folder):
+    """Least NF at typical with S11 at or below the aim, on a coarse grid of
+    source coil and Cex and then a fine one around the best coarse point.
+    With no point within the aim, the best match is kept and so flagged."""
+    def best(points):
+        inside = [point for point in points if point["s11_db"] <= S11_AIM_DB]
+        if inside:
+            return min(inside, key=lambda point: point["nf_db"]), True
+        return min(points, key=lambda point: point["s11_db"]), False
+
+    coarse, matched = best(grid(coil_text, width_um, TYPICAL, folder / "coarse", COARSE_COILS_NH, COARSE_CEX_PF))
+    coils = [coarse["source_coil_nh"] + step for step in FINE_COIL_STEPS_NH if coarse["source_coil_nh"] + step > 0]
+    cex = [round(coarse["cex_pf"] + step, 3) for step in FINE_CEX_STEPS_PF if coarse["cex_pf"] + step >= 0]
+    fine, matched = best(grid(coil_text, width_um, TYPICAL, folder / "fine", coils, cex))
+    return fine, matched
 
 
 def evaluate(job):
     name, coil_text, width_um, extra = job
     folder = OUT / name
     try:
-        source_coil, cex_pf, typical, centred = centre(coil_text, width_um, folder)
-        hot = simulate(coil_text, width_um, source_coil, cex_pf, HOT, folder / "hot")
-    except (spice.SimulationError, noise_report.NoiseFileError, np.linalg.LinAlgError) as error:
+        typical, matched = centre(coil_text, width_um, folder)
+        hot = grid(coil_text, width_um, HOT, folder / "hot", [typical["source_coil_nh"]], [typical["cex_pf"]])[0]
+    except (spice.SimulationError, ValueError) as error:
         return dict(extra, name=name, width_um=width_um, failed=str(error).replace(str(ROOT) + "/", ""))
-    return dict(extra, name=name, width_um=width_um, failed="", centred=centred,
-                source_coil_nh=source_coil, cex_pf=cex_pf,
+    return dict(extra, name=name, width_um=width_um, failed="", centred=matched,
+                source_coil_nh=typical["source_coil_nh"], cex_pf=typical["cex_pf"],
                 nf_typ_db=typical["nf_db"], gain_typ_db=typical["gain_db"], s11_typ_db=typical["s11_db"],
-                idd_ma=typical["idd_ma"], nf_hot_db=hot["nf_db"], gain_hot_db=hot["gain_db"],
-                s11_hot_db=hot["s11_db"])
+                nf_hot_db=hot["nf_db"], gain_hot_db=hot["gain_db"], s11_hot_db=hot["s11_db"])
 
 
 # -----------------------------------------------------------------------------
@@ -210,8 +240,9 @@ def write_record(results, chosen, q_rows, c_rows, path):
         "the pad and R_g and the 10 pF DC block alone on the board. M1 has 220 fingers of",
         "0.25 um at 2.75 mA, mirrored from 50 uA by four fingers, and its width is swept.",
         "For every point the source coil and a MIM capacitor from gate to source (Cex) are",
-        "centred so that Zin is 50 ohm at 915 MHz at tt_027C_1v80, and the same circuit is",
-        "then run at ss_085C_1v62_rhigh (ss, 85 C, 1.62 V, res and cap high). NF is referred",
+        "taken from a grid at tt_027C_1v80 as the pair with the least NF that holds S11 at",
+        "-12 dB or below at 915 MHz, and the same circuit is then run at ss_085C_1v62_rhigh",
+        "(ss, 85 C, 1.62 V, res and cap high). Centred says whether S11 reached -12 dB. NF is referred",
         "to 50 ohm at 290 K, and gain is from the available source voltage to the mixer node.",
         f"Every coil has an outer size of {OUTER_UM:g} um. A coil is named by its turns, track width",
         "and spacing, met5 alone or met4 strapped beneath, and its shield. L, Q and C are the model's figures per side at typical,",
