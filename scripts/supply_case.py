@@ -38,7 +38,7 @@ def variant(gate_on_vdd, decoupling_um, wire):
         if count != 1:
             raise RuntimeError("no core instance line")
     if decoupling_um is not None:
-        text, count = re.subn(r"(?m)^X(CD\d+|MD) +VSS +VDD .*\n", "", text)
+        text, count = re.subn(r"(?m)^X(CD\d+|CS\d+|MD) +(VSS +VDD|VDD +VSS) .*\n", "", text)
         if count == 0:
             raise RuntimeError("no decoupling lines")
         mim = f"XCD VSS VDD sky130_fd_pr__cap_mim_m3_1 w={decoupling_um} l={decoupling_um}\n"
@@ -51,7 +51,7 @@ def main():
         ("gate on VDD, 17.5 pF, 1.5 nH", variant(True, 93.5, "1.5n")),
         ("gate on VDD, 20 pF, 2 nH", variant(True, 100, "2n")),
         ("filtered gate, 20 pF, 2 nH", variant(False, 100, "2n")),
-        ("filtered gate, 100 pF, 2 nH", variant(False, None, "2n")),
+        ("filtered gate, drawn decoupling, 2 nH", variant(False, None, "2n")),
     ]
     for index, (name, text) in enumerate(cases):
         figures = spice.run(spice.header() + text + DECK, OUT / f"case{index}",
