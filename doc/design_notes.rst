@@ -472,6 +472,104 @@ tolerance is then -13.1 dB in either mode.
 xdut.xcore.mid, which the split made a port of the top cell. It reads
 xdut.mid and xdut.s now, and the chosen width stayed at 16 fingers.
 
+2.32 Coil loss held at Q 8 over the corners
+-------------------------------------------
+
+The lumped coil gave its series resistance as 2 pi 915 MHz L / Q at every
+corner, but Q 8 on met5 holds only at typical sheet resistance and 27 C. At
+res high and 85 C (35.8 mohm per square) the same tank coil reaches Q 5.3 to
+5.7. The on-chip coils now scale their resistance by the corner's met5 sheet
+resistance (rm5) against its typical 28.5 mohm, and follow temperature by the
+kit's met5 coefficients (tc1 3.5e-3, tc2 -7.5e-7) from 27 C. The locked
+corners pair 85 C with res low and -40 C with res high, so their loss moves
+by 0.90 to 0.99 times, and the high-gain NF at ss_085C_1v62 stays at
+1.892 dB. The off-chip gate coil is a wire-wound part, so it has its own
+subcircuit in tb/board.spice with a fixed Q of 30.
+
+2.33 Thin-oxide decoupling on the supply
+----------------------------------------
+
+The load cell's decoupling was eleven MIM tiles over one nfet_01v8 of 1,115
+fingers with its gate on VDD. At ff_n40C_1v98 its gate oxide held 1.98 V
+against the 1.95 V rating of the 1.8 V devices, and each finger extracted as
+its own BSIM4 instance, 1,115 of the cell's 1,128. One extracted gain-step
+run took 993 s on a quiet machine. The decoupling is now two cap_mim_m3_1
+plates with two cap_mim_m3_2 plates of the same size stacked above them,
+sharing a VSS met4 sheet: 52 pF at typical in 14,880 um2, extracted as six
+devices. The kit's MIM from met4 to met5 is named cap_mim_m3_2 here. The
+supply resonance with a 2 nH wire moved from about 350 to 483 MHz, and K
+with 2 nH on VDD at ff_n40C_1v98 fell from 3.60 to 3.02 (stability bench,
+extracted). The met5 VDD plate stops short of the tank, because over it the
+tank node gained 50 fF to VDD. The extracted gain-step run now takes
+3.4 minutes at typical.
+
+2.34 Rails and guard ring of the pad cell
+-----------------------------------------
+
+The first pad cell let VSS and VESD leave on 1.1 um of met1, and VESD through
+one 4 um strap, far too narrow for the 1.3 A peak of a 2 kV HBM pulse. Its n+
+diode had no n-well ring to collect the electrons that it injects 2.1 um from
+the VESD well. The VESD n-well now surrounds the n+ diode's own p-tap ring and
+acts as its guard ring, tied to VESD along its length. Each rail leaves on
+three sides on met1 to met4 with via arrays, 40.6 um of edge per layer, which
+carries 1.7 A at the current limits of the kit's technology LEF (6.1 mA/um
+RMS on met1 and met2, 14.9 mA/um on met3 and met4). The narrowest band inside
+the cell and the via arrays carry about 0.45 A at those limits. The kit gives
+no limit for a single pulse, so the HBM rating is not verified. The rail
+planes keep 1 um from RFIN, and the pad reads 92 fF at typical and 106 fF at
+ss_085C_1v62 with its wiring (esd_cap_ff, extracted). Thin-oxide devices of
+the core must sit at least 50 um from the pad cell's outer ring, with taps
+within 6 um of any diffusion in that band (the pad-area latch-up rule of
+the kit's Magic technology file).
+
+2.35 Gain-step window
+---------------------
+
+The gain-step bench held each mode for 1.2 us while the gain settled in 33
+to 80 ns, and with the extracted load cell one corner took 993 s. Each mode
+now holds 350 ns, over four times the slowest settling plus the 100 ns tail
+over which the settled gain is taken. The settling read 79 ns at
+ss_n40C_1v62 in both windows.
+
+2.36 Drawn gate coil against LVS
+--------------------------------
+
+A drawn spiral extracts as wire from each pad end to its gate end, so LVS of
+the gate coil cell first failed with PADP shorted to GATEP and PADN to GATEN.
+A met5 resistor marker 3 um long now lies across each 12 um pad lead, and
+each half is compared as that metal resistor. The strap's via columns on the
+innermost turn overlapped the gate via block (KLayout via4.1_b and via4.2),
+so strap vias keep one via block clear of every window. With an even number
+of turns the gate lead on met3 stopped short of its via row, and it is now
+drawn from the far side of the row. Signoff then found no bench on the cell,
+so tb/gate_coil.spice reads each drawn half's continuity from the
+extraction and the per-side inductance and Q from the model written from
+the same drawing.
+
+2.37 Inductance split of the gate coil
+--------------------------------------
+
+The current-sheet expression applied to one half of the spiral gives a
+quarter of the whole spiral and a coupling of 1, so the split of the whole
+inductance into L half and M is taken from a Neumann sum over the drawn
+centrelines, scaled to the current-sheet total. The adjacent rings of a
+symmetric spiral belong to opposite halves, so in the differential mode the
+capacitance between the halves appears twice over to the virtual ground. For
+the first default coil (7 turns of 12 um at 3 um, met4 strap, poly shield)
+it was 1.40 of its 2.19 pF per side, above the 1.3 to 1.8 pF that the
+architecture assumed, and the half coil resonated near 1.25 GHz.
+
+2.38 Sign of a squared variable in ngspice's control language
+-------------------------------------------------------------
+
+The first coil sweep computed the noise factor in the deck from the real and
+imaginary gain held in control variables. With the real part negative, the
+substituted text read -7.1^2, which ngspice takes as -(7.1^2), so 16 points
+gave negative noise factors and others wrong ones without an error. Each
+variable is now parenthesized before it is squared, and one point was run
+both ways (in the deck and through scripts/noise_report.py) to the same
+2.271 dB.
+
 3. Open points
 ==============
 

@@ -23,8 +23,9 @@ import spice
 ROOT = spice.ROOT
 CELLS = (("bielna_core", "input device, split cascode and mirror"),
          ("bielna_bias", "Rb, bypasses, gate filter, mode switches"),
-         ("bielna_load", "tank capacitor, de-Q resistor, 100 pF decoupling"),
+         ("bielna_load", "tank capacitor, de-Q resistor, 52 pF decoupling"),
          ("bielna_esd", "pad diodes"))
+GATE_COIL = ("bielna_gate_coil", "both gate coils, one symmetric spiral")
 
 # -----------------------------------------------------------------------------
 # Coil estimate
@@ -177,6 +178,16 @@ def write_record(path):
     lines += gmid.wrap(
         "A coil's skin and substrate losses at 915 MHz lower its Q below the DC figure, so a "
         "drawn coil meeting Q 8 will be larger than this estimate.")
+    width, height = cell_area(GATE_COIL[0])
+    lines += [""]
+    lines += gmid.wrap(
+        "The differential version carries its gate coils on chip, as one drawn spiral whose "
+        "halves are the two sides' gate coils. Table 20 gives its area from the GDS. It is not "
+        "part of the single-ended total above.")
+    lines += ["", ".. table:: Table 20. Integrated gate coil of the differential version", ""]
+    lines += ["   " + line for line in gmid.format_table(
+        ["Block", "Contents", "Size (um)", "Area (um2)", "Source"],
+        [[GATE_COIL[0], GATE_COIL[1], f"{width:.1f} x {height:.1f}", f"{width * height:,.0f}", "GDS"]])]
     lines.append("")
     Path(path).write_text("\n".join(lines))
     return total
