@@ -19,18 +19,18 @@ Table 18 gives the area of every on-chip block.
 
 .. table:: Table 18. On-chip area
 
-   ===========  ================================================  =============  ==========  =======================
-   Block        Contents                                          Size (um)      Area (um2)  Source
-   ===========  ================================================  =============  ==========  =======================
-   bielna_core  input device, split cascode and mirror            71.2 x 30.8    2,194       GDS
-   bielna_bias  Rb, bypasses, gate filter, mode switches          71.5 x 59.1    4,223       GDS
-   bielna_load  tank capacitor, de-Q resistor, 100 pF decoupling  127.6 x 111.9  14,273      GDS
-   bielna_esd   pad diodes                                        19.6 x 15.2    298         GDS
-   pad          RFIN bond pad                                     60 x 60        3,600       estimate
-   tank coil    17 nH, met5 spiral                                415 x 415      172,563     estimate
-   source coil  1.8 nH, met5 spiral                               421 x 421      177,271     estimate
-   total                                                                         374,424     coils and pad estimated
-   ===========  ================================================  =============  ==========  =======================
+   ===========  ===============================================  =============  ==========  =======================
+   Block        Contents                                         Size (um)      Area (um2)  Source
+   ===========  ===============================================  =============  ==========  =======================
+   bielna_core  input device, split cascode and mirror           71.2 x 30.8    2,194       GDS
+   bielna_bias  Rb, bypasses, gate filter, mode switches         71.5 x 59.1    4,223       GDS
+   bielna_load  tank capacitor, de-Q resistor, 52 pF decoupling  124.0 x 120.0  14,880      GDS
+   bielna_esd   pad diodes                                       23.2 x 18.9    436         GDS
+   pad          RFIN bond pad                                    60 x 60        3,600       estimate
+   tank coil    17 nH, met5 spiral                               415 x 415      172,563     estimate
+   source coil  1.8 nH, met5 spiral                              421 x 421      177,271     estimate
+   total                                                                        375,169     coils and pad estimated
+   ===========  ===============================================  =============  ==========  =======================
 
 Table 19 gives the coil estimates.
 
@@ -45,3 +45,15 @@ Table 19 gives the coil estimates.
 
 A coil's skin and substrate losses at 915 MHz lower its Q below the DC figure,
 so a drawn coil meeting Q 8 will be larger than this estimate.
+
+The differential version carries its gate coils on chip, as one drawn spiral
+whose halves are the two sides' gate coils. Table 20 gives its area from the
+GDS. It is not part of the single-ended total above.
+
+.. table:: Table 20. Integrated gate coil of the differential version
+
+   ================  =====================================  =============  ==========  ======
+   Block             Contents                               Size (um)      Area (um2)  Source
+   ================  =====================================  =============  ==========  ======
+   bielna_gate_coil  both gate coils, one symmetric spiral  588.2 x 588.2  346,038     GDS
+   ================  =====================================  =============  ==========  ======

@@ -32,9 +32,10 @@ devices and the mirror device M3 (six of M1's fingers, with its source on
 S). The bias cell holds the isolation resistor Rb, the mirror gate bypass,
 the cascode gate filter, the power-down shunt on IREF and the switches of the
 cascode gates with their inverters. The load cell holds the tank capacitor,
-the de-Q resistor and 105 pF of supply decoupling, and the pad cell holds the
-two diodes. All four cells are drawn, and every bench simulates their
-extracted netlists. The coils stay lumped.
+the de-Q resistor and 52 pF of MIM supply decoupling, and the pad cell holds
+the two diodes. All four cells are drawn, and every bench simulates their
+extracted netlists. The coils stay lumped. The gate coil of the differential
+version is drawn as well (section 12).
 
 ::
 
@@ -371,9 +372,10 @@ the drawn fingers, contacts and gate bus. Gate tunnelling is off, so there is
 no gate current noise, and induced gate noise has no source of its own. The
 non-quasi-static options are off. The extraction is capacitance only, so the
 metal resistance of the source and drain strips is not simulated, and an
-estimated 0.2 ohm wire to the source coil is kept in the top cell. The coils
-are fixed series resistances with thermal noise, which give their Q at
-915 MHz only. res_high_po has thermal noise, the MIM capacitors and the pad
+estimated 0.2 ohm wire to the source coil is kept in the top cell. The
+on-chip coils are series resistances with thermal noise that give Q 8 at
+915 MHz at typical metal and 27 C and follow the corner's met5 sheet
+resistance and temperature. The off-chip gate coil holds Q 30. res_high_po has thermal noise, the MIM capacitors and the pad
 are lossless, and the 100 uA reference is an ideal bench source with no
 noise.
 
@@ -504,7 +506,7 @@ s11_part_tolerance), with S11 at worst -13.1 dB in either mode (run A).
    ==============  ======  ==========  ==========================================
    Gate coil       20 nH   5 %         Q 30 at 915 MHz, about 3.8 ohm of loss
    DC block        10 pF   10 %        in series before the gate coil
-   VDD decoupling                      on-chip, 105 pF in the load cell
+   VDD decoupling                      on-chip, 52 pF in the load cell
    VDD bond wire   2 nH    maximum     with 0.2 ohm
    VESD wire       2 nH    maximum     with 0.2 ohm, to the pad ring's ESD rail
    ==============  ======  ==========  ==========================================
@@ -540,11 +542,16 @@ computed from the GDS by scripts/gate_resistance.py.
 The bias cell places its four MIM capacitors in the corners, Rb as eight
 straight res_high_po segments of 15.905 um joined by li1, the 12 kohm filter
 resistor as one segment, and the inverters and switches between them. The
-load cell stacks eleven MIM tiles of 30 by 36 um over one nfet_01v8 of 1,115
-fingers (6 by 1.5 um, gate on VDD), which together give 105 to 109 pF of
-decoupling over the corners in the footprint that 100 pF of MIM alone would
-take at a fifth of. The tank capacitor and the de-Q resistor share the cell's
-met3 VDD plate. The pad cell holds the two diodes in their own tap rings.
+load cell's decoupling is two cap_mim_m3_1 plates with two cap_mim_m3_2
+plates of the same size stacked above them, sharing a VSS met4 sheet, 52 pF
+at typical in six extracted devices. No thin oxide holds the supply. The
+tank capacitor and the de-Q resistor share the cell's met3 VDD plate, and the
+met5 VDD plate stops short of the tank node. The pad cell holds the two
+diodes, the n+ diode in a p-tap ring inside the VESD n-well, which is its
+guard ring. VSS and VESD each leave the cell on three sides on met1 to met4,
+40.6 um of edge per layer. Thin-oxide devices of the core must sit at least
+50 um from the pad cell's outer ring, with taps within 6 um of any diffusion
+in that band (design notes 2.34).
 
 The coils, the pad and the wiring between the cells are not drawn. The top
 cell keeps estimated wires between the cells (0.2 ohm and 30 fF from S to the
@@ -601,9 +608,10 @@ plane ahead of the DC block and the gate coil, and port 2 is the mixer node
 referenced to 2 kohm, with the mixer's 200 fF in the circuit. The
 S-parameters run from 100 MHz to 3 GHz in 5 MHz steps. The noise parameters
 run from 800 MHz to 1 GHz and are fitted at each frequency from .noise runs
-at six source admittances around 20 mS. The files use the Touchstone 2.0
-keywords, because the two ports have different reference impedances, so a
-reader that takes version 1.0 only cannot open them. The mixer's 2 kohm is
+at six source admittances around 20 mS. Each case is written twice. NAME.ts
+is Touchstone 2.0 with both reference impedances, and NAME.s2p is a
+Touchstone 1.0 copy renormalised to 50 ohm at both ports, because version 1.0
+holds one reference impedance. The mixer's 2 kohm is
 the port-2 load and carries no noise in the fit, so the noise figure that the
 files give at 50 ohm lies 0.01 to 0.1 dB below the bench's figure, which
 includes that resistor's noise.
@@ -641,8 +649,7 @@ margin of any stability figure, with the pad diodes in place.
 
 The supply reaches 1.98 V at ff_n40C_1v98, above the 1.95 V at which the
 kit rates its 1.8 V devices. The inverters and the off switches of the bias
-cell then hold the whole supply across one terminal pair at any input level,
-and so does the gate oxide of the MOS decoupling in the load cell.
+cell then hold the whole supply across one terminal pair at any input level.
 
 No ESD rating was simulated, because the kit's diode models hold no
 high-current behaviour (section 9).
@@ -654,8 +661,9 @@ The low-gain input P1dB misses the architecture's budget of -10 dBm at every
 corner. It is set by M1's gate swing, which the gain step at the cascode does
 not reduce (design notes 2.26, doc/p1db_attempts.rst).
 
-The coils are modelled with a fixed series resistance, so their loss away
-from 915 MHz, and with it K near 10 GHz, is not that of a real spiral.
+The lumped coils take their series resistance at 915 MHz, scaled by the
+corner's met5 sheet resistance and temperature, so their loss away from
+915 MHz, and with it K near 10 GHz, is not that of a real spiral.
 
 The gain and K depend on a VDD connection of at most 2 nH and on the cascode
 gate bypasses.

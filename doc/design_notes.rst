@@ -466,7 +466,7 @@ over the corners with the coils held (``signoff sim signoff/bielna.toml noise
 tolerance is then -13.1 dB in either mode.
 
 2.31 Cascode sweep probe after the split
----------------------------------------
+----------------------------------------
 
 ``make cascode-sweep`` failed at every point because its probe still read
 xdut.xcore.mid, which the split made a port of the top cell. It reads
@@ -570,6 +570,52 @@ variable is now parenthesized before it is squared, and one point was run
 both ways (in the deck and through scripts/noise_report.py) to the same
 2.271 dB.
 
+2.39 Chip-alone K against its aim of 1.5
+----------------------------------------
+
+K with port 1 at the pad is least at ss_085C_1v62 in high gain, 1.193 at
+about 7.9 GHz, where the pad sees abs(S11) of 0.99 and the output abs(S22)
+of 1.00. The row holds it above 1, and the aim of 1.5 was not reached. Each
+attempt below changed one copy of the stability_pad deck of that corner
+(``signoff sim signoff/bielna.toml stability_pad --corner ss_085C_1v62``,
+extracted cells) and read k_min again:
+
+1. Loss at the output: the estimated wire from the tank to RFOUT raised
+   from 0.3 to 5 ohm gave 1.199, and to 15 ohm 1.220.
+2. The cascode gate bypass: 2 pF instead of 10 fF of wiring on VGB gave
+   1.222, on VGC 1.187; with 15 ohm at the output as well, 1.261. 2 pF on
+   MID made the amplifier unstable (K of -52).
+3. Loss in series with M1's gate: 0.1, 0.2, 0.3, 0.5 and 1 ohm above the
+   drawn R_g gave 1.40, 1.60, 1.81, 2.21 and 3.18, so the resonance is a
+   high-Q loop through the gate. The noise bench at the same corner gives
+   R_g a term of 0.0214 in F - 1 per ohm, so the 0.2 ohm that reaches 1.5
+   would put the high-gain NF at ss_085C_1v62 from 1.896 to about 1.908 dB
+   against the row nf_high_gain_hot of 1.91 dB, and no gate stopper was
+   taken.
+
+A loss that acts only near 7.9 GHz, such as a series RC from the pad to
+VSS, would leave the band's noise alone but moves the match and adds to the
+pad's capacitance; it was not tried. The design keeps K at 1.19 with the
+row met.
+
+2.40 A noiseless coil loss in the first coil sweeps
+--------------------------------------------------
+
+The gate coil's model first gave each section's resistance as one
+expression that held temper, for the kit's temperature coefficients, and
+hertz, for the skin and crowding terms. ngspice treats a resistor whose
+value holds either as noiseless in .noise: a 100 ohm resistor written so
+gave zero output noise from 100 MHz to 1 GHz against 38.6 uV for the plain
+resistor, inside a subcircuit too. The first two coil sweeps therefore
+counted the coil's loss in the gain and the match but not its noise. Both
+chose 8 turns of 8 um at 6 um with 1.58 dB at typical and 2.34 dB at the hot
+res-high corner, while a lumped coil of the same Q and capacitance read 2.6
+and 3.8 dB. The model now gives each metal and via of a section its own
+resistor with a plain value, the temperature coefficients sit in model cards
+with the kit's 30 C reference, and the skin and crowding terms are taken at
+915 MHz. tests/test_gate_coil.py checks that the output noise of one side
+equals 4 k T Re(Z) at 915 MHz, which the earlier model fails with zero.
+
 3. Open points
 ==============
 
@@ -590,10 +636,10 @@ The model carries Rb and the mirror as a shunt at the gate, but M3's channel
 noise enters at S in the circuit. That part, about 0.004 in F - 1, is left
 out, and the model reads 0.02 dB below the transistors at every corner.
 
-K with port 1 on the pad is 1.20 at ss_085C_1v62 in high gain, near the
-resonance of the source coil with M1's gate capacitance. It is the thinnest
-stability margin. The pad diodes and the 1.8 nH source coil lowered it from
-1.43.
+K with port 1 on the pad is 1.19 at ss_085C_1v62 in high gain, a high-Q
+loop through M1's gate near 7.9 GHz. It is the thinnest stability margin,
+below the aim of 1.5 (2.39). The pad diodes and the 1.8 nH source coil
+lowered it from 1.43.
 
 The low-gain input P1dB misses its budget of -10 dBm (2.26).
 

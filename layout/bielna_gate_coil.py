@@ -15,9 +15,9 @@ import numpy as np
 # Geometry defaults (um)
 # -----------------------------------------------------------------------------
 DEFAULTS = {
-    "turns":   7,
-    "width":   12.0,
-    "spacing": 3.0,
+    "turns":   9,
+    "width":   10.0,
+    "spacing": 6.0,
     "outer":   568.0,
     "shield":  "poly",
     "strap":   True,
@@ -687,7 +687,8 @@ def model(plan, sheets=None, temp=27.0, sections=SECTIONS, frequency=FREQUENCY):
     for a_name, a, b_name, b, c in bridges:
         if a_name != b_name:
             half[a if a_name == "P" else b] += 2 * c
-    ac = ac_factor(plan, rates[plan.metal], frequency)
+    # skin depth from the sheet resistance at the 30 C reference
+    ac = ac_factor(plan, sheets[SHEET[plan.metal]], frequency)
     r_side = sum(resistance) * ac
     omega = 2 * math.pi * frequency
     size = 2 * plan.half / 1000
@@ -722,21 +723,27 @@ def figures(turns=DEFAULTS["turns"], width=DEFAULTS["width"], spacing=DEFAULTS["
 # =============================================================================
 # SPICE model
 # =============================================================================
-def temperature_expression(kind):
-    tc1, tc2, _, _ = KIT_TC[kind]
-    return f"(1+{tc1}*(temper-30)+{tc2}*(temper-30)**2)"
-
-
-def resistance_expression(plan, term):
-    upper = f"{SHEET[plan.metal]}*{temperature_expression(plan.metal)}"
-    lower = f"{SHEET[plan.bridge]}*{temperature_expression(plan.bridge)}"
-    rates = {
-        plan.metal: upper, plan.bridge: lower, "strap": f"{upper}*{lower}/({upper}+{lower})",
-        "met3": f"rm3*{temperature_expression('met3')}",
-        "via": f"{VIA_SHEET[plan.via_kind]}*{temperature_expression(plan.via_kind)}",
-        "via_low": f"rcvia3*{temperature_expression('via3')}",
+def resistor_kinds(plan):
+    # Each resistance term as (metal or via of its model card, sheet
+    # parameter); a strapped run is its two metals in parallel.
+    return {
+        plan.metal: [(plan.metal, SHEET[plan.metal])],
+        plan.bridge: [(plan.bridge, SHEET[plan.bridge])],
+        "strap": [(plan.metal, SHEET[plan.metal]), (plan.bridge, SHEET[plan.bridge])],
+        "met3": [("met3", "rm3")],
+        "via": [(plan.via_kind, VIA_SHEET[plan.via_kind])],
+        "via_low": [("via3", "rcvia3")],
     }
-    return "(" + "+".join(f"{value:.6g}*{rates[key]}" for key, value in term.items() if value) + ")"
+
+
+def model_cards(plan, terms):
+    # Temperature by the kit's coefficients from its 30 C reference. ngspice
+    # takes a resistor whose value holds temper or hertz as noiseless, so the
+    # temperature goes in a model card and the value is a plain expression.
+    kinds = resistor_kinds(plan)
+    used = sorted({kind for term in terms for key, value in term.items() if value for kind, _ in kinds[key]})
+    return [f".model bielna_gc_{kind} r tc1={{{KIT_TC[kind][0]}}} tc2={{{KIT_TC[kind][1]}}} tnom={TREF:g}"
+            for kind in used]
 
 
 def model_text(plan, sections=SECTIONS):
@@ -744,8 +751,10 @@ def model_text(plan, sections=SECTIONS):
     skin, crowd = corner_frequencies(plan, KIT_TYPICAL[SHEET[plan.metal]])
     values = result["values"]
     sheet = SHEET[plan.metal]
-    ac = (f"(1+(hertz/({skin:.5e}*{sheet}/{KIT_TYPICAL[sheet]}))**2"
-          f"+(hertz/({crowd:.5e}*{sheet}/{KIT_TYPICAL[sheet]}))**2)")
+    # Skin and crowding are taken at 915 MHz, not at hertz: ngspice treats a
+    # resistor whose value follows hertz as noiseless in .noise.
+    ac = (f"(1+({FREQUENCY:.6g}/({skin:.5e}*{sheet}/{KIT_TYPICAL[sheet]}))**2"
+          f"+({FREQUENCY:.6g}/({crowd:.5e}*{sheet}/{KIT_TYPICAL[sheet]}))**2)")
     substrate = plan.shield == "none"
     lines = [
         "* " + "=" * 77,
@@ -758,12 +767,14 @@ def model_text(plan, sections=SECTIONS):
         f"M {values['mutual'] * 1e9:.3f} nH, k {values['k']:.4f} (split from the drawn centrelines)",
         f"* tt 27 C: R side {result['r_side_915']:.3f} ohm and Q {result['q_side_915']:.2f} at 915 MHz, "
         f"C gate end {result['c_gate_ff']:.1f} fF, pad end {result['c_pad_ff']:.1f} fF",
-        "* Series resistance follows the corner's rm5, rm4, rm3, rcvia4 and rcvia3 and the",
-        "* temperature (the kit models' tc1 and tc2 from 30 C); skin and crowding terms follow",
-        "* hertz. The capacitances, the substrate branch and the skin and crowding terms are",
-        "* estimates.",
+        "* Series resistance follows the corner's rm5, rm4, rm3, rcvia4 and rcvia3, and the",
+        "* temperature by the kit models' tc1 and tc2 from 30 C in the model cards below.",
+        "* The skin and crowding terms are taken at 915 MHz and at the corner's sheet",
+        "* resistance, so the loss above the band is understated. The capacitances, the",
+        "* substrate branch and the skin and crowding terms are estimates.",
         "",
     ]
+    lines += model_cards(plan, result["terms"]) + [""]
 
     def shunt(label, node, c, out):
         if c <= 0:
@@ -777,11 +788,20 @@ def model_text(plan, sections=SECTIONS):
     def name_of(side, index, pad, gate):
         return pad if index == 0 else gate if index == sections else f"{side}{index}"
 
+    kinds = resistor_kinds(plan)
+
     def ladder(side, pad, gate, inductance_each, out):
         for k in range(sections):
             a, b = name_of(side, k, pad, gate), name_of(side, k + 1, pad, gate)
-            out.append(f"L{side}{k + 1} {a} {side}{k + 1}M {inductance_each:.6e}")
-            out.append(f"R{side}{k + 1} {side}{k + 1}M {b} r={{{resistance_expression(plan, result['terms'][k])}*{ac}}}")
+            out.append(f"L{side}{k + 1} {a} {side}{k + 1}R0 {inductance_each:.6e}")
+            keys = [key for key, value in result["terms"][k].items() if value]
+            for index, key in enumerate(keys):
+                start = f"{side}{k + 1}R{index}"
+                end = b if index == len(keys) - 1 else f"{side}{k + 1}R{index + 1}"
+                for branch, (kind, sheet_name) in enumerate(kinds[key]):
+                    value = result["terms"][k][key]
+                    out.append(f"R{side}{k + 1}{chr(97 + index)}{branch} {start} {end} bielna_gc_{kind} "
+                               f"r={{{value:.6g}*{sheet_name}*{ac}}}")
 
     # -------------------------------------------------------------------------
     lines.append(".subckt bielna_gate_coil_model PADP GATEP PADN GATEN VSS")

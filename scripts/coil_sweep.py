@@ -30,7 +30,7 @@ import spice
 
 ROOT = spice.ROOT
 OUT = ROOT / "build" / "coil_sweep"
-WORKERS = 6
+WORKERS = 7
 
 # -----------------------------------------------------------------------------
 # Operating point of one half
@@ -41,14 +41,14 @@ M1_FINGERS = 220
 M1_LENGTH_UM = 0.25
 # today's M1 current density, 739.8 um at 3.0 mA, scaled to 2.75 mA
 BASE_WIDTH_UM = 739.8 * 2.75 / 3.0
-WIDTH_SCALES = (0.5, 0.75, 1.0)
+WIDTH_SCALES = (0.5, 0.75, 1.0, 1.25)
 
 # -----------------------------------------------------------------------------
 # Coil grid
 # -----------------------------------------------------------------------------
-TURNS = (6, 7, 8, 9)
-WIDTHS_UM = (6.0, 8.0, 10.0, 12.0)
-SPACINGS_UM = (3.0, 6.0)
+TURNS = (5, 6, 7, 8, 9, 10)
+WIDTHS_UM = (8.0, 10.0, 12.0, 15.0)
+SPACINGS_UM = (3.0, 6.0, 9.0)
 OUTER_UM = 568.0
 SHIELDS = ("none", "poly")
 STRAPS = (False, True)

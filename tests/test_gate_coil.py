@@ -153,10 +153,15 @@ def test_opposed_halves_read_lower():
     assert adding["k"] > 0 > opposed["k"]
 
 
-def test_defaults_in_range():
-    result = coil.figures()
-    assert 15 <= result["l_side_nh"] <= 20
-    assert result["cell_um"] <= 600
+def test_defaults_are_the_chosen_coil():
+    record = (ROOT / "doc" / "coil_sweep.rst").read_text()
+    match = re.search(r"The chosen coil is (\d+) x ([\d.]+) / ([\d.]+) um, (met5|met4 strap), shield (\w+)", record)
+    assert match, "no chosen coil in doc/coil_sweep.rst"
+    turns, width, spacing, metal, shield = match.groups()
+    chosen = {"turns": int(turns), "width": float(width), "spacing": float(spacing),
+              "strap": metal == "met4 strap", "shield": shield}
+    assert {key: coil.DEFAULTS[key] for key in chosen} == chosen
+    assert coil.figures()["cell_um"] <= 600
 
 
 # -----------------------------------------------------------------------------
@@ -206,7 +211,7 @@ def used_parameters(text):
     for expression in re.findall(r"r=\{([^}]*)\}", text):
         bare = re.sub(r"\b\d+(\.\d*)?([eE][-+]?\d+)?", " ", expression)
         words |= set(re.findall(r"[A-Za-z_]\w*", bare))
-    return words - {"temper", "hertz"}
+    return words
 
 
 def header_parameters():
@@ -231,6 +236,9 @@ def header_parameters():
 def test_parameters_exist_in_header(model_file):
     used = used_parameters(model_file.read_text())
     assert used >= {"rm5", "rm4", "rm3", "rcvia4", "rcvia3"}
+    # ngspice takes a resistor whose value holds hertz or temper as noiseless
+    for expression in re.findall(r"r=\{([^}]*)\}", model_file.read_text()):
+        assert "hertz" not in expression and "temper" not in expression, expression
     missing = used - header_parameters()
     assert not missing, f"not defined in signoff's header: {sorted(missing)}"
 
@@ -240,7 +248,33 @@ def test_inductance_matches_figures(model_file, tmp_path):
     found = values(ngspice(half_deck(model_file, parameters, 27, 1e6), tmp_path), "l_side", "r_side")
     expected = coil.figures()
     assert found["l_side"] * 1e9 == pytest.approx(expected["l_side_nh"], rel=0.01)
-    assert found["r_side"] == pytest.approx(expected["r_side_dc"], rel=0.005)
+    # the skin and crowding terms are held at 915 MHz at every frequency
+    assert found["r_side"] == pytest.approx(expected["r_side_915"], rel=0.005)
+
+
+def test_noise_is_that_of_the_loss(model_file, tmp_path):
+    # Nyquist: a passive one-port at one temperature has 4 k T Re(Z)
+    params = "\n".join(f".param {key}={value}" for key, value in kit_parameters()["typical"].items())
+    deck = f"""* gate coil half, noise at the pad
+{params}
+.include {model_file}
+.temp 27
+I1 0 pad dc 0 ac 1
+X1 pad 0 0 bielna_gate_coil_half
+.control
+set num_threads=1
+ac lin 1 915e6 915e6
+let r_pad = real(v(pad))
+echo "r_pad = $&r_pad"
+noise v(pad) I1 lin 1 915e6 915e6 1
+let s_pad = onoise_spectrum^2
+echo "s_pad = $&s_pad"
+.endc
+.end
+"""
+    found = values(ngspice(deck, tmp_path), "r_pad", "s_pad")
+    assert found["r_pad"] > 1
+    assert found["s_pad"] / (4 * 1.380649e-23 * 300.15 * found["r_pad"]) == pytest.approx(1, rel=0.01)
 
 
 def test_resistance_follows_sheet_and_temperature(model_file, tmp_path):
@@ -251,18 +285,21 @@ def test_resistance_follows_sheet_and_temperature(model_file, tmp_path):
     for key in ("rm5", "rm4", "rm3", "rcvia4", "rcvia3"):
         doubled[key] *= 2
     twice = values(ngspice(half_deck(model_file, doubled, 27, 1e6), tmp_path), "r_side")["r_side"]
-    assert twice == pytest.approx(2 * base, rel=1e-3)
+    assert twice > 1.9 * base
+    assert twice == pytest.approx(coil.figures(**{key: 2 * parameters[key] for key in
+                                                  ("rm5", "rm4", "rm3", "rcvia4", "rcvia3")})["r_side_915"],
+                                  rel=0.005)
 
     only = dict(parameters, rm5=2 * parameters["rm5"])
     found = values(ngspice(half_deck(model_file, only, 27, 1e6), tmp_path), "r_side")["r_side"]
-    assert found == pytest.approx(coil.figures(rm5=2 * parameters["rm5"])["r_side_dc"], rel=0.005)
+    assert found == pytest.approx(coil.figures(rm5=2 * parameters["rm5"])["r_side_915"], rel=0.005)
 
     high = kit_parameters()["high"]
     hot = values(ngspice(half_deck(model_file, high, 85, 1e6), tmp_path), "r_side")["r_side"]
     figures = coil.figures(rm5=high["rm5"], rm4=high["rm4"], rm3=high["rm3"], rcvia4=high["rcvia4"],
                            rcvia3=high["rcvia3"], temp=85)
     assert hot > base * 1.3
-    assert hot == pytest.approx(figures["r_side_dc"], rel=0.005)
+    assert hot == pytest.approx(figures["r_side_915"], rel=0.005)
 
 
 @pytest.mark.parametrize("arguments", [

@@ -18,10 +18,18 @@ M2A (4 fingers of 5 um, always on), M2B (12 fingers, high gain) and M2C (12
 fingers, to VDD, low gain), all with their sources on MID. The bias cell
 (bielna_bias) holds Rb, the mirror gate bypass, the cascode gate filter, the
 power-down shunt and the gate switches with their inverters. The load cell
-(bielna_load) holds the tank capacitor, the de-Q resistor and 105 pF of
-supply decoupling, MIM over MOS. The pad cell (bielna_esd) holds a diode from
-RFIN to VSS and one to VESD, the pad ring's ESD rail. All four cells are drawn
-with gdstk and signed off on their own. The coils stay lumped.
+(bielna_load) holds the tank capacitor, the de-Q resistor and 52 pF of
+supply decoupling in stacked MIM capacitors. The pad cell (bielna_esd) holds a
+diode from RFIN to VSS and one to VESD, the pad ring's ESD rail. All four
+cells are drawn with gdstk and signed off on their own. The coils of the
+single-ended amplifier stay lumped, and its gate coil is off-chip.
+
+The differential version with an integrated gate coil is the next step
+(section 12 of the architecture). Its gate coil (bielna_gate_coil) is drawn:
+one symmetric octagonal spiral, cut at its centre into the two halves' gate
+coils, whose model is written from the drawing. It was chosen by the noise
+figure that it gives on one half (`make coil-sweep`, doc/coil_sweep.rst). The
+differential top level is not built yet and is listed in signoff/pending.
 
 ```
  50R src  Cdc 10p  Lg 20n, Q 30   PAD 47f  R_g 0.71R (from the GDS)
@@ -120,7 +128,7 @@ kit under PDK_ROOT and `signoff` must be on the machine.
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the four cells (build/gds/), writes M1's gate resistance (build/gate/bielna_gate.spice) and the pad cell's netlist for simulation |
+| `make layout` | draws the five cells (build/gds/), writes M1's gate resistance (build/gate/bielna_gate.spice), the gate coil's model (build/gate_coil/) and the pad cell's netlist for simulation |
 | `make typical` | every bench at tt_027C_1v80, printing the table of rows |
 | `make test` | the tests: pytest, then `signoff run` whole on each configuration in signoff/ |
 | `make gmid` | gm/ID tables of nfet_01v8 (doc/gmid.rst) |
@@ -131,13 +139,14 @@ kit under PDK_ROOT and `signoff` must be on the machine.
 | `make linearity-extracted` | two-tone IIP3 at the corners and crossings, extracted core (doc/linearity_extracted.rst) |
 | `make stress` | largest terminal voltage of every transistor against input level, both modes, schematic (doc/stress.rst) |
 | `make p1db-attempts` | three variants aimed at the low-gain P1dB budget, schematic (doc/p1db_attempts.rst) |
-| `make area` | area of every on-chip block, the coils estimated (doc/area.rst) |
+| `make area` | area of every on-chip block, the lumped coils estimated, the gate coil from its GDS (doc/area.rst) |
+| `make coil-sweep` | the drawn gate coil on one half of the differential version against turns, width, spacing, strap, shield, M1 and Cex (doc/coil_sweep.rst, doc/coil_sweep.png) |
 | `make crossings` | every bench at the crossings of the ranges (doc/crossings.rst) |
-| `make layout-plot` | the core layout picture (doc/bielna_core_layout.png) |
+| `make layout-plot` | the pictures of the drawn cells (doc/*_layout.png) |
 | `make supply-case` | the VDD bond-wire case with the cascode gates on VDD |
 | `make model` | the model bench at the four corners, through `signoff sim` |
 | `make freq-plots` | NF, gain, S11, K and abs(Delta) against frequency (doc/nf_gain.png, doc/s11.png, doc/stability.png) |
-| `make touchstone` | S-parameters and noise parameters of both modes at tt_027C_1v80 and ss_085C_1v62, extracted core (build/touchstone/*.s2p) |
+| `make touchstone` | S-parameters and noise parameters of both modes at tt_027C_1v80 and ss_085C_1v62, extracted cells: Touchstone 2.0 files with both reference impedances (build/touchstone/*.ts) and Touchstone 1.0 copies at 50 ohm (*.s2p) |
 | `make plots` | every datasheet plot: freq-plots, linearity and layout-plot |
 
 CI runs `.ci/run`, which installs what it uses and calls `make typical`,
@@ -176,10 +185,10 @@ omit are listed in section 6.2 of the datasheet.
 
 | Folder | Contents |
 |---|---|
-| ip/ | bielna_core, bielna_bias, bielna_load, bielna_coil and the top cell bielna |
+| ip/ | bielna_core, bielna_bias, bielna_load, bielna_esd, bielna_coil, bielna_gate_coil (the drawn coil's LVS netlist) and the top cell bielna |
 | model/ | the noise and linearity model (bielna_model.py) and its command bench (model_bench.py) |
-| layout/ | the gdstk scripts of the four drawn cells |
-| tb/ | the benches (tran, noise, sparam, stability, stability_pad, modes, turn_on, gain_step), board parts, the gm/ID deck and the crossings configuration |
+| layout/ | the gdstk scripts of the five drawn cells; the gate coil's script also writes its model |
+| tb/ | the benches (tran, noise, sparam, stability, stability_pad, modes, turn_on, gain_step, esd_cap, gate_coil), board parts, the gm/ID deck and the crossings configuration |
 | scripts/ | noise figure report, gain-step envelope, gate resistance from the GDS, two-tone and stress runs, sweeps and their netlist builder |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
