@@ -1,0 +1,66 @@
+* =============================================================================
+* bielna_diff.spice  differential BIELNA with the integrated gate coil
+* =============================================================================
+* Decks include bielna_core_diff, bielna_bias, bielna_load and bielna_esd first.
+
+.include bielna_coil.spice
+.include ../build/gate_coil/bielna_gate_coil.spice
+
+* M1's gate resistance, 220 fingers of 2.31 um contacted at both ends
+.param rgate_diff = {(rp1*2.31/(12*0.25) + (rcp1 + rcl1)/2/2)/220 + 0.05}
+
+* source coil, centred on one half by make coil-sweep
+.param lsource_diff=2.38n
+
+.subckt bielna_diff RFINP RFINN RFOUTP RFOUTN IREF VDD VSS EN GAIN_LOW VESD
+
+* -----------------------------------------------------------------------------
+* Pads and gate coils
+* -----------------------------------------------------------------------------
+CPADP RFINP VSS 47f
+CPADN RFINN VSS 47f
+XESDP RFINP VESD VSS bielna_esd
+XESDN RFINN VESD VSS bielna_esd
+XLG RFINP LGP RFINN LGN VSS bielna_gate_coil_model
+
+* gate leads from the coil's inner turn to the cores, estimated
+RWGP LGP GIP 0.2
+CWGP GIP VSS 20f
+RWGN LGN GIN 0.2
+CWGN GIN VSS 20f
+RGP GIP GP {rgate_diff}
+RGN GIN GN {rgate_diff}
+
+* -----------------------------------------------------------------------------
+* Half P
+* -----------------------------------------------------------------------------
+XCOREP GP SP DP MIDP VCASP VGBP VGCP IREF VDD VSS bielna_core_diff
+XBIASP GP VCASP VGBP VGCP MIDP IREF EN GAIN_LOW VDD VSS bielna_bias
+XLSP SCP VSS bielna_coil l={lsource_diff} q=8
+XLOADP RFOUTP VDD VSS bielna_load
+XLCP VDD RFOUTP bielna_coil l=17n q=8
+RWSP SP SCP 0.2
+CWSP SP VSS 30f
+RWOP DP RFOUTP 0.3
+CWOP RFOUTP VSS 30f
+CWMP MIDP VSS 10f
+CWBP VGBP VSS 10f
+CWCP VGCP VSS 10f
+
+* -----------------------------------------------------------------------------
+* Half N
+* -----------------------------------------------------------------------------
+XCOREN GN SN DN MIDN VCASN VGBN VGCN IREF VDD VSS bielna_core_diff
+XBIASN GN VCASN VGBN VGCN MIDN IREF EN GAIN_LOW VDD VSS bielna_bias
+XLSN SCN VSS bielna_coil l={lsource_diff} q=8
+XLOADN RFOUTN VDD VSS bielna_load
+XLCN VDD RFOUTN bielna_coil l=17n q=8
+RWSN SN SCN 0.2
+CWSN SN VSS 30f
+RWON DN RFOUTN 0.3
+CWON RFOUTN VSS 30f
+CWMN MIDN VSS 10f
+CWBN VGBN VSS 10f
+CWCN VGCN VSS 10f
+
+.ends bielna_diff
