@@ -9,7 +9,7 @@ BIELNA is an inductively degenerated cascode low-noise amplifier for the
 receiver and drives the on-chip mixer input, 200 fF in parallel with
 2 kohm. It runs from 1.62 to 1.98 V and draws 2.9 to 3.4 mA over the
 corners, set by a current mirror from a 100 uA reference. At the typical
-corner it gives 1.5 dB noise figure and 26.2 dB voltage gain with a 50 ohm
+corner it gives 1.5 dB noise figure and 26.1 dB voltage gain with a 50 ohm
 input match. Two CMOS inputs select its modes. EN low powers it down, and
 GAIN_LOW high steps the gain down by 12 dB.
 
@@ -67,10 +67,11 @@ the runs.
    D    ``make linearity-extracted`` (doc/linearity_extracted.rst)                   cells extracted by Magic
    E    ``make crossings`` (doc/crossings.rst)                                       cells extracted by Magic
    F    ``make freq-plots``                                                          cells extracted by Magic
-   G    ``signoff run`` on bielna_core, bielna_bias, bielna_load, bielna_esd.toml    each drawn cell extracted
+   G    ``signoff run`` on bielna_core, _bias, _load, _esd and _gate_coil.toml       each drawn cell extracted
    H    ``make stress`` (doc/stress.rst)                                             hand-written cells
    I    ``make area`` (doc/area.rst)                                                 GDS of the drawn cells
    J    ``make touchstone``                                                          cells extracted by Magic
+   K    ``make coil-sweep`` (doc/coil_sweep.rst)                                     hand-written cells, gate coil model
    ===  ===========================================================================  ==========================================
 
 The model figures come from the bench ``model`` of run A (model/model_bench.py),
@@ -147,23 +148,23 @@ voltage (half the EMF) to the mixer node. Section 5 gives the low-gain mode.
    =================================================  ======  ======  ======  =====  ==============
    Parameter                                          Min     Typ     Max     Unit   Source, run
    =================================================  ======  ======  ======  =====  ==============
-   Noise figure                                       1.04    1.46    1.89    dB     extracted, A
-   Noise figure                                               1.39            dB     schematic, B
-   Noise figure, 30 mismatch samples at tt                    1.43    1.49    dB     extracted, A
-   Noise figure, model                                1.03    1.45    1.87    dB     model, A
+   Noise figure                                       1.04    1.47    1.90    dB     extracted, A
+   Noise figure                                               1.40            dB     schematic, B
+   Noise figure, 30 mismatch samples at tt                    1.44    1.50    dB     extracted, A
+   Noise figure, model                                1.02    1.45    1.88    dB     model, A
    Model noise figure less transistors, magnitude     0.016   0.019   0.020   dB     model, A
-   Voltage gain                                       24.9    26.2    26.9    dB     extracted, A
-   Gain of a 915 MHz tone after power-up              24.9    26.2    26.8    dB     extracted, A
-   S11, worst from 902 to 928 MHz                     -20.1   -16.9   -15.1   dB     extracted, A
+   Voltage gain                                       24.8    26.1    27.1    dB     extracted, A
+   Gain of a 915 MHz tone after power-up              24.8    26.1    27.0    dB     extracted, A
+   S11, worst from 902 to 928 MHz                     -19.9   -16.9   -15.0   dB     extracted, A
    S11, gate coil 5 % and DC block 10 % off                           -13.2   dB     extracted, A
    S11, VDD and VESD wires 0.1 to 2 nH                                -15.0   dB     extracted, A
-   Rollett K, least from 10 MHz to 10 GHz             3.60    5.58    8.41           extracted, A
-   Rollett K, port 1 at the pad                       1.20    1.81    1.81           extracted, A
+   Rollett K, least from 10 MHz to 10 GHz             2.96    4.50    6.59           extracted, A
+   Rollett K, port 1 at the pad                       1.19    1.78    1.78           extracted, A
    abs(Delta), greatest from 10 MHz to 10 GHz         0.9994  0.9994  0.9995         extracted, A
    Supply current                                             3.17            mA     schematic, B
-   Supply current                                     2.93    3.17    3.39    mA     extracted, A
-   Bias settling after power-up                       10.4    12.3    14.4    us     extracted, A
-   IIP3, tones at 914 and 916 MHz, model              -5.5    -2.5    -2.5    dBm    model, A
+   Supply current                                     2.93    3.17    3.40    mA     extracted, A
+   Bias settling after power-up                       10.4    12.3    14.3    us     extracted, A
+   IIP3, tones at 914 and 916 MHz, model              -5.7    -2.5    -2.5    dBm    model, A
    IIP3, two-tone transient                           -6.1    -2.9    -2.9    dBm    schematic, C
    IIP3, two-tone transient, before the pad diodes    -6.2    -2.8    -2.8    dBm    extracted, D
    Input P1dB                                         -16.5   -15.2   -14.2   dBm    schematic, C
@@ -213,8 +214,8 @@ for the gate voltage of that window. Table 5 gives the figures.
    Parameter                                          Min     Typ     Max     Unit
    =================================================  ======  ======  ======  =====
    VDD pin current, EN low, reference driven          0.3     0.7     2.9     nA
-   Turn-on, EN to gain within 1 dB of settled         5.1     6.0     6.8     us
-   Tone gain at turn-on less the band's gain, mag.    0.02    0.06    0.17    dB
+   Turn-on, EN to gain within 1 dB of settled         5.1     6.0     6.7     us
+   Tone gain at turn-on less the band's gain, mag.    0.02    0.06    0.18    dB
    Tone gain at turn-on below settled                 0.96    1.04    1.15    dB
    =================================================  ======  ======  ======  =====
 
@@ -245,17 +246,17 @@ Table 4 as the reference.
    =================================================  ======  ======  ======  =====  ==============
    Parameter                                          Min     Typ     Max     Unit   Source, run
    =================================================  ======  ======  ======  =====  ==============
-   Noise figure, low gain                             4.39    5.25    6.23    dB     extracted, A
-   Noise figure, low gain                                     4.98            dB     schematic, B
-   Voltage gain, low gain                             13.0    14.5    15.4    dB     extracted, A
-   Gain step, high less low gain                      11.56   11.72   11.86   dB     extracted, A
-   Gain step, high less low gain                              12.02           dB     schematic, B
-   Gain step settling to within 1 dB, -40 dBm tone    33      39      80      ns     extracted, A
-   S11 from 902 to 928 MHz, low gain                  -18.9   -17.3   -15.1   dB     extracted, A
-   Rollett K, low gain, VDD and VESD wires 0.1-2 nH   7.44    11.7    17.5           extracted, A
-   Rollett K, low gain, port 1 at the pad             3.15    7.81    7.81           extracted, A
-   Supply current with reference, low gain                    3.18            mA     extracted, A
-   Supply current, low gain less high gain                    0.2             %      extracted, A
+   Noise figure, low gain                             4.39    5.34    6.41    dB     extracted, A
+   Noise figure, low gain                                     5.09            dB     schematic, B
+   Voltage gain, low gain                             12.7    14.3    15.5    dB     extracted, A
+   Gain step, high less low gain                      11.60   11.83   12.06   dB     extracted, A
+   Gain step, high less low gain                              12.15           dB     schematic, B
+   Gain step settling to within 1 dB, -40 dBm tone    33      40      79      ns     extracted, A
+   S11 from 902 to 928 MHz, low gain                  -19.4   -17.3   -15.2   dB     extracted, A
+   Rollett K, low gain, VDD and VESD wires 0.1-2 nH   5.66    8.04    12.3           extracted, A
+   Rollett K, low gain, port 1 at the pad             2.98    7.27    7.27           extracted, A
+   Supply current with reference, low gain                    3.19            mA     extracted, A
+   Supply current, low gain less high gain                    0.3             %      extracted, A
    IIP3, two-tone transient, low gain                 -3.3    -1.3    -1.3    dBm    schematic, C
    Input P1dB, low gain                               -16.1   -14.3   -13.2   dBm    schematic, C
    =================================================  ======  ======  ======  =====  ==============
@@ -263,10 +264,10 @@ Table 4 as the reference.
 The low-gain noise figure is set by the cascode's partition noise. M2A and
 M2C divide M1's signal current four to one, but each adds its own channel
 noise at MID and the output node's noise is not cut with the signal, so the
-cascode and tank terms of F - 1 rise to 1.42 and 0.61 at typical (design
+cascode and tank terms of F - 1 rise to 1.47 and 0.63 at typical (design
 notes, section 1). The settling time covers both edges of GAIN_LOW. When M2C
 or M2B turns on, its 1 pF bypass takes charge from VCAS, whose 12 kohm feed
-restores it in tens of ns. The supply current rises by 0.1 to 0.3 % in low
+restores it in tens of ns. The supply current rises by 0.2 to 0.4 % in low
 gain over the corners.
 
 5.3 Control logic
@@ -277,7 +278,7 @@ transistors in the bias cell and simulated with the kit's models in every
 bench. There is no synthesised logic, so no OpenROAD flow, logic testbench or
 logic fault applies to BIELNA. The planted fault on the modes swaps the two
 switched cascode gates at the core's instance, which inverts the modes, and
-the row gain_step_db fails at every corner (-11.6 to -11.9 dB against 10 to
+the row gain_step_db fails at every corner (-11.6 to -12.1 dB against 10 to
 14 dB).
 
 5.4 Largest safe input
@@ -319,13 +320,13 @@ core.
    Gate coil (20 nH, Q 30)                    0.0793     0.0793           0.0947       0.0947
    Gate resistance from the GDS               0.0129     0.0129           0.0116       0.0116
    Pad diodes                                 0.0000     0.0000           0.0000       0.0000
-   Rb and mirror                              0.0031     0.0074           0.0038       0.0086
-   Input stage (M1 and source coil)           0.2076     0.2066           0.2905       0.2894
+   Rb and mirror                              0.0031     0.0074           0.0038       0.0085
+   Input stage (M1 and source coil)           0.2079     0.2069           0.2906       0.2894
    Cascode with its gate filter and switches  0.0532     0.0534           0.0777       0.0781
-   Output node (tank, de-Q, 2 kohm)           0.0387     0.0390           0.0611       0.0615
+   Output node (tank, de-Q, 2 kohm)           0.0391     0.0393           0.0620       0.0623
    Wires between cells                                   0.0023                        0.0027
-   Total F - 1                                0.3949     0.4009           0.5395       0.5465
-   Noise figure (dB)                          1.45       1.46             1.87         1.89
+   Total F - 1                                0.3955     0.4015           0.5403       0.5473
+   Noise figure (dB)                          1.45       1.47             1.88         1.90
    =========================================  =========  ===============  ===========  =================
 
 The model reads 0.016 to 0.020 dB low at every corner. Most of the difference
@@ -411,9 +412,9 @@ notes 2.25).
 
 Run D was made before the pad diodes and the 1.8 nH source coil. Against it,
 the model of that circuit lay within 0.1 dB at every corner. With every cell
-extracted, one two-tone level takes over 15 minutes, because the load cell's
-MOS decoupling extracts as 1,115 transistors, so run D was not repeated on the
-final circuit. Today's model lies 0.2 to 0.6 dB above the schematic runs of
+extracted, one two-tone level then took over 15 minutes, because the load
+cell's MOS decoupling extracted as 1,115 transistors. The decoupling is now
+six MIM devices, and run D was not repeated on the final circuit. Today's model lies 0.2 to 0.6 dB above the schematic runs of
 the final circuit, which themselves read 0.3 to 0.4 dB below the extracted
 ones before the diodes. With the drain held, the figure misses the cascode's
 distortion, which sets the least IIP3 at ff_n40C_1v98, and reads 2.7 dB high
@@ -435,11 +436,13 @@ low-gain P1dB misses the architecture's budget of -10 dBm (design notes
 
 K and abs(Delta) are taken from two-port S-parameters from 10 MHz to 10 GHz
 with port 2 at the mixer node referenced to 2 kohm and the mixer's 200 fF kept
-in the circuit. In high gain K is at least 3.60 (ff_n40C_1v98) and abs(Delta)
-at most 0.9995 (ss_n40C_1v62) over the corners with the extracted cells and
-the pad diodes (run A), and K holds with the VDD and VESD wires each at 0.1, 1
-and 2 nH. In low gain K is at least 7.44 with the same wires. Both stay above
-the architecture's aim of 2. abs(Delta) comes close to 1 at the ends of the
+in the circuit. In high gain K is at least 2.96 (ff_n40C_1v98, 2 nH on VDD)
+and abs(Delta) at most 0.9995 (ss_n40C_1v62) over the corners with the
+extracted cells and the pad diodes (run A), and K holds with the VDD and VESD
+wires each at 0.1, 1 and 2 nH. In low gain K is at least 5.66 with the same
+wires. Both stay above the architecture's aim of 2. The MIM decoupling of
+52 pF moved the supply resonance with a 2 nH wire up to about 480 MHz and
+lowered the least K from 3.60 with the earlier 105 pF. abs(Delta) comes close to 1 at the ends of the
 sweep, because both ports then see nearly lossless reactances. Figure 4 shows
 both against frequency in high gain.
 
@@ -449,16 +452,18 @@ both against frequency in high gain.
 
 A board with another source network sees the chip without the gate coil and
 DC block. With port 1 on the pad (50 ohm, its DC level set to the pad's own
-bias) K is at least 1.20 in high gain, at ss_085C_1v62, and 3.15 in low
-gain. The minimum lies near the resonance of the source coil with M1's gate
-capacitance, where the pad reflects almost all of the power. The pad diodes
-lowered it from 1.43, and the 1.8 nH source coil that the match now needs
-moves that resonance down. This is the thinnest stability margin of the
-design, met with 0.20 to spare.
+bias) K is at least 1.19 in high gain, at ss_085C_1v62, and 2.98 in low
+gain. The minimum lies near 7.9 GHz, in a high-Q loop through M1's gate,
+where the pad reflects almost all of the power. The pad diodes lowered it
+from 1.43, and the 1.8 nH source coil that the match now needs moves that
+resonance down. This is the thinnest stability margin of the design, met
+with 0.19 to spare, below the aim of 1.5. Every 0.1 ohm in series with M1's
+gate raises it by about 0.2, but the noise figure at ss_085C_1v62 has no
+room for it (design notes 2.39).
 
 The cascode gate bypass (2 pF on VCAS) and the 1 pF on each switched gate hold
 the cascode gates at AC ground. With the VCAS capacitor drawn at 20 fF in the
-bias cell, the noise figure at typical rises from 1.46 to 1.62 dB, which the
+bias cell, the noise figure at typical rises from 1.47 to 1.62 dB, which the
 planted fault tests/faults/small_cascode_bypass.patch shows through row
 nf_high_gain_typical.
 
@@ -471,7 +476,7 @@ anode on VSS, and the upper one (sky130_fd_pr__diode_pd2nw_05v5, p+ in an
 n-well, 6 by 8 um) has its cathode on VESD, the pad ring's ESD rail with its
 clamp. The upper diode never goes to the amplifier's VDD, because a diode
 there ties the input to the VDD wire, which resonates with the decoupling
-near 356 MHz with the whole drain current in it. The benches feed VESD from
+near 480 MHz with the whole drain current in it. The benches feed VESD from
 the supply through its own 2 nH and 0.2 ohm. Both diodes are reverse biased in
 operation, by the gate's DC level (0.7 V) and by VESD less that level.
 
@@ -481,7 +486,7 @@ operation, by the gate's DC level (0.7 V) and by VESD less that level.
    Parameter                                          Min     Typ     Max     Unit   Source, run
    =================================================  ======  ======  ======  =====  ==============
    Pad diodes alone, 0 V                              67.8    82.4    96.4    fF     schematic
-   Pad diodes with the cell's wiring, 0 V             75.5    90.1    104.1   fF     extracted, G
+   Pad diodes with the cell's wiring, 0 V             77.4    92.0    106.0   fF     extracted, G
    NF cost of the diodes, high gain                   0.013   0.023   0.034   dB     extracted, A
    =================================================  ======  ======  ======  =====  ==============
 
@@ -490,7 +495,9 @@ with no breakdown or high-current behaviour, so no HBM or CDM rating was
 simulated. The diodes' strength rests on their drawn size, their contacts
 (253 and 391 licons) and the met2 bridge to the pad, and the rating
 belongs to the pad ring with its clamp. The diodes' instances set rs_int=0,
-which drops the kit's 0.6 nohm series resistor (design notes 2.29).
+which drops the kit's 0.6 nohm series resistor (design notes 2.29). The NF
+cost was taken with the first pad cell, before its rails were widened, which
+added 2 fF at ss_085C_1v62.
 
 10. Off-chip parts
 ==================
@@ -517,18 +524,22 @@ s11_part_tolerance), with S11 at worst -13.1 dB in either mode (run A).
 Each drawn cell has its own gdstk script (``make layout``) and its own
 configuration, which runs Magic DRC with the full rules, the kit's KLayout
 deck and netgen LVS, and judges one row with that cell extracted (run G).
-Every cell is clean and matches, and every row is met at every corner.
+Every cell is clean and matches, and every row is met at every corner. The
+gate coil extracts as wire, so LVS compares each half as a met5 resistor, and
+its rows hold each drawn half's extracted continuity and the inductance of
+the model written from the same drawing (section 13).
 
 .. table:: Table 12. Drawn cells
 
-   ===========  =====================  =============  ==========  ====================================  ============
-   Cell         Script                 Size (um)      Area (um2)  Own row, worst corner                 Budget (um2)
-   ===========  =====================  =============  ==========  ====================================  ============
-   bielna_core  layout/bielna_core.py  71.2 x 30.8    2,194       nf_db 1.89 dB (at most 3.5)           3,000
-   bielna_bias  layout/bielna_bias.py  71.5 x 59.1    4,223       nf_db 1.89 dB (at most 3.5)           6,000
-   bielna_load  layout/bielna_load.py  127.6 x 111.9  14,273      gain_db 25.5 dB (at least 16)  15,00  0
-   bielna_esd   layout/bielna_esd.py   19.6 x 15.2    298         esd_cap_ff 104.1 fF (at most 150)     150 fF
-   ===========  =====================  =============  ==========  ====================================  ============
+   ================  ==========================  =============  ==========  ===========================================  ============
+   Cell              Script                      Size (um)      Area (um2)  Own row, worst corner                        Budget
+   ================  ==========================  =============  ==========  ===========================================  ============
+   bielna_core       layout/bielna_core.py       71.2 x 30.8    2,194       nf_db 1.89 dB (at most 3.5)                  3,000 um2
+   bielna_bias       layout/bielna_bias.py       71.5 x 59.1    4,223       nf_db 1.89 dB (at most 3.5)                  6,000 um2
+   bielna_load       layout/bielna_load.py       124.0 x 120.0  14,880      gain_db 25.4 dB (at least 16)                15,000 um2
+   bielna_esd        layout/bielna_esd.py        23.2 x 18.9    436         esd_cap_ff 106.0 fF (at most 150)            150 fF
+   bielna_gate_coil  layout/bielna_gate_coil.py  588.2 x 588.2  346,038     gate_coil_l_side_nh 23.13 nH (22.1 to 24.4)  360,000 um2
+   ================  ==========================  =============  ==========  ===========================================  ============
 
 The core holds M1 and M3 in three rows of 62 fingers, with M3's six fingers
 at the centre of the middle row so that both see the same neighbours.
@@ -566,18 +577,21 @@ They set the IP's area.
 
 .. table:: Table 13. On-chip area, run I
 
-   ===========  ================================================  =============  ==========  =======================
-   Block        Contents                                          Size (um)      Area (um2)  Source
-   ===========  ================================================  =============  ==========  =======================
-   bielna_core  input device, split cascode and mirror            71.2 x 30.8    2,194       GDS
-   bielna_bias  Rb, bypasses, gate filter, mode switches          71.5 x 59.1    4,223       GDS
-   bielna_load  tank capacitor, de-Q resistor, 100 pF decoupling  127.6 x 111.9  14,273      GDS
-   bielna_esd   pad diodes                                        19.6 x 15.2    298         GDS
-   pad          RFIN bond pad                                     60 x 60        3,600       estimate
-   tank coil    17 nH, met5 spiral                                415 x 415      172,563     estimate
-   source coil  1.8 nH, met5 spiral                               421 x 421      177,271     estimate
-   total                                                                         374,424     coils and pad estimated
-   ===========  ================================================  =============  ==========  =======================
+   ===========  ===============================================  =============  ==========  =======================
+   Block        Contents                                         Size (um)      Area (um2)  Source
+   ===========  ===============================================  =============  ==========  =======================
+   bielna_core  input device, split cascode and mirror           71.2 x 30.8    2,194       GDS
+   bielna_bias  Rb, bypasses, gate filter, mode switches         71.5 x 59.1    4,223       GDS
+   bielna_load  tank capacitor, de-Q resistor, 52 pF decoupling  124.0 x 120.0  14,880      GDS
+   bielna_esd   pad diodes                                       23.2 x 18.9    436         GDS
+   pad          RFIN bond pad                                    60 x 60        3,600       estimate
+   tank coil    17 nH, met5 spiral                               415 x 415      172,563     estimate
+   source coil  1.8 nH, met5 spiral                              421 x 421      177,271     estimate
+   total                                                                        375,169     coils and pad estimated
+   ===========  ===============================================  =============  ==========  =======================
+
+The drawn gate coil of the differential version (section 13) is 588.2 um
+square, 346,038 um2 from its GDS, and is not part of the single-ended total.
 
 Figures 5 to 8 show the drawn cells.
 
@@ -600,7 +614,7 @@ Figures 5 to 8 show the drawn cells.
 12. Touchstone view
 ===================
 
-``make touchstone`` (run J) writes four files to build/touchstone, one for
+``make touchstone`` (run J) writes four cases to build/touchstone, one for
 each gain mode at tt_027C_1v80 and at ss_085C_1v62, the corner of the worst
 noise figure. They are generated from the amplifier with the drawn cells
 extracted and are not kept in the repository. Port 1 is the 50 ohm source
@@ -613,7 +627,7 @@ is Touchstone 2.0 with both reference impedances, and NAME.s2p is a
 Touchstone 1.0 copy renormalised to 50 ohm at both ports, because version 1.0
 holds one reference impedance. The mixer's 2 kohm is
 the port-2 load and carries no noise in the fit, so the noise figure that the
-files give at 50 ohm lies 0.01 to 0.1 dB below the bench's figure, which
+files give at 50 ohm lies 0.01 to 0.11 dB below the bench's figure, which
 includes that resistor's noise.
 
 Table 14 gives the files' figures at 915 MHz. S21 is referenced to 2 kohm at
@@ -624,13 +638,71 @@ port 2, so it lies about 16 dB below the voltage gain.
    =========  ============  ==========  ========  ===========  =================  ========  ========
    Mode       Corner        NFmin (dB)  Rn (ohm)  Yopt (mS)    NF at 50 ohm (dB)  S11 (dB)  S21 (dB)
    =========  ============  ==========  ========  ===========  =================  ========  ========
-   high gain  tt_027C_1v80  1.44        7.6       21.5 - j1.8  1.45               -17.8     10.2
-   high gain  ss_085C_1v62  1.85        9.3       23.1 - j2.9  1.87               -15.4     8.9
-   low gain   tt_027C_1v80  5.12        25.7      24.4 - j1.8  5.16               -18.0     -1.5
-   low gain   ss_085C_1v62  6.04        31.6      26.5 - j2.1  6.12               -15.6     -3.0
+   high gain  tt_027C_1v80  1.44        7.6       21.5 - j1.8  1.45               -17.7     10.1
+   high gain  ss_085C_1v62  1.85        9.2       23.2 - j2.8  1.88               -15.3     8.8
+   low gain   tt_027C_1v80  5.20        26.3      24.5 - j1.7  5.24               -18.0     -1.7
+   low gain   ss_085C_1v62  6.22        33.1      26.6 - j1.9  6.30               -15.6     -3.3
    =========  ============  ==========  ========  ===========  =================  ========  ========
 
-13. Known limits
+13. Integrated gate coil
+========================
+
+The differential version (section 12 of the architecture, not built yet)
+carries its gate coils on chip as one drawn spiral, bielna_gate_coil. It is a
+symmetric octagon of 9 turns of 10 um at 6 um on met5 with met4 strapped
+beneath, 568 um across its outer turn, cut at its centre so that each half
+is one side's gate coil and the two sides' currents add their flux. A
+slotted poly shield tied to VSS lies under it. Figure 9 shows the drawing.
+
+A drawn coil extracts as a short between its ends, so its electrical view is
+the model that layout/bielna_gate_coil.py writes from the same geometry
+(build/gate_coil/bielna_gate_coil.spice). Each side is a ladder of three
+sections with both halves coupled. The inductance comes from the
+current-sheet expression of Mohan et al., split into each half's own
+inductance and the mutual inductance by a Neumann sum over the drawn
+centrelines. The series resistance follows each metal's and via's sheet
+resistance at the corner's res setting and the kit's temperature
+coefficients, with skin and crowding terms taken at 915 MHz. The
+capacitances to the shield, between the halves and between turns, the skin
+and crowding terms and the inductance split are estimates. Table 15 gives
+the model's figures for one side in the differential mode.
+
+.. table:: Table 15. Gate coil, one side in the differential mode, model from the drawing
+
+   ==============================================  =========  =====
+   Parameter                                       Value      Unit
+   ==============================================  =========  =====
+   Inductance (L half 12.74, M 10.50, k 0.824)     23.24      nH
+   Series resistance, DC, tt at 27 C               12.60      ohm
+   Series resistance at 915 MHz, tt at 27 C        12.94      ohm
+   Q at 915 MHz, tt at 27 C                        10.3
+   Capacitance to VSS and the other half           1.87       pF
+   Of which at the gate end                        303        fF
+   Of which at the pad end                         223        fF
+   Cell size with its tap frame                    588.2      um
+   ==============================================  =========  =====
+
+The coil was chosen by the noise figure that it gives, with its capacitance,
+on one half of the differential version at 2.75 mA (run K, doc/coil_sweep.rst).
+At every point of the sweep, M1's width, the source coil and a gate-source
+MIM capacitor are centred for the least NF at typical that holds S11 at
+-12 dB, and the same circuit is run at ss_085C_1v62_rhigh (ss, 85 C, 1.62 V,
+res and cap high), where the coil's loss is highest. Of 1,152 points, this
+coil with M1 at 509 um and a 2.38 nH source coil gives the least NF at that
+corner, 3.29 dB, and 2.30 dB at typical, against the aims of 3.5 and 2.5 dB.
+Figure 10 shows NF against the coil's Q and its capacitance. These figures
+are from one half on the hand-written cells, referred to 50 ohm. Design
+notes section 4 gives the model's checks against the kit's coils.
+
+.. figure:: bielna_gate_coil_layout.png
+
+   Figure 9. Drawn gate coil, met5 and met4 turns over the poly shield, ``make layout-plot``
+
+.. figure:: coil_sweep.png
+
+   Figure 10. Noise figure of one half against the Q and the capacitance of a lumped gate coil of the chosen inductance, run K
+
+14. Known limits
 ================
 
 The model's IIP3 is an estimate, not a bound. It lay within 0.1 dB of the
@@ -644,8 +716,9 @@ estimated wires, and reads about 0.02 dB low.
 P1dB was run on the schematic core only. One compression run on the extracted
 core took more than six minutes, and a sweep needs 14 to 20 of them.
 
-K with port 1 on the pad is 1.20 at ss_085C_1v62 in high gain, the least
-margin of any stability figure, with the pad diodes in place.
+K with port 1 on the pad is 1.19 at ss_085C_1v62 in high gain, the least
+margin of any stability figure, with the pad diodes in place, and below the
+aim of 1.5.
 
 The supply reaches 1.98 V at ff_n40C_1v98, above the 1.95 V at which the
 kit rates its 1.8 V devices. The inverters and the off switches of the bias
@@ -670,6 +743,16 @@ gate bypasses.
 
 The reference current keeps flowing in power-down, into the IREF shunt. The
 receiver must gate it with EN if the reference's own current matters.
+
+Runs C, E and H were made before the load cell's MIM decoupling, the coil
+loss that follows the corner and the pad cell's wide rails, and were not run
+again. Those changes moved the high-gain NF by less than 0.01 dB and the
+low-gain NF by up to 0.18 dB (run A).
+
+The gate coil's model is its only electrical view, because a drawn coil
+extracts as a short. Its capacitances, skin and crowding terms and the split
+of its inductance are estimates, its resistors hold their 915 MHz value at
+every frequency, and the loss of its poly shield is not modelled.
 
 The status lines of ``signoff run`` on signoff/bielna.toml read "met on the
 schematic" for every row, although the cells in those runs are the netlists

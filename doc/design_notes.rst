@@ -21,22 +21,22 @@ added noise factor. The cascode line holds M2A, M2B and the off M2C.
    Gate coil (20 nH, Q 30)        0.11    0.079     0.079     0.095       0.095
    Gate resistance from the GDS   0.03    0.013     0.013     0.012       0.012
    Pad diodes                             0.000     0.000     0.000       0.000
-   Source coil (1.8 nH, Q 8)              0.019     0.015     0.023       0.018
+   Source coil (1.8 nH, Q 8)              0.019     0.015     0.023       0.017
    Input device M1                        0.184     0.192     0.259       0.272
-   Cascode M2A, M2B, M2C                  0.035     0.051     0.052       0.075
-   Source coil, M1 and cascode    0.25    0.238     0.257     0.333       0.364
-   Tank (coil, de-Q, 2 kohm)              0.035     0.039     0.054       0.061
+   Cascode M2A, M2B, M2C                  0.035     0.051     0.052       0.074
+   Source coil, M1 and cascode    0.25    0.238     0.258     0.333       0.364
+   Tank (coil, de-Q, 2 kohm)              0.035     0.039     0.055       0.062
    Rb and mirror                          0.007     0.007     0.009       0.009
    Cascode gate filter and wires          0.003     0.002     0.004       0.003
    Mode switches and inverters            0.003     0.003     0.003       0.004
-   Tank, Rb, mirror and wires     0.065   0.048     0.051     0.070       0.076
-   Total F - 1                            0.379     0.401     0.510       0.547
-   Noise figure (dB)              1.6     1.39      1.46      1.79        1.89
+   Tank, Rb, mirror and wires     0.065   0.048     0.052     0.071       0.077
+   Total F - 1                            0.379     0.402     0.510       0.547
+   Noise figure (dB)              1.6     1.40      1.47      1.79        1.90
    =============================  ======  ========  ========  ==========  ==========
 
 The tank line is held to 0.065 at typical and 0.10 at ss_085C_1v62, and the
 noise figure to 1.6 and 2.1 dB. The line of the source coil, M1 and the
-cascode is 0.257 at typical with the cells extracted, 0.007 over its budget of
+cascode is 0.258 at typical with the cells extracted, 0.008 over its budget of
 0.25. The pad diodes move the noise match, and M1's term rose from 0.183 to
 0.192 with them (2.30). The noise figure stays inside its budget at both
 corners. The extracted core raises the cascode term by about 45 %, because
@@ -51,9 +51,9 @@ Every res_high_po of the design shows up in the noise vectors with its head
 and body, and the 1e15 ohm ties that signoff puts on the dummy poly of the
 extracted core add nothing.
 
-In low gain the same run gives F - 1 of 2.35 at tt and 3.20 at
-ss_085C_1v62 (5.25 and 6.23 dB). The cascode's partition noise is 1.42
-and 1.81 of it and the tank 0.61 and 0.96, because three quarters of the signal
+In low gain the same run gives F - 1 of 2.42 at tt and 3.37 at
+ss_085C_1v62 (5.34 and 6.41 dB). The cascode's partition noise is 1.46
+and 1.93 of it and the tank 0.63 and 1.02, because three quarters of the signal
 current leaves through M2C while the noise of M2A and M2C and of the output
 node is not cut with it. The input side is the same as in high gain.
 
@@ -498,10 +498,15 @@ plates with two cap_mim_m3_2 plates of the same size stacked above them,
 sharing a VSS met4 sheet: 52 pF at typical in 14,880 um2, extracted as six
 devices. The kit's MIM from met4 to met5 is named cap_mim_m3_2 here. The
 supply resonance with a 2 nH wire moved from about 350 to 483 MHz, and K
-with 2 nH on VDD at ff_n40C_1v98 fell from 3.60 to 3.02 (stability bench,
+with 2 nH on VDD at ff_n40C_1v98 fell from 3.60 to 2.96 (stability bench,
 extracted). The met5 VDD plate stops short of the tank, because over it the
 tank node gained 50 fF to VDD. The extracted gain-step run now takes
-3.4 minutes at typical.
+3.4 minutes at typical. Half the decoupling costs noise in low gain, where
+M2C returns three quarters of the signal current and its own noise into
+VDD. The higher supply impedance passes more of it through the tank coil to
+RFOUT, and the low-gain NF at ss_085C_1v62 rose from 6.23 to 6.41 dB against
+the row's 6.5 dB (run A). 53 pF more on VDD in a copy of that deck gave
+6.23 dB again. The high-gain NF moved by less than 0.01 dB.
 
 2.34 Rails and guard ring of the pad cell
 -----------------------------------------
@@ -599,7 +604,7 @@ pad's capacitance; it was not tried. The design keeps K at 1.19 with the
 row met.
 
 2.40 A noiseless coil loss in the first coil sweeps
---------------------------------------------------
+---------------------------------------------------
 
 The gate coil's model first gave each section's resistance as one
 expression that held temper, for the kit's temperature coefficients, and
@@ -644,7 +649,107 @@ lowered it from 1.43.
 The low-gain input P1dB misses its budget of -10 dBm (2.26).
 
 Five records were made before the pad diodes and the 1.8 nH source coil and
-were not run again: doc/linearity_extracted.rst, whose levels now take over
-15 minutes each with the load cell's 1,115 decoupling transistors extracted,
-doc/crossings.rst, whose rerun was stopped unfinished, and the sizing records
-doc/bias_sweep.rst, doc/cascode_sweep.rst and doc/p1db_attempts.rst.
+were not run again: doc/linearity_extracted.rst, whose levels took over 15
+minutes each while the load cell's 1,115 decoupling transistors were
+extracted, doc/crossings.rst, whose rerun was stopped unfinished, and the
+sizing records doc/bias_sweep.rst, doc/cascode_sweep.rst and
+doc/p1db_attempts.rst. doc/linearity.rst and doc/stress.rst were made before
+the MIM decoupling, the coil loss that follows the corner and the pad cell's
+wide rails.
+
+The low-gain NF at ss_085C_1v62 keeps 0.09 dB to its 6.5 dB row since the
+decoupling was halved (2.33). A thick-oxide MOS capacitor under the MIM
+plates, drawn as one device, would restore the supply impedance in the same
+area.
+
+4. Integrated gate coil
+=======================
+
+The differential version's gate coils are one symmetric octagonal spiral,
+cut at its centre so that each half of the spiral is one side's gate coil
+and the two sides' currents add their flux in the differential mode. It is
+drawn by layout/bielna_gate_coil.py, which also writes its model. The chosen
+coil has 9 turns of 10 um at 6 um on met5, 568 um across the outer turn and
+292 um across the inner one. met4 lies under every turn and is strapped to
+it through via4 columns every 8 um, except where the turns cross. Each
+crossing passes over on met5 and under on met4. The pad leads leave the
+outer turn on met5 at the bottom, and the gate leads leave the inner turn on
+met3 through the top. A poly shield of 2 um strips at 3 um pitch, slotted
+along both diagonals so that it carries no loop current, lies under the
+coil and is tied to VSS by a tap frame that is opened once. The cell is
+588 um square (346,038 um2).
+
+The model gives each side as a ladder of three sections. The whole spiral's
+inductance comes from the current-sheet expression of Mohan et al. ("Simple
+accurate expressions for planar spiral inductances") with the octagon's
+coefficients, and its split into the half's own inductance and the mutual
+inductance M between the halves from a Neumann sum over the drawn
+centrelines (2.37). For the chosen coil L half is 12.74 nH, M 10.50 nH
+(k 0.824), and L per side in the differential mode 23.24 nH. The series
+resistance of each section is summed from the squares of each metal and the
+via counts of the drawn runs, at the corner's rm5, rm4, rm3, rcvia4 and
+rcvia3 and the kit's temperature coefficients from 30 C. Skin effect across
+the thickness and current crowding across the width (Kuhn and Ibrahim,
+"Analysis of current crowding effects in multiturn spiral inductors") raise
+it by the factor 1 + (f/f_skin)^2 + (f/f_crowd)^2 taken at 915 MHz. At
+typical and 27 C a side has 12.60 ohm at DC and 12.94 ohm at 915 MHz, Q 10.3.
+At ss_085C_1v62_rhigh the loss is about 1.4 times typical. The capacitance to
+the shield takes the area and fringe terms of the kit's Magic extraction
+tables, the fringe screened by the neighbouring turn. Between the halves it
+takes the sidewall terms of neighbouring turns, which always belong to the
+other half, and the overlap at each crossing. In the differential mode that
+capacitance appears twice over to the virtual ground, so one side carries
+1.87 pF in all, 303 fF at its gate end and 223 fF at its pad end.
+
+tests/test_gate_coil.py checks the model. It runs the same expressions on
+the kit's three coils, drawn as octagons on met3 without a shield from their
+turns and inner diameters, against the kit's SPICE models. Table 8 gives the
+comparison. The inductance lies within 11 % of the kit's. The loss from the
+kit's met3 sheet resistance is 4.1 to 4.7 times the kit's models, whose loss
+per square suits a thicker metal, and the capacitance to the substrate
+scatters by 0.8 to 2.1 times. These four are listed misses of the test. The
+test also checks that a coil whose halves' flux is opposed reads the lower
+inductance, that the written model gives the script's L and R and follows
+the sheet resistances and temperature, and that a side's output noise is
+4 k T Re(Z) (2.40).
+
+.. table:: Table 8. Model expressions against the kit's coils, one side
+
+   ==========  ==========  =======  =======  =====
+   Coil        Figure      Model    Kit      Ratio
+   ==========  ==========  =======  =======  =====
+   ind_03_90   L (nH)      0.814    0.760    1.07
+   ind_03_90   R (ohm)     4.246    1.029    4.13
+   ind_03_90   C (fF)      77.4     53.8     1.44
+   ind_05_125  L (nH)      3.077    2.892    1.06
+   ind_05_125  R (ohm)     8.386    1.775    4.73
+   ind_05_125  C (fF)      289.6    357.0    0.81
+   ind_05_220  L (nH)      5.494    4.956    1.11
+   ind_05_220  R (ohm)     9.703    2.069    4.69
+   ind_05_220  C (fF)      474.7    223.7    2.12
+   ==========  ==========  =======  =======  =====
+
+The estimates in the model are the capacitances (the screening of the
+fringe, the sidewall and crossing terms, and the turns two apart), the
+substrate branch used when there is no shield, the skin and crowding
+factors, and the split of L into L half and M. The loss of the poly shield
+and any current induced in it are not modelled. Because the resistors take
+their 915 MHz value at every frequency, the coil's loss above the band, and
+with it the damping near 10 GHz, is understated.
+
+The coil was chosen by ``make coil-sweep`` (doc/coil_sweep.rst) on one half
+of the differential version at 2.75 mA, with M1 at 220 fingers and M3 at
+four. Each point centres the source coil and a gate-source MIM capacitor
+(Cex) for the least NF at typical that holds S11 at -12 dB, and runs the same
+circuit at ss_085C_1v62_rhigh. Over 1,152 points (5 to 10 turns, 8 to 15 um
+tracks at 3 to 9 um, met5 alone or strapped, poly shield or none, M1 of 339
+to 848 um), the least NF at the hot corner is 3.29 dB, with 2.30 dB at
+typical, for the chosen coil with M1 at 509 um (2.31 um fingers), a 2.38 nH
+source coil and no Cex. The strap wins at every turn count, because it cuts
+the loss by about a third for 24 to 45 % more capacitance. Both aims (2.5 and
+3.5 dB) hold, by about 0.2 dB. The record's tables of NF against Q and
+against capacitance use a lumped coil of the chosen inductance with half its
+capacitance at each end. It reads 2.75 dB at typical with Q 10 and 2.52 dB
+with Q 12, and rises by 0.7 dB from 1 to 2 pF a side. With 1.87 pF it lies
+about 0.4 dB above the drawn coil's ladder, which holds most of its
+capacitance along the winding rather than at the gate.

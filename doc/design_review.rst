@@ -12,7 +12,10 @@ the first circuit at the corners with the off-chip parts at tolerance and by
 reading its files, 15 to 17 against the architecture of the drawn core, 18
 to 24 on the signed-off amplifier, and 25 to 29 against the architecture of
 the two modes. Findings 21, 22, 26 and 27 are covered in the next step, which
-draws the bias and load cells and puts ESD at the pad.
+draws the bias and load cells and puts ESD at the pad. Findings 30 to 34 were
+found on the drawn amplifier with both modes and the pad diodes, and 35 to 39
+by hand calculation against the plan of the differential version with its
+integrated gate coil, whose rows are not built yet.
 
 Table 8 gives each failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. A run named in the last column is
@@ -155,7 +158,7 @@ extracted, or a make target whose record is in doc/.
    |      |            |                                      |                                      | gain.                                |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 23   | note       | K of the chip alone, port 1 at the   | An own row holds K above 1 with port | Row rollett_k_pad at every corner in |
-   |      |            | pad, was 1.78 at 8.9 GHz at          | 1 at the pad in both modes.          | both modes: least 1.20 at            |
+   |      |            | pad, was 1.78 at 8.9 GHz at          | 1 at the pad in both modes.          | both modes: least 1.19 at            |
    |      |            | ff_n40C_1v98.                        |                                      | ss_085C_1v62, high gain, with the    |
    |      |            |                                      |                                      | pad diodes (run A).                  |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
@@ -165,7 +168,7 @@ extracted, or a make target whose record is in doc/.
    |      |            |                                      | before its window.                   |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 25   | serious    | When the split cascode sends three   | Budget 6.5 dB, with partition noise  | Row nf_low_gain_db at every corner:  |
-   |      |            | quarters of the signal current to    | named as the main term.              | 5.25 dB at tt and 6.23 dB at         |
+   |      |            | quarters of the signal current to    | named as the main term.              | 5.34 dB at tt and 6.41 dB at         |
    |      |            | VDD, the low-gain NF is 4.9 dB at tt |                                      | ss_085C_1v62, extracted (run A).     |
    |      |            | and 5.9 dB at ss_085C_1v62, over a 5 |                                      |                                      |
    |      |            | dB budget, because the cascode's     |                                      |                                      |
@@ -174,18 +177,18 @@ extracted, or a make target whose record is in doc/.
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 26   | serious    | An ESD diode from RFIN to VDD        | The upper diode goes to the ESD rail | rollett_k_supply_wire with VDD and   |
    |      |            | couples the input to the VDD wire,   | VESD with its own wire in the        | VESD wires of 0.1 to 2 nH in both    |
-   |      |            | and K at ff_n40C_1v98 fell to 1.36   | benches.                             | modes: least 3.60 (ff_n40C_1v98,     |
+   |      |            | and K at ff_n40C_1v98 fell to 1.36   | benches.                             | modes: least 2.96 (ff_n40C_1v98,     |
    |      |            | with 75 fF there.                    |                                      | high gain). rollett_k_pad: least     |
-   |      |            |                                      |                                      | 1.20 (ss_085C_1v62, high gain), run  |
+   |      |            |                                      |                                      | 1.19 (ss_085C_1v62, high gain), run  |
    |      |            |                                      |                                      | A.                                   |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 27   | moderate   | 150 fF at the pad lowers Re Zin from | Both coils are centred again by make | s11_part_tolerance at every corner   |
    |      |            | about 46 to 39 ohm, which the gate   | match-centre (20 nH and 1.8 nH), and | in both modes with the diodes: worst |
-   |      |            | coil alone cannot restore.           | the diodes were cut to 104 fF with   | -13.1 dB (run A). doc/match.rst.     |
+   |      |            | coil alone cannot restore.           | the diodes were cut to 104 fF with   | -13.2 dB (run A). doc/match.rst.     |
    |      |            |                                      | wiring at ss_085C_1v62.              |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-   | 28   | serious    | A turn-on row read from a tone held  | Turn-on is read from M1's gate       | Rows turn_on_us (5.1 to 6.8 us) and  |
-   |      |            | through 20 us takes 0.4 to 1.2       | voltage with the tone off, against   | turn_on_tone_error_db (at most 0.17  |
+   | 28   | serious    | A turn-on row read from a tone held  | Turn-on is read from M1's gate       | Rows turn_on_us (5.1 to 6.7 us) and  |
+   |      |            | through 20 us takes 0.4 to 1.2       | voltage with the tone off, against   | turn_on_tone_error_db (at most 0.18  |
    |      |            | million steps a corner on the        | the band of gate voltage that keeps  | dB) at every corner, extracted (run  |
    |      |            | extracted core.                      | the .ac gain within 1 dB, and a 40   | A). The turn_on bench took 20 to 26  |
    |      |            |                                      | ns tone at that time checks the      | s a corner in the run before the pad |
@@ -200,4 +203,73 @@ extracted, or a make target whose record is in doc/.
    |      |            |                                      |                                      | low-gain runs stopped at -2.5 dBm    |
    |      |            |                                      |                                      | (signoff/pending).                   |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-
+   | 30   | moderate   | Every coil model kept Q 8 at every   | Each on-chip coil's series           | The rows of every configuration at   |
+   |      |            | corner, but Q 8 on met5 holds only   | resistance scales with the corner's  | every corner (run A). High-gain NF   |
+   |      |            | at typical sheet resistance and 27   | met5 sheet resistance and follows    | at ss_085C_1v62 1.90 dB, low gain    |
+   |      |            | C. At 35.8 mohm per square and 85 C  | the kit's met5 temperature           | 6.41 dB. ss_085C_1v62_rhigh in make  |
+   |      |            | the tank coil reaches about Q 5.3.   | coefficients. The drawn gate coil    | coil-sweep (doc/coil_sweep.rst).     |
+   |      |            |                                      | takes each metal's and via's sheet   |                                      |
+   |      |            |                                      | resistance and coefficients. The     |                                      |
+   |      |            |                                      | off-chip gate coil keeps Q 30.       |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 31   | serious    | The load cell's decoupling held 1.98 | Two cap_mim_m3_1 plates with two     | Row gain_db of                       |
+   |      |            | V across thin gate oxide at          | cap_mim_m3_2 plates stacked above    | signoff/bielna_load.toml and         |
+   |      |            | ff_n40C_1v98 (rated 1.95 V) and      | them, 52 pF at typical in 14,880     | rollett_k_supply_wire of             |
+   |      |            | extracted as 1,115 BSIM4 instances,  | um2, extracted as six devices        | signoff/bielna.toml at every corner, |
+   |      |            | so one extracted gain-step run took  | (design notes 2.33). Half the        | run A. .ci/run on a clean clone: 4   |
+   |      |            | 993 s and CI 53 minutes.             | decoupling raised the low-gain NF at | minutes 6 seconds.                   |
+   |      |            |                                      | ss_085C_1v62 from 6.23 to 6.41 dB,   |                                      |
+   |      |            |                                      | within its 6.5 dB row.               |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 32   | moderate   | The pad cell's VSS and VESD left on  | Each rail leaves on three sides on   | DRC, LVS and row esd_cap_ff of       |
+   |      |            | 1.1 um of met1, VESD through one 4   | met1 to met4 with via arrays, 40.6   | signoff/bielna_esd.toml at every     |
+   |      |            | um strap, and the n+ diode had no    | um of edge per layer. The VESD       | corner: 92.0 fF at typical and 106.0 |
+   |      |            | n-well ring to collect the electrons | n-well surrounds the n+ diode's      | fF at worst, against 150 fF (run G). |
+   |      |            | it injects 2.1 um from the VESD      | p-tap ring as its guard ring. A 50   |                                      |
+   |      |            | well.                                | um keep-out from the core is in      |                                      |
+   |      |            |                                      | design notes 2.34.                   |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 33   | minor      | The Touchstone files used version-2  | Each case is written as NAME.ts in   | tests/test_touchstone.py and make    |
+   |      |            | keywords under .s2p names, so a      | Touchstone 2.0 and as NAME.s2p, a    | touchstone (run J).                  |
+   |      |            | version-1 reader took port 2 as 50   | Touchstone 1.0 copy renormalised to  |                                      |
+   |      |            | ohm instead of 2 kohm.               | 50 ohm at both ports.                |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 34   | note       | Low-gain P1dB is -16.1 dBm at        | None in this design. The three       | signoff/pending,                     |
+   |      |            | ff_n40C_1v98 against the -10 dBm     | recorded attempts stand, and an      | doc/p1db_attempts.rst and design     |
+   |      |            | budget, because M1's gate swings     | input attenuator is the next         | notes 2.26.                          |
+   |      |            | below threshold for part of each     | architecture if a receiver needs it. |                                      |
+   |      |            | cycle, which a cascode gain step     |                                      |                                      |
+   |      |            | cannot reach.                        |                                      |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 35   | serious    | A gate coil chosen by Q alone: with  | make coil-sweep chooses the coil by  | make coil-sweep                      |
+   |      |            | 1.5 to 1.8 pF per side to its        | NF at ss_085C_1v62_rhigh with its    | (doc/coil_sweep.rst): 2.30 dB at     |
+   |      |            | shield, NF of one half is 2.51 to    | capacitance, M1, Cex and the source  | typical and 3.29 dB at               |
+   |      |            | 2.63 dB at typical and 3.5 to 3.8 dB | coil re-centred at each point. Each  | ss_085C_1v62_rhigh on one half. Rows |
+   |      |            | at the hot res-high corner, with 1.9 | side is a ladder of three sections.  | nf_diff_typical and nf_diff_db of    |
+   |      |            | to 2.4 dB less gain.                 | The chosen coil is 9 turns of 10 um  | the differential version, not built  |
+   |      |            |                                      | at 6 um on met5 with met4 strapped,  | yet (signoff/pending).               |
+   |      |            |                                      | over a poly shield.                  |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 36   | serious    | The low-gain budget of 6.5 dB fails  | The differential version's low-gain  | Row nf_diff_low_gain_db of the       |
+   |      |            | for the differential version: the    | budget is 7.5 dB, with partition     | differential version, not built yet  |
+   |      |            | coil's loss at res high and 85 C     | noise the first term to cut. The     | (signoff/pending).                   |
+   |      |            | takes it to 6.5 dB, and 1 pF per     | single-ended row stays at 6.5 dB.    |                                      |
+   |      |            | side to 7.3 to 7.5 dB.               |                                      |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 37   | moderate   | The gain-step bench took 993 s a     | Each mode holds 350 ns (design notes | .ci/run on a clean clone: 4 minutes  |
+   |      |            | corner on 1,371 extracted instances  | 2.35), and the decoupling is six     | 6 seconds. The differential          |
+   |      |            | while the gain settled in 33 to 80   | devices (row 31). The differential   | version's transient rows, not built  |
+   |      |            | ns inside a 2.6 us window, so two    | version's transient rows run with    | yet (signoff/pending).               |
+   |      |            | halves at five corners would take CI | the wires at the ends of their       |                                      |
+   |      |            | to 48 to 70 minutes.                 | range.                               |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 38   | moderate   | With a shared IREF, M1 at 168        | 2.75 mA a half from a shared IREF,   | Row idd_diff_ma of the differential  |
+   |      |            | fingers needs M3 at 3 fingers. M3 at | with M1 at 220 fingers and M3 at 4,  | version, not built yet               |
+   |      |            | 2 gives 4.2 mA a half and at 4 gives | as in make coil-sweep.               | (signoff/pending).                   |
+   |      |            | 2.1 mA.                              |                                      |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 39   | minor      | The fifth corner had the name of a   | The fifth corner is                  | make coil-sweep, and the corners of  |
+   |      |            | locked corner with other res and cap | ss_085C_1v62_rhigh.                  | the differential version's           |
+   |      |            | settings, so one would overwrite the |                                      | configuration, not built yet         |
+   |      |            | other's runs.                        |                                      | (signoff/pending).                   |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+

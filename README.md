@@ -59,27 +59,27 @@ column. Low-gain rows were run with GAIN_LOW high (`--at gain_low=1`).
 
 | Figure | Schematic, typical | Extracted, typical | Extracted, worst corner | Limit | Bench |
 |---|---|---|---|---|---|
-| Noise figure at 915 MHz, high gain | 1.39 dB | 1.46 dB | 1.89 dB (ss_085C_1v62) | 3.5 dB | noise |
-| Noise figure at 915 MHz, low gain | 4.98 dB | 5.25 dB | 6.23 dB (ss_085C_1v62) | 6.5 dB | noise |
-| Voltage gain, available source voltage to mixer node, high gain | 26.8 dB | 26.2 dB | 24.9 dB (ss_085C_1v62) | 16 dB min | noise |
-| Gain step, high less low gain | 12.0 dB | 11.7 dB | 11.6 dB (ff_n40C_1v98) | 10 to 14 dB | modes |
-| Gain of a -40 dBm tone after power-up | 26.9 dB | 26.2 dB | 24.9 dB (ss_085C_1v62) | 16 dB min | tran |
-| S11, worst from 902 to 928 MHz, high gain | -16.8 dB | -16.9 dB | -15.1 dB (ss_085C_1v62) | -8 dB | sparam |
-| S11, worst from 902 to 928 MHz, low gain | -13.4 dB | -17.3 dB | -15.1 dB (ss_085C_1v62) | -8 dB | sparam |
-| S11, gate coil 5 % and DC block 10 % off, both modes | | -13.9 dB | -13.1 dB (ss_085C_1v62, low gain) | -8 dB | sparam |
-| Rollett K, least from 10 MHz to 10 GHz | 5.76 | 5.58 | 3.60 (ff_n40C_1v98) | 1 min | stability |
-| Rollett K, VDD and VESD wires 0.1 to 2 nH, both modes | | 5.58 | 3.60 (ff_n40C_1v98, high gain) | 1 min | stability |
-| Rollett K, port 1 at the pad, both modes | | 1.81 | 1.20 (ss_085C_1v62, high gain) | 1 min | stability_pad |
+| Noise figure at 915 MHz, high gain | 1.40 dB | 1.47 dB | 1.90 dB (ss_085C_1v62) | 3.5 dB | noise |
+| Noise figure at 915 MHz, low gain | 5.09 dB | 5.34 dB | 6.41 dB (ss_085C_1v62) | 6.5 dB | noise |
+| Voltage gain, available source voltage to mixer node, high gain | 26.8 dB | 26.1 dB | 24.8 dB (ss_085C_1v62) | 16 dB min | noise |
+| Gain step, high less low gain | 12.2 dB | 11.8 dB | 11.6 dB (ff_n40C_1v98) | 10 to 14 dB | modes |
+| Gain of a -40 dBm tone after power-up | 26.8 dB | 26.1 dB | 24.8 dB (ss_085C_1v62) | 16 dB min | tran |
+| S11, worst from 902 to 928 MHz, high gain | -16.8 dB | -16.9 dB | -15.0 dB (ss_085C_1v62) | -8 dB | sparam |
+| S11, worst from 902 to 928 MHz, low gain | -13.4 dB | -17.3 dB | -15.2 dB (ss_085C_1v62) | -8 dB | sparam |
+| S11, gate coil 5 % and DC block 10 % off, both modes | | -13.9 dB | -13.2 dB (ss_085C_1v62, low gain) | -8 dB | sparam |
+| Rollett K, least from 10 MHz to 10 GHz | 4.63 | 4.50 | 2.96 (ff_n40C_1v98) | 1 min | stability |
+| Rollett K, VDD and VESD wires 0.1 to 2 nH, both modes | | 4.50 | 2.96 (ff_n40C_1v98, high gain) | 1 min | stability |
+| Rollett K, port 1 at the pad, both modes | | 1.78 | 1.19 (ss_085C_1v62, high gain) | 1 min | stability_pad |
 | abs(Delta), greatest from 10 MHz to 10 GHz | 0.9988 | 0.9994 | 0.9995 (ss_n40C_1v62) | 1 | stability |
 | Supply current with reference, high gain | 3.17 mA | 3.17 mA | | 6 mA | tran |
-| Supply current with reference, low gain | | 3.18 mA | | 6 mA | gain_step |
+| Supply current with reference, low gain | | 3.19 mA | | 6 mA | gain_step |
 | VDD pin current, EN low | | 0.7 nA | 2.9 nA (ss_085C_1v62) | 1 uA | turn_on |
-| Turn-on, EN rising to gain within 1 dB | | 6.0 us | 6.8 us (ff_n40C_1v98) | 20 us | turn_on |
-| Gain-step settling to within 1 dB | | 39 ns | 80 ns (ss_n40C_1v62) | 1 us | gain_step |
+| Turn-on, EN rising to gain within 1 dB | | 6.0 us | 6.7 us (ff_n40C_1v98) | 20 us | turn_on |
+| Gain-step settling to within 1 dB | | 40 ns | 79 ns (ss_n40C_1v62) | 1 us | gain_step |
 | Gate resistance from the GDS | 0.71 ohm | 0.71 ohm | 0.87 ohm (res high) | 1.5 ohm | noise |
 | Model NF less transistor NF, magnitude | | 0.019 dB | 0.020 dB (ss_085C_1v62) | 0.3 dB | model |
-| IIP3 from the model, tones at 914 and 916 MHz | | -2.5 dBm | -5.5 dBm (ff_n40C_1v98) | -12 dBm min | model |
-| Pad diode capacitance at 0 V, with wiring | | 90 fF | 104 fF (ss_085C_1v62) | 150 fF | esd_cap |
+| IIP3 from the model, tones at 914 and 916 MHz | | -2.5 dBm | -5.7 dBm (ff_n40C_1v98) | -12 dBm min | model |
+| Pad diode capacitance at 0 V, with wiring | | 92 fF | 106 fF (ss_085C_1v62) | 150 fF | esd_cap |
 
 The records in doc/ give the large-signal figures, which `signoff run` does
 not judge. Two-tone IIP3 is -2.9 dBm at typical and -6.1 dBm at ff_n40C_1v98
@@ -92,7 +92,10 @@ architecture's budget of -10 dBm and stays in signoff/pending, with three
 recorded attempts in doc/p1db_attempts.rst. Every transistor stays within the
 kit's 1.95 V up to -14.5 dBm of input in high gain and at least -5.0 dBm in
 low gain (`make stress`). The crossings of supply, temperature and passives
-are in doc/crossings.rst (`make crossings`).
+are in doc/crossings.rst (`make crossings`). The linearity, stress and crossings records were made
+before the load cell's MIM decoupling, the coil loss that follows the corner
+and the pad cell's wide rails, which moved the high-gain NF by less than
+0.01 dB and the low-gain NF by up to 0.18 dB.
 
 ## 3. Ports
 
@@ -150,7 +153,9 @@ kit under PDK_ROOT and `signoff` must be on the machine.
 | `make plots` | every datasheet plot: freq-plots, linearity and layout-plot |
 
 CI runs `.ci/run`, which installs what it uses and calls `make typical`,
-`make clean`, `make test` and `make all`, then prints signoff/pending. The
+`make clean`, `make test` and `make all`, then prints signoff/pending. On a
+clean clone it took 4 minutes 6 seconds on 8 cores, of which `make typical`
+took 64 seconds. The
 sweeps, the linearity runs and the crossings are outside CI, and their records
 are in doc/.
 
@@ -161,7 +166,10 @@ its own configuration, which runs Magic DRC and the kit's KLayout deck, netgen
 LVS against the cell's netlist in ip/, and one row with that cell extracted at
 every corner: signoff/bielna_core.toml and signoff/bielna_bias.toml the noise
 figure, signoff/bielna_load.toml the gain and signoff/bielna_esd.toml the pad
-capacitance. The first three include the locked limits of their cell.
+capacitance. signoff/bielna_gate_coil.toml runs DRC on the drawn gate coil,
+compares each half as a met5 resistor in LVS, and holds its area, each half's
+extracted continuity and the inductance of the model written from the drawing.
+The first three include the locked limits of their cell.
 signoff/bielna_bias.toml plants Rb drawn with its segments' width and length
 swapped, which its row catches. signoff/bielna.toml judges the whole amplifier
 with every cell extracted and includes the locked limits in
