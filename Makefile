@@ -9,6 +9,10 @@ EXTRACT := signoff extract signoff/bielna_core.toml bielna_core \
            && signoff extract signoff/bielna_bias.toml bielna_bias \
            && signoff extract signoff/bielna_load.toml bielna_load
 BENCHES := tran noise sparam stability modes turn_on gain_step stability_pad
+# The half core's rows are half as long, so four met3 trunks keep the
+# single-ended core's trunk pitch. Seven would cover most of the rows and add
+# 5 fF from G to MID.
+CORE_DIFF := --cell bielna_core_diff --m1-fingers 220 --m1-width 2.31 --m3-fingers 4 --feeds 4
 
 .PHONY: all install gmid layout layout-plot area bias-sweep cascode-sweep supply-case linearity linearity-extracted crossings match-centre coil-sweep freq-plots touchstone plots model typical test signoff clean
 
@@ -26,6 +30,9 @@ install:
 layout: install
 	$(PYTHON) layout/bielna_core.py build/gds/bielna_core.gds
 	$(PYTHON) scripts/gate_resistance.py build/gds/bielna_core.gds --spice build/gate/bielna_gate.spice
+	$(PYTHON) layout/bielna_core.py build/gds/bielna_core_diff.gds $(CORE_DIFF)
+	$(PYTHON) scripts/gate_resistance.py build/gds/bielna_core_diff.gds --cell bielna_core_diff \
+		--param rgate_diff --spice build/gate/bielna_gate_diff.spice
 	$(PYTHON) layout/bielna_bias.py build/gds/bielna_bias.gds
 	$(PYTHON) layout/bielna_load.py build/gds/bielna_load.gds
 	$(PYTHON) layout/bielna_esd.py build/gds/bielna_esd.gds
@@ -37,6 +44,7 @@ layout: install
 
 layout-plot: install
 	$(PYTHON) layout/bielna_core.py build/gds/bielna_core.gds --png doc/bielna_core_layout.png
+	$(PYTHON) layout/bielna_core.py build/gds/bielna_core_diff.gds $(CORE_DIFF) --png doc/bielna_core_diff_layout.png
 	$(PYTHON) layout/bielna_bias.py build/gds/bielna_bias.gds --png doc/bielna_bias_layout.png
 	$(PYTHON) layout/bielna_load.py build/gds/bielna_load.gds --png doc/bielna_load_layout.png
 	$(PYTHON) layout/bielna_esd.py build/gds/bielna_esd.gds --png doc/bielna_esd_layout.png

@@ -8,15 +8,33 @@ from pathlib import Path
 
 import gdstk
 
+
+# -----------------------------------------------------------------------------
+# Options
+# -----------------------------------------------------------------------------
+def options():
+    parser = argparse.ArgumentParser(description="Draw the BIELNA core")
+    parser.add_argument("gds")
+    parser.add_argument("--png")
+    parser.add_argument("--cell", default="bielna_core")
+    parser.add_argument("--m1-fingers", type=int, default=180)
+    parser.add_argument("--m1-width", type=float, default=4.11, help="um a finger")
+    parser.add_argument("--m3-fingers", type=int, default=6)
+    parser.add_argument("--feeds", type=int, default=7, help="met3 trunks over the rows")
+    return parser.parse_args()
+
+
+ARGS = options()
+
 # -----------------------------------------------------------------------------
 # Devices (um)
 # -----------------------------------------------------------------------------
-M1_FINGERS = 180
-M1_WIDTH   = 4.11
+M1_FINGERS = ARGS.m1_fingers
+M1_WIDTH   = ARGS.m1_width
 M1_LENGTH  = 0.25
 M2_WIDTH   = 5.0
 M2_LENGTH  = 0.15
-M3_FINGERS = M1_FINGERS // 30
+M3_FINGERS = ARGS.m3_fingers
 
 # Split cascode M2C, M2A and M2B, left to right: fingers, drain, gate
 M2_GROUPS = [(12, "VDD", "VGC"), (4, "D", "VCAS"), (12, "D", "VGB")]
@@ -25,7 +43,7 @@ M2_FINGERS = sum(fingers for fingers, _, _ in M2_GROUPS)
 DUMMIES     = 2
 HEAD_LICONS = 2
 HEAD_MCONS  = 2
-FEEDS       = 7
+FEEDS       = ARGS.feeds
 
 # -----------------------------------------------------------------------------
 # Layers and rules (nm)
@@ -94,12 +112,15 @@ def row_plan(rows):
 
 
 # Fewest rows that keep every row and both halves beside M3 even
-assert M3_FINGERS * 30 == M1_FINGERS and M3_FINGERS % 2 == 0, "M1 fingers must be a multiple of 60"
-ROWS = next(rows for rows in range(2, 9) if row_plan(rows))
+assert M3_FINGERS % 2 == 0 and M1_FINGERS % M3_FINGERS == 0, \
+    "M3 fingers must be even and divide the M1 fingers"
+RATIO = M1_FINGERS // M3_FINGERS
+ROWS = next((rows for rows in range(2, 9) if row_plan(rows)), None)
+assert ROWS, "no plan of 2 to 8 rows keeps the rows and M3's neighbours even"
 PER_ROW, M3_PER_ROW = row_plan(ROWS)
 assert P1 - HEAD_WIDTH >= 210, "M1 heads closer than the poly space"
 
-cell = gdstk.Cell("bielna_core")
+cell = gdstk.Cell(ARGS.cell)
 
 
 def rect(layer, x0, y0, x1, y1):
@@ -488,11 +509,7 @@ def write_png(path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the BIELNA core")
-    parser.add_argument("gds")
-    parser.add_argument("--png")
-    args = parser.parse_args()
-
+    args = ARGS
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
     Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
@@ -502,6 +519,7 @@ def main():
         write_png(args.png)
 
     width, height = (outer[2] - outer[0]) / 1000, (outer[3] - outer[1]) / 1000
+    print(f"{cell.name}: M1 {M1_FINGERS} x {M1_WIDTH} um, M3 {M3_FINGERS} fingers at ratio {RATIO}")
     print(f"rows {ROWS} x {PER_ROW} fingers, pitch {P1 / 1000:.3f} um, "
           f"strips {INNER / 1000:.3f} inner {OUTER / 1000:.3f} outer")
     print(f"gate heads {HEAD_LICONS} licons and {HEAD_MCONS} mcons, {FEEDS} met3 trunks")
