@@ -6,8 +6,8 @@
 .include bielna_coil.spice
 .include ../build/gate_coil/bielna_gate_coil.spice
 
-* M1's gate resistance, 220 fingers of 2.31 um contacted at both ends
-.param rgate_diff = {(rp1*2.31/(12*0.25) + (rcp1 + rcl1)/2/2)/220 + 0.05}
+* M1's gate resistance rgate_diff, from the drawn half core
+.include ../build/gate/bielna_gate_diff.spice
 
 * source coil, centred on one half by make coil-sweep
 .param lsource_diff=2.38n

@@ -35,8 +35,8 @@ def draw(folder, name="case", **options):
     return gate_fingers.draw(folder / f"{name}.gds", width=WIDTH, length=LENGTH, **options)
 
 
-def run(gds, spice=None, env=None):
-    command = [sys.executable, str(SCRIPT), str(gds)]
+def run(gds, spice=None, env=None, options=()):
+    command = [sys.executable, str(SCRIPT), str(gds), *options]
     if spice is not None:
         command += ["--spice", str(spice)]
     return subprocess.run(command, capture_output=True, text=True, timeout=60,
@@ -203,6 +203,26 @@ def test_expression_in_ngspice(tmp_path):
     match = re.search(r"1/abs\(i\(v1\)\) = (\S+)", check.stdout)
     assert match, check.stdout + check.stderr
     assert float(match.group(1)) == pytest.approx(float(printed(result.stdout)["rg_ohm_high"]), rel=1e-5)
+
+
+def test_named_cell_and_param(tmp_path):
+    default = run(draw(tmp_path, "default"), tmp_path / "default.spice")
+    named = run(draw(tmp_path, "named", cell_name="half"), tmp_path / "named.spice",
+                options=["--cell", "half", "--param", "rgate_half"])
+    assert named.returncode == 0, named.stderr
+    assert printed(named.stdout) == printed(default.stdout)
+    text = (tmp_path / "named.spice").read_text()
+    expression = re.search(r"(?m)^\.param rgate = \{(.+)\}$",
+                           (tmp_path / "default.spice").read_text()).group(1)
+    assert f".param rgate_half = {{{expression}}}" in text.splitlines()
+
+
+def test_bad_param_name(tmp_path):
+    spice = tmp_path / "gate.spice"
+    result = run(draw(tmp_path), spice, options=["--param", "2rg"])
+    assert result.returncode != 0
+    assert "--param" in result.stderr
+    assert not spice.exists()
 
 
 # -----------------------------------------------------------------------------
