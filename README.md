@@ -29,6 +29,9 @@ The differential version with an integrated gate coil is the next step
 one symmetric octagonal spiral, cut at its centre into the two halves' gate
 coils, whose model is written from the drawing. It was chosen by the noise
 figure that it gives on one half (`make coil-sweep`, doc/coil_sweep.rst). The
+core of each half (bielna_core_diff) is drawn by the core's script with M1 at
+220 fingers of 2.31 um and M3 at four fingers (ratio 55), with the same split
+cascode, and M1's gate resistance is taken from that drawing. The
 differential top level is not built yet and is listed in signoff/pending.
 
 ```
@@ -128,7 +131,7 @@ kit under PDK_ROOT and `signoff` must be on the machine.
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the five cells (build/gds/), writes M1's gate resistance (build/gate/bielna_gate.spice), the gate coil's model (build/gate_coil/) and the pad cell's netlist for simulation |
+| `make layout` | draws the six cells (build/gds/), writes M1's gate resistance of both cores (build/gate/bielna_gate.spice, bielna_gate_diff.spice), the gate coil's model (build/gate_coil/) and the pad cell's netlist for simulation |
 | `make typical` | every bench at tt_027C_1v80, printing the table of rows |
 | `make test` | the tests: pytest, then `signoff run` whole on each configuration in signoff/ |
 | `make gmid` | gm/ID tables of nfet_01v8 (doc/gmid.rst) |
@@ -162,6 +165,8 @@ LVS against the cell's netlist in ip/, and one row with that cell extracted at
 every corner: signoff/bielna_core.toml and signoff/bielna_bias.toml the noise
 figure, signoff/bielna_load.toml the gain and signoff/bielna_esd.toml the pad
 capacitance. The first three include the locked limits of their cell.
+signoff/bielna_core_diff.toml judges the differential version's half core at
+its five corners by M1's drain current from 50 uA (tb/core_diff_bias.spice).
 signoff/bielna_bias.toml plants Rb drawn with its segments' width and length
 swapped, which its row catches. signoff/bielna.toml judges the whole amplifier
 with every cell extracted and includes the locked limits in
@@ -185,10 +190,10 @@ omit are listed in section 6.2 of the datasheet.
 
 | Folder | Contents |
 |---|---|
-| ip/ | bielna_core, bielna_bias, bielna_load, bielna_esd, bielna_coil, bielna_gate_coil (the drawn coil's LVS netlist) and the top cell bielna |
+| ip/ | bielna_core, bielna_bias, bielna_load, bielna_esd, bielna_coil, bielna_gate_coil (the drawn coil's LVS netlist) and the top cell bielna; bielna_core_diff and the first cut of the top cell bielna_diff |
 | model/ | the noise and linearity model (bielna_model.py) and its command bench (model_bench.py) |
-| layout/ | the gdstk scripts of the five drawn cells; the gate coil's script also writes its model |
-| tb/ | the benches (tran, noise, sparam, stability, stability_pad, modes, turn_on, gain_step, esd_cap, gate_coil), board parts, the gm/ID deck and the crossings configuration |
+| layout/ | the gdstk scripts of the drawn cells (the core's script draws both cores); the gate coil's script also writes its model |
+| tb/ | the benches (tran, noise, sparam, stability, stability_pad, modes, turn_on, gain_step, esd_cap, gate_coil, core_diff_bias), board parts, the gm/ID deck and the crossings configuration |
 | scripts/ | noise figure report, gain-step envelope, gate resistance from the GDS, two-tone and stress runs, sweeps and their netlist builder |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
