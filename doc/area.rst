@@ -46,14 +46,23 @@ Table 19 gives the coil estimates.
 A coil's skin and substrate losses at 915 MHz lower its Q below the DC figure,
 so a drawn coil meeting Q 8 will be larger than this estimate.
 
-The differential version carries its gate coils on chip, as one drawn spiral
-whose halves are the two sides' gate coils. Table 20 gives its area from the
-GDS. It is not part of the single-ended total above.
+The differential version bielna_diff has two halves, each with its own core,
+bias cell, load cell, pad diodes, pad, tank coil and source coil, and one
+drawn spiral whose halves are the two sides' gate coils. Table 20 gives its
+area, the gate coil from its GDS and the other coils estimated as above.
 
-.. table:: Table 20. Integrated gate coil of the differential version
+.. table:: Table 20. On-chip area of the differential version
 
-   ================  =====================================  =============  ==========  ======
-   Block             Contents                               Size (um)      Area (um2)  Source
-   ================  =====================================  =============  ==========  ======
-   bielna_gate_coil  both gate coils, one symmetric spiral  588.2 x 588.2  346,038     GDS
-   ================  =====================================  =============  ==========  ======
+   ====================  ================================================  =============  ==========  ========================
+   Block                 Contents                                          Size (um)      Area (um2)  Source
+   ====================  ================================================  =============  ==========  ========================
+   2 x bielna_core_diff  input device, split cascode and mirror of a half  53.5 x 47.6    5,084       GDS
+   2 x bielna_bias       Rb, bypasses, gate filter, mode switches          71.5 x 59.1    8,447       GDS
+   2 x bielna_load       tank capacitor, de-Q resistor, 52 pF decoupling   124.0 x 120.0  29,760      GDS
+   2 x bielna_esd        pad diodes                                        23.2 x 18.9    873         GDS
+   bielna_gate_coil      both gate coils, one symmetric spiral             588.2 x 588.2  346,038     GDS
+   2 x pad               RFINP and RFINN bond pads                         60 x 60        7,200       estimate
+   2 x tank coil         17 nH, met5 spiral                                415 x 415      345,126     estimate
+   2 x source coil       2.38 nH, met5 spiral                              409 x 409      333,785     estimate
+   total                                                                                  1,076,313   coils and pads estimated
+   ====================  ================================================  =============  ==========  ========================

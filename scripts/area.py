@@ -26,6 +26,10 @@ CELLS = (("bielna_core", "input device, split cascode and mirror"),
          ("bielna_load", "tank capacitor, de-Q resistor, 52 pF decoupling"),
          ("bielna_esd", "pad diodes"))
 GATE_COIL = ("bielna_gate_coil", "both gate coils, one symmetric spiral")
+DIFF_CELLS = (("bielna_core_diff", "input device, split cascode and mirror of a half"),
+              ("bielna_bias", "Rb, bypasses, gate filter, mode switches"),
+              ("bielna_load", "tank capacitor, de-Q resistor, 52 pF decoupling"),
+              ("bielna_esd", "pad diodes"))
 
 # -----------------------------------------------------------------------------
 # Coil estimate
@@ -178,27 +182,55 @@ def write_record(path):
     lines += gmid.wrap(
         "A coil's skin and substrate losses at 915 MHz lower its Q below the DC figure, so a "
         "drawn coil meeting Q 8 will be larger than this estimate.")
-    width, height = cell_area(GATE_COIL[0])
+    diff_rows, diff_total = differential_rows(sheet)
     lines += [""]
     lines += gmid.wrap(
-        "The differential version carries its gate coils on chip, as one drawn spiral whose "
-        "halves are the two sides' gate coils. Table 20 gives its area from the GDS. It is not "
-        "part of the single-ended total above.")
-    lines += ["", ".. table:: Table 20. Integrated gate coil of the differential version", ""]
+        "The differential version bielna_diff has two halves, each with its own core, bias "
+        "cell, load cell, pad diodes, pad, tank coil and source coil, and one drawn spiral whose "
+        "halves are the two sides' gate coils. Table 20 gives its area, the gate coil from its "
+        "GDS and the other coils estimated as above.")
+    lines += ["", ".. table:: Table 20. On-chip area of the differential version", ""]
     lines += ["   " + line for line in gmid.format_table(
-        ["Block", "Contents", "Size (um)", "Area (um2)", "Source"],
-        [[GATE_COIL[0], GATE_COIL[1], f"{width:.1f} x {height:.1f}", f"{width * height:,.0f}", "GDS"]])]
+        ["Block", "Contents", "Size (um)", "Area (um2)", "Source"], diff_rows)]
     lines.append("")
     Path(path).write_text("\n".join(lines))
-    return total
+    return total, diff_total
+
+
+def differential_rows(sheet):
+    top = (ROOT / "ip" / "bielna_diff.spice").read_text()
+    source = re.search(r"(?m)^\.param\s+lsource_diff\s*=\s*([0-9.]+)n", top)
+    tank = re.search(r"(?m)^XLCP\s+\S+\s+\S+\s+bielna_coil\s+l=([0-9.]+)n", top)
+    if not source or not tank:
+        raise RuntimeError("ip/bielna_diff.spice: no lsource_diff or XLCP line")
+    rows, total = [], 0.0
+    for name, content in DIFF_CELLS:
+        width, height = cell_area(name)
+        total += 2 * width * height
+        rows.append([f"2 x {name}", content, f"{width:.1f} x {height:.1f}", f"{2 * width * height:,.0f}", "GDS"])
+    width, height = cell_area(GATE_COIL[0])
+    total += width * height
+    rows.append([GATE_COIL[0], GATE_COIL[1], f"{width:.1f} x {height:.1f}", f"{width * height:,.0f}", "GDS"])
+    pad = PAD_UM ** 2
+    total += 2 * pad
+    rows.append(["2 x pad", "RFINP and RFINN bond pads", f"{PAD_UM:.0f} x {PAD_UM:.0f}", f"{2 * pad:,.0f}",
+                 "estimate"])
+    for label, henry in (("2 x tank coil", float(tank.group(1)) * 1e-9),
+                         ("2 x source coil", float(source.group(1)) * 1e-9)):
+        side = smallest_coil(henry, sheet)["outer"] * 1e6
+        total += 2 * side ** 2
+        rows.append([label, f"{henry * 1e9:g} nH, met5 spiral", f"{side:.0f} x {side:.0f}",
+                     f"{2 * side ** 2:,.0f}", "estimate"])
+    rows.append(["total", "", "", f"{total:,.0f}", "coils and pads estimated"])
+    return rows, total
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--record", required=True)
     options = parser.parse_args(argv)
-    total = write_record(options.record)
-    print(f"total on-chip area {total:,.0f} um2")
+    total, diff_total = write_record(options.record)
+    print(f"total on-chip area {total:,.0f} um2, differential version {diff_total:,.0f} um2")
     return 0
 
 
