@@ -804,12 +804,15 @@ def model_text(plan, sections=SECTIONS):
                                f"r={{{value:.6g}*{sheet_name}*{ac}}}")
 
     # -------------------------------------------------------------------------
+    # Both ladders run pad to gate, but k is taken with the N current leaving
+    # by PADN, so the coupling is entered with its sign turned over. With +k
+    # the differential mode read L half less M (2.1 nH a side).
     lines.append(".subckt bielna_gate_coil_model PADP GATEP PADN GATEN VSS")
     ladder("P", "PADP", "GATEP", values["half"] / sections, lines)
     ladder("N", "PADN", "GATEN", values["half"] / sections, lines)
     for a in range(sections):
         for b in range(sections):
-            lines.append(f"KP{a + 1}N{b + 1} LP{a + 1} LN{b + 1} {values['k'] / sections:.6f}")
+            lines.append(f"KP{a + 1}N{b + 1} LP{a + 1} LN{b + 1} {-values['k'] / sections:.6f}")
     for k, c in enumerate(result["nodes"]):
         shunt(f"P{k}", name_of("P", k, "PADP", "GATEP"), c, lines)
         shunt(f"N{k}", name_of("N", k, "PADN", "GATEN"), c, lines)

@@ -12,16 +12,23 @@ noiseless in the deck, so its 290 K noise is added here:
 
 where H is the gain from the EMF and N_out the output noise density in
 V^2/Hz. The gain printed is from the available source voltage (EMF / 2).
+
+With --differential the deck is the differential bench: the EMF drives an
+ideal balun with noiseless legs, R_s is the 100 ohm differential source, the
+output is RFOUTP - RFOUTN, and the devices of both halves are grouped.
 """
 
+import argparse
 import math
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 SOURCE_OHM = 50.0
+DIFFERENTIAL_SOURCE_OHM = 100.0
 
 # Contributor groups, by device path in the noise bench
 GROUPS = [
@@ -40,14 +47,33 @@ GROUPS = [
     ("float_ties",  r"xdut\.x(core|bias)\.rfloat\d+$"),
 ]
 
+# Contributor groups of the differential bench, both halves together
+DIFFERENTIAL_GROUPS = [
+    ("gate_coil",   r"xdut\.xlg\."),
+    ("rg",          r"xdut\.rg[pn]$"),
+    ("esd",         r"xdut\.xesd[pn]\."),
+    ("source_coil", r"xdut\.xls[pn]\."),
+    ("m1",          r"xdut\.xcore[pn]\.xm1\."),
+    ("m2",          r"xdut\.xcore[pn]\.xm2[abc]?\."),
+    ("cascode_gate", r"xdut\.xbias[pn]\.xrc\d*\."),
+    ("mode_switches", r"xdut\.xbias[pn]\.x(en|sh|gl|pb|nb|pc|nc)[a-z0-9]*\.|xmodes\."),
+    ("tank",        r"xdut\.xload[pn]\.|xdut\.xlc[pn]\.|xmix\."),
+    ("rb_mirror",   r"xdut\.xbias[pn]\.xrb\d*\.|xdut\.xcore[pn]\.xm3\."),
+    ("wires",       r"xdut\.rw[a-z]*$"),
+    ("supply",      r"xsup\.|xesds\.|xgnd\."),
+    ("float_ties",  r"xdut\.x(core|bias)[pn]\.rfloat\d+$"),
+]
+
 # Core devices by the net on their gate, which holds for the schematic and
 # for the extracted core, whose devices are renamed X0, X1 and so on
 CORE = re.compile(r"^xdut\.xcore\.([^.]+)\.")
+DIFFERENTIAL_CORE = re.compile(r"^xdut\.xcore[pn]\.([^.]+)\.")
 CORE_GATES = {"g": "m1", "vcas": "m2", "vgb": "m2", "vgc": "m2", "iref": "rb_mirror"}
 
 # Extracted bias devices: transistors by gate net, resistor segments by the
 # ports that their series chain joins
 BIAS = re.compile(r"^xdut\.xbias\.([^.]+)\.")
+DIFFERENTIAL_BIAS = re.compile(r"^xdut\.xbias[pn]\.([^.]+)\.")
 BIAS_GATES = {"en", "enb", "gain_low", "gl", "glb"}
 BIAS_CHAINS = {frozenset({"vdd", "vcas"}): "cascode_gate",
                frozenset({"iref", "g"}): "rb_mirror"}
@@ -58,6 +84,13 @@ DEVICE = re.compile(r"^onoise[._]([a-z])\.(.+)$")
 
 class NoiseFileError(ValueError):
     pass
+
+
+# Source and device names of each bench
+Bench = namedtuple("Bench", "source_ohm groups core core_cell bias")
+SINGLE_ENDED = Bench(SOURCE_OHM, GROUPS, CORE, "bielna_core", BIAS)
+DIFFERENTIAL = Bench(DIFFERENTIAL_SOURCE_OHM, DIFFERENTIAL_GROUPS, DIFFERENTIAL_CORE,
+                     "bielna_core_diff", DIFFERENTIAL_BIAS)
 
 
 def read_vectors(path):
@@ -104,15 +137,15 @@ def noise_figure(values, source_ohm=SOURCE_OHM):
     return factor, 2.0 * abs(gain), source_term
 
 
-def core_devices(path):
-    """Group of every transistor of bielna_core in a cells file, by gate net."""
+def core_devices(path, cell="bielna_core"):
+    """Group of every transistor of the core cell in a cells file, by gate net."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise NoiseFileError(f"cannot read {path}: {error.strerror}")
-    body = re.search(r"(?ims)^\.subckt\s+bielna_core\b.*?$(.*?)^\.ends", text)
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", text)
     if not body:
-        raise NoiseFileError(f"{path}: no subcircuit bielna_core")
+        raise NoiseFileError(f"{path}: no subcircuit {cell}")
     owners = {}
     for line in re.sub(r"\n\+", " ", body.group(1)).splitlines():
         fields = line.lower().split()
@@ -123,7 +156,7 @@ def core_devices(path):
             raise NoiseFileError(f"{path}: core device {fields[0]} has its gate on {gate}")
         owners[fields[0]] = CORE_GATES[gate]
     if not owners:
-        raise NoiseFileError(f"{path}: no transistor in bielna_core")
+        raise NoiseFileError(f"{path}: no transistor in {cell}")
     return owners
 
 
@@ -172,8 +205,9 @@ def bias_devices(path):
     return owners
 
 
-def owner_of(device, groups, core, bias=None):
-    for pattern, owners, cell in ((CORE, core, "bielna_core"), (BIAS, bias, "bielna_bias")):
+def owner_of(device, groups, core, bias=None, bench=None):
+    bench = bench or SINGLE_ENDED
+    for pattern, owners, cell in ((bench.core, core, bench.core_cell), (bench.bias, bias, "bielna_bias")):
         if owners is not None:
             match = pattern.match(device)
             if match:
@@ -183,7 +217,7 @@ def owner_of(device, groups, core, bias=None):
     return [name for name, pattern in groups if re.search(pattern, device)]
 
 
-def group_shares(values, source_term, groups=GROUPS, core=None, bias=None):
+def group_shares(values, source_term, groups=GROUPS, core=None, bias=None, bench=None):
     """Added noise factor of each group; every device must fall in one.
 
     With core, the map of core_devices, the core's transistors are grouped
@@ -197,19 +231,20 @@ def group_shares(values, source_term, groups=GROUPS, core=None, bias=None):
             f"devices add to {total_power:.4e} V2/Hz, spectrum is {spectrum:.4e}")
     terms = {name: 0.0 for name, _ in groups}
     for device, density in totals.items():
-        owners = owner_of(device, groups, core, bias)
+        owners = owner_of(device, groups, core, bias, bench)
         if len(owners) != 1:
             raise NoiseFileError(f"device {device} is in groups {owners or 'none'}")
         terms[owners[0]] += density ** 2 / source_term
     return terms
 
 
-def report(path, cells=None):
+def report(path, cells=None, differential=False):
+    bench = DIFFERENTIAL if differential else SINGLE_ENDED
     values = read_vectors(path)
-    factor, gain, source_term = noise_figure(values)
-    core = core_devices(cells) if cells else None
+    factor, gain, source_term = noise_figure(values, bench.source_ohm)
+    core = core_devices(cells, bench.core_cell) if cells else None
     bias = bias_devices(cells) if cells else None
-    terms = group_shares(values, source_term, core=core, bias=bias)
+    terms = group_shares(values, source_term, bench.groups, core, bias, bench)
     lines = [f"nf_db = {10.0 * math.log10(factor):.4f}",
              f"gain_db = {20.0 * math.log10(gain):.4f}",
              f"f_minus_1 = {factor - 1.0:.5f}"]
@@ -220,10 +255,15 @@ def report(path, cells=None):
 
 
 def main(argv):
-    path = Path(argv[1]) if len(argv) > 1 else Path("noise_vectors.txt")
-    cells = Path(argv[2]) if len(argv) > 2 else None
+    parser = argparse.ArgumentParser(description="Noise figure from one .noise point")
+    parser.add_argument("vectors", nargs="?", type=Path, default=Path("noise_vectors.txt"))
+    parser.add_argument("cells", nargs="?", type=Path,
+                        help="the cells file of the run, to group renamed core and bias devices")
+    parser.add_argument("--differential", action="store_true",
+                        help="100 ohm differential source and the devices of both halves")
+    arguments = parser.parse_args(argv[1:])
     try:
-        lines = report(path, cells)
+        lines = report(arguments.vectors, arguments.cells, arguments.differential)
     except (OSError, NoiseFileError) as error:
         print(f"noise_report: {error}", file=sys.stderr)
         return 1

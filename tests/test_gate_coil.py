@@ -252,6 +252,40 @@ def test_inductance_matches_figures(model_file, tmp_path):
     assert found["r_side"] == pytest.approx(expected["r_side_915"], rel=0.005)
 
 
+def test_coupled_model_matches_half(model_file, tmp_path):
+    # Pads driven in antiphase with both gates grounded must see the half
+    # model's inductance, pads in phase L half less M
+    params = "\n".join(f".param {key}={value}" for key, value in kit_parameters()["typical"].items())
+    deck = f"""* coupled gate coil against its differential-mode half
+{params}
+.include {model_file}
+.temp 27
+VD PADP 0 dc 0 ac 0.5
+ED PADN 0 PADP 0 -1
+XD PADP 0 PADN 0 0 bielna_gate_coil_model
+VC PADC 0 dc 0 ac 1
+XC PADC 0 PADC 0 0 bielna_gate_coil_model
+VH PADH 0 dc 0 ac 1
+XH PADH 0 0 bielna_gate_coil_half
+.control
+set num_threads=1
+ac lin 1 100e6 100e6
+let l_differential = imag(v(padp)/(-i(vd)))/(2*pi*100e6)
+let l_common = imag(2*v(padc)/(-i(vc)))/(2*pi*100e6)
+let l_half = imag(v(padh)/(-i(vh)))/(2*pi*100e6)
+echo "l_differential = $&l_differential"
+echo "l_common = $&l_common"
+echo "l_half = $&l_half"
+.endc
+.end
+"""
+    found = values(ngspice(deck, tmp_path), "l_differential", "l_common", "l_half")
+    split = coil.inductance(coil.Plan(**{key: coil.DEFAULTS[key] for key in ("turns", "width", "spacing", "outer")}))
+    assert found["l_differential"] == pytest.approx(found["l_half"], rel=0.01)
+    assert found["l_common"] < 0.2 * found["l_differential"]
+    assert found["l_common"] * 1e9 == pytest.approx((split["half"] - split["mutual"]) * 1e9, rel=0.1)
+
+
 def test_noise_is_that_of_the_loss(model_file, tmp_path):
     # Nyquist: a passive one-port at one temperature has 4 k T Re(Z)
     params = "\n".join(f".param {key}={value}" for key, value in kit_parameters()["typical"].items())
