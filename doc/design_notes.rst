@@ -616,6 +616,109 @@ with the kit's 30 C reference, and the skin and crowding terms are taken at
 915 MHz. tests/test_gate_coil.py checks that the output noise of one side
 equals 4 k T Re(Z) at 915 MHz, which the earlier model fails with zero.
 
+2.41 Coupling sign of the gate coil model
+-----------------------------------------
+
+The split of the spiral's inductance takes k with the N half's current
+leaving by PADN, so k is positive where the halves' flux adds. The model
+writer entered that k on ladders that both run from pad to gate, where
+ngspice reads a positive coupling as opposing in the differential mode. The
+coupled model (bielna_gate_coil_model) therefore gave 2.14 nH a side driven
+in antiphase, L half less M, and 23.2 nH driven in phase, and the first
+differential noise run read 5.70 dB at typical. The half model that the coil
+sweep used was written apart and is not affected. The writer now enters -k,
+and tests/test_gate_coil.py drives the coupled model in antiphase against the
+half model (23.26 nH against 23.26 nH at 100 MHz) and in phase against L half
+less M (2.18 nH).
+
+2.42 Source coil of the differential version
+--------------------------------------------
+
+The coil sweep centred the source coil on one half at 2.38 nH for S11 at
+-12 dB. On the whole differential amplifier that coil read 7.69 dB in low
+gain at ss_085C_1v62_rhigh against the row's 7.5 dB. The low-gain noise is
+mostly the cascode's partition noise and the output node (2.51 and 1.35 of
+F - 1 there), which fall as the input stage's Gm rises, and a smaller source
+coil raises Gm. It also lowers the input's real part, which is already short
+of the 100 ohm reference (Zdd of 60.8 - j2.4 ohm at 915 MHz, typical, with
+2.38 nH), so Sdd11 rises. Table 8 gives the trade from ``noise_diff`` and
+``sparam_diff`` on the schematic cells with only lsource_diff changed. The
+Sdd11 column is the worst of both modes over the five corners, which is
+ss_085C_1v62 in low gain throughout; the rows at 1.7 and 1.4 nH ran at
+tt_027C_1v80, ss_085C_1v62 and ss_085C_1v62_rhigh only.
+
+.. table:: Table 8. Source coil against noise figure and Sdd11, schematic
+
+   =======  =============  ==============  =============  ===========
+   Ls (nH)  NF high, tt    NF high, hot    NF low, hot    Sdd11 worst
+   =======  =============  ==============  =============  ===========
+   2.38     2.276 dB       3.264 dB        7.694 dB       -10.26 dB
+   2.0      2.262 dB       3.245 dB        7.389 dB       -9.84 dB
+   1.8      2.256 dB       3.236 dB        7.230 dB       -9.51 dB
+   1.7      2.253 dB       3.232 dB        7.151 dB       -9.32 dB
+   1.4      2.245 dB       3.220 dB        6.918 dB       -8.66 dB
+   =======  =============  ==============  =============  ===========
+
+The hot corner is ss_085C_1v62_rhigh. 1.8 nH is taken. It leaves 0.27 dB on
+the low-gain row for the extracted core, which raised the single-ended
+low-gain noise figure by 0.27 dB at typical, and 1.5 dB on the -8 dB Sdd11
+row. A gate-source capacitor lowers the stage's effective fT and with it
+Gm, so none is added (the coil sweep chose none for this coil too).
+
+2.43 Common-mode stability with shared wires
+--------------------------------------------
+
+The differential mode is stable with margin: K_dd is 7.47 or more and
+abs(Delta_dd) at most 0.9961 over every corner, both modes and every wire at
+0.1 or 2 nH. The common mode is not. K_cc falls below 1 at 62 of the 80
+points of row k_cc, and abs(Delta_cc) reaches 1.19 (schematic cells,
+``signoff sim signoff/bielna_diff.toml stability_diff --schematic``). Two
+loops are seen:
+
+1. Near 245 to 360 MHz the 104 pF of decoupling in the two load cells
+   resonates with the VDD and VSS wires. The common-mode drain current flows
+   across that decoupling and excites it, and the bounce of the die's VSS
+   against the board returns to the gates through the input ports. Every
+   point with 2 nH on VDD or VSS fails here.
+2. Near 1.3 to 1.7 GHz with 2 nH on VSS the common-mode output is almost
+   lossless (abs(Scc22) 0.99) while the reverse transmission through the
+   bouncing VSS reaches abs(Scc12) 0.05.
+
+Each output port is taken to the die's VDD, as the on-chip mixer is in
+tb/board_diff.spice. With the output ports on the board's ground instead,
+which the single-ended benches use because their VSS is ideal, the first cut
+with the 2.38 nH source coil read -62 at its worst point and failed 60 of the
+80 points.
+
+Table 9 gives the attempts. Each changed a copy of ip/bielna_diff.spice (with
+the 1.8 nH source coil) and ran stability_diff on the schematic cells at
+tt_027C_1v80, ff_n40C_1v98 and ss_085C_1v62_rhigh, both modes and the eight
+wire sets, 48 points in all.
+
+.. table:: Table 9. Common-mode stability attempts, 48 points
+
+   ================================================  ======  =============================  ==============
+   Change                                            Failed  Least K_cc                     Most abs(Dcc)
+   ================================================  ======  =============================  ==============
+   None                                              38      -369 (245 MHz, rhigh, low)     1.186
+   Gate stopper, 3 ohm more on each gate             36      -368 (245 MHz, rhigh, low)     1.186
+   Tail, 20 ohm from the joined source coils to VSS  36      -348 (245 MHz, rhigh, low)     1.068
+   Tank centre, 20 ohm from VDD to both tank coils   36      -337 (245 MHz, ff, low)        1.139
+   Supply, tanks and load cells on 10 ohm from VDD   14      -0.25 (1.38 GHz, ff, high)     0.981
+   Supply 10 ohm and tail 20 ohm                     12      0.11 (1.48 GHz, ff, high)      0.984
+   Supply 10 ohm and tail 100 ohm                    0       1.024 (1.66 GHz, ff, high)     0.984
+   ================================================  ======  =============================  ==============
+
+The 10 ohm supply resistor damps the decoupling resonance (the wires' and
+decoupling's characteristic impedance is about 6 ohm) and removes the first
+loop, and a tail resistor then cuts the common-mode gain that drives the
+second. Only the 100 ohm tail meets both rows, and it drops 0.55 V at
+5.5 mA, beyond the cascode's headroom at 1.62 V, so no attempt was taken
+into the top level. A common-mode fix needs a change in the core or the
+package: a tail device in the differential core, damped decoupling drawn
+beside the load cells, or several VSS downbonds that keep the shared VSS
+well under 2 nH.
+
 3. Open points
 ==============
 
@@ -648,3 +751,7 @@ were not run again: doc/linearity_extracted.rst, whose levels now take over
 15 minutes each with the load cell's 1,115 decoupling transistors extracted,
 doc/crossings.rst, whose rerun was stopped unfinished, and the sizing records
 doc/bias_sweep.rst, doc/cascode_sweep.rst and doc/p1db_attempts.rst.
+
+The differential version's rows k_cc and k_cc_delta are missed on the
+schematic cells with 2 nH on the shared VDD or VSS wire (2.43), and they stand
+in signoff/pending.

@@ -9,8 +9,10 @@
 * M1's gate resistance, 220 fingers of 2.31 um contacted at both ends
 .param rgate_diff = {(rp1*2.31/(12*0.25) + (rcp1 + rcl1)/2/2)/220 + 0.05}
 
-* source coil, centred on one half by make coil-sweep
-.param lsource_diff=2.38n
+* Source coil, re-centred from the sweep's 2.38 nH on the whole differential
+* amplifier. The low-gain cascode and tank noise falls as the input stage's
+* Gm rises, so 1.8 nH holds that noise figure with Sdd11 still below -9.5 dB.
+.param lsource_diff=1.8n
 
 .subckt bielna_diff RFINP RFINN RFOUTP RFOUTN IREF VDD VSS EN GAIN_LOW VESD
 

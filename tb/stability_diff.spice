@@ -22,8 +22,9 @@ IREF VB IREF dc 100u
 * -----------------------------------------------------------------------------
 * Ports and amplifier
 * -----------------------------------------------------------------------------
-* 50 ohm on each input leg and 2 kohm on each output, at {vdd} so that no
-* current flows in their references
+* 50 ohm on each input leg to the board's ground, where the balun is. Each
+* output port is 2 kohm to the die's VDD, as the on-chip mixer is, so that
+* no mixer current returns through the shared wires.
 VP1 INP 0 dc 0 ac 1 portnum 1 z0 50
 VP2 INN 0 dc 0 ac 1 portnum 2 z0 50
 XBLOCK INP INN RFINP RFINN board_blocks
@@ -31,8 +32,8 @@ XDUT RFINP RFINN RFOUTP RFOUTN IREF VDD VSS EN GAIN_LOW VESD bielna_diff
 XMODES EN GAIN_LOW board_modes
 XCAPP RFOUTP VSS board_mixer_cap
 XCAPN RFOUTN VSS board_mixer_cap
-VP3 RFOUTP 0 dc {vdd} ac 0 portnum 3 z0 2000
-VP4 RFOUTN 0 dc {vdd} ac 0 portnum 4 z0 2000
+VP3 RFOUTP VDD dc 0 ac 0 portnum 3 z0 2000
+VP4 RFOUTN VDD dc 0 ac 0 portnum 4 z0 2000
 
 .control
 set num_threads=1

@@ -15,13 +15,14 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import noise_report
 
 CASE = ROOT / "tests" / "cases" / "attenuator.spice"
+DIFFERENTIAL_CASE = ROOT / "tests" / "cases" / "attenuator_diff.spice"
 LOSS = 4.0
 
 
-def run_attenuator(folder, celsius):
+def run_attenuator(folder, celsius, case=CASE):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    text = CASE.read_text().replace("../../tb/", f"{ROOT}/tb/")
+    text = case.read_text().replace("../../tb/", f"{ROOT}/tb/")
     title, rest = text.split("\n", 1)
     (folder / "case.spice").write_text(f"{title}\n.temp {celsius}\n{rest}")
     result = subprocess.run(["ngspice", "-b", "case.spice"], cwd=folder,
@@ -276,3 +277,107 @@ def test_schematic_segments_of_rb(tmp_path):
         "onoise_spectrum": f"{math.sqrt(4.5 * SOURCE_TERM):.10e}"}))
     figures = dict(line.split(" = ") for line in noise_report.report(path))
     assert float(figures["term_rb_mirror"]) == pytest.approx(0.1, rel=1e-4)
+
+
+# -----------------------------------------------------------------------------
+# Differential source
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("celsius", [-40.0, 85.0])
+def test_differential_attenuator_noise_factor(tmp_path, celsius):
+    values = run_attenuator(tmp_path, celsius, DIFFERENTIAL_CASE)
+    factor, gain, _ = noise_report.noise_figure(values, noise_report.DIFFERENTIAL_SOURCE_OHM)
+    expected = 1.0 + (LOSS - 1.0) * (celsius + 273.15) / 290.0
+    assert factor == pytest.approx(expected, rel=2e-3)
+    assert gain == pytest.approx(1.0 / math.sqrt(LOSS), rel=1e-4)
+
+
+DIFFERENTIAL_TERM = 4.0 * noise_report.BOLTZMANN * noise_report.T0 * 100.0
+
+
+def differential_vectors(terms):
+    """Known added noise factors on devices of both halves, gain 3 from
+    the EMF, so each term puts 9 times its share of the source term out."""
+    lines = {"frequency": "9.15e8", "ac1.gain_re": "3.0", "ac1.gain_im": "0.0"}
+    for name, term in terms.items():
+        density = f"{math.sqrt(9 * term * DIFFERENTIAL_TERM):.10e}"
+        lines[name] = density
+        lines[name + ".id" if name.startswith("onoise.m") else name + "_thermal"] = density
+    lines["onoise_spectrum"] = f"{math.sqrt(9 * sum(terms.values()) * DIFFERENTIAL_TERM):.10e}"
+    return "\n".join(f"{name} = {value}" for name, value in lines.items()) + "\n"
+
+
+HALF_TERMS = {
+    "onoise_r.xdut.rgp": 0.01,
+    "onoise_r.xdut.rgn": 0.01,
+    "onoise.m.xdut.xcorep.xm1.msky130_fd_pr__nfet_01v8": 0.15,
+    "onoise.m.xdut.xcoren.xm1.msky130_fd_pr__nfet_01v8": 0.15,
+    "onoise_r.xdut.xlg.rp1a0": 0.05,
+    "onoise_r.xgnd.rg": 0.001,
+}
+
+
+def test_differential_terms_of_both_halves(tmp_path):
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text(differential_vectors(HALF_TERMS))
+    figures = dict(line.split(" = ") for line in noise_report.report(path, differential=True))
+    assert float(figures["f_minus_1"]) == pytest.approx(0.371, rel=1e-4)
+    assert float(figures["term_rg"]) == pytest.approx(0.02, rel=1e-4)
+    assert float(figures["term_m1"]) == pytest.approx(0.3, rel=1e-4)
+    assert float(figures["term_gate_coil"]) == pytest.approx(0.05, rel=1e-4)
+    assert float(figures["term_supply"]) == pytest.approx(0.001, rel=1e-3)
+    assert float(figures["gain_db"]) == pytest.approx(20 * math.log10(6.0), abs=1e-3)
+
+
+def test_differential_source_is_100_ohm(tmp_path):
+    # The same output noise read by the single-ended bench, with its 50 ohm
+    # source term, gives twice the added noise factor
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text(differential_vectors({"onoise_r.xdut.rg": 0.2}))
+    single = dict(line.split(" = ") for line in noise_report.report(path))
+    path.write_text(differential_vectors({"onoise_r.xdut.rgp": 0.2}))
+    double = dict(line.split(" = ") for line in noise_report.report(path, differential=True))
+    assert float(single["f_minus_1"]) == pytest.approx(0.4, rel=1e-4)
+    assert float(double["f_minus_1"]) == pytest.approx(0.2, rel=1e-4)
+
+
+def test_single_ended_names_fail_the_differential_groups(tmp_path):
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text(differential_vectors({"onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8": 0.3}))
+    with pytest.raises(noise_report.NoiseFileError):
+        noise_report.report(path, differential=True)
+
+
+DIFFERENTIAL_CELLS = CELLS.replace("bielna_core ", "bielna_core_diff ")
+
+
+def test_differential_core_by_gate_net(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(DIFFERENTIAL_CELLS)
+    terms = {"onoise.m.xdut.xcorep.x0.msky130_fd_pr__nfet_01v8": 0.15,
+             "onoise.m.xdut.xcoren.x0.msky130_fd_pr__nfet_01v8": 0.15,
+             "onoise.m.xdut.xcoren.x2.msky130_fd_pr__nfet_01v8": 0.004}
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text(differential_vectors(terms))
+    figures = dict(line.split(" = ") for line in noise_report.report(path, cells, differential=True))
+    assert float(figures["term_m1"]) == pytest.approx(0.3, rel=1e-4)
+    assert float(figures["term_rb_mirror"]) == pytest.approx(0.004, rel=1e-3)
+
+
+def test_differential_cells_without_core_fail(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text(differential_vectors(HALF_TERMS))
+    with pytest.raises(noise_report.NoiseFileError):
+        noise_report.report(path, cells, differential=True)
+
+
+def test_command_line_differential(tmp_path):
+    path = tmp_path / "noise_vectors.txt"
+    path.write_text(differential_vectors({"onoise_r.xdut.rgp": 0.2}))
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "noise_report.py"), "--differential",
+                             str(path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["f_minus_1"]) == pytest.approx(0.2, rel=1e-4)

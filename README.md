@@ -29,7 +29,10 @@ The differential version with an integrated gate coil is the next step
 one symmetric octagonal spiral, cut at its centre into the two halves' gate
 coils, whose model is written from the drawing. It was chosen by the noise
 figure that it gives on one half (`make coil-sweep`, doc/coil_sweep.rst). The
-differential top level is not built yet and is listed in signoff/pending.
+differential top level (ip/bielna_diff.spice) holds two halves that share
+IREF and the VDD, VSS and VESD wires, with the first cut of the half's core
+(ip/bielna_core_diff.spice). Its benches and its configuration
+signoff/bielna_diff.toml are in place, and section 2.1 gives its figures.
 
 ```
  50R src  Cdc 10p  Lg 20n, Q 30   PAD 47f  R_g 0.71R (from the GDS)
@@ -93,6 +96,42 @@ recorded attempts in doc/p1db_attempts.rst. Every transistor stays within the
 kit's 1.95 V up to -14.5 dBm of input in high gain and at least -5.0 dBm in
 low gain (`make stress`). The crossings of supply, temperature and passives
 are in doc/crossings.rst (`make crossings`).
+
+### 2.1 Differential version
+
+The differential version is judged by signoff/bielna_diff.toml at five
+corners, the four above and ss_085C_1v62_rhigh (res and cap high at 85 C),
+where the gate coil's loss is highest. The source is 100 ohm differential at
+290 K behind an ideal balun, NF is referred to it, and the gain runs from half
+the differential EMF to RFOUTP - RFOUTN. Stability is read on the
+differential-mode two-port (100 ohm and 4 kohm) and on the common-mode
+two-port (25 ohm and 1 kohm) with each shared wire at 0.1 and 2 nH. The drawn
+differential core is not in this tree yet, so the table below is from
+`signoff sim signoff/bielna_diff.toml BENCH -j 2 --schematic` with every cell
+as its hand-written netlist and the gate coil as the model written from its
+drawing.
+
+| Figure | Typical | Worst corner | Limit | Row |
+|---|---|---|---|---|
+| Noise figure at 915 MHz, high gain | 2.26 dB | 3.24 dB (ss_085C_1v62_rhigh) | 2.5 dB typical, 3.5 dB | nf_diff_typical, nf_diff_db |
+| Noise figure at 915 MHz, low gain | 5.75 dB | 7.23 dB (ss_085C_1v62_rhigh) | 7.5 dB | nf_diff_low_gain_db |
+| Differential voltage gain, high gain | 26.1 dB | 24.5 dB (ss_085C_1v62) | 16 dB min | gain_diff_db |
+| Sdd11, worst from 902 to 928 MHz, both modes | -10.0 dB | -9.5 dB (ss_085C_1v62, low gain) | -8 dB | sdd11_db |
+| K_dd, least, both modes, wires 0.1 to 2 nH | | 7.47 (ff_n40C_1v98) | 1 min | k_dd |
+| abs(Delta_dd), greatest | | 0.9961 (ss_n40C_1v62) | 1 | k_dd_delta |
+| K_cc, least, both modes, wires 0.1 to 2 nH | | -369 (ss_085C_1v62_rhigh, VDD and VSS 2 nH), missed | 1 min | k_cc |
+| abs(Delta_cc), greatest | | 1.19 (ff_n40C_1v98, VSS 2 nH), missed | 1 | k_cc_delta |
+| Supply current with reference | 5.60 mA | | 6 mA | idd_diff_ma |
+| Gain of a -40 dBm tone after power-up, wires 0.1 and 2 nH | 26.1 dB | 24.4 dB (ss_085C_1v62_rhigh) | 16 dB min | function_diff |
+| Gain step, high less low gain | 12.0 dB | 11.9 to 12.3 dB | 10 to 14 dB | gain_step_diff_db |
+| VDD pin current, EN low | 0.6 nA | 3.4 nA (ss_085C_1v62_rhigh) | 1 uA | idd_diff_off_ua |
+| Output P against N gain, 30 mismatch samples | | 0.24 dB | 0.5 dB | diff_imbalance_db |
+
+The common mode is unstable with 2 nH on the shared VDD or VSS wire. The
+decoupling of both load cells resonates with the wires near 250 to 360 MHz,
+and the bouncing VSS couples the outputs back to the inputs near 1.5 GHz.
+The attempts so far are in section 2.43 of doc/design_notes.rst, and both
+rows stand in signoff/pending.
 
 ## 3. Ports
 
@@ -171,7 +210,11 @@ the load cell (row idd_ma), the far-end gate contacts of M1 dropped (row
 rg_ohm), the cascode gate bypass drawn at 20 fF instead of 2 pF in the bias
 cell (row nf_high_gain_typical) and the switched cascode gates swapped at the
 core's instance (row gain_step_db). Only a run whose last line is SIGNOFF PASS
-is signed off. Every configuration ends SIGNOFF PASS.
+is signed off. signoff/bielna_diff.toml judges the differential version with
+its own corners and rows, and lists the differential core, the bias, load and
+pad cells as drawn and extracted. It ends SIGNOFF OPEN until the drawn
+differential core is in build/gds/, and its common-mode rows are open on the
+design (section 2.1). Every other configuration ends SIGNOFF PASS.
 
 ## 6. Noise mechanisms
 
@@ -185,10 +228,10 @@ omit are listed in section 6.2 of the datasheet.
 
 | Folder | Contents |
 |---|---|
-| ip/ | bielna_core, bielna_bias, bielna_load, bielna_esd, bielna_coil, bielna_gate_coil (the drawn coil's LVS netlist) and the top cell bielna |
+| ip/ | bielna_core, bielna_bias, bielna_load, bielna_esd, bielna_coil, bielna_gate_coil (the drawn coil's LVS netlist), the top cell bielna, and the differential version's half core bielna_core_diff and top cell bielna_diff |
 | model/ | the noise and linearity model (bielna_model.py) and its command bench (model_bench.py) |
 | layout/ | the gdstk scripts of the five drawn cells; the gate coil's script also writes its model |
-| tb/ | the benches (tran, noise, sparam, stability, stability_pad, modes, turn_on, gain_step, esd_cap, gate_coil), board parts, the gm/ID deck and the crossings configuration |
+| tb/ | the benches (tran, noise, sparam, stability, stability_pad, modes, turn_on, gain_step, esd_cap, gate_coil), the differential benches (noise_diff, sparam_diff, stability_diff, tran_diff, modes_diff, turn_on_diff, imbalance) with the mixed-mode include, board parts of both versions, the gm/ID deck and the crossings configuration |
 | scripts/ | noise figure report, gain-step envelope, gate resistance from the GDS, two-tone and stress runs, sweeps and their netlist builder |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
