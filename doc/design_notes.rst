@@ -693,7 +693,8 @@ with the 2.38 nH source coil read -62 at its worst point and failed 60 of the
 Table 9 gives the attempts. Each changed a copy of ip/bielna_diff.spice (with
 the 1.8 nH source coil) and ran stability_diff on the schematic cells at
 tt_027C_1v80, ff_n40C_1v98 and ss_085C_1v62_rhigh, both modes and the eight
-wire sets, 48 points in all.
+wire sets, 48 points in all. In the table rhigh stands for
+ss_085C_1v62_rhigh and ff for ff_n40C_1v98, each with its gain mode.
 
 .. table:: Table 9. Common-mode stability attempts, 48 points
 
@@ -706,15 +707,18 @@ wire sets, 48 points in all.
    Tank centre, 20 ohm from VDD to both tank coils   36      -337 (245 MHz, ff, low)        1.139
    Supply, tanks and load cells on 10 ohm from VDD   14      -0.25 (1.38 GHz, ff, high)     0.981
    Supply 10 ohm and tail 20 ohm                     12      0.11 (1.48 GHz, ff, high)      0.984
+   Supply 10 ohm, tank centre 20 ohm                 12      -0.04 (1.48 GHz, ff, high)     0.942
+   Supply 10 ohm, tank centre 20 ohm, tail 20 ohm    10      0.37 (1.62 GHz, ff, high)      0.948
    Supply 10 ohm and tail 100 ohm                    0       1.024 (1.66 GHz, ff, high)     0.984
    ================================================  ======  =============================  ==============
 
 The 10 ohm supply resistor damps the decoupling resonance (the wires' and
 decoupling's characteristic impedance is about 6 ohm) and removes the first
 loop, and a tail resistor then cuts the common-mode gain that drives the
-second. Only the 100 ohm tail meets both rows, and it drops 0.55 V at
-5.5 mA, beyond the cascode's headroom at 1.62 V, so no attempt was taken
-into the top level. A common-mode fix needs a change in the core or the
+second. A tank-centre resistor behind the supply resistor adds loss at the
+common-mode output but costs 0.17 V of the tanks' DC level. Only the 100 ohm
+tail meets both rows, and it drops 0.55 V at 5.5 mA, beyond the cascode's
+headroom at 1.62 V, so no attempt was taken into the top level. A common-mode fix needs a change in the core or the
 package: a tail device in the differential core, damped decoupling drawn
 beside the load cells, or several VSS downbonds that keep the shared VSS
 well under 2 nH.
