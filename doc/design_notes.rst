@@ -621,6 +621,113 @@ with the kit's 30 C reference, and the skin and crowding terms are taken at
 915 MHz. tests/test_gate_coil.py checks that the output noise of one side
 equals 4 k T Re(Z) at 915 MHz, which the earlier model fails with zero.
 
+2.41 Coupling sign of the gate coil model
+-----------------------------------------
+
+The split of the spiral's inductance takes k with the N half's current
+leaving by PADN, so k is positive where the halves' flux adds. The model
+writer entered that k on ladders that both run from pad to gate, where
+ngspice reads a positive coupling as opposing in the differential mode. The
+coupled model (bielna_gate_coil_model) therefore gave 2.14 nH a side driven
+in antiphase, L half less M, and 23.2 nH driven in phase, and the first
+differential noise run read 5.70 dB at typical. The half model that the coil
+sweep used was written apart and is not affected. The writer now enters -k,
+and tests/test_gate_coil.py drives the coupled model in antiphase against the
+half model (23.26 nH against 23.26 nH at 100 MHz) and in phase against L half
+less M (2.18 nH).
+
+2.42 Source coil of the differential version
+--------------------------------------------
+
+The coil sweep centred the source coil on one half at 2.38 nH for S11 at
+-12 dB. On the whole differential amplifier that coil read 7.69 dB in low
+gain at ss_085C_1v62_rhigh against the row's 7.5 dB. The low-gain noise is
+mostly the cascode's partition noise and the output node (2.51 and 1.35 of
+F - 1 there), which fall as the input stage's Gm rises, and a smaller source
+coil raises Gm. It also lowers the input's real part, which is already short
+of the 100 ohm reference (Zdd of 60.8 - j2.4 ohm at 915 MHz, typical, with
+2.38 nH), so Sdd11 rises. Table 8 gives the trade from ``noise_diff`` and
+``sparam_diff`` on the schematic cells with only lsource_diff changed. The
+Sdd11 column is the worst of both modes over the five corners, which is
+ss_085C_1v62 in low gain throughout; the rows at 1.7 and 1.4 nH ran at
+tt_027C_1v80, ss_085C_1v62 and ss_085C_1v62_rhigh only.
+
+.. table:: Table 8. Source coil against noise figure and Sdd11, schematic
+
+   =======  =============  ==============  =============  ===========
+   Ls (nH)  NF high, tt    NF high, hot    NF low, hot    Sdd11 worst
+   =======  =============  ==============  =============  ===========
+   2.38     2.276 dB       3.264 dB        7.694 dB       -10.26 dB
+   2.0      2.262 dB       3.245 dB        7.389 dB       -9.84 dB
+   1.8      2.256 dB       3.236 dB        7.230 dB       -9.51 dB
+   1.7      2.253 dB       3.232 dB        7.151 dB       -9.32 dB
+   1.4      2.245 dB       3.220 dB        6.918 dB       -8.66 dB
+   =======  =============  ==============  =============  ===========
+
+The hot corner is ss_085C_1v62_rhigh. 1.8 nH is taken. It leaves 0.27 dB on
+the low-gain row for the extracted core, which raised the single-ended
+low-gain noise figure by 0.27 dB at typical, and 1.5 dB on the -8 dB Sdd11
+row. A gate-source capacitor lowers the stage's effective fT and with it
+Gm, so none is added (the coil sweep chose none for this coil too).
+
+2.43 Common-mode stability with shared wires
+--------------------------------------------
+
+The differential mode is stable with margin: K_dd is 7.47 or more and
+abs(Delta_dd) at most 0.9961 over every corner, both modes and every wire at
+0.1 or 2 nH. The common mode is not. K_cc falls below 1 at 62 of the 80
+points of row k_cc, and abs(Delta_cc) reaches 1.19 (schematic cells,
+``signoff sim signoff/bielna_diff.toml stability_diff --schematic``). Two
+loops are seen:
+
+1. Near 245 to 360 MHz the 104 pF of decoupling in the two load cells
+   resonates with the VDD and VSS wires. The common-mode drain current flows
+   across that decoupling and excites it, and the bounce of the die's VSS
+   against the board returns to the gates through the input ports. Every
+   point with 2 nH on VDD or VSS fails here.
+2. Near 1.3 to 1.7 GHz with 2 nH on VSS the common-mode output is almost
+   lossless (abs(Scc22) 0.99) while the reverse transmission through the
+   bouncing VSS reaches abs(Scc12) 0.05.
+
+Each output port is taken to the die's VDD, as the on-chip mixer is in
+tb/board_diff.spice. With the output ports on the board's ground instead,
+which the single-ended benches use because their VSS is ideal, the first cut
+with the 2.38 nH source coil read -62 at its worst point and failed 60 of the
+80 points.
+
+Table 9 gives the attempts. Each changed a copy of ip/bielna_diff.spice (with
+the 1.8 nH source coil) and ran stability_diff on the schematic cells at
+tt_027C_1v80, ff_n40C_1v98 and ss_085C_1v62_rhigh, both modes and the eight
+wire sets, 48 points in all. In the table rhigh stands for
+ss_085C_1v62_rhigh and ff for ff_n40C_1v98, each with its gain mode.
+
+.. table:: Table 9. Common-mode stability attempts, 48 points
+
+   ================================================  ======  =============================  ==============
+   Change                                            Failed  Least K_cc                     Most abs(Dcc)
+   ================================================  ======  =============================  ==============
+   None                                              38      -369 (245 MHz, rhigh, low)     1.186
+   Gate stopper, 3 ohm more on each gate             36      -368 (245 MHz, rhigh, low)     1.186
+   Tail, 20 ohm from the joined source coils to VSS  36      -348 (245 MHz, rhigh, low)     1.068
+   Tank centre, 20 ohm from VDD to both tank coils   36      -337 (245 MHz, ff, low)        1.139
+   Supply, tanks and load cells on 10 ohm from VDD   14      -0.25 (1.38 GHz, ff, high)     0.981
+   Supply 10 ohm and tail 20 ohm                     12      0.11 (1.48 GHz, ff, high)      0.984
+   Supply 10 ohm, tank centre 20 ohm                 12      -0.04 (1.48 GHz, ff, high)     0.942
+   Supply 10 ohm, tank centre 20 ohm, tail 20 ohm    10      0.37 (1.62 GHz, ff, high)      0.948
+   Supply 10 ohm and tail 100 ohm                    0       1.024 (1.66 GHz, ff, high)     0.984
+   ================================================  ======  =============================  ==============
+
+The 10 ohm supply resistor damps the decoupling resonance (the wires' and
+decoupling's characteristic impedance is about 6 ohm) and removes the first
+loop, and a tail resistor then cuts the common-mode gain that drives the
+second. A tank-centre resistor behind the supply resistor adds loss at the
+common-mode output but costs 0.17 V of the tanks' DC level. Only the 100 ohm
+tail meets both rows, and it drops 0.55 V at 5.5 mA, beyond the cascode's
+headroom at 1.62 V, so no attempt was taken into the top level. A common-mode fix needs a change in the core or the
+package: a tail device in the differential core, damped decoupling drawn
+beside the load cells, or several VSS downbonds that keep the shared VSS
+well under 2 nH.
+
 3. Open points
 ==============
 
@@ -662,94 +769,9 @@ decoupling was halved (2.33). A thick-oxide MOS capacitor under the MIM
 plates, drawn as one device, would restore the supply impedance in the same
 area.
 
+The differential version's rows k_cc and k_cc_delta are missed on the
+schematic cells with 2 nH on the shared VDD or VSS wire (2.43), and they stand
+in signoff/pending.
+
 4. Integrated gate coil
-=======================
-
-The differential version's gate coils are one symmetric octagonal spiral,
-cut at its centre so that each half of the spiral is one side's gate coil
-and the two sides' currents add their flux in the differential mode. It is
-drawn by layout/bielna_gate_coil.py, which also writes its model. The chosen
-coil has 9 turns of 10 um at 6 um on met5, 568 um across the outer turn and
-292 um across the inner one. met4 lies under every turn and is strapped to
-it through via4 columns every 8 um, except where the turns cross. Each
-crossing passes over on met5 and under on met4. The pad leads leave the
-outer turn on met5 at the bottom, and the gate leads leave the inner turn on
-met3 through the top. A poly shield of 2 um strips at 3 um pitch, slotted
-along both diagonals so that it carries no loop current, lies under the
-coil and is tied to VSS by a tap frame that is opened once. The cell is
-588 um square (346,038 um2).
-
-The model gives each side as a ladder of three sections. The whole spiral's
-inductance comes from the current-sheet expression of Mohan et al. ("Simple
-accurate expressions for planar spiral inductances") with the octagon's
-coefficients, and its split into the half's own inductance and the mutual
-inductance M between the halves from a Neumann sum over the drawn
-centrelines (2.37). For the chosen coil L half is 12.74 nH, M 10.50 nH
-(k 0.824), and L per side in the differential mode 23.24 nH. The series
-resistance of each section is summed from the squares of each metal and the
-via counts of the drawn runs, at the corner's rm5, rm4, rm3, rcvia4 and
-rcvia3 and the kit's temperature coefficients from 30 C. Skin effect across
-the thickness and current crowding across the width (Kuhn and Ibrahim,
-"Analysis of current crowding effects in multiturn spiral inductors") raise
-it by the factor 1 + (f/f_skin)^2 + (f/f_crowd)^2 taken at 915 MHz. At
-typical and 27 C a side has 12.60 ohm at DC and 12.94 ohm at 915 MHz, Q 10.3.
-At ss_085C_1v62_rhigh the loss is about 1.4 times typical. The capacitance to
-the shield takes the area and fringe terms of the kit's Magic extraction
-tables, the fringe screened by the neighbouring turn. Between the halves it
-takes the sidewall terms of neighbouring turns, which always belong to the
-other half, and the overlap at each crossing. In the differential mode that
-capacitance appears twice over to the virtual ground, so one side carries
-1.87 pF in all, 303 fF at its gate end and 223 fF at its pad end.
-
-tests/test_gate_coil.py checks the model. It runs the same expressions on
-the kit's three coils, drawn as octagons on met3 without a shield from their
-turns and inner diameters, against the kit's SPICE models. Table 8 gives the
-comparison. The inductance lies within 11 % of the kit's. The loss from the
-kit's met3 sheet resistance is 4.1 to 4.7 times the kit's models, whose loss
-per square suits a thicker metal, and the capacitance to the substrate
-scatters by 0.8 to 2.1 times. These four are listed misses of the test. The
-test also checks that a coil whose halves' flux is opposed reads the lower
-inductance, that the written model gives the script's L and R and follows
-the sheet resistances and temperature, and that a side's output noise is
-4 k T Re(Z) (2.40).
-
-.. table:: Table 8. Model expressions against the kit's coils, one side
-
-   ==========  ==========  =======  =======  =====
-   Coil        Figure      Model    Kit      Ratio
-   ==========  ==========  =======  =======  =====
-   ind_03_90   L (nH)      0.814    0.760    1.07
-   ind_03_90   R (ohm)     4.246    1.029    4.13
-   ind_03_90   C (fF)      77.4     53.8     1.44
-   ind_05_125  L (nH)      3.077    2.892    1.06
-   ind_05_125  R (ohm)     8.386    1.775    4.73
-   ind_05_125  C (fF)      289.6    357.0    0.81
-   ind_05_220  L (nH)      5.494    4.956    1.11
-   ind_05_220  R (ohm)     9.703    2.069    4.69
-   ind_05_220  C (fF)      474.7    223.7    2.12
-   ==========  ==========  =======  =======  =====
-
-The estimates in the model are the capacitances (the screening of the
-fringe, the sidewall and crossing terms, and the turns two apart), the
-substrate branch used when there is no shield, the skin and crowding
-factors, and the split of L into L half and M. The loss of the poly shield
-and any current induced in it are not modelled. Because the resistors take
-their 915 MHz value at every frequency, the coil's loss above the band, and
-with it the damping near 10 GHz, is understated.
-
-The coil was chosen by ``make coil-sweep`` (doc/coil_sweep.rst) on one half
-of the differential version at 2.75 mA, with M1 at 220 fingers and M3 at
-four. Each point centres the source coil and a gate-source MIM capacitor
-(Cex) for the least NF at typical that holds S11 at -12 dB, and runs the same
-circuit at ss_085C_1v62_rhigh. Over 1,152 points (5 to 10 turns, 8 to 15 um
-tracks at 3 to 9 um, met5 alone or strapped, poly shield or none, M1 of 339
-to 848 um), the least NF at the hot corner is 3.29 dB, with 2.30 dB at
-typical, for the chosen coil with M1 at 509 um (2.31 um fingers), a 2.38 nH
-source coil and no Cex. The strap wins at every turn count, because it cuts
-the loss by about a third for 24 to 45 % more capacitance. Both aims (2.5 and
-3.5 dB) hold, by about 0.2 dB. The record's tables of NF against Q and
-against capacitance use a lumped coil of the chosen inductance with half its
-capacitance at each end. It reads 2.75 dB at typical with Q 10 and 2.52 dB
-with Q 12, and rises by 0.7 dB from 1 to 2 pF a side. With 1.87 pF it lies
-about 0.4 dB above the drawn coil's ladder, which holds most of its
-capacitance along the winding rather than at the gate.
+================

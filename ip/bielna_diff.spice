@@ -9,8 +9,10 @@
 * M1's gate resistance rgate_diff, from the drawn half core
 .include ../build/gate/bielna_gate_diff.spice
 
-* source coil, centred on one half by make coil-sweep
-.param lsource_diff=2.38n
+* Source coil, re-centred from the sweep's 2.38 nH on the whole differential
+* amplifier. The low-gain cascode and tank noise falls as the input stage's
+* Gm rises, so 1.8 nH holds that noise figure with Sdd11 still below -9.5 dB.
+.param lsource_diff=1.8n
 
 .subckt bielna_diff RFINP RFINN RFOUTP RFOUTN IREF VDD VSS EN GAIN_LOW VESD
 
