@@ -10,9 +10,9 @@
 .include ../build/gate/bielna_gate_diff.spice
 
 * Source coil, re-centred from the sweep's 2.38 nH on the whole differential
-* amplifier. The low-gain cascode and tank noise falls as the input stage's
-* Gm rises, so 1.8 nH holds that noise figure with Sdd11 still below -9.5 dB.
-.param lsource_diff=1.8n
+* amplifier with the extracted core. The low-gain cascode and tank noise falls
+* as the input stage's Gm rises, and the MIM across the pads restores the match.
+.param lsource_diff=1.2n
 
 .subckt bielna_diff RFINP RFINN RFOUTP RFOUTN IREF VDD VSS EN GAIN_LOW VESD
 
@@ -24,6 +24,10 @@ CPADN RFINN VSS 47f
 XESDP RFINP VESD VSS bielna_esd
 XESDN RFINN VESD VSS bielna_esd
 XLG RFINP LGP RFINN LGN VSS bielna_gate_coil_model
+
+* Across the pads it raises the input's real part towards 100 ohm, so the
+* source coil can be smaller and the stage's Gm higher in low gain.
+XCIN RFINP RFINN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * gate leads from the coil's inner turn to the cores, estimated
 RWGP LGP GIP 0.2
