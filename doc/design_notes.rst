@@ -616,6 +616,19 @@ with the kit's 30 C reference, and the skin and crowding terms are taken at
 915 MHz. tests/test_gate_coil.py checks that the output noise of one side
 equals 4 k T Re(Z) at 915 MHz, which the earlier model fails with zero.
 
+2.41 Coupling sign of the two-sided gate coil model
+---------------------------------------------------
+
+The gate coil's two-sided subcircuit (bielna_gate_coil_model) runs both
+ladders from pad to gate and coupled them with a positive k. The differential
+current runs from GATEN to PADN, so the halves' flux subtracted and each side
+read 2.14 nH instead of 23.2 nH. The first cut of bielna_diff gave Sdd11 of
+-1.6 dB and 19.6 dB of gain at typical with it, against -12.2 dB and 25.3 dB
+with the coupling turned over. The coil sweep simulates the differential-mode
+half, which was right. The model now writes k negative, and
+tests/test_gate_coil.py checks that each side of the two-sided model, driven
+pad against pad, reads L half plus M.
+
 3. Open points
 ==============
 

@@ -807,9 +807,11 @@ def model_text(plan, sections=SECTIONS):
     lines.append(".subckt bielna_gate_coil_model PADP GATEP PADN GATEN VSS")
     ladder("P", "PADP", "GATEP", values["half"] / sections, lines)
     ladder("N", "PADN", "GATEN", values["half"] / sections, lines)
+    # Both ladders run pad to gate, while the differential current runs from
+    # GATEN to PADN, so k is written negative for the halves' flux to add
     for a in range(sections):
         for b in range(sections):
-            lines.append(f"KP{a + 1}N{b + 1} LP{a + 1} LN{b + 1} {values['k'] / sections:.6f}")
+            lines.append(f"KP{a + 1}N{b + 1} LP{a + 1} LN{b + 1} {-values['k'] / sections:.6f}")
     for k, c in enumerate(result["nodes"]):
         shunt(f"P{k}", name_of("P", k, "PADP", "GATEP"), c, lines)
         shunt(f"N{k}", name_of("N", k, "PADN", "GATEN"), c, lines)

@@ -252,6 +252,29 @@ def test_inductance_matches_figures(model_file, tmp_path):
     assert found["r_side"] == pytest.approx(expected["r_side_915"], rel=0.005)
 
 
+def test_coupled_model_adds_the_halves_flux(model_file, tmp_path):
+    # Driven pad against pad with both gates grounded, each side must read
+    # L half plus M, as the differential-mode half does
+    params = "\n".join(f".param {key}={value}" for key, value in kit_parameters()["typical"].items())
+    deck = f"""* gate coil, both halves driven differentially
+{params}
+.include {model_file}
+.temp 27
+VP padp 0 dc 0 ac 0.5
+VN padn 0 dc 0 ac -0.5
+X1 padp 0 padn 0 0 bielna_gate_coil_model
+.control
+set num_threads=1
+ac lin 1 1e6 1e6
+let l_side = imag(0.5/(-i(vp)))/(2*pi*1e6)
+echo "l_side = $&l_side"
+.endc
+.end
+"""
+    found = values(ngspice(deck, tmp_path), "l_side")
+    assert found["l_side"] * 1e9 == pytest.approx(coil.figures()["l_side_nh"], rel=0.01)
+
+
 def test_noise_is_that_of_the_loss(model_file, tmp_path):
     # Nyquist: a passive one-port at one temperature has 4 k T Re(Z)
     params = "\n".join(f".param {key}={value}" for key, value in kit_parameters()["typical"].items())
