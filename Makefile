@@ -10,7 +10,7 @@ EXTRACT := signoff extract signoff/bielna_core.toml bielna_core \
            && signoff extract signoff/bielna_load.toml bielna_load
 BENCHES := tran noise sparam stability modes turn_on gain_step stability_pad
 
-.PHONY: all install gmid layout layout-plot area bias-sweep cascode-sweep supply-case linearity linearity-extracted crossings match-centre coil-sweep freq-plots touchstone plots model typical test signoff clean
+.PHONY: all install gmid layout layout-plot area bias-sweep cascode-sweep supply-case linearity linearity-extracted crossings match-centre coil-sweep pad-clamp freq-plots touchstone plots model typical test signoff clean
 
 all: gmid layout
 
@@ -60,8 +60,10 @@ supply-case: install
 # -----------------------------------------------------------------------------
 # Design records outside CI
 # -----------------------------------------------------------------------------
-linearity: install
+linearity: layout
 	$(PYTHON) scripts/two_tone.py --low-gain --record doc/linearity.rst --plot doc/two_tone.png
+	$(PYTHON) scripts/two_tone.py --top bielna_diff --corner tt_027C_1v80 --corner ff_n40C_1v98 \
+	    --no-p1db --record doc/linearity.rst
 
 linearity-extracted: layout
 	$(EXTRACT)
@@ -87,12 +89,16 @@ match-centre: layout
 coil-sweep: install
 	$(PYTHON) scripts/coil_sweep.py
 
+pad-clamp: layout
+	$(PYTHON) scripts/pad_clamp.py --record doc/pad_clamp.rst
+
 # -----------------------------------------------------------------------------
 # Datasheet plots and the model
 # -----------------------------------------------------------------------------
 freq-plots: layout
 	$(EXTRACT)
 	$(PYTHON) scripts/freq_plots.py
+	$(PYTHON) scripts/freq_plots.py --top bielna_diff
 
 touchstone: layout
 	$(EXTRACT)

@@ -656,6 +656,12 @@ lowered it from 1.43.
 
 The low-gain input P1dB misses its budget of -10 dBm (2.26).
 
+During a 2 kV HBM pulse into RFINP of the differential version, with a 2 ns
+rise and the supply on, M1's gate-source voltage rings to +8.9 V for under a
+nanosecond at ff_n40C_1v98 while the pad is held at 7.2 V
+(doc/pad_clamp.rst). Nothing clamps the gate behind the gate coil, and the
+kit's ideal diodes understate the pad voltage.
+
 Five records were made before the pad diodes and the 1.8 nH source coil and
 were not run again: doc/linearity_extracted.rst, whose levels now take over
 15 minutes each with the load cell's 1,115 decoupling transistors extracted,

@@ -4,10 +4,13 @@
 """The cells of ip/ with a few sizes changed, for the sizing sweeps.
 
 Device lines are replaced whole, so a sweep point is the same circuit as
-ip/ and tb/ hold apart from the sizes it names."""
+ip/ and tb/ hold apart from the sizes it names. The records' scripts take
+either top level, on its own board, from TOPS."""
 
 import math
 import re
+from dataclasses import dataclass
+from typing import Callable
 
 from spice import ROOT, cell_text
 
@@ -204,3 +207,70 @@ echo "nfmin_db = $&nfmin_db"
 .endc
 .end
 """
+
+
+# =============================================================================
+# Differential version
+# =============================================================================
+
+DIFF_CELLS = ("bielna_core_diff", "bielna_bias", "bielna_load", "bielna_esd")
+GATE_COIL_MODEL = "build/gate_coil/bielna_gate_coil.spice"
+
+
+def diff_netlist(extracted=False):
+    """Schematic cells, the drawn gate coil's model, the differential top
+    level and its board."""
+    if extracted:
+        raise ValueError("the differential version has no extracted netlist yet")
+    model = ROOT / GATE_COIL_MODEL
+    if not model.is_file():
+        raise FileNotFoundError(f"{GATE_COIL_MODEL} is missing, run make layout")
+    coil_model = re.sub(r"(?mi)^\.include.*$", "", model.read_text())
+    cells = [cell_text(f"ip/{name}.spice") for name in DIFF_CELLS]
+    return "\n".join([cell_text("ip/bielna_coil.spice"), coil_model, *cells,
+                      cell_text("ip/bielna_diff.spice"), cell_text("tb/board_diff.spice")])
+
+
+# VSS reaches the board's ground through its own wire, so the chip's VSS is a
+# node of its own here and the mixer loads are returned to it.
+DIFF_SUPPLY = """
+VSUP VB 0 dc {vdd}
+XSUP VB VDD board_supply
+XGND VSS board_ground
+XESDS VB VESD board_esd_supply
+IREF VB IREF dc 100u
+XDUT RFINP RFINN RFOUTP RFOUTN IREF VDD VSS EN GAIN_LOW VESD bielna_diff
+XMODES EN GAIN_LOW board_modes
+"""
+
+
+# =============================================================================
+# Top levels for the records
+# =============================================================================
+
+@dataclass(frozen=True)
+class Top:
+    """One top level on its board. The bench joins a source EMF on node EMF
+    to the input and loads the output, which is read as output after the
+    lines of derived have run."""
+    name: str
+    netlist: Callable[..., str]
+    supply: str
+    bench: str
+    saved: str
+    output: str
+    derived: str
+    source_ohm: float
+    extractable: bool
+
+
+TOPS = {
+    "bielna": Top("bielna", netlist, SUPPLY,
+                  bench="XSRC EMF IN board_source\nXIN IN RFIN board_input\nXMIX RFOUT VDD 0 board_mixer\n",
+                  saved="v(rfout)", output="v(rfout)", derived="", source_ohm=50.0, extractable=True),
+    "bielna_diff": Top("bielna_diff", diff_netlist, DIFF_SUPPLY,
+                       bench="XBAL EMF INP INN board_balun\nXBLK INP INN RFINP RFINN board_blocks\n"
+                             "XMIX RFOUTP RFOUTN VDD VSS board_mixers\n",
+                       saved="v(rfoutp) v(rfoutn)", output="vout",
+                       derived="let vout = v(rfoutp) - v(rfoutn)\n", source_ohm=100.0, extractable=False),
+}

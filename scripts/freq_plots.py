@@ -3,13 +3,15 @@
 # freq_plots.py  noise, gain, match and stability against frequency
 # =============================================================================
 """Datasheet plots of the whole amplifier with the extracted cells, at the
-corners of the specification.
+corners of the specification, and of the differential version on the
+schematic cells at its typical and hot res-high corners.
 
 The noise figure is taken as in scripts/noise_report.py, from a noiseless
 source with its 290 K noise added by calculation. The gain is from the
 available source voltage. A failed run or an unreadable value ends the
 script before any plot is written."""
 
+import argparse
 import math
 import subprocess
 import sys
@@ -29,9 +31,11 @@ ROOT = spice.ROOT
 OUT = ROOT / "build" / "freq_plots"
 LIMITS = ROOT / "signoff" / "bielna.limits.toml"
 CONFIG = ROOT / "signoff" / "bielna.toml"
+DIFF_CORNERS_FILE = ROOT / "tb" / "corners_diff.toml"
 NF_GAIN_PNG = ROOT / "doc" / "nf_gain.png"
 S11_PNG = ROOT / "doc" / "s11.png"
 STABILITY_PNG = ROOT / "doc" / "stability.png"
+DIFF_PNG = ROOT / "doc" / "diff_nf_sdd11.png"
 
 # -----------------------------------------------------------------------------
 # Sweeps
@@ -47,9 +51,20 @@ WORKERS        = 4
 PNG_SIZE       = (6.4, 4.0)
 PNG_DPI        = 100
 
+DIFF_SPAN_HZ   = (800e6, 1050e6)
+DIFF_POINTS    = 251
+DIFF_CORNERS   = ("tt_027C_1v80", "ss_085C_1v62_rhigh")
+
+# Budgets of the differential version (architecture, section 12), which has
+# no locked rows yet
+NF_TYPICAL_DB  = 2.5
+NF_LIMIT_DB    = 3.5
+SDD11_LIMIT_DB = -8.0
+
 NOISE_FILE     = "noise.txt"
 GAIN_FILE      = "gain.txt"
 S11_FILE       = "s11.txt"
+INPUT_FILE     = "input.txt"
 STABILITY_FILE = "stability.txt"
 
 MISSING = ("{name} is missing; run make layout, then "
@@ -83,6 +98,29 @@ let s11_db = db(s_1_1)
 let sp_points = length(s11_db)
 echo "sp_points = $&sp_points"
 wrdata {s11} s11_db
+.endc
+.end
+"""
+
+# The balun's EMF is 1 V, so Sdd11 = 2 (v(inp) - v(inn)) - 1 at the 100 ohm
+# source, and the halves' symmetry leaves no mode conversion in it.
+DIFF_CONTROL = """
+.control
+set num_threads=1
+{write}ac lin {points} {start:.6e} {stop:.6e}
+let h = v(rfoutp) - v(rfoutn)
+let h_re = real(h)
+let h_im = imag(h)
+let sdd11_db = db(2*(v(inp) - v(inn)) - 1)
+let ac_points = length(h_re)
+echo "ac_points = $&ac_points"
+wrdata {gain} h_re h_im
+wrdata {input} sdd11_db
+noise v(rfoutp,rfoutn) VEMF lin {points} {start:.6e} {stop:.6e}
+setplot noise1
+let noise_points = length(onoise_spectrum)
+echo "noise_points = $&noise_points"
+wrdata {noise} onoise_spectrum
 .endc
 .end
 """
@@ -140,6 +178,13 @@ def sparam_deck(netlist_text, header_text, options):
     control = SPARAM_CONTROL.format(write=WRITE, points=SPAN_POINTS, start=SPAN_HZ[0], stop=SPAN_HZ[1],
                                     s11=S11_FILE)
     return header_text + options + netlist_text + amplifier.SUPPLY + amplifier.PORTS + control
+
+
+def diff_deck(netlist_text, header_text):
+    top = amplifier.TOPS["bielna_diff"]
+    control = DIFF_CONTROL.format(write=WRITE, points=DIFF_POINTS, start=DIFF_SPAN_HZ[0], stop=DIFF_SPAN_HZ[1],
+                                  gain=GAIN_FILE, input=INPUT_FILE, noise=NOISE_FILE)
+    return header_text + netlist_text + top.supply + "VEMF EMF 0 dc 0 ac 1\n" + top.bench + control
 
 
 def stability_deck(netlist_text, header_text, options):
@@ -200,6 +245,41 @@ def noise_curves(netlist_text, header_text, options, folder):
         nf_db.append(10.0 * math.log10(factor))
         gain_db.append(20.0 * math.log10(available_gain))
     return gain[:, 0], np.array(nf_db), np.array(gain_db)
+
+
+def diff_curves(netlist_text, header_text, folder):
+    """Frequency, NF, gain and Sdd11 of the differential version, from the
+    100 ohm differential source."""
+    top = amplifier.TOPS["bielna_diff"]
+    figures = simulate(diff_deck(netlist_text, header_text), folder, (GAIN_FILE, INPUT_FILE, NOISE_FILE),
+                       ("ac_points", "noise_points"))
+    for name in ("ac_points", "noise_points"):
+        if int(figures[name]) != DIFF_POINTS:
+            raise FreqPlotError(f"{folder}: {name} is {figures[name]:g}, not {DIFF_POINTS}")
+    gain = read_columns(folder / GAIN_FILE, ["h_re", "h_im"], DIFF_POINTS)
+    match = read_columns(folder / INPUT_FILE, ["sdd11_db"], DIFF_POINTS)
+    noise = read_columns(folder / NOISE_FILE, ["onoise_spectrum"], DIFF_POINTS)
+    if not (np.allclose(gain[:, 0], noise[:, 0], rtol=1e-9, atol=0.0)
+            and np.allclose(gain[:, 0], match[:, 0], rtol=1e-9, atol=0.0)):
+        raise FreqPlotError(f"{folder}: the .ac and .noise points differ")
+    nf_db, gain_db = [], []
+    for (_, h_re, h_im), (_, density) in zip(gain, noise):
+        values = {"ac1.gain_re": h_re, "ac1.gain_im": h_im, "onoise_spectrum": density}
+        factor, available_gain, _ = noise_report.noise_figure(values, top.source_ohm)
+        nf_db.append(10.0 * math.log10(factor))
+        gain_db.append(20.0 * math.log10(available_gain))
+    return gain[:, 0], np.array(nf_db), np.array(gain_db), match[:, 1]
+
+
+def run_diff_corner(corner, netlist_text):
+    started = time.monotonic()
+    frequencies, nf_db, gain_db, sdd11_db = diff_curves(netlist_text, spice.corner_header(corner),
+                                                        OUT / "bielna_diff" / corner["name"])
+    summary = {"nf_db": at_frequency(frequencies, nf_db, F0_HZ),
+               "gain_db": at_frequency(frequencies, gain_db, F0_HZ),
+               "sdd11_max_db": float(sdd11_db[in_band(frequencies)].max())}
+    return {"corner": corner, "frequencies": frequencies, "nf_db": nf_db, "gain_db": gain_db,
+            "sdd11_db": sdd11_db, "summary": summary, "seconds": time.monotonic() - started}
 
 
 def s11_curve(netlist_text, header_text, options, folder):
@@ -352,6 +432,61 @@ def write_stability(results, path):
     plt.close(figure)
 
 
+def write_diff(results, path):
+    plt = pyplot()
+    figure, (nf_axis, match_axis) = plt.subplots(2, 1, sharex=True, figsize=PNG_SIZE, dpi=PNG_DPI)
+    for row in results:
+        megahertz = row["frequencies"] / 1e6
+        nf_axis.plot(megahertz, row["nf_db"], lw=1.2, label=row["corner"]["name"])
+        match_axis.plot(megahertz, row["sdd11_db"], lw=1.2)
+    shade_band(nf_axis, "902-928 MHz")
+    shade_band(match_axis)
+    nf_axis.axhline(NF_TYPICAL_DB, color="k", ls=":", lw=1, label=f"{NF_TYPICAL_DB:g} dB typical")
+    nf_axis.axhline(NF_LIMIT_DB, color="k", ls="--", lw=1, label=f"{NF_LIMIT_DB:g} dB every corner")
+    match_axis.axhline(SDD11_LIMIT_DB, color="k", ls="--", lw=1, label=f"{SDD11_LIMIT_DB:g} dB every corner")
+    nf_axis.set_ylabel("NF (dB)")
+    match_axis.set_ylabel("Sdd11 (dB)")
+    match_axis.set_xlabel("frequency (MHz)")
+    match_axis.set_xlim(DIFF_SPAN_HZ[0] / 1e6, DIFF_SPAN_HZ[1] / 1e6)
+    match_axis.set_ylim(top=max(SDD11_LIMIT_DB, max(row["sdd11_db"].max() for row in results)) + 2.0)
+    low = min(row["nf_db"].min() for row in results)
+    high = max(NF_LIMIT_DB, max(row["nf_db"].max() for row in results))
+    nf_axis.set_ylim(low - 0.3, high + 0.9 * (high - low))
+    for axis in (nf_axis, match_axis):
+        axis.grid(True, alpha=0.3)
+    nf_axis.legend(fontsize=7, ncol=3, loc="upper center")
+    match_axis.legend(fontsize=7, loc="upper right")
+    nf_axis.set_title("bielna_diff, 100 ohm differential source, schematic cells, make freq-plots", fontsize=10)
+    save(figure, path)
+    plt.close(figure)
+
+
+def diff_main():
+    started = time.monotonic()
+    try:
+        every = {corner["name"]: corner for corner in spice.corners(LIMITS) + spice.corners(DIFF_CORNERS_FILE)}
+        missing = [name for name in DIFF_CORNERS if name not in every]
+        if missing:
+            raise FreqPlotError(f"no corner {', '.join(missing)} in {LIMITS.name} or {DIFF_CORNERS_FILE.name}")
+        netlist_text = amplifier.diff_netlist()
+        with ThreadPoolExecutor(max_workers=len(DIFF_CORNERS)) as pool:
+            results = list(pool.map(lambda name: run_diff_corner(every[name], netlist_text), DIFF_CORNERS))
+    except (OSError, subprocess.SubprocessError, spice.SimulationError, noise_report.NoiseFileError,
+            FreqPlotError) as error:
+        print(f"freq_plots: {str(error).replace(str(ROOT) + '/', '')}", file=sys.stderr)
+        return 1
+    for row in results:
+        name, summary = row["corner"]["name"], row["summary"]
+        print(f"{name}.nf_db = {summary['nf_db']:.4f}")
+        print(f"{name}.gain_db = {summary['gain_db']:.4f}")
+        print(f"{name}.sdd11_max_db = {summary['sdd11_max_db']:.4f}")
+        print(f"{name}.seconds = {row['seconds']:.0f}")
+    DIFF_PNG.parent.mkdir(parents=True, exist_ok=True)
+    write_diff(results, DIFF_PNG)
+    print(f"total_seconds = {time.monotonic() - started:.0f}")
+    return 0
+
+
 # =============================================================================
 # Command line
 # =============================================================================
@@ -366,7 +501,14 @@ def summary_lines(row):
             f"{name}.delta_max = {summary['delta_max']:.6f}"]
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet plots against frequency")
+    parser.add_argument("--top", choices=sorted(amplifier.TOPS), default="bielna",
+                        help="bielna: NF, gain, S11 and stability of the extracted cells; "
+                             "bielna_diff: NF and Sdd11 of the schematic cells")
+    options = parser.parse_args(argv)
+    if options.top == "bielna_diff":
+        return diff_main()
     for name in list(amplifier.EXTRACTED.values()) + [amplifier.GATE_FROM_GDS]:
         if not (ROOT / name).is_file():
             print(f"freq_plots: {MISSING.format(name=name)}", file=sys.stderr)

@@ -11,7 +11,9 @@ IIP3 is the mean over the usable levels of
     IIP3 = P_in + (F_out - IM3_out) / 2
 
 which is also the intercept of the slope-1 and slope-3 lines fitted to those
-levels. Levels are available power per tone from the 50 ohm source."""
+levels. Levels are available power per tone from the 50 ohm source, or
+from the 100 ohm differential source of the differential version, whose
+output is RFOUTP - RFOUTN."""
 
 import argparse
 import math
@@ -33,6 +35,7 @@ ROOT = spice.ROOT
 OUT = ROOT / "build" / "linearity"
 LIMITS = ROOT / "signoff" / "bielna.limits.toml"
 CROSSINGS = ROOT / "tb" / "crossings.toml"
+DIFF_CORNERS = ROOT / "tb" / "corners_diff.toml"
 
 # -----------------------------------------------------------------------------
 # Bench settings
@@ -57,6 +60,8 @@ COARSE_DBM        = tuple(-35.0 + 2.5 * index for index in range(17))
 FINE_STEP_DB      = 0.5
 
 TARGET_MARGIN_DB  = 3.0
+DIFF_AIM_DBM      = -9.0
+DIFF_LEVEL_DB     = 3.0
 LOW_P1DB_DBM      = -10.0
 WORKERS           = 3
 WAVE              = "wave.txt"
@@ -78,15 +83,12 @@ SOLVER = "option reltol=1e-5 trtol=700 vntol=1e-9 abstol=1e-14"
 SOURCES = """
 VTONE1 EMF TONE dc 0 sin(0 {first_peak:.6e} {first_hz:.6e})
 VTONE2 TONE 0 dc 0 sin(0 {second_peak:.6e} {second_hz:.6e})
-XSRC EMF IN board_source
-XIN IN RFIN board_input
-XMIX RFOUT VDD 0 board_mixer
-.control
+{bench}.control
 set num_threads=1
 {solver}
-save v(rfout)
+save {saved}
 tran {step:.10e} {stop:.10e} {start:.10e} {step:.10e}
-{resample}wrdata {wave} v(rfout)
+{derived}{resample}wrdata {wave} {output}
 let samples = length(time)
 echo "samples = $&samples"
 .endc
@@ -94,6 +96,9 @@ echo "samples = $&samples"
 """
 
 TYPICAL = "tt_027C_1v80"
+SINGLE = amplifier.TOPS["bielna"]
+DIFF_TITLE = "4.1 Differential version"
+DIFF_TABLE = 21
 
 # gain_low of the board's mode inputs
 MODES = {"high": 0, "low": 1}
@@ -117,6 +122,14 @@ def mode_netlist(netlist_text, mode):
     return netlist_text + f"\n.param gain_low={MODES[mode]}\n"
 
 
+def levels_for(top):
+    """Two-tone levels of a top level. The differential source is driven
+    3 dB above the single-ended levels, which puts the same voltage on each
+    half."""
+    shift = DIFF_LEVEL_DB if top.source_ohm != SOURCE_OHM else 0.0
+    return tuple(level + shift for level in LEVELS_DBM)
+
+
 def emf_peak(level_dbm, source_ohm=SOURCE_OHM):
     """EMF peak that gives the available power per tone."""
     return math.sqrt(8.0 * source_ohm * 1e-3 * 10.0 ** (level_dbm / 10.0))
@@ -136,7 +149,7 @@ def step_for(frequency_hz, window_s):
     return window_s / steps
 
 
-def tone_deck(netlist_text, header_text, tones, window_s, settle_s=SETTLE_S, resample=False):
+def tone_deck(netlist_text, header_text, tones, window_s, settle_s=SETTLE_S, resample=False, top=SINGLE):
     """Transient deck with up to two series EMFs, given as (hz, peak) pairs."""
     tones = list(tones) + [(tones[0][0], 0.0)] * (2 - len(tones))
     step = step_for(max(hertz for hertz, _ in tones), window_s)
@@ -146,21 +159,23 @@ def tone_deck(netlist_text, header_text, tones, window_s, settle_s=SETTLE_S, res
     sources = SOURCES.format(first_hz=tones[0][0], first_peak=tones[0][1],
                              second_hz=tones[1][0], second_peak=tones[1][1],
                              solver=SOLVER, step=step, stop=stop, start=settle_s, wave=WAVE,
-                             resample="linearize v(rfout)\n" if resample else "")
-    return header_text + netlist_text + amplifier.SUPPLY + sources
+                             bench=top.bench, saved=top.saved, derived=top.derived, output=top.output,
+                             resample=f"linearize {top.output}\n" if resample else "")
+    return header_text + netlist_text + top.supply + sources
 
 
-def two_tone_deck(netlist_text, header_text, level_dbm, settle_s=SETTLE_S):
-    peak = emf_peak(level_dbm)
-    return tone_deck(netlist_text, header_text, [(TONES_HZ[0], peak), (TONES_HZ[1], peak)], WINDOW_S, settle_s)
+def two_tone_deck(netlist_text, header_text, level_dbm, settle_s=SETTLE_S, top=SINGLE):
+    peak = emf_peak(level_dbm, top.source_ohm)
+    return tone_deck(netlist_text, header_text, [(TONES_HZ[0], peak), (TONES_HZ[1], peak)], WINDOW_S, settle_s,
+                     top=top)
 
 
-def compression_deck(netlist_text, header_text, level_dbm):
+def compression_deck(netlist_text, header_text, level_dbm, top=SINGLE):
     # Near compression the step is cut, so the wave is put back on the
     # uniform grid. Linear interpolation costs under 0.02 dB at 64 points a
     # period, against a 1 dB criterion.
-    return tone_deck(netlist_text, header_text, [(COMPRESSION_HZ, emf_peak(level_dbm))], COMPRESSION_S,
-                     resample=True)
+    return tone_deck(netlist_text, header_text, [(COMPRESSION_HZ, emf_peak(level_dbm, top.source_ohm))],
+                     COMPRESSION_S, resample=True, top=top)
 
 
 # =============================================================================
@@ -254,11 +269,11 @@ def intercept(levels):
             "usable": inputs.tolist()}
 
 
-def tone_gain(times, values, level_dbm, window_s=COMPRESSION_S):
+def tone_gain(times, values, level_dbm, window_s=COMPRESSION_S, source_ohm=SOURCE_OHM):
     """Gain at 915 MHz from the available source voltage, in dB."""
     times, values = window_samples(times, values, window_s, COMPRESSION_HZ)
     amplitude = float(amplitudes(times, values, [COMPRESSION_HZ])[0])
-    return db(amplitude) - db(available_peak(level_dbm))
+    return db(amplitude) - db(available_peak(level_dbm, source_ohm))
 
 
 def compression_point(gains):
@@ -292,21 +307,21 @@ def simulate(deck, folder):
     return times, values
 
 
-def two_tone_sweep(netlist_text, header_text, folder, levels=LEVELS_DBM, settle_s=SETTLE_S):
+def two_tone_sweep(netlist_text, header_text, folder, levels=LEVELS_DBM, settle_s=SETTLE_S, top=SINGLE):
     rows = []
     for level in levels:
-        times, values = simulate(two_tone_deck(netlist_text, header_text, level, settle_s),
+        times, values = simulate(two_tone_deck(netlist_text, header_text, level, settle_s, top),
                                  level_folder(folder, "two_tone", level))
         rows.append(two_tone_level(times, values, level))
     return rows
 
 
-def compression_sweep(netlist_text, header_text, folder):
+def compression_sweep(netlist_text, header_text, folder, top=SINGLE):
     """Coarse sweep to the first 1 dB drop, then a finer step inside it."""
     def gain_at(level):
-        times, values = simulate(compression_deck(netlist_text, header_text, level),
+        times, values = simulate(compression_deck(netlist_text, header_text, level, top),
                                  level_folder(folder, "compression", level))
-        return tone_gain(times, values, level)
+        return tone_gain(times, values, level, source_ohm=top.source_ohm)
 
     gains = {}
     for level in COARSE_DBM:
@@ -322,22 +337,22 @@ def compression_sweep(netlist_text, header_text, folder):
 
 
 def linearity(netlist_text, process="tt", temp=27, vdd=1.8, res="typical", cap="typical",
-              folder=OUT / "point", compression=True, settle_s=SETTLE_S):
+              folder=OUT / "point", compression=True, settle_s=SETTLE_S, top=SINGLE):
     """IIP3, IM3 slope, P1dB and small-signal gain of one netlist at one corner.
 
     Without compression, P1dB is None and the gain is that of the lowest
     two-tone level."""
     started = time.monotonic()
     header_text = spice.header(process, temp, vdd, res, cap)
-    levels = two_tone_sweep(netlist_text, header_text, folder, settle_s=settle_s)
+    levels = two_tone_sweep(netlist_text, header_text, folder, levels_for(top), settle_s, top)
     result = intercept(levels)
     if compression:
-        p1db, gains = compression_sweep(netlist_text, header_text, folder)
+        p1db, gains = compression_sweep(netlist_text, header_text, folder, top)
         gain = gains[COARSE_DBM[0]]
     else:
         lowest = min(levels, key=lambda row: row["level_dbm"])
         p1db, gains = None, {}
-        gain = lowest["fundamental_db"] - db(available_peak(lowest["level_dbm"]))
+        gain = lowest["fundamental_db"] - db(available_peak(lowest["level_dbm"], top.source_ohm))
     result.update({"p1db_dbm": p1db, "gain_db": gain, "levels": levels,
                    "gains": gains, "seconds": time.monotonic() - started})
     return result
@@ -351,12 +366,13 @@ def crossings(path=CROSSINGS):
     return listed
 
 
-def corners():
-    """Corners of the specification, then the crossings."""
+def corners(top=SINGLE):
+    """Corners of the specification, then the crossings, or for the
+    differential version its own added corners."""
     listed = spice.corners(LIMITS)
     if not listed:
         raise TwoToneError(f"{LIMITS}: no corners")
-    return listed + crossings()
+    return listed + (crossings() if top is SINGLE else crossings(DIFF_CORNERS))
 
 
 def iip3_limit(path=LIMITS):
@@ -368,11 +384,11 @@ def iip3_limit(path=LIMITS):
     return float(rows[0]["min"])
 
 
-def run_corner(corner, netlist_text, compression=True, out=OUT, mode="high", settle_s=SETTLE_S):
+def run_corner(corner, netlist_text, compression=True, out=OUT, mode="high", settle_s=SETTLE_S, top=SINGLE):
     folder = out / corner["name"] if mode == "high" else out / f"{mode}_gain" / corner["name"]
     try:
         result = linearity(mode_netlist(netlist_text, mode), corner["process"], corner["temp"], corner["vdd"],
-                           corner["res"], corner["cap"], folder, compression, settle_s)
+                           corner["res"], corner["cap"], folder, compression, settle_s, top)
     except (spice.SimulationError, TwoToneError) as error:
         return {"corner": corner, "mode": mode, "failed": str(error).replace(str(ROOT) + "/", "")}
     return {"corner": corner, "mode": mode, "failed": "", **result}
@@ -585,7 +601,83 @@ def write_record(results, limit, path, plot=None, extracted=False, compression=T
             f"gain, {target_name(extracted)}, {label}, tt, 27 C, 1.8 V",
             "",
         ]
-    Path(path).write_text("\n".join(lines))
+    text = "\n".join(lines)
+    kept = diff_section(path)
+    if kept:
+        text = text.rstrip("\n") + "\n\n" + kept
+    Path(path).write_text(text)
+
+
+def diff_section(path):
+    """The differential version's section of a record, or nothing."""
+    path = Path(path)
+    if not path.is_file():
+        return ""
+    text = path.read_text()
+    start = text.find("\n" + DIFF_TITLE + "\n")
+    return "" if start < 0 else text[start + 1:]
+
+
+def aim_text(rows, aim):
+    good = [row for row in rows if not row["failed"]]
+    missed = [row["corner"]["name"] for row in good if row["iip3_dbm"] < aim]
+    if missed:
+        return f"IIP3 falls short of the aim of {aim:g} dBm at {', '.join(missed)}."
+    if not good:
+        return f"No run completed, so the aim of {aim:g} dBm is not shown to be met."
+    which = "Every corner that ran" if len(good) < len(rows) else "Every corner"
+    return f"{which} keeps IIP3 at or above the aim of {aim:g} dBm."
+
+
+def write_diff_record(results, path, low=None, aim=DIFF_AIM_DBM):
+    """The differential version's section, put after the single-ended record
+    in place of any earlier one."""
+    top = amplifier.TOPS["bielna_diff"]
+    levels = levels_for(top)
+    compression = any(row.get("p1db_dbm") is not None for row in results)
+    method = (
+        "The two-tone intercept of the differential version (ip/bielna_diff.spice on tb/board_diff.spice) "
+        f"was simulated by {target_name(False)} (scripts/two_tone.py --top {top.name}) on the schematic "
+        "cells, with the gate coil model that layout/bielna_gate_coil.py writes from the drawn coil. The "
+        f"source is the board's ideal balun, {top.source_ohm:g} ohm differential, with a 10 pF DC block in "
+        "each leg, and each output carries its mixer load. Two tones at 914 and 916 MHz of equal available "
+        f"power from the differential source were applied at {levels[0]:g} to {levels[-1]:g} dBm per tone, "
+        f"{DIFF_LEVEL_DB:g} dB above the single-ended levels so that each half sees the same voltage. The "
+        "fundamental and IM3 are read from RFOUTP - RFOUTN. Settling, window, step, tolerances, floor and fit "
+        "are those of the single-ended runs above. ")
+    method += ("P1dB was found as for the single-ended amplifier. " if compression else
+               "P1dB was not run, and the gain is that of the lowest two-tone level. ")
+    method += ("Gain is from the differential available source voltage (half the differential EMF) to "
+               "RFOUTP - RFOUTN.")
+    lines = [DIFF_TITLE, "-" * len(DIFF_TITLE), ""] + gmid.wrap(method) + [""]
+    tables = [("high", results, DIFF_TABLE)]
+    if low is not None:
+        tables.append(("low", low, DIFF_TABLE + 1))
+    for mode, rows, number in tables:
+        names = [row["corner"]["name"] for row in rows]
+        names = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        lines += gmid.wrap(f"Table {number} lists the {mode}-gain figures at {names}.")
+        lines += ["", f".. table:: Table {number}. Two-tone IIP3, differential version, {mode} gain, schematic", ""]
+        lines += corner_table(rows, gain_steps(results, rows) if mode == "low" else None)
+        lines.append("")
+    lines += gmid.wrap(aim_text(results, aim) + " The aim is the architecture's budget for the "
+                       "differential version (section 12), which has no locked row.")
+    lines.append("")
+    every = results + (low or [])
+    sloped = [row["corner"]["name"] for row in every if not row["failed"] and not row["slope_ok"]]
+    if sloped:
+        lines += gmid.wrap(f"The IM3 slope lies outside {SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g} (marked !) at "
+                           f"{', '.join(sloped)}, so IIP3 there is not a clean third-order figure.")
+        lines.append("")
+    for row in every:
+        if row["failed"]:
+            lines += gmid.wrap(f"The {row.get('mode', 'high')}-gain run at {row['corner']['name']} failed "
+                               f"({row['failed']}).")
+            lines.append("")
+    text = Path(path).read_text()
+    start = text.find("\n" + DIFF_TITLE + "\n")
+    head = text if start < 0 else text[:start + 1]
+    Path(path).write_text(head.rstrip("\n") + "\n\n" + "\n".join(lines))
 
 
 def target_name(extracted):
@@ -642,11 +734,11 @@ def corner_line(row):
 
 
 def main(argv=None):
-    every = corners()
-    names = [corner["name"] for corner in every]
     parser = argparse.ArgumentParser(description="Two-tone IIP3 and P1dB of the amplifier in ngspice")
-    parser.add_argument("--corner", action="append", choices=names, metavar="NAME",
-                        help=f"corner or crossing, repeatable (default all: {', '.join(names)})")
+    parser.add_argument("--top", choices=sorted(amplifier.TOPS), default=SINGLE.name,
+                        help=f"top level on its board (default {SINGLE.name})")
+    parser.add_argument("--corner", action="append", metavar="NAME",
+                        help="corner or crossing, repeatable (default all of the top level's)")
     parser.add_argument("--record", type=Path, help="datasheet section to write")
     parser.add_argument("--plot", type=Path, help="PNG of the typical corner's sweep")
     parser.add_argument("--extracted", action="store_true",
@@ -656,16 +748,28 @@ def main(argv=None):
     parser.add_argument("--low-gain", action="store_true",
                         help="add low-gain runs at the chosen corners of the specification")
     options = parser.parse_args(argv)
+    top = amplifier.TOPS[options.top]
+    every = corners(top)
+    names = [corner["name"] for corner in every]
+    unknown = sorted(set(options.corner or []) - set(names))
+    if unknown:
+        parser.error(f"no corner {', '.join(unknown)} for {top.name} (choose from {', '.join(names)})")
+    if options.extracted and not top.extractable:
+        parser.error(f"{top.name} has no extracted netlist")
+    if top is not SINGLE and options.plot is not None:
+        parser.error(f"{top.name} has no plot")
     chosen = [corner for corner in every if options.corner is None or corner["name"] in options.corner]
     if options.plot is not None and TYPICAL not in [corner["name"] for corner in chosen]:
         parser.error(f"--plot needs {TYPICAL}")
+    if top is not SINGLE and options.record is not None and not options.record.is_file():
+        parser.error(f"{options.record} must hold the single-ended record before {top.name} is added")
     limit = iip3_limit()
     for path in (options.record, options.plot):
         if path is not None:
             path.parent.mkdir(parents=True, exist_ok=True)
 
     try:
-        netlist_text = amplifier.netlist(extracted=options.extracted)
+        netlist_text = top.netlist(extracted=options.extracted)
     except FileNotFoundError as error:
         print(f"two_tone: {error}", file=sys.stderr)
         return 1
@@ -678,12 +782,14 @@ def main(argv=None):
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         out = OUT / "extracted" if options.extracted else OUT
+        if top is not SINGLE:
+            out = OUT / top.name
         finished = list(pool.map(lambda job: run_corner(job[0], netlist_text, not options.no_p1db, out, job[1],
-                                                        settle_s), jobs))
+                                                        settle_s, top), jobs))
     results = [row for row in finished if row["mode"] == "high"]
     low = [row for row in finished if row["mode"] == "low"] if options.low_gain else None
     for row in finished:
-        print(f"{row['mode']} gain, {corner_line(row)}")
+        print(f"{top.name}, {row['mode']} gain, {corner_line(row)}")
     print(f"total {time.monotonic() - started:.0f} s")
 
     status = 0 if all(not row["failed"] for row in finished) else 1
@@ -698,13 +804,14 @@ def main(argv=None):
             write_plot(typical, options.plot, f"{target_name(options.extracted).strip('`')}, {label}, "
                                               f"{TYPICAL}, high gain")
             plot = options.plot
-    if options.record is not None:
+    if options.record is not None and top is not SINGLE:
+        write_diff_record(results, options.record, low)
+    elif options.record is not None:
         if plot is not None:
             plot = os.path.relpath(plot.resolve(), options.record.resolve().parent)
         write_record(results, limit, options.record, plot, options.extracted, not options.no_p1db, low,
                      settle_s)
     return status
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -345,3 +345,47 @@ def test_record_states_its_settling(tmp_path):
     two_tone.write_record([row], -12.0, path)
     prose = " ".join(path.read_text().split())
     assert "settles for 6 us" in prose and "steady state" in prose
+
+
+# -----------------------------------------------------------------------------
+# Differential version
+# -----------------------------------------------------------------------------
+
+DIFF = two_tone.amplifier.TOPS["bielna_diff"]
+
+
+def test_differential_deck_reads_the_output_difference():
+    deck = two_tone.two_tone_deck("* netlist\n", "title\n", -37.0, top=DIFF)
+    # 100 ohm available power, -37 dBm per tone
+    assert deck.count("1.263412e-02") == 2
+    assert "save v(rfoutp) v(rfoutn)" in deck
+    assert "let vout = v(rfoutp) - v(rfoutn)" in deck
+    assert re.search(r"(?m)^wrdata \S+ vout$", deck)
+    assert "XBAL EMF INP INN board_balun" in deck and "bielna_diff" in deck
+    assert two_tone.levels_for(DIFF) == tuple(level + 3.0 for level in two_tone.LEVELS_DBM)
+
+
+def diff_row(name, iip3, failed=""):
+    corner = next(corner for corner in two_tone.corners(DIFF) if corner["name"] == name)
+    if failed:
+        return {"corner": corner, "mode": "high", "failed": failed}
+    return {"corner": corner, "mode": "high", "failed": "", "iip3_dbm": iip3, "slope": 2.95, "slope_ok": True,
+            "p1db_dbm": None, "gain_db": 25.3, "usable": [-42.0, -39.5], "levels": [{}] * 5}
+
+
+def test_records_of_both_versions_share_one_file(tmp_path):
+    single = {"corner": two_tone.corners()[0], "mode": "high", "failed": "", "iip3_dbm": -3.0, "slope": 2.9,
+              "slope_ok": True, "p1db_dbm": -15.0, "gain_db": 27.1, "usable": [-40.0], "levels": [{}] * 5}
+    path = tmp_path / "linearity.rst"
+    two_tone.write_record([single], -12.0, path)
+    two_tone.write_diff_record([diff_row("tt_027C_1v80", -1.0), diff_row("ff_n40C_1v98", -10.2)], path)
+    first = path.read_text()
+    assert first.count(two_tone.DIFF_TITLE) == 1 and first.index("Table 5.") < first.index(two_tone.DIFF_TITLE)
+    assert "falls short of the aim of -9 dBm at ff_n40C_1v98" in " ".join(first.split())
+
+    two_tone.write_diff_record([diff_row("tt_027C_1v80", -1.0), diff_row("ff_n40C_1v98", -4.0)], path)
+    second = path.read_text()
+    assert second.count(two_tone.DIFF_TITLE) == 1 and "Every corner keeps IIP3" in " ".join(second.split())
+
+    two_tone.write_record([single], -12.0, path)
+    assert path.read_text() == second

@@ -135,17 +135,18 @@ kit under PDK_ROOT and `signoff` must be on the machine.
 | `make bias-sweep` | input device sweep at 3.0 mA (doc/bias_sweep.rst) |
 | `make cascode-sweep` | cascode width sweep (doc/cascode_sweep.rst) |
 | `make match-centre` | gate and source coils centred on the extracted core (doc/match.rst) |
-| `make linearity` | two-tone IIP3 and P1dB at the corners and crossings, schematic (doc/linearity.rst) |
+| `make linearity` | two-tone IIP3 and P1dB at the corners and crossings, and two-tone IIP3 of the differential version at tt_027C_1v80 and ff_n40C_1v98, schematic (doc/linearity.rst) |
 | `make linearity-extracted` | two-tone IIP3 at the corners and crossings, extracted core (doc/linearity_extracted.rst) |
 | `make stress` | largest terminal voltage of every transistor against input level, both modes, schematic (doc/stress.rst) |
 | `make p1db-attempts` | three variants aimed at the low-gain P1dB budget, schematic (doc/p1db_attempts.rst) |
 | `make area` | area of every on-chip block, the lumped coils estimated, the gate coil from its GDS (doc/area.rst) |
 | `make coil-sweep` | the drawn gate coil on one half of the differential version against turns, width, spacing, strap, shield, M1 and Cex (doc/coil_sweep.rst, doc/coil_sweep.png) |
+| `make pad-clamp` | pad, gate and gate-source voltages of the differential version during a 2 kV HBM pulse into RFINP, schematic (doc/pad_clamp.rst) |
 | `make crossings` | every bench at the crossings of the ranges (doc/crossings.rst) |
 | `make layout-plot` | the pictures of the drawn cells (doc/*_layout.png) |
 | `make supply-case` | the VDD bond-wire case with the cascode gates on VDD |
 | `make model` | the model bench at the four corners, through `signoff sim` |
-| `make freq-plots` | NF, gain, S11, K and abs(Delta) against frequency (doc/nf_gain.png, doc/s11.png, doc/stability.png) |
+| `make freq-plots` | NF, gain, S11, K and abs(Delta) against frequency, extracted cells (doc/nf_gain.png, doc/s11.png, doc/stability.png), and NF and Sdd11 of the differential version, schematic cells (doc/diff_nf_sdd11.png) |
 | `make touchstone` | S-parameters and noise parameters of both modes at tt_027C_1v80 and ss_085C_1v62, extracted cells: Touchstone 2.0 files with both reference impedances (build/touchstone/*.ts) and Touchstone 1.0 copies at 50 ohm (*.s2p) |
 | `make plots` | every datasheet plot: freq-plots, linearity and layout-plot |
 
