@@ -83,3 +83,35 @@ typical corner.
 .. figure:: two_tone.png
 
    Figure 4. Output fundamental and IM3 per tone against available input power per tone, high gain, ``make linearity``, schematic, tt, 27 C, 1.8 V
+
+4.1 Differential version
+------------------------
+
+The two-tone intercept of the differential version (ip/bielna_diff.spice on
+tb/board_diff.spice) was simulated by ``make linearity`` (scripts/two_tone.py
+--top bielna_diff) on the schematic cells, with the gate coil model that
+layout/bielna_gate_coil.py writes from the drawn coil. The source is the
+board's ideal balun, 100 ohm differential, with a 10 pF DC block in each leg,
+and each output carries its mixer load. Two tones at 914 and 916 MHz of equal
+available power from the differential source were applied at -42 to -32 dBm
+per tone, 3 dB above the single-ended levels so that each half sees the same
+voltage. The fundamental and IM3 are read from RFOUTP - RFOUTN. Settling,
+window, step, tolerances, floor and fit are those of the single-ended runs
+above. P1dB was not run, and the gain is that of the lowest two-tone level.
+Gain is from the differential available source voltage (half the differential
+EMF) to RFOUTP - RFOUTN.
+
+Table 21 lists the high-gain figures at tt_027C_1v80 and ff_n40C_1v98.
+
+.. table:: Table 21. Two-tone IIP3, differential version, high gain, schematic
+
+   ============  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
+   Corner        Process  Temp (C)  VDD (V)  R, C        IIP3 (dBm)  IM3 slope  P1dB (dBm)  Gain (dB)  Levels used
+   ============  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
+   tt_027C_1v80  tt       27        1.80     typical     -1.1        2.90       not run     25.3       5 of 5
+   ff_n40C_1v98  ff       -40       1.98     high, high  -2.9        2.94       not run     26.9       5 of 5
+   ============  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
+
+Every corner keeps IIP3 at or above the aim of -9 dBm. The aim is the
+architecture's budget for the differential version (section 12), which has no
+locked row.
