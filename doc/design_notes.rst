@@ -664,11 +664,42 @@ tt_027C_1v80, ss_085C_1v62 and ss_085C_1v62_rhigh only.
    1.4      2.245 dB       3.220 dB        6.918 dB       -8.66 dB
    =======  =============  ==============  =============  ===========
 
-The hot corner is ss_085C_1v62_rhigh. 1.8 nH is taken. It leaves 0.27 dB on
+The hot corner is ss_085C_1v62_rhigh. 1.8 nH was taken first. It leaves 0.27 dB on
 the low-gain row for the extracted core, which raised the single-ended
 low-gain noise figure by 0.27 dB at typical, and 1.5 dB on the -8 dB Sdd11
 row. A gate-source capacitor lowers the stage's effective fT and with it
 Gm, so none is added (the coil sweep chose none for this coil too).
+
+With the drawn core extracted, 1.8 nH read 7.79 dB in low gain at
+ss_085C_1v62_rhigh, over the row, and 2.41 and 3.455 dB in high gain at
+typical and at that corner (``signoff run signoff/bielna_diff.toml``). A
+smaller source coil alone trades the low-gain row against Sdd11: 1.4 nH read
+7.51 dB with Sdd11 at -8.76 dB, and 1.2 nH 7.38 dB with -8.11 dB
+(``signoff sim`` with ``--at lsource_diff``, extracted). The input's real part
+is raised instead by a MIM capacitor across the two pads, which in the
+differential mode forms an L match with the gate coils and carries no
+common-mode current. Table 8a gives the trade on the extracted cells: Sdd11
+is the worst over both modes and five corners, and the noise figures are at
+typical and at ss_085C_1v62_rhigh.
+
+.. table:: Table 8a. Capacitor across the pads and source coil, extracted
+
+   ===========  =======  ===========  ============  =============  ============
+   C pads (pF)  Ls (nH)  Sdd11 worst  NF high, tt   NF high, hot   NF low, hot
+   ===========  =======  ===========  ============  =============  ============
+   0            1.8      -10.04 dB    2.407 dB      3.455 dB       7.793 dB
+   0            1.2      -8.12 dB     2.398 dB      3.441 dB       7.376 dB
+   0.2          1.2      -9.43 dB     2.397 dB      3.460 dB       7.291 dB
+   0.2          1.0      -8.64 dB     2.394 dB      3.456 dB       7.149 dB
+   0.3          1.0      -9.29 dB     2.402 dB      3.476 dB       7.115 dB
+   0.6          1.2      -12.57 dB    2.466 dB      3.585 dB       not run
+   0.8          1.0      -12.12 dB    2.528 dB      3.680 dB       7.080 dB
+   ===========  =======  ===========  ============  =============  ============
+
+A larger capacitor moves the noise match away from the source and costs the
+high-gain rows. 1.2 nH with a 10 by 10 um cap_mim_m3_1 (about 0.2 pF) is
+taken: 7.28 dB in low gain and 3.466 dB in high gain at the hot corner, with
+Sdd11 at -9.29 dB. The high-gain row at that corner keeps only 0.03 dB.
 
 2.43 Common-mode stability with shared wires
 --------------------------------------------
