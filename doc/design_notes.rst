@@ -728,6 +728,94 @@ package: a tail device in the differential core, damped decoupling drawn
 beside the load cells, or several VSS downbonds that keep the shared VSS
 well under 2 nH.
 
+With the 1.2 nH source coils and the MIM across the pads, the extracted cells
+miss k_cc at 64 of the 80 points (least K_cc -368 at ss_085C_1v62_rhigh in low
+gain near 240 MHz, most abs(Delta_cc) 1.196 at ff_n40C_1v98 in high gain,
+run build/cm_base). The VESD wire changes no figure. The first loop is seen
+at the input: abs(Scc11) exceeds 1 from 230 to 450 MHz while abs(Scc12) is
+only 3e-4. Between the parallel resonance of the VSS wire with the
+decoupling (through the VDD wire) and the series resonance of the
+decoupling with the VDD wire alone, the die's VSS is capacitive to the
+board. The common-mode gates are referred to the board and the sources to
+the die's VSS, so this capacitive degeneration, multiplied by fT/f, gives
+a negative input resistance. A resistor in series with the decoupling keeps
+the die's VSS inductive when it exceeds sqrt(Lvss/2C), 3.1 ohm for 2 nH on
+the two load cells' 104 pF. The second loop is the common-mode gain of the
+tanks near their resonance, fed back through the supply wires.
+
+Table 21 gives the attempts on the extracted cells. Each changed
+ip/bielna_diff.spice and ran stability_diff with the VESD wire at 0.1 nH,
+either at all five corners, both modes and the four VDD and VSS wire sets
+(40 points), or with 2 nH on VSS only (20 points, marked). The final entry
+ran every point of the rows (80). Resistor values in the sweeps were ideal.
+
+.. table:: Table 21. Common-mode stability attempts, extracted cells
+
+   ===================================================  ======  ========  ========  ============  ================
+   Change                                               Points  Failed    Least     Most          NF cost (dB)
+                                                                          K_cc      abs(Dcc)
+   ===================================================  ======  ========  ========  ============  ================
+   None (build/cm_base)                                 80      64        -368      1.196         0
+   Load cells on VDDL behind 2 ohm, tank coils on VDD   40      20        -21.4     1.039         not run
+   Same, 4 ohm                                          40      18        -0.594    1.240         not run
+   Same, 6 ohm                                          40      16        -0.496    1.450         not run
+   Same, 10 ohm                                         40      20        -0.480    1.752         not run
+   Tanks and load cells on VDDL behind 4 ohm            40      12        -0.006    1.010         not run
+   Same, 10 ohm                                         40      14        -0.294    0.982         not run
+   Supply 4 ohm, tail coil 1 nH                         20 VSS  7         0.609     0.997         not run
+   Supply 8 ohm, tail coil 1 nH                         20 VSS  7         0.153     0.977         not run
+   Supply 4 ohm, tail coil 2 nH                         20 VSS  4         0.791     0.990         not run
+   Supply 8 ohm, tail coil 2 nH                         20 VSS  4         0.497     0.974         not run
+   Supply 4 ohm, tail coil 4 nH                         40      0         1.063     0.983         not run
+   Supply 8 ohm, tail coil 4 nH                         20 VSS  0         1.056     0.974         not run
+   Supply 4 ohm, tail coil 6 nH                         40      0         1.252     0.981         not run
+   Tail coil 4 nH alone                                 40      20        -349      1.209         not run
+   Tail coil 6 nH alone                                 40      20        -350      1.196         not run
+   Supply met4 4 ohm, tail coil 6 nH (taken)            80      0         1.130     0.982         0.001 to 0.016
+   ===================================================  ======  ========  ========  ============  ================
+
+A resistor behind the load cells alone, with the tank coils still on VDD,
+leaves the tanks' common-mode current to circulate through it, and abs(Dcc)
+grows with its value near 1 GHz. With the tank coils behind it as well, the
+tanks' currents stay local, and only the common-mode gain near the tanks'
+resonance is left. A coil from the joined source coils to VSS carries no
+differential current and degenerates the common mode alone. Neither change
+meets the rows on its own.
+
+The taken fix is RSUP, a met4 resistor of 87 squares (3.6 to 4.6 ohm over
+the corners), from VDD to VDDL, on which both tanks and both load cells
+sit, and XLT, a 6 nH coil at Q 8 from TAIL, where the two source coils
+join, to VSS. The coil is estimated like the other coils and is not yet in
+Table 20. Together they drop about 46 mV of headroom at 5.5 mA. The least
+K_cc is 1.130 at ff_n40C_1v98 in high gain with 2 nH on VDD and VSS
+(build/cm_fix_stab, extracted cells). Table 22 gives the other rows from
+build/cm_fix_rows and build/cm_fix_noise (extracted cells) against the
+figures before the change.
+
+.. table:: Table 22. Rows with the common-mode fix, extracted cells
+
+   ===================  =================  =================  ==============
+   Row                  Before             With the fix       Limit
+   ===================  =================  =================  ==============
+   nf_diff_typical      2.397 dB           2.398 dB           2.5 dB
+   nf_diff_db           3.466 dB           3.469 dB           3.5 dB
+   nf_diff_low_gain_db  7.28 dB            7.296 dB           7.5 dB
+   gain_diff_db         not rerun          24.25 dB           16 dB
+   sdd11_db             -9.29 dB           -9.27 dB           -8 dB
+   idd_diff_ma          not rerun          5.389 mA           6 mA
+   function_diff        not rerun          23.81 dB           16 dB
+   gain_step_diff_db    not rerun          11.748 dB          10 to 14 dB
+   k_dd                 6.029              5.970              1
+   k_dd_delta           0.99889            0.99889            1
+   k_cc                 -368               1.130              1
+   k_cc_delta           1.196              0.982              1
+   ===================  =================  =================  ==============
+
+The VDDL net joins the two load cells directly, because a resistor split
+between the halves would sit in series with the tanks' differential
+current. The load cells' VSS pin cannot take the resistor, since it holds
+their substrate ring.
+
 3. Open points
 ==============
 
@@ -769,9 +857,8 @@ decoupling was halved (2.33). A thick-oxide MOS capacitor under the MIM
 plates, drawn as one device, would restore the supply impedance in the same
 area.
 
-The differential version's rows k_cc and k_cc_delta are missed on the
-schematic cells with 2 nH on the shared VDD or VSS wire (2.43), and they stand
-in signoff/pending.
+The differential version meets k_cc with 1.130 at least (2.43), through a
+supply resistor and a tail coil whose area is not yet in Table 20.
 
 4. Integrated gate coil
 ================

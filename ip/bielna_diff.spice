@@ -29,6 +29,22 @@ XLG RFINP LGP RFINN LGN VSS bielna_gate_coil_model
 * source coil can be smaller and the stage's Gm higher in low gain.
 XCIN RFINP RFINN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
+* -----------------------------------------------------------------------------
+* Common-mode damping
+* -----------------------------------------------------------------------------
+* The tanks and load cells sit on VDDL behind 4 ohm of met4 (87 squares),
+* near the 3 to 6 ohm characteristic impedance of the load cells' 104 pF with
+* the VDD and VSS wires, which damps their 250 to 360 MHz resonance. Both
+* load cells must share VDDL, so the tanks' differential current never
+* crosses it. It drops 22 mV at 5.5 mA.
+RSUP VDD VDDL sky130_fd_pr__res_generic_m4 w=3 l=261
+
+* The source coils join at TAIL, so this coil carries no differential
+* current. Its 6 nH of common-mode degeneration keeps the common-mode gain
+* low near the tanks' resonance with 2 nH on VSS. It is estimated like the
+* other coils, 4.3 ohm at typical, 24 mV at 5.5 mA.
+XLT TAIL VSS bielna_coil l=6n q=8
+
 * gate leads from the coil's inner turn to the cores, estimated
 RWGP LGP GIP 0.2
 CWGP GIP VSS 20f
@@ -42,9 +58,9 @@ RGN GIN GN {rgate_diff}
 * -----------------------------------------------------------------------------
 XCOREP GP SP DP MIDP VCASP VGBP VGCP IREF VDD VSS bielna_core_diff
 XBIASP GP VCASP VGBP VGCP MIDP IREF EN GAIN_LOW VDD VSS bielna_bias
-XLSP SCP VSS bielna_coil l={lsource_diff} q=8
-XLOADP RFOUTP VDD VSS bielna_load
-XLCP VDD RFOUTP bielna_coil l=17n q=8
+XLSP SCP TAIL bielna_coil l={lsource_diff} q=8
+XLOADP RFOUTP VDDL VSS bielna_load
+XLCP VDDL RFOUTP bielna_coil l=17n q=8
 RWSP SP SCP 0.2
 CWSP SP VSS 30f
 RWOP DP RFOUTP 0.3
@@ -58,9 +74,9 @@ CWCP VGCP VSS 10f
 * -----------------------------------------------------------------------------
 XCOREN GN SN DN MIDN VCASN VGBN VGCN IREF VDD VSS bielna_core_diff
 XBIASN GN VCASN VGBN VGCN MIDN IREF EN GAIN_LOW VDD VSS bielna_bias
-XLSN SCN VSS bielna_coil l={lsource_diff} q=8
-XLOADN RFOUTN VDD VSS bielna_load
-XLCN VDD RFOUTN bielna_coil l=17n q=8
+XLSN SCN TAIL bielna_coil l={lsource_diff} q=8
+XLOADN RFOUTN VDDL VSS bielna_load
+XLCN VDDL RFOUTN bielna_coil l=17n q=8
 RWSN SN SCN 0.2
 CWSN SN VSS 30f
 RWON DN RFOUTN 0.3

@@ -61,6 +61,7 @@ DIFFERENTIAL_GROUPS = [
     ("rb_mirror",   r"xdut\.xbias[pn]\.xrb\d*\.|xdut\.xcore[pn]\.xm3\."),
     ("wires",       r"xdut\.rw[a-z]*$"),
     ("supply",      r"xsup\.|xesds\.|xgnd\."),
+    ("common_mode", r"xdut\.rsup$|xdut\.xlt\."),
     ("float_ties",  r"xdut\.x(core|bias)[pn]\.rfloat\d+$"),
 ]
 
