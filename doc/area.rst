@@ -47,9 +47,11 @@ A coil's skin and substrate losses at 915 MHz lower its Q below the DC figure,
 so a drawn coil meeting Q 8 will be larger than this estimate.
 
 The differential version bielna_diff has two halves, each with its own core,
-bias cell, load cell, pad diodes, pad, tank coil and source coil, and one
-drawn spiral whose halves are the two sides' gate coils. Table 20 gives its
-area, the gate coil from its GDS and the other coils estimated as above.
+bias cell, load cell, pad diodes, pad, tank coil and source coil, one tail
+coil from the joined source coils to VSS, and one drawn spiral whose halves
+are the two sides' gate coils. Table 20 gives its area, the gate coil from its
+GDS and the other coils estimated as above. The met4 supply resistor and the
+MIM across the pads add under 1,000 um2 and are left out.
 
 .. table:: Table 20. On-chip area of the differential version
 
@@ -63,6 +65,7 @@ area, the gate coil from its GDS and the other coils estimated as above.
    bielna_gate_coil      both gate coils, one symmetric spiral             588.2 x 588.2  346,038     GDS
    2 x pad               RFINP and RFINN bond pads                         60 x 60        7,200       estimate
    2 x tank coil         17 nH, met5 spiral                                415 x 415      345,126     estimate
-   2 x source coil       2.38 nH, met5 spiral                              409 x 409      333,785     estimate
-   total                                                                                  1,076,313   coils and pads estimated
+   2 x source coil       1.2 nH, met5 spiral                               437 x 437      382,479     estimate
+   tail coil             6 nH, met5 spiral, common mode only               405 x 405      163,768     estimate
+   total                                                                                  1,288,776   coils and pads estimated
    ====================  ================================================  =============  ==========  ========================

@@ -186,9 +186,11 @@ def write_record(path):
     lines += [""]
     lines += gmid.wrap(
         "The differential version bielna_diff has two halves, each with its own core, bias "
-        "cell, load cell, pad diodes, pad, tank coil and source coil, and one drawn spiral whose "
-        "halves are the two sides' gate coils. Table 20 gives its area, the gate coil from its "
-        "GDS and the other coils estimated as above.")
+        "cell, load cell, pad diodes, pad, tank coil and source coil, one tail coil from the "
+        "joined source coils to VSS, and one drawn spiral whose halves are the two sides' gate "
+        "coils. Table 20 gives its area, the gate coil from its GDS and the other coils "
+        "estimated as above. The met4 supply resistor and the MIM across the pads add under "
+        "1,000 um2 and are left out.")
     lines += ["", ".. table:: Table 20. On-chip area of the differential version", ""]
     lines += ["   " + line for line in gmid.format_table(
         ["Block", "Contents", "Size (um)", "Area (um2)", "Source"], diff_rows)]
@@ -201,8 +203,9 @@ def differential_rows(sheet):
     top = (ROOT / "ip" / "bielna_diff.spice").read_text()
     source = re.search(r"(?m)^\.param\s+lsource_diff\s*=\s*([0-9.]+)n", top)
     tank = re.search(r"(?m)^XLCP\s+\S+\s+\S+\s+bielna_coil\s+l=([0-9.]+)n", top)
-    if not source or not tank:
-        raise RuntimeError("ip/bielna_diff.spice: no lsource_diff or XLCP line")
+    tail = re.search(r"(?m)^XLT\s+\S+\s+\S+\s+bielna_coil\s+l=([0-9.]+)n", top)
+    if not source or not tank or not tail:
+        raise RuntimeError("ip/bielna_diff.spice: no lsource_diff, XLCP or XLT line")
     rows, total = [], 0.0
     for name, content in DIFF_CELLS:
         width, height = cell_area(name)
@@ -221,6 +224,11 @@ def differential_rows(sheet):
         total += 2 * side ** 2
         rows.append([label, f"{henry * 1e9:g} nH, met5 spiral", f"{side:.0f} x {side:.0f}",
                      f"{2 * side ** 2:,.0f}", "estimate"])
+    henry = float(tail.group(1)) * 1e-9
+    side = smallest_coil(henry, sheet)["outer"] * 1e6
+    total += side ** 2
+    rows.append(["tail coil", f"{henry * 1e9:g} nH, met5 spiral, common mode only", f"{side:.0f} x {side:.0f}",
+                 f"{side ** 2:,.0f}", "estimate"])
     rows.append(["total", "", "", f"{total:,.0f}", "coils and pads estimated"])
     return rows, total
 
