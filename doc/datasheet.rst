@@ -72,6 +72,9 @@ the runs.
    I    ``make area`` (doc/area.rst)                                                 GDS of the drawn cells
    J    ``make touchstone``                                                          cells extracted by Magic
    K    ``make coil-sweep`` (doc/coil_sweep.rst)                                     hand-written cells, gate coil model
+   L    ``signoff run signoff/bielna_diff.toml``                                     cells extracted by Magic, gate coil model
+   M    ``make linearity``, differential part (doc/linearity.rst, section 4.1)       hand-written cells, gate coil model
+   N    ``make pad-clamp`` (doc/pad_clamp.rst)                                       hand-written cells, gate coil model
    ===  ===========================================================================  ==========================================
 
 The model figures come from the bench ``model`` of run A (model/model_bench.py),
@@ -647,8 +650,8 @@ port 2, so it lies about 16 dB below the voltage gain.
 13. Integrated gate coil
 ========================
 
-The differential version (section 12 of the architecture, not built yet)
-carries its gate coils on chip as one drawn spiral, bielna_gate_coil. It is a
+The differential version (section 14) carries its gate coils on chip as one
+drawn spiral, bielna_gate_coil. It is a
 symmetric octagon of 9 turns of 10 um at 6 um on met5 with met4 strapped
 beneath, 568 um across its outer turn, cut at its centre so that each half
 is one side's gate coil and the two sides' currents add their flux. A
@@ -702,7 +705,105 @@ notes section 4 gives the model's checks against the kit's coils.
 
    Figure 10. Noise figure of one half against the Q and the capacitance of a lumped gate coil of the chosen inductance, run K
 
-14. Known limits
+14. Differential version
+========================
+
+bielna_diff is the differential version of BIELNA, with its gate coils on
+chip. Each half is the amplifier above with its own core, bias cell, load cell
+and pad diodes, and the two halves share IREF and one VDD, VSS and VESD
+connection. An off-chip balun turns the 50 ohm antenna into a 100 ohm
+differential source, and a 10 pF DC block sits in each leg. The gate coils
+are the two halves of the drawn spiral of section 13.
+
+Each half's core, bielna_core_diff, is drawn by the core's script with M1 at
+220 fingers of 2.31 um and M3 at four fingers, so the shared 100 uA gives each
+M3 50 uA and each M1 2.75 mA. The source coils are 1.2 nH. A 10 by 10 um MIM
+capacitor across the two pads raises the input's real part in the
+differential mode, which lets the source coils stay small for the low-gain
+noise figure. Both tanks and both load cells sit on VDDL, behind a 4 ohm met4
+resistor from VDD, and the two source coils join at TAIL, which a 6 nH coil
+returns to VSS. Neither carries differential current. Together they damp the
+resonance of the decoupling with the shared wires and cut the common-mode
+gain, which were unstable with 2 nH on VDD or VSS (design notes 2.43).
+
+.. table:: Table 16. Ports of bielna_diff
+
+   ==============  =========  =============================================================
+   Port            Direction  Description
+   ==============  =========  =============================================================
+   RFINP, RFINN    input      pads, 50 ohm each to the virtual ground, 100 ohm differential
+   RFOUTP, RFOUTN  output     mixer inputs, each 200 fF in parallel with 2 kohm to VDD
+   IREF            input      sinks the 100 uA reference, shared by both halves
+   VDD             supply     1.62 to 1.98 V through a wire of at most 2 nH
+   VSS             ground     through a wire of at most 2 nH, shared by both halves
+   EN, GAIN_LOW    input      as in section 2
+   VESD            supply     the pad ring's ESD rail, cathode of both upper pad diodes
+   ==============  =========  =============================================================
+
+The source is 100 ohm differential at 290 K, and the noise figure is referred
+to it with the balun taken as ideal. The voltage gain runs from the
+differential available source voltage (half the differential EMF) to RFOUTP
+- RFOUTN, and the match is Sdd11 at 100 ohm. Stability is read on the
+differential-mode two-port (100 ohm and 4 kohm, 200 fF per side kept) and on
+the common-mode two-port (25 ohm and 1 kohm) from 10 MHz to 10 GHz, with each
+shared wire at 0.1 and 2 nH. The configuration signoff/bielna_diff.toml runs
+the four corners and ss_085C_1v62_rhigh (ss, 85 C, 1.62 V, res and cap high),
+where the gate coil's loss is highest. Table 17 gives the figures (run L,
+cells extracted by Magic, the gate coil as the model written from its
+drawing). Min and max are over the five corners, and typ is tt_027C_1v80.
+
+.. table:: Table 17. Differential version, extracted, run L
+
+   ===================================================  ======  ======  ======  =====  =========
+   Parameter                                            Min     Typ     Max     Unit   Limit
+   ===================================================  ======  ======  ======  =====  =========
+   Noise figure, high gain                              1.66    2.40    3.47    dB     2.5 typ,
+                                                                                       3.5
+   Noise figure, low gain                               4.58    5.69    7.30    dB     7.5
+   Differential voltage gain, high gain                 24.3    26.2    27.7    dB     16 min
+   Gain of a tone after power-up, wires 0.1 and 2 nH    23.8            27.2    dB     16 min
+   Gain step, high less low gain                        11.75   11.83   11.83   dB     10 to 14
+   Sdd11, worst from 902 to 928 MHz, both modes         -12.3   -9.9    -9.3    dB     -8
+   K_dd, least, both modes, wires 0.1 to 2 nH           5.97                           1 min
+   abs(Delta_dd), greatest                                              0.9989         1
+   K_cc, least, both modes, wires 0.1 to 2 nH           1.13                           1 min
+   abs(Delta_cc), greatest                                              0.982          1
+   Supply current with reference                                5.39            mA     6
+   VDD pin current, EN low                              0.7     1.4     4.0     nA     1000
+   Output P against N gain, 30 mismatch samples                         0.17    dB     0.5
+   ===================================================  ======  ======  ======  =====  =========
+
+The worst noise figure is 3.47 dB at ss_085C_1v62_rhigh, where the gate
+coil's loss is 1.4 times typical, and the gate coil's term is the largest
+of F - 1 there. The least K_cc is at ff_n40C_1v98 in high gain with 2 nH on
+both VDD and VSS. The planted fault tests/faults/opposed_gate_coil.patch
+joins the coil's N half backwards, so that the halves' flux opposes, and row
+nf_diff_typical catches it at 6.15 dB.
+
+Figure 11 shows NF and Sdd11 against frequency on the schematic cells
+(``make freq-plots``, run F). Two-tone IIP3 per tone, with the tones at 914
+and 916 MHz driven through the balun, is -6.0 dBm at tt_027C_1v80 and
+-7.0 dBm at ff_n40C_1v98 on the schematic cells (run M), against the
+architecture's aim of -9 dBm.
+
+.. figure:: diff_nf_sdd11.png
+
+   Figure 11. Noise figure and Sdd11 of the differential version against frequency, schematic cells, run F
+
+During a 2 kV human-body-model pulse into RFINP (run N, schematic), the pad
+diodes hold the pad at 7.4 V at most, but M1's gate behind the gate coil
+rings to 8.0 V across its oxide for under a nanosecond with a 2 ns rise. No
+secondary clamp protects the gate, and the kit's diode models hold no
+series resistance, so the real pad voltage is higher (section 15).
+
+The differential version's area is 1.29 mm2 (Table 20 of doc/area.rst, run
+I): the drawn cells twice, the drawn gate coil (0.35 mm2), and the tank,
+source and tail coils estimated as met5 spirals at Q 8 from their DC
+resistance. It exceeds the architecture's budget of 1.2 mm2 by the tail coil
+(0.16 mm2). A tail coil of Q 4 would take 0.05 mm2, but read a least K_cc of
+1.06 against 1.13.
+
+15. Known limits
 ================
 
 The model's IIP3 is an estimate, not a bound. It lay within 0.1 dB of the
@@ -753,6 +854,16 @@ The gate coil's model is its only electrical view, because a drawn coil
 extracts as a short. Its capacitances, skin and crowding terms and the split
 of its inductance are estimates, its resistors hold their 915 MHz value at
 every frequency, and the loss of its poly shield is not modelled.
+
+The differential version's noise figure at ss_085C_1v62_rhigh keeps only
+0.03 dB to its 3.5 dB row, and its least K_cc is 1.13. Its top level is not
+drawn: the supply resistor, the tail coil, the MIM across the pads and the
+wires between the cells are in the netlist only, and its area (1.29 mm2)
+exceeds the architecture's budget of 1.2 mm2.
+
+Nothing clamps M1's gate behind the gate coil during a pad discharge, and it
+rings to 8 V across the gate oxide in run N. A secondary clamp at the gate is
+the next step before the differential version carries an ESD rating.
 
 The status lines of ``signoff run`` on signoff/bielna.toml read "met on the
 schematic" for every row, although the cells in those runs are the netlists

@@ -678,11 +678,11 @@ smaller source coil alone trades the low-gain row against Sdd11: 1.4 nH read
 (``signoff sim`` with ``--at lsource_diff``, extracted). The input's real part
 is raised instead by a MIM capacitor across the two pads, which in the
 differential mode forms an L match with the gate coils and carries no
-common-mode current. Table 8a gives the trade on the extracted cells: Sdd11
+common-mode current. Table 9 gives the trade on the extracted cells: Sdd11
 is the worst over both modes and five corners, and the noise figures are at
 typical and at ss_085C_1v62_rhigh.
 
-.. table:: Table 8a. Capacitor across the pads and source coil, extracted
+.. table:: Table 9. Capacitor across the pads and source coil, extracted
 
    ===========  =======  ===========  ============  =============  ============
    C pads (pF)  Ls (nH)  Sdd11 worst  NF high, tt   NF high, hot   NF low, hot
@@ -726,13 +726,13 @@ which the single-ended benches use because their VSS is ideal, the first cut
 with the 2.38 nH source coil read -62 at its worst point and failed 60 of the
 80 points.
 
-Table 9 gives the attempts. Each changed a copy of ip/bielna_diff.spice (with
+Table 10 gives the attempts. Each changed a copy of ip/bielna_diff.spice (with
 the 1.8 nH source coil) and ran stability_diff on the schematic cells at
 tt_027C_1v80, ff_n40C_1v98 and ss_085C_1v62_rhigh, both modes and the eight
 wire sets, 48 points in all. In the table rhigh stands for
 ss_085C_1v62_rhigh and ff for ff_n40C_1v98, each with its gain mode.
 
-.. table:: Table 9. Common-mode stability attempts, 48 points
+.. table:: Table 10. Common-mode stability attempts, 48 points
 
    ================================================  ======  =============================  ==============
    Change                                            Failed  Least K_cc                     Most abs(Dcc)
@@ -762,7 +762,7 @@ well under 2 nH.
 With the 1.2 nH source coils and the MIM across the pads, the extracted cells
 miss k_cc at 64 of the 80 points (least K_cc -368 at ss_085C_1v62_rhigh in low
 gain near 240 MHz, most abs(Delta_cc) 1.196 at ff_n40C_1v98 in high gain,
-run build/cm_base). The VESD wire changes no figure. The first loop is seen
+``signoff sim`` on the extracted cells). The VESD wire changes no figure. The first loop is seen
 at the input: abs(Scc11) exceeds 1 from 230 to 450 MHz while abs(Scc12) is
 only 3e-4. Between the parallel resonance of the VSS wire with the
 decoupling (through the VDD wire) and the series resonance of the
@@ -774,19 +774,19 @@ the die's VSS inductive when it exceeds sqrt(Lvss/2C), 3.1 ohm for 2 nH on
 the two load cells' 104 pF. The second loop is the common-mode gain of the
 tanks near their resonance, fed back through the supply wires.
 
-Table 21 gives the attempts on the extracted cells. Each changed
+Table 11 gives the attempts on the extracted cells. Each changed
 ip/bielna_diff.spice and ran stability_diff with the VESD wire at 0.1 nH,
 either at all five corners, both modes and the four VDD and VSS wire sets
 (40 points), or with 2 nH on VSS only (20 points, marked). The final entry
 ran every point of the rows (80). Resistor values in the sweeps were ideal.
 
-.. table:: Table 21. Common-mode stability attempts, extracted cells
+.. table:: Table 11. Common-mode stability attempts, extracted cells
 
    ===================================================  ======  ========  ========  ============  ================
    Change                                               Points  Failed    Least     Most          NF cost (dB)
                                                                           K_cc      abs(Dcc)
    ===================================================  ======  ========  ========  ============  ================
-   None (build/cm_base)                                 80      64        -368      1.196         0
+   None                                                 80      64        -368      1.196         0
    Load cells on VDDL behind 2 ohm, tank coils on VDD   40      20        -21.4     1.039         not run
    Same, 4 ohm                                          40      18        -0.594    1.240         not run
    Same, 6 ohm                                          40      16        -0.496    1.450         not run
@@ -816,14 +816,14 @@ meets the rows on its own.
 The taken fix is RSUP, a met4 resistor of 87 squares (3.6 to 4.6 ohm over
 the corners), from VDD to VDDL, on which both tanks and both load cells
 sit, and XLT, a 6 nH coil at Q 8 from TAIL, where the two source coils
-join, to VSS. The coil is estimated like the other coils and is not yet in
-Table 20. Together they drop about 46 mV of headroom at 5.5 mA. The least
+join, to VSS. The coil is estimated like the other coils, 0.16 mm2 in
+Table 20 of doc/area.rst. Together they drop about 46 mV of headroom at 5.5 mA. The least
 K_cc is 1.130 at ff_n40C_1v98 in high gain with 2 nH on VDD and VSS
-(build/cm_fix_stab, extracted cells). Table 22 gives the other rows from
-build/cm_fix_rows and build/cm_fix_noise (extracted cells) against the
-figures before the change.
+(``signoff sim signoff/bielna_diff.toml stability_diff``, extracted cells).
+Table 12 gives the other rows from the same benches on the extracted cells
+against the figures before the change.
 
-.. table:: Table 22. Rows with the common-mode fix, extracted cells
+.. table:: Table 12. Rows with the common-mode fix, extracted cells
 
    ===================  =================  =================  ==============
    Row                  Before             With the fix       Limit
@@ -875,8 +875,8 @@ lowered it from 1.43.
 The low-gain input P1dB misses its budget of -10 dBm (2.26).
 
 During a 2 kV HBM pulse into RFINP of the differential version, with a 2 ns
-rise and the supply on, M1's gate-source voltage rings to +8.9 V for under a
-nanosecond at ff_n40C_1v98 while the pad is held at 7.2 V
+rise and the supply on, M1's gate-source voltage rings to +8.0 V for under a
+nanosecond at ff_n40C_1v98 while the pad is held at 7.4 V
 (doc/pad_clamp.rst). Nothing clamps the gate behind the gate coil, and the
 kit's ideal diodes understate the pad voltage.
 
@@ -895,7 +895,97 @@ plates, drawn as one device, would restore the supply impedance in the same
 area.
 
 The differential version meets k_cc with 1.130 at least (2.43), through a
-supply resistor and a tail coil whose area is not yet in Table 20.
+supply resistor and a tail coil. The tail coil takes its area over the
+architecture's budget of 1.2 mm2 (1.29 mm2, doc/area.rst).
 
 4. Integrated gate coil
-================
+=======================
+
+The differential version's gate coils are one symmetric octagonal spiral,
+cut at its centre so that each half of the spiral is one side's gate coil
+and the two sides' currents add their flux in the differential mode. It is
+drawn by layout/bielna_gate_coil.py, which also writes its model. The chosen
+coil has 9 turns of 10 um at 6 um on met5, 568 um across the outer turn and
+292 um across the inner one. met4 lies under every turn and is strapped to
+it through via4 columns every 8 um, except where the turns cross. Each
+crossing passes over on met5 and under on met4. The pad leads leave the
+outer turn on met5 at the bottom, and the gate leads leave the inner turn on
+met3 through the top. A poly shield of 2 um strips at 3 um pitch, slotted
+along both diagonals so that it carries no loop current, lies under the
+coil and is tied to VSS by a tap frame that is opened once. The cell is
+588 um square (346,038 um2).
+
+The model gives each side as a ladder of three sections. The whole spiral's
+inductance comes from the current-sheet expression of Mohan et al. ("Simple
+accurate expressions for planar spiral inductances") with the octagon's
+coefficients, and its split into the half's own inductance and the mutual
+inductance M between the halves from a Neumann sum over the drawn
+centrelines (2.37). For the chosen coil L half is 12.74 nH, M 10.50 nH
+(k 0.824), and L per side in the differential mode 23.24 nH. The series
+resistance of each section is summed from the squares of each metal and the
+via counts of the drawn runs, at the corner's rm5, rm4, rm3, rcvia4 and
+rcvia3 and the kit's temperature coefficients from 30 C. Skin effect across
+the thickness and current crowding across the width (Kuhn and Ibrahim,
+"Analysis of current crowding effects in multiturn spiral inductors") raise
+it by the factor 1 + (f/f_skin)^2 + (f/f_crowd)^2 taken at 915 MHz. At
+typical and 27 C a side has 12.60 ohm at DC and 12.94 ohm at 915 MHz, Q 10.3.
+At ss_085C_1v62_rhigh the loss is about 1.4 times typical. The capacitance to
+the shield takes the area and fringe terms of the kit's Magic extraction
+tables, the fringe screened by the neighbouring turn. Between the halves it
+takes the sidewall terms of neighbouring turns, which always belong to the
+other half, and the overlap at each crossing. In the differential mode that
+capacitance appears twice over to the virtual ground, so one side carries
+1.87 pF in all, 303 fF at its gate end and 223 fF at its pad end.
+
+tests/test_gate_coil.py checks the model. It runs the same expressions on
+the kit's three coils, drawn as octagons on met3 without a shield from their
+turns and inner diameters, against the kit's SPICE models. Table 13 gives the
+comparison. The inductance lies within 11 % of the kit's. The loss from the
+kit's met3 sheet resistance is 4.1 to 4.7 times the kit's models, whose loss
+per square suits a thicker metal, and the capacitance to the substrate
+scatters by 0.8 to 2.1 times. These four are listed misses of the test. The
+test also checks that a coil whose halves' flux is opposed reads the lower
+inductance, that the written model gives the script's L and R and follows
+the sheet resistances and temperature, and that a side's output noise is
+4 k T Re(Z) (2.40).
+
+.. table:: Table 13. Model expressions against the kit's coils, one side
+
+   ==========  ==========  =======  =======  =====
+   Coil        Figure      Model    Kit      Ratio
+   ==========  ==========  =======  =======  =====
+   ind_03_90   L (nH)      0.814    0.760    1.07
+   ind_03_90   R (ohm)     4.246    1.029    4.13
+   ind_03_90   C (fF)      77.4     53.8     1.44
+   ind_05_125  L (nH)      3.077    2.892    1.06
+   ind_05_125  R (ohm)     8.386    1.775    4.73
+   ind_05_125  C (fF)      289.6    357.0    0.81
+   ind_05_220  L (nH)      5.494    4.956    1.11
+   ind_05_220  R (ohm)     9.703    2.069    4.69
+   ind_05_220  C (fF)      474.7    223.7    2.12
+   ==========  ==========  =======  =======  =====
+
+The estimates in the model are the capacitances (the screening of the
+fringe, the sidewall and crossing terms, and the turns two apart), the
+substrate branch used when there is no shield, the skin and crowding
+factors, and the split of L into L half and M. The loss of the poly shield
+and any current induced in it are not modelled. Because the resistors take
+their 915 MHz value at every frequency, the coil's loss above the band, and
+with it the damping near 10 GHz, is understated.
+
+The coil was chosen by ``make coil-sweep`` (doc/coil_sweep.rst) on one half
+of the differential version at 2.75 mA, with M1 at 220 fingers and M3 at
+four. Each point centres the source coil and a gate-source MIM capacitor
+(Cex) for the least NF at typical that holds S11 at -12 dB, and runs the same
+circuit at ss_085C_1v62_rhigh. Over 1,152 points (5 to 10 turns, 8 to 15 um
+tracks at 3 to 9 um, met5 alone or strapped, poly shield or none, M1 of 339
+to 848 um), the least NF at the hot corner is 3.29 dB, with 2.30 dB at
+typical, for the chosen coil with M1 at 509 um (2.31 um fingers), a 2.38 nH
+source coil and no Cex. The strap wins at every turn count, because it cuts
+the loss by about a third for 24 to 45 % more capacitance. Both aims (2.5 and
+3.5 dB) hold, by about 0.2 dB. The record's tables of NF against Q and
+against capacitance use a lumped coil of the chosen inductance with half its
+capacitance at each end. It reads 2.75 dB at typical with Q 10 and 2.52 dB
+with Q 12, and rises by 0.7 dB from 1 to 2 pF a side. With 1.87 pF it lies
+about 0.4 dB above the drawn coil's ladder, which holds most of its
+capacitance along the winding rather than at the gate.

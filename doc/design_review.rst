@@ -15,7 +15,7 @@ the two modes. Findings 21, 22, 26 and 27 are covered in the next step, which
 draws the bias and load cells and puts ESD at the pad. Findings 30 to 34 were
 found on the drawn amplifier with both modes and the pad diodes, and 35 to 39
 by hand calculation against the plan of the differential version with its
-integrated gate coil, whose rows are not built yet.
+integrated gate coil, which covers them with its own rows.
 
 Table 8 gives each failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. A run named in the last column is
@@ -246,30 +246,33 @@ extracted, or a make target whose record is in doc/.
    |      |            | shield, NF of one half is 2.51 to    | capacitance, M1, Cex and the source  | typical and 3.29 dB at               |
    |      |            | 2.63 dB at typical and 3.5 to 3.8 dB | coil re-centred at each point. Each  | ss_085C_1v62_rhigh on one half. Rows |
    |      |            | at the hot res-high corner, with 1.9 | side is a ladder of three sections.  | nf_diff_typical and nf_diff_db of    |
-   |      |            | to 2.4 dB less gain.                 | The chosen coil is 9 turns of 10 um  | the differential version, not built  |
-   |      |            |                                      | at 6 um on met5 with met4 strapped,  | yet (signoff/pending).               |
-   |      |            |                                      | over a poly shield.                  |                                      |
+   |      |            | to 2.4 dB less gain.                 | The chosen coil is 9 turns of 10 um  | signoff/bielna_diff.toml: 2.40 dB at |
+   |      |            |                                      | at 6 um on met5 with met4 strapped,  | typical and 3.47 dB at               |
+   |      |            |                                      | over a poly shield.                  | ss_085C_1v62_rhigh, extracted (run   |
+   |      |            |                                      |                                      | L).                                  |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-   | 36   | serious    | The low-gain budget of 6.5 dB fails  | The differential version's low-gain  | Row nf_diff_low_gain_db of the       |
-   |      |            | for the differential version: the    | budget is 7.5 dB, with partition     | differential version, not built yet  |
-   |      |            | coil's loss at res high and 85 C     | noise the first term to cut. The     | (signoff/pending).                   |
-   |      |            | takes it to 6.5 dB, and 1 pF per     | single-ended row stays at 6.5 dB.    |                                      |
-   |      |            | side to 7.3 to 7.5 dB.               |                                      |                                      |
+   | 36   | serious    | The low-gain budget of 6.5 dB fails  | The differential version's low-gain  | Row nf_diff_low_gain_db of           |
+   |      |            | for the differential version: the    | budget is 7.5 dB, with partition     | signoff/bielna_diff.toml: 7.30 dB at |
+   |      |            | coil's loss at res high and 85 C     | noise the first term to cut. The     | ss_085C_1v62_rhigh, extracted (run   |
+   |      |            | takes it to 6.5 dB, and 1 pF per     | single-ended row stays at 6.5 dB.    | L), with 1.2 nH source coils and a   |
+   |      |            | side to 7.3 to 7.5 dB.               |                                      | MIM across the pads (design notes    |
+   |      |            |                                      |                                      | 2.42).                               |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-   | 37   | moderate   | The gain-step bench took 993 s a     | Each mode holds 350 ns (design notes | .ci/run on a clean clone: 4 minutes  |
-   |      |            | corner on 1,371 extracted instances  | 2.35), and the decoupling is six     | 6 seconds. The differential          |
-   |      |            | while the gain settled in 33 to 80   | devices (row 31). The differential   | version's transient rows, not built  |
-   |      |            | ns inside a 2.6 us window, so two    | version's transient rows run with    | yet (signoff/pending).               |
-   |      |            | halves at five corners would take CI | the wires at the ends of their       |                                      |
-   |      |            | to 48 to 70 minutes.                 | range.                               |                                      |
+   | 37   | moderate   | The gain-step bench took 993 s a     | Each mode holds 350 ns (design notes | The time of .ci/run on a clean       |
+   |      |            | corner on 1,371 extracted instances  | 2.35), and the decoupling is six     | clone, with signoff/bielna_diff.toml |
+   |      |            | while the gain settled in 33 to 80   | devices (row 31). The differential   | taking about 8 minutes of it, and    |
+   |      |            | ns inside a 2.6 us window, so two    | version's transient rows run with    | rows function_diff and               |
+   |      |            | halves at five corners would take CI | the wires at 0.1 and 2 nH, and the   | gain_step_diff_db (run L).           |
+   |      |            | to 48 to 70 minutes.                 | configurations run side by side.     |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-   | 38   | moderate   | With a shared IREF, M1 at 168        | 2.75 mA a half from a shared IREF,   | Row idd_diff_ma of the differential  |
-   |      |            | fingers needs M3 at 3 fingers. M3 at | with M1 at 220 fingers and M3 at 4,  | version, not built yet               |
-   |      |            | 2 gives 4.2 mA a half and at 4 gives | as in make coil-sweep.               | (signoff/pending).                   |
-   |      |            | 2.1 mA.                              |                                      |                                      |
+   | 38   | moderate   | With a shared IREF, M1 at 168        | 2.75 mA a half from a shared IREF,   | Row idd_diff_ma: 5.39 mA at typical  |
+   |      |            | fingers needs M3 at 3 fingers. M3 at | with M1 at 220 fingers and M3 at 4,  | (run L). Rows id_m1_ma and           |
+   |      |            | 2 gives 4.2 mA a half and at 4 gives | as in make coil-sweep.               | mirror_ratio of                      |
+   |      |            | 2.1 mA.                              |                                      | signoff/bielna_core_diff.toml on the |
+   |      |            |                                      |                                      | drawn half core.                     |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-   | 39   | minor      | The fifth corner had the name of a   | The fifth corner is                  | make coil-sweep, and the corners of  |
-   |      |            | locked corner with other res and cap | ss_085C_1v62_rhigh.                  | the differential version's           |
-   |      |            | settings, so one would overwrite the |                                      | configuration, not built yet         |
-   |      |            | other's runs.                        |                                      | (signoff/pending).                   |
+   | 39   | minor      | The fifth corner had the name of a   | The fifth corner is                  | The five corners of                  |
+   |      |            | locked corner with other res and cap | ss_085C_1v62_rhigh.                  | signoff/bielna_diff.toml and make    |
+   |      |            | settings, so one would overwrite the |                                      | coil-sweep.                          |
+   |      |            | other's runs.                        |                                      |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+

@@ -108,8 +108,8 @@ Table 21 lists the high-gain figures at tt_027C_1v80 and ff_n40C_1v98.
    ============  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
    Corner        Process  Temp (C)  VDD (V)  R, C        IIP3 (dBm)  IM3 slope  P1dB (dBm)  Gain (dB)  Levels used
    ============  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
-   tt_027C_1v80  tt       27        1.80     typical     -1.1        2.90       not run     25.3       5 of 5
-   ff_n40C_1v98  ff       -40       1.98     high, high  -2.9        2.94       not run     26.9       5 of 5
+   tt_027C_1v80  tt       27        1.80     typical     -6.0        2.96       not run     27.1       5 of 5
+   ff_n40C_1v98  ff       -40       1.98     high, high  -7.0        2.96       not run     28.9       5 of 5
    ============  =======  ========  =======  ==========  ==========  =========  ==========  =========  ===========
 
 Every corner keeps IIP3 at or above the aim of -9 dBm. The aim is the

@@ -35,32 +35,32 @@ tt_027C_1v80 and ff_n40C_1v98.
    ============  =====  =========  =========  ========  =======  ========  =======  ===========  ==================
    Corner        Pulse  Supply     Rise (ns)  Peak (A)  Pad (V)  VESD (V)  VSS (V)  M1 gate (V)  M1 gate-source (V)
    ============  =====  =========  =========  ========  =======  ========  =======  ===========  ==================
-   tt_027C_1v80  +2 kV  powered    2          +1.298    +6.83    +5.77     +0.14    +8.08        +8.45
-   tt_027C_1v80  +2 kV  powered    10         +1.226    +4.05    +2.99     +0.03    +5.21        +5.34
-   tt_027C_1v80  +2 kV  unpowered  2          +1.299    +5.02    +3.95     +0.14    +5.62        +5.82
-   tt_027C_1v80  +2 kV  unpowered  10         +1.226    +2.05    +0.99     +0.03    +2.68        +2.74
-   tt_027C_1v80  -2 kV  powered    2          -1.299    -1.11    +2.46     -0.17    -2.19        -2.11
-   tt_027C_1v80  -2 kV  powered    10         -1.226    -1.08    +1.88     -0.06    -2.01        -1.99
-   tt_027C_1v80  -2 kV  unpowered  2          -1.299    -1.11    +0.50     -0.16    -1.70        -1.63
-   tt_027C_1v80  -2 kV  unpowered  10         -1.227    -1.08    +0.19     -0.06    -1.53        -1.54
-   ff_n40C_1v98  +2 kV  powered    2          +1.298    +7.15    +5.99     +0.14    +8.62        +8.95
-   ff_n40C_1v98  +2 kV  powered    10         +1.226    +4.40    +3.25     +0.04    +5.70        +5.83
-   ff_n40C_1v98  +2 kV  unpowered  2          +1.299    +5.15    +3.99     +0.14    +5.87        +6.01
-   ff_n40C_1v98  +2 kV  unpowered  10         +1.226    +2.18    +1.03     +0.03    +2.90        +2.93
-   ff_n40C_1v98  -2 kV  powered    2          -1.299    -1.14    +2.62     -0.17    -2.28        -2.22
-   ff_n40C_1v98  -2 kV  powered    10         -1.226    -1.10    +2.05     -0.06    -2.10        -2.11
-   ff_n40C_1v98  -2 kV  unpowered  2          -1.299    -1.14    +0.50     -0.16    -1.76        -1.71
-   ff_n40C_1v98  -2 kV  unpowered  10         -1.227    -1.10    +0.18     -0.06    -1.62        -1.63
+   tt_027C_1v80  +2 kV  powered    2          +1.298    +7.04    +5.98     +0.14    +7.70        +7.63
+   tt_027C_1v80  +2 kV  powered    10         +1.226    +4.17    +3.11     -0.03    +4.96        +4.79
+   tt_027C_1v80  +2 kV  unpowered  2          +1.299    +4.91    +3.84     +0.14    +5.06        +5.54
+   tt_027C_1v80  +2 kV  unpowered  10         +1.226    +2.14    +1.08     +0.03    +2.40        +2.69
+   tt_027C_1v80  -2 kV  powered    2          -1.299    -1.12    +2.60     -0.17    -2.13        -2.07
+   tt_027C_1v80  -2 kV  powered    10         -1.226    -1.08    +1.89     -0.06    -1.91        -1.92
+   tt_027C_1v80  -2 kV  unpowered  2          -1.299    -1.12    +0.63     -0.17    -1.65        -1.53
+   tt_027C_1v80  -2 kV  unpowered  10         -1.227    -1.08    +0.17     -0.06    -1.49        -1.44
+   ff_n40C_1v98  +2 kV  powered    2          +1.298    +7.43    +6.27     +0.14    +8.08        +7.96
+   ff_n40C_1v98  +2 kV  powered    10         +1.226    +4.54    +3.39     -0.04    +5.37        +5.15
+   ff_n40C_1v98  +2 kV  unpowered  2          +1.299    +5.14    +3.98     +0.14    +5.34        +5.75
+   ff_n40C_1v98  +2 kV  unpowered  10         +1.226    +2.29    +1.13     +0.03    +2.61        +2.88
+   ff_n40C_1v98  -2 kV  powered    2          -1.299    -1.15    +2.75     -0.17    -2.18        -2.11
+   ff_n40C_1v98  -2 kV  powered    10         -1.226    -1.10    +2.08     -0.06    -1.99        -1.97
+   ff_n40C_1v98  -2 kV  unpowered  2          -1.299    -1.15    +0.64     -0.17    -1.71        -1.61
+   ff_n40C_1v98  -2 kV  unpowered  10         -1.227    -1.10    +0.14     -0.06    -1.56        -1.54
    ============  =====  =========  =========  ========  =======  ========  =======  ===========  ==================
 
-The largest voltage across M1's gate oxide is +8.95 V (ff_n40C_1v98, positive
-pulse, powered, 2 ns rise), with +7.15 V at the pad. The current's rise starts
+The largest voltage across M1's gate oxide is +7.96 V (ff_n40C_1v98, positive
+pulse, powered, 2 ns rise), with +7.43 V at the pad. The current's rise starts
 at its full slope, so the supply wire's L di/dt steps the pad at the start of
 the pulse and the gate coil rings above the pad voltage for under a
 nanosecond. The 1.8 V devices are rated for 1.95 V across the gate oxide in
 steady operation, and the kit gives no figure for a pulse. Run again with a
 step of 2.5 ps, the worst case moved its pad, gate and gate-source peaks by
-0.8 % at most.
+0.7 % at most.
 
 The kit's diode models hold junction capacitance, forward conduction and a
 reverse breakdown (11.7 V for the n+ diode, 12.7 V for the p+ diode). Their
@@ -68,7 +68,7 @@ series resistance is under a nanohm, which the pad cell sets to zero, their
 high-injection knee does not act at these currents, and they hold no snapback
 and no heating. At 1.33 A the diode to VESD drops 1.13 and 1.21 V and the
 diode to VSS 1.02 and 1.04 V at tt_027C_1v80 and ff_n40C_1v98. The pad reaches
-7.15 V at most, below the breakdown of the diode to VSS. The clamp to VESD
+7.43 V at most, below the breakdown of the diode to VSS. The clamp to VESD
 therefore ends at the ideal board supply through 2 nH, and the pad voltage is
 the forward drop of an ideal exponential diode plus the wire's drop.
 

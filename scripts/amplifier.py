@@ -215,6 +215,7 @@ echo "nfmin_db = $&nfmin_db"
 
 DIFF_CELLS = ("bielna_core_diff", "bielna_bias", "bielna_load", "bielna_esd")
 GATE_COIL_MODEL = "build/gate_coil/bielna_gate_coil.spice"
+GATE_RESISTANCE_DIFF = "build/gate/bielna_gate_diff.spice"
 
 
 def diff_netlist(extracted=False):
@@ -226,8 +227,11 @@ def diff_netlist(extracted=False):
     if not model.is_file():
         raise FileNotFoundError(f"{GATE_COIL_MODEL} is missing, run make layout")
     coil_model = re.sub(r"(?mi)^\.include.*$", "", model.read_text())
+    gate = ROOT / GATE_RESISTANCE_DIFF
+    if not gate.is_file():
+        raise FileNotFoundError(f"{GATE_RESISTANCE_DIFF} is missing, run make layout")
     cells = [cell_text(f"ip/{name}.spice") for name in DIFF_CELLS]
-    return "\n".join([cell_text("ip/bielna_coil.spice"), coil_model, *cells,
+    return "\n".join([cell_text("ip/bielna_coil.spice"), coil_model, gate.read_text(), *cells,
                       cell_text("ip/bielna_diff.spice"), cell_text("tb/board_diff.spice")])
 
 

@@ -3,11 +3,17 @@
 BIELNA is a 915 MHz low-noise amplifier IP on SKY130 for the 902 to 928 MHz
 ISM band. It is an inductively degenerated cascode, the first stage of a
 sub-GHz receiver, and it drives the on-chip mixer input (200 fF in parallel
-with 2 kohm). It runs from 1.62 to 1.98 V over -40 to 85 C and draws 3.2 mA,
-set by a current mirror from a 100 uA reference. Two CMOS inputs from the
-receiver's logic select its modes: EN low powers it down to a few nA, and
-GAIN_LOW high steps the gain down by 12 dB for strong signals. The datasheet
-is doc/datasheet.rst.
+with 2 kohm). It runs from 1.62 to 1.98 V over -40 to 85 C from a 100 uA
+reference. Two CMOS inputs from the receiver's logic select its modes: EN low
+powers it down to a few nA, and GAIN_LOW high steps the gain down by 12 dB
+for strong signals. The datasheet is doc/datasheet.rst.
+
+It comes as two top levels, both signed off with their cells extracted:
+
+| Top level | Input | NF, typical and worst corner | Gain, typical | Supply current | Gate coil |
+|---|---|---|---|---|---|
+| bielna (ip/bielna.spice) | 50 ohm, single-ended | 1.47 dB, 1.90 dB | 26.1 dB | 3.17 mA | off-chip, 20 nH |
+| bielna_diff (ip/bielna_diff.spice) | 100 ohm differential, balun off-chip | 2.40 dB, 3.47 dB | 26.2 dB | 5.39 mA | drawn on chip |
 
 ## 1. Block diagram
 
@@ -24,8 +30,8 @@ diode from RFIN to VSS and one to VESD, the pad ring's ESD rail. All four
 cells are drawn with gdstk and signed off on their own. The coils of the
 single-ended amplifier stay lumped, and its gate coil is off-chip.
 
-The differential version with an integrated gate coil is the next step
-(section 12 of the architecture). Its gate coil (bielna_gate_coil) is drawn:
+The differential version (bielna_diff) has its gate coils on chip. The gate
+coil (bielna_gate_coil) is drawn:
 one symmetric octagonal spiral, cut at its centre into the two halves' gate
 coils, whose model is written from the drawing. It was chosen by the noise
 figure that it gives on one half (`make coil-sweep`, doc/coil_sweep.rst). The
@@ -33,8 +39,10 @@ core of each half (bielna_core_diff) is drawn by the core's script with M1 at
 220 fingers of 2.31 um and M3 at four fingers (ratio 55), with the same split
 cascode, and M1's gate resistance is taken from that drawing. The
 differential top level (ip/bielna_diff.spice) holds two halves that share
-IREF and the VDD, VSS and VESD wires. Its benches and its configuration
-signoff/bielna_diff.toml are in place, and section 2.1 gives its figures.
+IREF and the VDD, VSS and VESD wires, with 1.2 nH source coils joined to VSS
+through a 6 nH common-mode coil, a MIM capacitor across the pads, and the
+tanks and load cells behind a 4 ohm met4 resistor from VDD. Section 2.1 gives
+its figures.
 
 ```
  50R src  Cdc 10p  Lg 20n, Q 30   PAD 47f  R_g 0.71R (from the GDS)
@@ -110,33 +118,34 @@ where the gate coil's loss is highest. The source is 100 ohm differential at
 290 K behind an ideal balun, NF is referred to it, and the gain runs from half
 the differential EMF to RFOUTP - RFOUTN. Stability is read on the
 differential-mode two-port (100 ohm and 4 kohm) and on the common-mode
-two-port (25 ohm and 1 kohm) with each shared wire at 0.1 and 2 nH. The drawn
-differential core is not in this tree yet, so the table below is from
-`signoff sim signoff/bielna_diff.toml BENCH -j 2 --schematic` with every cell
-as its hand-written netlist and the gate coil as the model written from its
-drawing.
+two-port (25 ohm and 1 kohm) with each shared wire at 0.1 and 2 nH. The table
+is from `signoff run signoff/bielna_diff.toml`, with every cell extracted by
+Magic and the gate coil as the model written from its drawing.
 
 | Figure | Typical | Worst corner | Limit | Row |
 |---|---|---|---|---|
-| Noise figure at 915 MHz, high gain | 2.26 dB | 3.24 dB (ss_085C_1v62_rhigh) | 2.5 dB typical, 3.5 dB | nf_diff_typical, nf_diff_db |
-| Noise figure at 915 MHz, low gain | 5.75 dB | 7.23 dB (ss_085C_1v62_rhigh) | 7.5 dB | nf_diff_low_gain_db |
-| Differential voltage gain, high gain | 26.1 dB | 24.5 dB (ss_085C_1v62) | 16 dB min | gain_diff_db |
-| Sdd11, worst from 902 to 928 MHz, both modes | -10.0 dB | -9.5 dB (ss_085C_1v62, low gain) | -8 dB | sdd11_db |
-| K_dd, least, both modes, wires 0.1 to 2 nH | | 7.47 (ff_n40C_1v98) | 1 min | k_dd |
-| abs(Delta_dd), greatest | | 0.9961 (ss_n40C_1v62) | 1 | k_dd_delta |
-| K_cc, least, both modes, wires 0.1 to 2 nH | | -369 (ss_085C_1v62_rhigh, VDD and VSS 2 nH), missed | 1 min | k_cc |
-| abs(Delta_cc), greatest | | 1.19 (ff_n40C_1v98, VSS 2 nH), missed | 1 | k_cc_delta |
-| Supply current with reference | 5.60 mA | | 6 mA | idd_diff_ma |
-| Gain of a -40 dBm tone after power-up, wires 0.1 and 2 nH | 26.1 dB | 24.4 dB (ss_085C_1v62_rhigh) | 16 dB min | function_diff |
-| Gain step, high less low gain | 12.0 dB | 11.9 to 12.3 dB | 10 to 14 dB | gain_step_diff_db |
-| VDD pin current, EN low | 0.6 nA | 3.4 nA (ss_085C_1v62_rhigh) | 1 uA | idd_diff_off_ua |
-| Output P against N gain, 30 mismatch samples | | 0.24 dB | 0.5 dB | diff_imbalance_db |
+| Noise figure at 915 MHz, high gain | 2.40 dB | 3.47 dB (ss_085C_1v62_rhigh) | 2.5 dB typical, 3.5 dB | nf_diff_typical, nf_diff_db |
+| Noise figure at 915 MHz, low gain | 5.69 dB | 7.30 dB (ss_085C_1v62_rhigh) | 7.5 dB | nf_diff_low_gain_db |
+| Differential voltage gain, high gain | 26.2 dB | 24.3 dB (ss_085C_1v62_rhigh) | 16 dB min | gain_diff_db |
+| Sdd11, worst from 902 to 928 MHz, both modes | -9.9 dB | -9.3 dB (ss_085C_1v62, high gain) | -8 dB | sdd11_db |
+| K_dd, least, both modes, wires 0.1 to 2 nH | | 5.97 (ff_n40C_1v98) | 1 min | k_dd |
+| abs(Delta_dd), greatest | | 0.9989 (ss_n40C_1v62) | 1 | k_dd_delta |
+| K_cc, least, both modes, wires 0.1 to 2 nH | | 1.13 (ff_n40C_1v98, VDD and VSS 2 nH) | 1 min | k_cc |
+| abs(Delta_cc), greatest | | 0.982 (ff_n40C_1v98) | 1 | k_cc_delta |
+| Supply current with reference | 5.39 mA | | 6 mA | idd_diff_ma |
+| Gain of a -40 dBm tone after power-up, wires 0.1 and 2 nH | | 23.8 dB (ss_085C_1v62_rhigh) | 16 dB min | function_diff |
+| Gain step, high less low gain | 11.8 dB | 11.75 dB (ss_n40C_1v62) | 10 to 14 dB | gain_step_diff_db |
+| VDD pin current, EN low | 1.4 nA | 4.0 nA (ss_085C_1v62_rhigh) | 1 uA | idd_diff_off_ua |
+| Output P against N gain, 30 mismatch samples | | 0.17 dB | 0.5 dB | diff_imbalance_db |
 
-The common mode is unstable with 2 nH on the shared VDD or VSS wire. The
-decoupling of both load cells resonates with the wires near 250 to 360 MHz,
-and the bouncing VSS couples the outputs back to the inputs near 1.5 GHz.
-The attempts so far are in section 2.43 of doc/design_notes.rst, and both
-rows stand in signoff/pending.
+The common mode needed damping: the halves' tanks and load cells sit behind
+a 4 ohm met4 resistor from VDD, and the joined source coils return to VSS
+through a 6 nH coil (design notes 2.43). The noise figure at
+ss_085C_1v62_rhigh keeps 0.03 dB to its row. Two-tone IIP3 is -6.0 dBm at
+tt_027C_1v80 and -7.0 dBm at ff_n40C_1v98 on the schematic cells (`make
+linearity`), against the architecture's aim of -9 dBm. During a 2 kV HBM
+pulse into RFINP, M1's gate rings to 8.0 V across its oxide behind the gate
+coil, with nothing to clamp it (`make pad-clamp`, doc/pad_clamp.rst).
 
 ## 3. Ports
 
@@ -224,10 +233,9 @@ rg_ohm), the cascode gate bypass drawn at 20 fF instead of 2 pF in the bias
 cell (row nf_high_gain_typical) and the switched cascode gates swapped at the
 core's instance (row gain_step_db). Only a run whose last line is SIGNOFF PASS
 is signed off. signoff/bielna_diff.toml judges the differential version with
-its own corners and rows, and lists the differential core, the bias, load and
-pad cells as drawn and extracted. It ends SIGNOFF OPEN until the drawn
-differential core is in build/gds/, and its common-mode rows are open on the
-design (section 2.1). Every other configuration ends SIGNOFF PASS.
+its own five corners and rows, with the differential core, the bias, load and
+pad cells drawn and extracted, and plants the gate coil's N half joined
+backwards (row nf_diff_typical). Every configuration ends SIGNOFF PASS.
 
 ## 6. Noise mechanisms
 
