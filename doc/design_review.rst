@@ -216,8 +216,8 @@ extracted, or a make target whose record is in doc/.
    |      |            | V across thin gate oxide at          | cap_mim_m3_2 plates stacked above    | signoff/bielna_load.toml and         |
    |      |            | ff_n40C_1v98 (rated 1.95 V) and      | them, 52 pF at typical in 14,880     | rollett_k_supply_wire of             |
    |      |            | extracted as 1,115 BSIM4 instances,  | um2, extracted as six devices        | signoff/bielna.toml at every corner, |
-   |      |            | so one extracted gain-step run took  | (design notes 2.33). Half the        | run A. .ci/run on a clean clone: 4   |
-   |      |            | 993 s and CI 53 minutes.             | decoupling raised the low-gain NF at | minutes 6 seconds.                   |
+   |      |            | so one extracted gain-step run took  | (design notes 2.33). Half the        | run A. .ci/run on a clean clone: 12  |
+   |      |            | 993 s and CI 53 minutes.             | decoupling raised the low-gain NF at | minutes 12 seconds.                  |
    |      |            |                                      | ss_085C_1v62 from 6.23 to 6.41 dB,   |                                      |
    |      |            |                                      | within its 6.5 dB row.               |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
@@ -258,12 +258,12 @@ extracted, or a make target whose record is in doc/.
    |      |            | side to 7.3 to 7.5 dB.               |                                      | MIM across the pads (design notes    |
    |      |            |                                      |                                      | 2.42).                               |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-   | 37   | moderate   | The gain-step bench took 993 s a     | Each mode holds 350 ns (design notes | The time of .ci/run on a clean       |
-   |      |            | corner on 1,371 extracted instances  | 2.35), and the decoupling is six     | clone, with signoff/bielna_diff.toml |
-   |      |            | while the gain settled in 33 to 80   | devices (row 31). The differential   | taking about 8 minutes of it, and    |
-   |      |            | ns inside a 2.6 us window, so two    | version's transient rows run with    | rows function_diff and               |
-   |      |            | halves at five corners would take CI | the wires at 0.1 and 2 nH, and the   | gain_step_diff_db (run L).           |
-   |      |            | to 48 to 70 minutes.                 | configurations run side by side.     |                                      |
+   | 37   | moderate   | The gain-step bench took 993 s a     | Each mode holds 350 ns (design notes | .ci/run on a clean clone: 12 minutes |
+   |      |            | corner on 1,371 extracted instances  | 2.35), and the decoupling is six     | 12 seconds, with                     |
+   |      |            | while the gain settled in 33 to 80   | devices (row 31). The differential   | signoff/bielna_diff.toml about 8     |
+   |      |            | ns inside a 2.6 us window, so two    | version's transient rows run with    | minutes of it, and rows              |
+   |      |            | halves at five corners would take CI | the wires at 0.1 and 2 nH, and the   | function_diff and gain_step_diff_db  |
+   |      |            | to 48 to 70 minutes.                 | configurations run side by side.     | (run L).                             |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
    | 38   | moderate   | With a shared IREF, M1 at 168        | 2.75 mA a half from a shared IREF,   | Row idd_diff_ma: 5.39 mA at typical  |
    |      |            | fingers needs M3 at 3 fingers. M3 at | with M1 at 220 fingers and M3 at 4,  | (run L). Rows id_m1_ma and           |

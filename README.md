@@ -205,8 +205,8 @@ kit under PDK_ROOT and `signoff` must be on the machine.
 
 CI runs `.ci/run`, which installs what it uses and calls `make typical`,
 `make clean`, `make test` and `make all`, then prints signoff/pending. On a
-clean clone it took 4 minutes 6 seconds on 8 cores, of which `make typical`
-took 64 seconds. The
+clean clone it took 12 minutes 12 seconds on 8 cores, of which `make typical`
+took 65 seconds and signoff/bielna_diff.toml about 8 minutes. The
 sweeps, the linearity runs and the crossings are outside CI, and their records
 are in doc/.
 
