@@ -365,15 +365,21 @@ def save(figure, path):
     figure.savefig(path, dpi=PNG_DPI, metadata={"Software": None})
 
 
-def write_nf_gain(results, path):
+def nf_panels(results, lower):
+    """NF above and another figure below against frequency, band shaded."""
     plt = pyplot()
-    figure, (nf_axis, gain_axis) = plt.subplots(2, 1, sharex=True, figsize=PNG_SIZE, dpi=PNG_DPI)
+    figure, (nf_axis, lower_axis) = plt.subplots(2, 1, sharex=True, figsize=PNG_SIZE, dpi=PNG_DPI)
     for row in results:
         megahertz = row["frequencies"] / 1e6
         nf_axis.plot(megahertz, row["nf_db"], lw=1.2, label=row["corner"]["name"])
-        gain_axis.plot(megahertz, row["gain_db"], lw=1.2)
+        lower_axis.plot(megahertz, row[lower], lw=1.2)
     shade_band(nf_axis, "902-928 MHz")
-    shade_band(gain_axis)
+    shade_band(lower_axis)
+    return plt, figure, nf_axis, lower_axis
+
+
+def write_nf_gain(results, path):
+    plt, figure, nf_axis, gain_axis = nf_panels(results, "gain_db")
     nf_axis.set_ylabel("NF (dB)")
     gain_axis.set_ylabel("gain (dB)")
     gain_axis.set_xlabel("frequency (MHz)")
@@ -433,14 +439,7 @@ def write_stability(results, path):
 
 
 def write_diff(results, path):
-    plt = pyplot()
-    figure, (nf_axis, match_axis) = plt.subplots(2, 1, sharex=True, figsize=PNG_SIZE, dpi=PNG_DPI)
-    for row in results:
-        megahertz = row["frequencies"] / 1e6
-        nf_axis.plot(megahertz, row["nf_db"], lw=1.2, label=row["corner"]["name"])
-        match_axis.plot(megahertz, row["sdd11_db"], lw=1.2)
-    shade_band(nf_axis, "902-928 MHz")
-    shade_band(match_axis)
+    plt, figure, nf_axis, match_axis = nf_panels(results, "sdd11_db")
     nf_axis.axhline(NF_TYPICAL_DB, color="k", ls=":", lw=1, label=f"{NF_TYPICAL_DB:g} dB typical")
     nf_axis.axhline(NF_LIMIT_DB, color="k", ls="--", lw=1, label=f"{NF_LIMIT_DB:g} dB every corner")
     match_axis.axhline(SDD11_LIMIT_DB, color="k", ls="--", lw=1, label=f"{SDD11_LIMIT_DB:g} dB every corner")
