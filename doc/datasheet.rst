@@ -861,6 +861,9 @@ drawn: the supply resistor, the tail coil, the MIM across the pads and the
 wires between the cells are in the netlist only, and its area (1.29 mm2)
 exceeds the architecture's budget of 1.2 mm2.
 
+The differential version has no transient turn-on or gain-step settling row
+yet (signoff/pending). Its gain step is read from .ac runs.
+
 Nothing clamps M1's gate behind the gate coil during a pad discharge, and it
 rings to 8 V across the gate oxide in run N. A secondary clamp at the gate is
 the next step before the differential version carries an ESD rating.
