@@ -847,6 +847,18 @@ between the halves would sit in series with the tanks' differential
 current. The load cells' VSS pin cannot take the resistor, since it holds
 their substrate ring.
 
+2.44 Differential records without the drawn gate resistance
+------------------------------------------------------------
+
+Once M1's gate resistance of the differential core came from its GDS
+(build/gate/bielna_gate_diff.spice), the netlist that scripts/amplifier.py
+builds for the differential records still took ip/bielna_diff.spice without
+its include lines, so rgate_diff was undefined and every run of ``make
+pad-clamp``, the differential ``make linearity`` and ``make freq-plots``
+failed. Each run failed with its ngspice error and no figure. The builder now
+adds the generated file and stops if it is missing, and the three records
+were run again on the final circuit.
+
 3. Open points
 ==============
 
