@@ -96,7 +96,7 @@ The top cell bielna has the ports below.
    RFOUT     output     mixer node, tank to VDD, AC-coupled inside the mixer
    IREF      input      sinks the 100 uA reference into the mirror
    VDD       supply     1.62 to 1.98 V through a bond wire of at most 2 nH
-   VSS       ground     substrate and source coil return, downbonded
+   VSS       ground     substrate and source coil return, downbonded (see text under Table 3)
    EN        input      1.8 V CMOS from on-die logic, high for on, low for power-down
    GAIN_LOW  input      1.8 V CMOS from on-die logic, high for the low-gain mode
    VESD      supply     the pad ring's ESD rail with its clamp, cathode of the upper pad diode
@@ -130,12 +130,13 @@ and every row that binds there was met.
    Source impedance                            50              ohm
    ==================================  ======  ======  ======  =====
 
-VSS is ideal in every bench, as for a die downbonded to a ground paddle. VDD
-and VESD each arrive through 2 nH and 0.2 ohm of their own in every bench,
-and the match and K are held with 0.1, 1 and 2 nH on each in both modes
-(rows s11_supply_wire and rollett_k_supply_wire). A
-longer VDD connection is outside the design, because the tank current then
-returns through the cascode gate and Cgd to the input.
+VSS is ideal in every bench. VDD and VESD each arrive through 2 nH and
+0.2 ohm of their own in every bench, and the match and K are held with 0.1, 1
+and 2 nH on each in both modes (rows s11_supply_wire and
+rollett_k_supply_wire). A longer VDD connection is outside the design, because
+the tank current then returns through the cascode gate and Cgd to the input.
+K was shown with VSS ideal only. With 2 nH on VDD, 0.1 nH between VSS and the
+board's ground was seen to take K below 1 in high gain at the slow corners.
 
 4. Electrical characteristics
 =============================
@@ -732,10 +733,11 @@ gain, which were unstable with 2 nH on VDD or VSS (design notes 2.43).
    Port            Direction  Description
    ==============  =========  =============================================================
    RFINP, RFINN    input      pads, 50 ohm each to the virtual ground, 100 ohm differential
-   RFOUTP, RFOUTN  output     mixer inputs, each 200 fF in parallel with 2 kohm to VDD
+   RFOUTP, RFOUTN  output     mixer inputs, each 200 fF to VSS and 2 kohm to VDD
    IREF            input      sinks the 100 uA reference, shared by both halves
    VDD             supply     1.62 to 1.98 V through a wire of at most 2 nH
-   VSS             ground     through a wire of at most 2 nH, shared by both halves
+   VSS             ground     through a wire of at most 2 nH with the mixers returned to
+                              VDD (section 14), shared by both halves
    EN, GAIN_LOW    input      as in section 2
    VESD            supply     the pad ring's ESD rail, cathode of both upper pad diodes
    ==============  =========  =============================================================
@@ -746,7 +748,10 @@ differential available source voltage (half the differential EMF) to RFOUTP
 - RFOUTN, and the match is Sdd11 at 100 ohm. Stability is read on the
 differential-mode two-port (100 ohm and 4 kohm, 200 fF per side kept) and on
 the common-mode two-port (25 ohm and 1 kohm) from 10 MHz to 10 GHz, with each
-shared wire at 0.1 and 2 nH. The configuration signoff/bielna_diff.toml runs
+shared wire at 0.1 and 2 nH. K_cc is read with each output port returned to
+the die's VDD, where the mixer's 2 kohm returns. With the mixer load returned
+to the die's VSS, K_cc was seen below 1 with 2 nH on VSS in high gain at four
+of the five corners. The configuration signoff/bielna_diff.toml runs
 the four corners and ss_085C_1v62_rhigh (ss, 85 C, 1.62 V, res and cap high),
 where the gate coil's loss is highest. Table 17 gives the figures (run L,
 cells extracted by Magic, the gate coil as the model written from its
@@ -766,7 +771,7 @@ drawing). Min and max are over the five corners, and typ is tt_027C_1v80.
    Sdd11, worst from 902 to 928 MHz, both modes         -12.3   -9.9    -9.3    dB     -8
    K_dd, least, both modes, wires 0.1 to 2 nH           5.97                           1 min
    abs(Delta_dd), greatest                                              0.9989         1
-   K_cc, least, both modes, wires 0.1 to 2 nH           1.13                           1 min
+   K_cc, least, both modes, 0.1-2 nH, mixers to VDD     1.13                           1 min
    abs(Delta_cc), greatest                                              0.982          1
    Supply current with reference                                5.39            mA     6
    VDD pin current, EN low                              0.7     1.4     4.0     nA     1000
@@ -840,7 +845,9 @@ corner's met5 sheet resistance and temperature, so their loss away from
 915 MHz, and with it K near 10 GHz, is not that of a real spiral.
 
 The gain and K depend on a VDD connection of at most 2 nH and on the cascode
-gate bypasses.
+gate bypasses. K was shown with VSS ideal only, and 0.1 nH between VSS and
+the board's ground was seen to take K below 1 in high gain at the slow
+corners (section 3).
 
 The reference current keeps flowing in power-down, into the IREF shunt. The
 receiver must gate it with EN if the reference's own current matters.
@@ -856,7 +863,10 @@ of its inductance are estimates, its resistors hold their 915 MHz value at
 every frequency, and the loss of its poly shield is not modelled.
 
 The differential version's noise figure at ss_085C_1v62_rhigh keeps only
-0.03 dB to its 3.5 dB row, and its least K_cc is 1.13. Its top level is not
+0.03 dB to its 3.5 dB row, and its least K_cc is 1.13 with the mixers
+returned to the die's VDD. With the mixer load returned to the die's VSS and
+2 nH on VSS, K_cc was seen below 1 in high gain at four of the five corners
+(section 14). Its top level is not
 drawn: the supply resistor, the tail coil, the MIM across the pads and the
 wires between the cells are in the netlist only, and its area (1.29 mm2)
 exceeds the architecture's budget of 1.2 mm2.

@@ -15,7 +15,8 @@ the two modes. Findings 21, 22, 26 and 27 are covered in the next step, which
 draws the bias and load cells and puts ESD at the pad. Findings 30 to 34 were
 found on the drawn amplifier with both modes and the pad diodes, and 35 to 39
 by hand calculation against the plan of the differential version with its
-integrated gate coil, which covers them with its own rows.
+integrated gate coil, which covers them with its own rows. Finding 40
+concerns the documents alone.
 
 Table 8 gives each failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. A run named in the last column is
@@ -275,4 +276,9 @@ extracted, or a make target whose record is in doc/.
    |      |            | locked corner with other res and cap | ss_085C_1v62_rhigh.                  | signoff/bielna_diff.toml and make    |
    |      |            | settings, so one would overwrite the |                                      | coil-sweep.                          |
    |      |            | other's runs.                        |                                      |                                      |
+   +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
+   | 40   | moderate   | K assumed an ideal VSS and,          | Documents state both conditions.     | Datasheet sections 3, 14, 15.        |
+   |      |            | differentially, mixers returned to   |                                      |                                      |
+   |      |            | VDD. 0.1 nH on VSS, or mixers on VSS |                                      |                                      |
+   |      |            | with 2 nH there, took K below 1.     |                                      |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+

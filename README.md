@@ -118,7 +118,10 @@ where the gate coil's loss is highest. The source is 100 ohm differential at
 290 K behind an ideal balun, NF is referred to it, and the gain runs from half
 the differential EMF to RFOUTP - RFOUTN. Stability is read on the
 differential-mode two-port (100 ohm and 4 kohm) and on the common-mode
-two-port (25 ohm and 1 kohm) with each shared wire at 0.1 and 2 nH. The table
+two-port (25 ohm and 1 kohm) with each shared wire at 0.1 and 2 nH. K_cc is
+read with each output port returned to the die's VDD, where the mixer's
+2 kohm returns. With the mixer load returned to the die's VSS, K_cc was seen
+below 1 with 2 nH on VSS in high gain at four of the five corners. The table
 is from `signoff run signoff/bielna_diff.toml`, with every cell extracted by
 Magic and the gate coil as the model written from its drawing.
 
@@ -130,7 +133,7 @@ Magic and the gate coil as the model written from its drawing.
 | Sdd11, worst from 902 to 928 MHz, both modes | -9.9 dB | -9.3 dB (ss_085C_1v62, high gain) | -8 dB | sdd11_db |
 | K_dd, least, both modes, wires 0.1 to 2 nH | | 5.97 (ff_n40C_1v98) | 1 min | k_dd |
 | abs(Delta_dd), greatest | | 0.9989 (ss_n40C_1v62) | 1 | k_dd_delta |
-| K_cc, least, both modes, wires 0.1 to 2 nH | | 1.13 (ff_n40C_1v98, VDD and VSS 2 nH) | 1 min | k_cc |
+| K_cc, least, both modes, wires 0.1 to 2 nH, mixers returned to VDD | | 1.13 (ff_n40C_1v98, VDD and VSS 2 nH) | 1 min | k_cc |
 | abs(Delta_cc), greatest | | 0.982 (ff_n40C_1v98) | 1 | k_cc_delta |
 | Supply current with reference | 5.39 mA | | 6 mA | idd_diff_ma |
 | Gain of a -40 dBm tone after power-up, wires 0.1 and 2 nH | | 23.8 dB (ss_085C_1v62_rhigh) | 16 dB min | function_diff |
@@ -157,18 +160,20 @@ The top cell bielna has the ports below.
 | RFOUT | output | mixer node, AC-coupled inside the mixer |
 | IREF | input | sinks the 100 uA reference into the mirror |
 | VDD | supply | 1.62 to 1.98 V, through a bond wire of at most 2 nH |
-| VSS | ground | substrate and source coil return, downbonded |
+| VSS | ground | substrate and source coil return, downbonded (see the text below the table) |
 | EN | input | 1.8 V CMOS from on-die logic, high for on, low for power-down |
 | GAIN_LOW | input | 1.8 V CMOS from on-die logic, high for the low-gain mode |
 | VESD | supply | the pad ring's ESD rail with its clamp, cathode of the upper pad diode |
 
 With EN low the IREF node is shunted to VSS, so the receiver should gate its
 reference with the same enable. The benches drive EN and GAIN_LOW from a
-source with a 1 ns edge through 1 kohm. VSS is ideal in every bench, as for a
-die downbonded to a ground paddle. VDD and VESD each arrive through 2 nH and
-0.2 ohm of their own in every bench, and the rows s11_supply_wire and
-rollett_k_supply_wire hold the match and K with 0.1, 1 and 2 nH on each in
-both modes. A VDD connection of more than 2 nH is outside the design.
+source with a 1 ns edge through 1 kohm. VSS is ideal in every bench. VDD and
+VESD each arrive through 2 nH and 0.2 ohm of their own in every bench, and
+the rows s11_supply_wire and rollett_k_supply_wire hold the match and K with
+0.1, 1 and 2 nH on each in both modes. A VDD connection of more than 2 nH is
+outside the design. K was shown with VSS ideal only. With 2 nH on VDD, 0.1 nH
+between VSS and the board's ground was seen to take K below 1 in high gain at
+the slow corners.
 
 ## 4. Use
 
