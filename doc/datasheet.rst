@@ -845,9 +845,9 @@ corner's met5 sheet resistance and temperature, so their loss away from
 915 MHz, and with it K near 10 GHz, is not that of a real spiral.
 
 The gain and K depend on a VDD connection of at most 2 nH and on the cascode
-gate bypasses. K was shown with VSS ideal only, and 0.1 nH between VSS and
-the board's ground was seen to take K below 1 in high gain at the slow
-corners (section 3).
+gate bypasses. K was shown with VSS ideal only. With 2 nH on VDD, 0.1 nH
+between VSS and the board's ground was seen to take K below 1 in high gain
+at the slow corners (section 3).
 
 The reference current keeps flowing in power-down, into the IREF shunt. The
 receiver must gate it with EN if the reference's own current matters.

@@ -277,8 +277,9 @@ extracted, or a make target whose record is in doc/.
    |      |            | settings, so one would overwrite the |                                      | coil-sweep.                          |
    |      |            | other's runs.                        |                                      |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
-   | 40   | moderate   | K assumed an ideal VSS and,          | Documents state both conditions.     | Datasheet sections 3, 14, 15.        |
-   |      |            | differentially, mixers returned to   |                                      |                                      |
-   |      |            | VDD. 0.1 nH on VSS, or mixers on VSS |                                      |                                      |
-   |      |            | with 2 nH there, took K below 1.     |                                      |                                      |
+   | 40   | moderate   | K assumed ideal VSS and,             | Datasheet sections 3, 14, 15 state   | No row or run.                       |
+   |      |            | differentially, mixers on VDD. 0.1   | it.                                  |                                      |
+   |      |            | nH on VSS, or mixers on VSS with 2   |                                      |                                      |
+   |      |            | nH there, was seen to take K below   |                                      |                                      |
+   |      |            | 1.                                   |                                      |                                      |
    +------+------------+--------------------------------------+--------------------------------------+--------------------------------------+
