@@ -532,6 +532,11 @@ Every cell is clean and matches, and every row is met at every corner. The
 gate coil extracts as wire, so LVS compares each half as a met5 resistor, and
 its rows hold each drawn half's extracted continuity and the inductance of
 the model written from the same drawing (section 13).
+The kit's rule that every diffusion and tap lies under nsdm or psdm is in
+neither of the kit's KLayout decks here nor the sign-off's DRC, so
+tests/test_implants.py checks it on the GDS of all six drawn cells, with a
+planted split of the gate coil frame's implant that it finds
+(tests/faults/split_frame_implant.patch).
 
 .. table:: Table 12. Drawn cells
 

@@ -859,6 +859,17 @@ failed. Each run failed with its ngspice error and no figure. The builder now
 adds the generated file and stops if it is missing, and the three records
 were run again on the final circuit.
 
+2.45 Gate coil frame tap outside the implant
+--------------------------------------------
+
+The gate coil's tap frame took its psdm as two rectangles split at the
+frame's opening for their whole height, so the split also crossed the
+bottom strip and left 5.75 um of its tap under no implant. The kit's rule
+that diffusion and tap lie under nsdm or psdm is in neither KLayout deck here
+nor the sign-off's DRC, which passed. The psdm now follows each strip of
+the frame, 0.125 um beyond it, and tests/test_implants.py checks every drawn
+cell for diffusion or tap under no implant.
+
 3. Open points
 ==============
 

@@ -354,8 +354,8 @@ def draw(plan, name="bielna_gate_coil"):
         rect("met1", x0, y0, x1, y1)
         cuts("licon", CONTACT, LICON_SPACE, TAP_CUT, x0, y0, x1, y1)
         cuts("mcon", CONTACT, MCON_SPACE, TAP_CUT, x0, y0, x1, y1)
-    rect("psdm", -edge - IMPLANT, -edge - IMPLANT, -FRAME_GAP // 2 + IMPLANT, edge + IMPLANT)
-    rect("psdm", FRAME_GAP // 2 - IMPLANT, -edge - IMPLANT, edge + IMPLANT, edge + IMPLANT)
+        # psdm follows each strip of tap, 0.125 um beyond it (n/psdm.5b)
+        rect("psdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
     cell.add(gdstk.Label("VSS", (um(-edge + FRAME // 2), 0), layer=LABELS["met1"][0],
                          texttype=LABELS["met1"][1]))
 

@@ -226,6 +226,9 @@ capacitance. signoff/bielna_gate_coil.toml runs DRC on the drawn gate coil,
 compares each half as a met5 resistor in LVS, and holds its area, each half's
 extracted continuity and the inductance of the model written from the drawing.
 The first three include the locked limits of their cell.
+The kit's rule that every diffusion and tap lies under nsdm or psdm is in
+neither the kit's KLayout decks nor the sign-off's DRC, so
+tests/test_implants.py checks it on every drawn cell's GDS.
 signoff/bielna_core_diff.toml judges the differential version's half core at
 its five corners by M1's drain current from 50 uA (tb/core_diff_bias.spice).
 signoff/bielna_bias.toml plants Rb drawn with its segments' width and length
